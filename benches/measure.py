@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Tone and compression figures from ngspice wrdata records."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+WINDOW = 200e-9        # one 5 MHz IF cycle, 481 RF cycles, 240 LO cycles
+POINTS = 65536
+F_RF = 2.405e9
+F_IF = 5e6
+Z0 = 50.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RECORD READING
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no record {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no vector names on the first line")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} names")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return {name.lower(): data[:, i] for i, name in enumerate(header)}
+
+
+# DIRECT DFT
+def phasor(time, value, frequency, t_end, window=WINDOW, points=POINTS):
+    """Complex amplitude at one bin of the window that ends at t_end."""
+    cycles = frequency * window
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"{frequency} Hz is not a bin of a {window} s window")
+    t_start = t_end - window
+    if time[0] > t_start + 1e-15 or time[-1] < t_end - 1e-15:
+        raise MeasureError(f"record {time[0]}..{time[-1]} s does not cover {t_start}..{t_end} s")
+    grid = t_start + np.arange(points) * (window / points)
+    samples = np.interp(grid, time, value)
+    turn = np.exp(-2j * np.pi * frequency * (grid - t_start))
+    scale = 1.0 if round(cycles) == 0 else 2.0
+    return scale * np.mean(samples * turn)
+
+
+def gain_db(record, t_end):
+    """RF pin to differential IF voltage conversion gain."""
+    time = record["time"]
+    rf = phasor(time, record["v(rf_in)"], F_RF, t_end)
+    out = phasor(time, record["v(if_p)"] - record["v(if_n)"], F_IF, t_end)
+    if abs(rf) == 0:
+        raise MeasureError("no RF at the pin")
+    return 20 * math.log10(abs(out) / abs(rf))
+
+
+def s11_db(record, t_end):
+    """Reflection seen by a 50 ohm source whose open-circuit voltage is v(rf_emf)."""
+    time = record["time"]
+    pin = phasor(time, record["v(rf_in)"], F_RF, t_end)
+    emf = phasor(time, record["v(rf_emf)"], F_RF, t_end)
+    if abs(emf) == 0:
+        raise MeasureError("no RF at the source")
+    return 20 * math.log10(abs((2 * pin - emf) / emf))
+
+
+def available_dbm(record, t_end):
+    time = record["time"]
+    emf = abs(phasor(time, record["v(rf_emf)"], F_RF, t_end))
+    return 10 * math.log10(emf ** 2 / (8 * Z0) / 1e-3)
+
+
+# COMPRESSION
+def input_p1db(levels):
+    """Input power where the gain has fallen by 1 dB.
+
+    levels holds (available power dBm, gain dB), the first at a small-signal level.
+    Between two measured levels the compression is interpolated linearly in power;
+    beyond the last it is extrapolated as third-order, growing with the input power.
+    """
+    if len(levels) < 3:
+        raise MeasureError("need a small-signal level and two large ones")
+    levels = sorted(levels)
+    reference = levels[0][1]
+    points = [(power, reference - gain) for power, gain in levels[1:]]
+    previous_power, previous_drop = levels[0][0], 0.0
+    for power, drop in points:
+        if drop >= 1.0:
+            if drop == previous_drop:
+                return power
+            share = (1.0 - previous_drop) / (drop - previous_drop)
+            linear = 10 ** (previous_power / 10) + share * (10 ** (power / 10) - 10 ** (previous_power / 10))
+            return 10 * math.log10(linear)
+        previous_power, previous_drop = power, drop
+    power, drop = points[-1]
+    if drop <= 0.0:
+        raise MeasureError(f"no compression up to {power:.1f} dBm, the last level must be raised")
+    return power + 10 * math.log10(1.0 / drop)
+
+
+# BENCH ENTRY POINTS
+def conv(folder):
+    record = read_wrdata(os.path.join(folder, "conv.dat"))
+    t_end = record["time"][-1]
+    print(f"gain_db = {gain_db(record, t_end):.3f}")
+    print(f"s11_db = {s11_db(record, t_end):.3f}")
+
+
+def p1db(folder, ends):
+    record = read_wrdata(os.path.join(folder, "p1db.dat"))
+    levels = []
+    for index, t_end in enumerate(ends):
+        power = available_dbm(record, t_end)
+        gain = gain_db(record, t_end)
+        print(f"level{index}_pin_dbm = {power:.2f}")
+        print(f"level{index}_gain_db = {gain:.3f}")
+        levels.append((power, gain))
+    print(f"ip1db_dbm = {input_p1db(levels):.2f}")
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise MeasureError("usage: measure.py conv|p1db [window ends in s]")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if argv[1] == "conv":
+        conv(folder)
+    elif argv[1] == "p1db":
+        p1db(folder, [float(value) for value in argv[2:]])
+    else:
+        raise MeasureError(f"unknown figure set {argv[1]}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)
