@@ -126,6 +126,11 @@ def conv(folder):
     print(f"s11_db = {s11_db(record, t_end):.3f}")
 
 
+def top(folder):
+    record = read_wrdata(os.path.join(folder, "top.dat"))
+    print(f"conv_gain_db = {gain_db(record, record['time'][-1]):.3f}")
+
+
 def p1db(folder, ends):
     record = read_wrdata(os.path.join(folder, "p1db.dat"))
     levels = []
@@ -140,10 +145,12 @@ def p1db(folder, ends):
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py conv|p1db [window ends in s]")
+        raise MeasureError("usage: measure.py conv|top|p1db [window ends in s]")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if argv[1] == "conv":
         conv(folder)
+    elif argv[1] == "top":
+        top(folder)
     elif argv[1] == "p1db":
         p1db(folder, [float(value) for value in argv[2:]])
     else:

@@ -17,17 +17,17 @@ xlatch vdd vss pre_p pre_n trim_clk comp strongarm
 
 * ESTIMATED WIRE LOADS
 * Balun drains to quad sources, about 60 um of Metal2 each
-cw_da da vss cparasitic c=12f
-cw_db db vss cparasitic c=12f
+xw_da da vss cparasitic c=12f
+xw_db db vss cparasitic c=12f
 * Pulse lines, about 80 um each to both switch gates
-cw_p0 p0 vss cparasitic c=16f
-cw_p90 p90 vss cparasitic c=16f
-cw_p180 p180 vss cparasitic c=16f
-cw_p270 p270 vss cparasitic c=16f
+xw_p0 p0 vss cparasitic c=16f
+xw_p90 p90 vss cparasitic c=16f
+xw_p180 p180 vss cparasitic c=16f
+xw_p270 p270 vss cparasitic c=16f
 * Outputs to loads, DAC and preamp
-cw_ifp if_p vss cparasitic c=20f
-cw_ifn if_n vss cparasitic c=20f
+xw_ifp if_p vss cparasitic c=20f
+xw_ifn if_n vss cparasitic c=20f
 * Preamp to latch
-cw_prp pre_p vss cparasitic c=5f
-cw_prn pre_n vss cparasitic c=5f
+xw_prp pre_p vss cparasitic c=5f
+xw_prn pre_n vss cparasitic c=5f
 .ends spire_mix

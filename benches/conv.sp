@@ -1,0 +1,32 @@
+Spire-Mix conversion gain and input match, code held at mid-scale
+.include $ROOT/spice/spire_mix.sp
+.include $ROOT/benches/fixture.inc
+
+* RF SOURCE
+* -40 dBm available from 50 ohm, 2.405 GHz, with a DC path to ground
+vrf rf_emf 0 dc 0 sin(0 6.325m 2.405e9)
+rrf rf_emf rf_in 50
+
+* HELD TRIM PINS
+* mid-scale code 100000 with the half cell settled, as the override pins give it
+vc5 c5 0 {vdd}
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vsettle settle 0 {vdd}
+vclk trim_clk 0 {vdd}
+
+.control
+set num_threads=1
+op
+.include $ROOT/benches/margins.inc
+save v(rf_in) v(rf_emf) v(if_p) v(if_n)
+tran 2p 240n 40n 5p
+meas tran if_cm_v avg par('(v(if_p)+v(if_n))/2') from=40n to=240n
+set wr_singlescale
+set wr_vecnames
+wrdata conv.dat v(rf_in) v(rf_emf) v(if_p) v(if_n)
+.endc
+.end

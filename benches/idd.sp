@@ -1,0 +1,29 @@
+Spire-Mix supply current with the LO and trim clock running
+.include $ROOT/spice/spire_mix.sp
+.include $ROOT/benches/fixture.inc
+
+* RF PORT
+rrf rf_in 0 50
+
+* HELD TRIM PINS AND RUNNING CLOCK
+vc5 c5 0 {vdd}
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vsettle settle 0 {vdd}
+vclk clk_emf 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_emf trim_clk 50
+
+.control
+set num_threads=1
+op
+save i(vdd)
+tran 5p 60n 0 5p
+* 48 LO cycles and two trim clock cycles; iref is drawn from vdd too and is counted
+meas tran idd_a avg i(vdd) from=20n to=60n
+let idd_ma = -idd_a*1000
+echo "idd_ma = $&idd_ma"
+.endc
+.end

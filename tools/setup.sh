@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Installs what the benches and tests use beyond the machine's EDA image
+# (ngspice with d_cosim, Icarus Verilog, the IHP SG13G2 PDK and signoff).
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make python3 python3-venv >/dev/null
+fi
+
+# measurement scripts and their tests run in a venv of their own
+[ -x build/venv/bin/python ] || python3 -m venv build/venv
+build/venv/bin/python -m pip install -q --disable-pip-version-check numpy pytest
+
+for tool in ngspice iverilog signoff; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+[ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice has no ivlng.so for d_cosim" >&2; exit 1; }
