@@ -23,7 +23,7 @@ set num_threads=1
 op
 .include $ROOT/benches/margins.inc
 save v(rf_in) v(rf_emf) v(if_p) v(if_n)
-tran 2p 240n 40n 5p
+tran 5p 240n 35n 5p
 meas tran if_cm_v avg par('(v(if_p)+v(if_n))/2') from=40n to=240n
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,31 @@
+Spire-Mix input 1 dB compression, three tone levels in one run
+.include $ROOT/spice/spire_mix.sp
+.include $ROOT/benches/fixture.inc
+
+* RF SOURCE
+* 2.405 GHz from 50 ohm at -40, -22 and -14 dBm available, one 200 ns window a
+* level after 20 ns of settling; open-circuit peaks 6.325, 50.24 and 126.2 mV
+brf rf_emf 0 v=pwl(time, 0, 6.325m, 240n, 6.325m, 241n, 50.24m, 460n, 50.24m, 461n, 126.2m)
++ * sin(2*pi*2.405e9*time)
+rrf rf_emf rf_in 50
+
+* HELD TRIM PINS
+vc5 c5 0 {vdd}
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+vsettle settle 0 {vdd}
+vclk trim_clk 0 {vdd}
+
+.control
+set num_threads=1
+op
+save v(rf_in) v(rf_emf) v(if_p) v(if_n)
+tran 5p 680n 35n 5p
+set wr_singlescale
+set wr_vecnames
+wrdata p1db.dat v(rf_in) v(rf_emf) v(if_p) v(if_n)
+.endc
+.end
