@@ -22,9 +22,23 @@ vclk trim_clk 0 {vdd}
 set num_threads=1
 op
 .include $ROOT/benches/margins.inc
-save v(rf_in) v(rf_emf) v(if_p) v(if_n)
+save v(rf_in) v(rf_emf) v(if_p) v(if_n) v(xdut.p0) v(xdut.p90) v(xdut.da) v(xdut.db)
 tran 5p 240n 35n 5p
-meas tran if_cm_v avg par('(v(if_p)+v(if_n))/2') from=40n to=240n
+let if_cm = (v(if_p)+v(if_n))/2
+meas tran if_cm_v avg if_cm from=40n to=240n
+meas tran da_min_v min v(xdut.da) from=40n to=240n
+meas tran db_min_v min v(xdut.db) from=40n to=240n
+
+* hand-off from p0 to p90 at the switch threshold and at mid-swing, in ps;
+* a negative gap is an overlap
+meas tran p0_fall_th when v(xdut.p0)=$gate_th fall=100
+meas tran p90_rise_th when v(xdut.p90)=$gate_th rise=100
+meas tran p0_fall_mid when v(xdut.p0)=$vmid fall=100
+meas tran p90_rise_mid when v(xdut.p90)=$vmid rise=100
+let gap_threshold_ps = (p90_rise_th - p0_fall_th)*1e12
+let gap_mid_ps = (p90_rise_mid - p0_fall_mid)*1e12
+echo "pulse_gap_threshold_ps = $&gap_threshold_ps"
+echo "pulse_gap_mid_ps = $&gap_mid_ps"
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat v(rf_in) v(rf_emf) v(if_p) v(if_n)

@@ -10,11 +10,14 @@ rrf rf_emf rf_in 50
 
 .control
 set num_threads=1
-op
-save v(rf_in) v(rf_emf) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(vdd) v(rf_in) v(rf_emf) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+* d_cosim cannot be run twice, so there is no separate operating point
 tran 5p 350n 0 5p
-meas tran done_ns when v(done)={vdd/2} rise=1
-meas tran code_final find par('(32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/v(vdd)') at=349n
+let vmid = v(vdd)[0]/2
+set vmid = "$&vmid"
+meas tran done_ns when v(done)=$vmid rise=1
+let code_v = (32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/v(vdd)
+meas tran code_final find code_v at=349n
 let done_at_ns = done_ns*1e9
 echo "trim_done_ns = $&done_at_ns"
 echo "trim_code = $&code_final"

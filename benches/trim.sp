@@ -8,16 +8,19 @@ rrf rf_in 0 50
 
 .control
 set num_threads=1
-op
-.include $ROOT/benches/margins.inc
-save v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(vdd) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+* d_cosim cannot be run twice, so there is no separate operating point
 tran 5p 150n 0 5p
+let vmid = v(vdd)[0]/2
+set vmid = "$&vmid"
 
 * offsets averaged over whole LO cycles: 12 before the first decision, 24 after done
-meas tran offset_before avg par('v(if_p)-v(if_n)') from=14.5n to=24.5n
-meas tran done_ns when v(done)={vdd/2} rise=1
-meas tran offset_after avg par('v(if_p)-v(if_n)') from=130n to=150n
-meas tran code_final find par('(32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/v(vdd)') at=149n
+let if_diff = v(if_p)-v(if_n)
+meas tran offset_before avg if_diff from=14.5n to=24.5n
+meas tran done_ns when v(done)=$vmid rise=1
+meas tran offset_after avg if_diff from=130n to=150n
+let code_v = (32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/v(vdd)
+meas tran code_final find code_v at=149n
 let before_mv = abs(offset_before)*1000
 let after_mv = abs(offset_after)*1000
 let done_at_ns = done_ns*1e9

@@ -19,11 +19,11 @@ xlatch vdd vss pre_p pre_n trim_clk comp strongarm
 * Balun drains to quad sources, about 60 um of Metal2 each
 xw_da da vss cparasitic c=12f
 xw_db db vss cparasitic c=12f
-* Pulse lines, about 80 um each to both switch gates
-xw_p0 p0 vss cparasitic c=16f
-xw_p90 p90 vss cparasitic c=16f
-xw_p180 p180 vss cparasitic c=16f
-xw_p270 p270 vss cparasitic c=16f
+* Pulse lines to both switch gates, about 100 um each
+xw_p0 p0 vss cparasitic c=20f
+xw_p90 p90 vss cparasitic c=20f
+xw_p180 p180 vss cparasitic c=20f
+xw_p270 p270 vss cparasitic c=20f
 * Outputs to loads, DAC and preamp
 xw_ifp if_p vss cparasitic c=20f
 xw_ifn if_n vss cparasitic c=20f
