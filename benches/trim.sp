@@ -10,7 +10,7 @@ rrf rf_in 0 50
 set num_threads=1
 save v(vdd) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 * d_cosim cannot be run twice, so there is no separate operating point
-tran 5p 150n 0 5p
+tran 20p 150n
 let vmid = v(vdd)[0]/2
 set vmid = "$&vmid"
 
