@@ -8,7 +8,6 @@ let sat_bleed_b = (abs(@n.xdut.xbalun.xbleedb.nsg13_lv_pmos[vds]) - abs(@n.xdut.
 let vov_switch_a = (@n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vgs] - @n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vth])*1000
 let vov_switch_b = (@n.xdut.xquad.xdb_if_n_p0.nsg13_lv_nmos[vgs] - @n.xdut.xquad.xdb_if_n_p0.nsg13_lv_nmos[vth])*1000
 let sat_switch_a = (@n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vds] - @n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vdss])*1000
-let sat_pre_tail = (v(xdut.xpre.tail) - @n.xdut.xpre.xt1.nsg13_lv_nmos[vdss])*1000
 let if_cm_op = (v(if_p) + v(if_n))/2
 let v_da = v(xdut.da)
 let v_db = v(xdut.db)
@@ -21,7 +20,6 @@ echo "margin_bleed_b_mv = $&sat_bleed_b"
 echo "switch_vov_a_mv = $&vov_switch_a"
 echo "switch_vov_b_mv = $&vov_switch_b"
 echo "margin_switch_a_mv = $&sat_switch_a"
-echo "margin_preamp_tail_mv = $&sat_pre_tail"
 echo "if_cm_op_v = $&if_cm_op"
 echo "da_op_v = $&v_da"
 echo "db_op_v = $&v_db"

@@ -4,8 +4,9 @@ Spire-Mix input 1 dB compression, three tone levels in one run
 
 * RF SOURCE
 * 2.405 GHz from 50 ohm at -40, -22 and -14 dBm available, one 200 ns window a
-* level after 20 ns of settling; open-circuit peaks 6.325, 50.24 and 126.2 mV
-brf rf_emf 0 v=pwl(time, 0, 6.325m, 240n, 6.325m, 241n, 50.24m, 460n, 50.24m, 461n, 126.2m)
+* level after 20 ns of settling; open-circuit peaks 6.325, 50.24 and 126.2 mV.
+* The last point holds the level, because a B-source pwl extrapolates its last slope.
+brf rf_emf 0 v=pwl(time, 0, 6.325m, 240n, 6.325m, 241n, 50.24m, 460n, 50.24m, 461n, 126.2m, 700n, 126.2m)
 + * sin(2*pi*2.405e9*time)
 rrf rf_emf rf_in 50
 

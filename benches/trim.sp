@@ -28,5 +28,15 @@ echo "offset_before_abs_mv = $&before_mv"
 echo "offset_after_abs_mv = $&after_mv"
 echo "trim_done_ns = $&done_at_ns"
 echo "trim_code = $&code_final"
+
+* IF common mode and the margins that bound it, at the end of the run
+let if_cm = (v(if_p)+v(if_n))/2
+meas tran if_cm_v avg if_cm from=130n to=150n
+let sat_dac_msb = (abs(@n.xdut.xdac.xu5_0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xdac.xu5_0.nsg13_lv_pmos[vdss]))*1000
+let sat_dac_lsb = (abs(@n.xdut.xdac.xu0_0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xdac.xu0_0.nsg13_lv_pmos[vdss]))*1000
+let sat_pre_tail = (@n.xdut.xpre.xt1.nsg13_lv_nmos[vds] - @n.xdut.xpre.xt1.nsg13_lv_nmos[vdss])*1000
+echo "margin_dac_msb_mv = $&sat_dac_msb"
+echo "margin_dac_lsb_mv = $&sat_dac_lsb"
+echo "margin_preamp_tail_mv = $&sat_pre_tail"
 .endc
 .end

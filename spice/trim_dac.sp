@@ -33,7 +33,7 @@ xjhp cdh cbh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 xjhn cdh cbh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * STEERING SWITCHES
-* width follows the bit weight, about 10 mV drop at slow_cold
+* width follows the bit weight, 15 mV drop at most (slow_cold)
 xp0 if_p cb0 s0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xn0 if_n cd0 s0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xp1 if_p cb1 s1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u

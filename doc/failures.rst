@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix that is now in the design or the benches.
+
+Sink in triode from the first CG gate bias
+  The first ``ncg`` reference put the CG source too low, so the sink under it
+  had no Vds margin. The reference is now a CG-density finger over a drop
+  element (rppd in series with a triode NMOS gated by ``ncg``). It places the CG
+  source at 0.17 to 0.22 V and rises with temperature as the sink's Vdsat does.
+
+Bias mirrors moved with the output voltage
+  Plain sg13_lv NMOS mirrors moved by -6 to +13 % over corners between their
+  diode and their output, even at L = 4 um. Every NMOS leg of ``bias`` is now a
+  self-cascode pair, which holds the currents within -2 to +4 %.
+
+Balun drain currents out of balance
+  With a 1 pF CS coupling capacitor the drain currents differed by a factor of
+  1.32. The coupling capacitor is now 2 pF, the CS 10 % wider and the CG 10 %
+  narrower, which gives 1.15. The rest comes from the CS output resistance at
+  L = 0.13 um against the switch source impedance.
+
+CG in triode with 30 um switches
+  A 30 um switch sets the CG drain at 0.34 V at slow_cold, 22 mV into triode.
+  The switches are 40 um, which gives the CG 7 to 14 mV of margin at the
+  operating point.
+
+LO pulses overlapping by 47 ps
+  In the first sizing a 3 um NAND PMOS charged the driver gate far slower than
+  the stacked NMOS discharged it. The NAND was resized.
+
+Both switches off at every hand-off
+  The plan asked for pulses that cross at or above the switch threshold and do
+  not overlap at mid-swing. A switch carrying 0.9 mA conducts only when its gate
+  is above v(da) + Vth, which is 0.90 V at slow_cold and 1.02 V at tt, far above
+  mid-swing. With the pulses crossing near mid-swing both switches on a drain
+  were off for 33 to 46 ps at every hand-off, and the drain fell from 0.38 V to
+  0.23 V at slow_cold. The pulse generator now raises its output early through a
+  strong NAND pull-down and lets it fall late through a weak driver NMOS, so the
+  pulses cross at 0.94 to 1.14 V, at or above the gate-referred threshold at every
+  corner. They now overlap by 42 to 87 ps at mid-swing, where both switches are
+  still off, so the plan's mid-swing rule was dropped. The dip shrank to about
+  55 mV.
+
+d_cosim cannot be run twice
+  An ``op`` before ``tran`` left the Icarus simulation finished, so the SAR saw
+  no ports in the transient. The trim and top benches run the transient alone
+  and read their margins at its end.
+
+Control-mode measures reject parameters
+  ``meas`` in a ``.control`` block took neither ``par()`` nor ``{vdd/2}``. The
+  benches compute such values as vectors and pass levels as variables.
