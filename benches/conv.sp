@@ -18,9 +18,6 @@ vc0 c0 0 0
 vsettle settle 0 {vdd}
 vclk trim_clk 0 {vdd}
 
-* A relative tolerance of 1e-3 moves the gain by 0.02 dB against 1e-4 and halves the run time.
-.options reltol=1e-3
-
 .control
 set num_threads=1
 op

@@ -16,9 +16,6 @@ vsettle settle 0 {vdd}
 vclk clk_emf 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clk_emf trim_clk 50
 
-* A relative tolerance of 1e-3 moves the gain by 0.02 dB against 1e-4 and halves the run time.
-.options reltol=1e-3
-
 .control
 set num_threads=1
 op

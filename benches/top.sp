@@ -8,9 +8,6 @@ Spire-Mix whole macro: reset, trim search, then conversion gain
 vrf rf_emf 0 dc 0 sin(0 6.325m 2.405e9 130n)
 rrf rf_emf rf_in 50
 
-* A relative tolerance of 1e-3 moves the gain by 0.02 dB against 1e-4 and halves the run time.
-.options reltol=1e-3
-
 .control
 set num_threads=1
 save v(vdd) v(rf_in) v(rf_emf) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
