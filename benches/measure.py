@@ -95,27 +95,23 @@ def input_p1db(levels):
     """Input power where the gain has fallen by 1 dB.
 
     levels holds (available power dBm, gain dB), the first at a small-signal level.
-    Between two measured levels the compression is interpolated linearly in power;
+    Between two measured levels the compression is interpolated linearly in dB;
     beyond the last it is extrapolated as third-order, growing with the input power.
     """
     if len(levels) < 3:
         raise MeasureError("need a small-signal level and two large ones")
     levels = sorted(levels)
     reference = levels[0][1]
-    points = [(power, reference - gain) for power, gain in levels[1:]]
     previous_power, previous_drop = levels[0][0], 0.0
-    for power, drop in points:
+    for power, gain in levels[1:]:
+        drop = reference - gain
         if drop >= 1.0:
-            if drop == previous_drop:
-                return power
             share = (1.0 - previous_drop) / (drop - previous_drop)
-            linear = 10 ** (previous_power / 10) + share * (10 ** (power / 10) - 10 ** (previous_power / 10))
-            return 10 * math.log10(linear)
+            return previous_power + share * (power - previous_power)
         previous_power, previous_drop = power, drop
-    power, drop = points[-1]
-    if drop <= 0.0:
-        raise MeasureError(f"no compression up to {power:.1f} dBm, the last level must be raised")
-    return power + 10 * math.log10(1.0 / drop)
+    if previous_drop <= 0.0:
+        raise MeasureError(f"no compression up to {previous_power:.1f} dBm, the last level must be raised")
+    return previous_power + 10 * math.log10(1.0 / previous_drop)
 
 
 # BENCH ENTRY POINTS

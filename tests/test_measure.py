@@ -92,10 +92,9 @@ def test_p1db_between_levels():
     assert measure.input_p1db(levels) == pytest.approx(-16.0, abs=1e-9)
 
 
-def test_p1db_interpolates_in_power():
-    levels = [(-40.0, 10.0), (-22.0, 9.5), (-16.0, 8.5)]
-    expected = 10 * math.log10(10 ** -2.2 + 0.5 * (10 ** -1.6 - 10 ** -2.2))
-    assert measure.input_p1db(levels) == pytest.approx(expected, abs=1e-9)
+def test_p1db_interpolates_in_db():
+    levels = [(-40.0, 10.0), (-22.0, 9.5), (-16.0, 8.5), (-10.0, 6.0)]
+    assert measure.input_p1db(levels) == pytest.approx(-19.0, abs=1e-9)
 
 
 def test_p1db_does_not_depend_on_order():
