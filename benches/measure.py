@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Tone and compression figures from ngspice wrdata records."""
 
 import math
 import os
@@ -136,6 +135,7 @@ def p1db(folder, ends):
         print(f"level{index}_pin_dbm = {power:.2f}")
         print(f"level{index}_gain_db = {gain:.3f}")
         levels.append((power, gain))
+    print(f"gain_change_22dbm_db = {abs(levels[0][1] - levels[1][1]):.3f}")
     print(f"ip1db_dbm = {input_p1db(levels):.2f}")
 
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Reset test of the trim logic in Icarus; prints the count of unknown outputs.
 set -euo pipefail
 out="${SIGNOFF_DIR:-build/sar_reset}"
 mkdir -p "$out"

@@ -155,6 +155,32 @@ def test_bench_entry_prints_figures(tmp_path):
     assert float(figures["s11_db"]) == pytest.approx(20 * math.log10(abs(0.2 + 0.1j)), abs=0.01)
 
 
+def test_compression_entry_prints_figures(tmp_path):
+    # four 220 ns levels with gains of 10, 9.8, 9.0 and 6.0 dB
+    time = np.arange(0.0, 900e-9 + 4e-12, 4e-12)
+    emf_peaks = [6.325e-3, 50.24e-3, 126.2e-3, 251.8e-3]
+    gains = [10.0, 9.8, 9.0, 6.0]
+    level = np.minimum((np.maximum(time - 20e-9, 0) // 220e-9).astype(int), 3)
+    emf = np.array(emf_peaks)[level]
+    pin = emf / 2
+    out = pin * 10 ** (np.array(gains)[level] / 20)
+    write_record(tmp_path / "p1db.dat", {
+        "time": time,
+        "v(rf_in)": pin * np.sin(2 * np.pi * F_RF * time),
+        "v(rf_emf)": emf * np.sin(2 * np.pi * F_RF * time),
+        "v(if_p)": 0.9 + out / 2 * np.cos(2 * np.pi * F_IF * time),
+        "v(if_n)": 0.9 - out / 2 * np.cos(2 * np.pi * F_IF * time),
+    })
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+    result = subprocess.run([sys.executable, script, "p1db", "240e-9", "460e-9", "680e-9", "900e-9"],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True, check=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["level1_pin_dbm"]) == pytest.approx(-22.0, abs=0.05)
+    assert float(figures["gain_change_22dbm_db"]) == pytest.approx(0.2, abs=0.01)
+    assert float(figures["ip1db_dbm"]) == pytest.approx(-14.0, abs=0.1)
+
+
 def test_bench_entry_without_record_exits_nonzero(tmp_path):
     script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
     result = subprocess.run([sys.executable, script, "conv"], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},

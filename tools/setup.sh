@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Installs what the benches and tests use beyond the machine's EDA image
-# (ngspice with d_cosim, Icarus Verilog, the IHP SG13G2 PDK and signoff).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -9,8 +7,11 @@ if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make python3 python3-venv >/dev/null
 fi
 
-# measurement scripts and their tests run in a venv of their own
-[ -x build/venv/bin/python ] || python3 -m venv build/venv
+# measurement scripts and their tests run in a venv of their own, made from the
+# system Python so that no per-user Python set-up is needed
+python=/usr/bin/python3
+[ -x "$python" ] || python=$(command -v python3)
+[ -x build/venv/bin/python ] || "$python" -m venv build/venv
 build/venv/bin/python -m pip install -q --disable-pip-version-check numpy pytest
 
 for tool in ngspice iverilog signoff; do

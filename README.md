@@ -25,7 +25,28 @@ SystemVerilog SAR trim the baseband offset at enable.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/spire_mix.toml` (the
+run that `make check` and CI make) on the schematic with estimated wire loads.
+No block is drawn yet, so none is from an extracted layout, and the
+real-number model does not exist yet. Corners are tt (1.2 V, 27 C), slow_cold
+(ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| conversion gain, RF pin to differential baseband | at least 6 dB | 15.42 dB | 15.70 dB | 14.72 dB | `conv`, schematic |
+| S11 at 2.405 GHz | at most -7 dB | -11.21 dB | -11.08 dB | -11.20 dB | `conv`, schematic |
+| input 1 dB compression | at least -22 dBm | -11.1 dBm | -11.9 dBm | -10.5 dBm | `p1db`, schematic |
+| supply current | at most 7 mA | 6.03 mA | | | `idd`, schematic, iref included |
+| offset after trim, 20 mismatch samples | at most 5 mV | 1.53 mV worst | | | `trim`, schematic |
+| offset before trim, same samples | reported | 0.23 to 6.41 mV | | | `trim`, schematic |
+| whole macro after its own trim (whole_circuit_tt, whole_circuit) | at least 6 dB | 15.41 dB | 15.60 dB | 14.77 dB | `top`, schematic |
+| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 11.1 dB | 10.6 dB | 10.8 dB | `nf`, schematic |
+| unknown SAR outputs after reset | 0 | 0 | | | `sar_reset`, RTL in Icarus |
+| model agreement, SAR bench, SAR route and slack | | not built | | | listed in `signoff/pending` |
+
+The run took 21 minutes of wall time on 8 cores. The longest single runs are
+`p1db` (about 10 minutes of CPU for 900 ns) and `top` (about 7 minutes for
+350 ns). The `trim` runs take about 4.5 minutes each.
 
 ## Running it
 
