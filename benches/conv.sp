@@ -7,15 +7,9 @@ Spire-Mix conversion gain and input match, code held at mid-scale
 vrf rf_emf 0 dc 0 sin(0 6.325m 2.405e9)
 rrf rf_emf rf_in 50
 
-* HELD TRIM PINS
-* mid-scale code 100000 with the half cell settled, as the override pins give it
-vc5 c5 0 {vdd}
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
-vsettle settle 0 {vdd}
+.include $ROOT/benches/held_code.inc
+
+* LATCH HELD IN RESET
 vclk trim_clk 0 {vdd}
 
 .control

@@ -5,14 +5,9 @@ Spire-Mix supply current with the LO and trim clock running
 * RF PORT
 rrf rf_in 0 50
 
-* HELD TRIM PINS AND RUNNING CLOCK
-vc5 c5 0 {vdd}
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
-vsettle settle 0 {vdd}
+.include $ROOT/benches/held_code.inc
+
+* RUNNING TRIM CLOCK
 vclk clk_emf 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clk_emf trim_clk 50
 

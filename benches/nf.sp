@@ -6,14 +6,9 @@ Spire-Mix DSB noise figure estimate from .noise with the switch state p0 held
 vrf rf_emf 0 dc 0 ac 1
 rrf rf_emf rf_in 50
 
-* HELD TRIM PINS
-vc5 c5 0 {vdd}
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
-vsettle settle 0 {vdd}
+.include $ROOT/benches/held_code.inc
+
+* LATCH HELD IN RESET
 vclk trim_clk 0 {vdd}
 
 .control

@@ -11,14 +11,9 @@ brf rf_emf 0 v=pwl(time, 0, 6.325m, 240n, 6.325m, 241n, 50.24m, 460n, 50.24m, 46
 + * sin(2*pi*2.405e9*time)
 rrf rf_emf rf_in 50
 
-* HELD TRIM PINS
-vc5 c5 0 {vdd}
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
-vsettle settle 0 {vdd}
+.include $ROOT/benches/held_code.inc
+
+* LATCH HELD IN RESET
 vclk trim_clk 0 {vdd}
 
 .control
