@@ -65,9 +65,9 @@ same device as the ``npre`` reference. Its gain is 5 to 6 at 5 MHz, not the
 plan's 10, because the pair has little Vds at the fast_hot common mode. The
 comparator's input-referred offset sigma is still 0.31 to 0.47 mV against the
 0.83 mV allowed (block bench, 20 mismatched copies a corner). The preamp passes
-2.4 GHz with a gain of about 2.3, so IF ripple reaches the latch. The whole
-trim loop held every residual within 1.2 mV in 14 mismatch samples over the
-three corners (``trim`` with 6, 4 and 4 samples).
+2.4 GHz with a gain of about 2.3, so IF ripple reaches the latch. In CI the whole
+trim loop left at most 1.53 mV in 20 mismatch samples at tt, and at most 0.87
+and 1.40 mV in 10 samples each at slow_cold and fast_hot (``trim``).
 
 Simulation settings
 -------------------

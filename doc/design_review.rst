@@ -54,10 +54,9 @@ otherwise.
      - R, the bleed and the DAC unit are chosen together for an IF common mode
        of 0.76 to 0.88 V at slow_cold. NMOS preamp pair with a low-Vdsat tail.
      - ``trim`` prints the IF common mode and the margins. At slow_cold under
-       mismatch the common mode was 0.83 to 0.91 V, above the planned 0.88 V in
-       one sample, where the DAC cells still kept 32 mV of Vds - Vdsat and the
-       preamp tail 365 mV (4 samples, ``signoff sim``). CI runs slow_cold and
-       fast_hot with 10 samples each (row ``trim_residual``).
+       mismatch (10 samples) the common mode was 0.81 to 0.91 V, above the
+       planned 0.88 V in some samples, where the DAC cells still kept at least
+       32 mV of Vds - Vdsat. Every sample trimmed to 0.87 mV or less there.
    * - 5
      - high
      - The StrongARM and the SAR both acted on the rising edge, so the SAR
@@ -91,7 +90,7 @@ otherwise.
      - The CPU plan did not close (p1db with five windows took 35 to 41 min).
      - At most three windows in ``p1db``, ``trim`` stops shortly after
        ``done``, no run over 15 min of CPU.
-     - The whole CI run took 21 minutes on 8 cores, with ``p1db`` the longest
+     - The whole CI run took 26 minutes on 8 cores, with ``p1db`` the longest
        single run at about 10 minutes of CPU. Recorded in the README.
    * - 9
      - high
@@ -105,7 +104,7 @@ otherwise.
        The comparator's total input-referred sigma is held to 0.83 mV.
      - ``trim``: 20 samples at tt, worst residual 1.53 mV. Row
        ``trim_residual`` holds every sample within 2 mV at slow_cold and
-       fast_hot. The comparator's offset sigma was 0.31 to 0.47 mV in its block
+       fast_hot (worst 0.87 and 1.40 mV in 10 samples each). The comparator's offset sigma was 0.31 to 0.47 mV in its block
        bench. The SAR's decision rule was first checked with an ideal loop in
        d_cosim (offsets of -13.7 and +42.1 mV ended at -0.2 and -0.4 mV).
    * - 10
@@ -115,6 +114,6 @@ otherwise.
        alone costs about 1.3 dB of gain.
      - The bleed carries about 1.1 mA of each 2 mA, so each switch path carries
        about 0.9 mA, and the load is near 300 ohm to keep the IF common mode.
-     - ``p1db`` at every corner: -10.5 to -11.9 dBm, and 0.05 dB of gain
-       change at -22 dBm at tt. Row ``gain_change_at_22dbm`` holds that change
+     - ``p1db`` at every corner: -10.5 to -11.9 dBm, and 0.045 to 0.056 dB
+       of gain change at -22 dBm. Row ``gain_change_at_22dbm`` holds that change
        within 0.5 dB.

@@ -33,20 +33,22 @@ real-number model does not exist yet. Corners are tt (1.2 V, 27 C), slow_cold
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| conversion gain, RF pin to differential baseband | at least 6 dB | 15.42 dB | 15.70 dB | 14.72 dB | `conv`, schematic |
-| S11 at 2.405 GHz | at most -7 dB | -11.21 dB | -11.08 dB | -11.20 dB | `conv`, schematic |
-| input 1 dB compression | at least -22 dBm | -11.1 dBm | -11.9 dBm | -10.5 dBm | `p1db`, schematic |
+| conversion gain, RF pin to differential baseband | at least 6 dB | 15.40 dB | 15.70 dB | 14.72 dB | `conv`, schematic |
+| S11 at 2.405 GHz | at most -7 dB | -11.16 dB | -11.08 dB | -11.21 dB | `conv`, schematic |
+| input 1 dB compression | at least -22 dBm | -11.09 dBm | -11.92 dBm | -10.51 dBm | `p1db`, schematic |
+| gain change at -22 dBm (project row) | at most 0.5 dB | 0.049 dB | 0.056 dB | 0.045 dB | `p1db`, schematic |
 | supply current | at most 7 mA | 6.03 mA | | | `idd`, schematic, iref included |
-| offset after trim, 20 mismatch samples | at most 5 mV | 1.53 mV worst | | | `trim`, schematic |
-| offset before trim, same samples | reported | 0.23 to 6.41 mV | | | `trim`, schematic |
+| offset after trim, worst sample | at most 5 mV | 1.53 mV (20 samples) | | | `trim`, schematic |
+| offset after trim, worst sample (project row) | at most 2 mV | | 0.87 mV (10 samples) | 1.40 mV (10 samples) | `trim`, schematic |
+| offset before trim, same samples as at tt | reported | 0.23 to 6.41 mV | | | `trim`, schematic |
 | whole macro after its own trim (whole_circuit_tt, whole_circuit) | at least 6 dB | 15.41 dB | 15.60 dB | 14.77 dB | `top`, schematic |
-| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 11.1 dB | 10.6 dB | 10.8 dB | `nf`, schematic |
+| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 11.08 dB | 10.62 dB | 10.97 dB | `nf`, schematic |
 | unknown SAR outputs after reset | 0 | 0 | | | `sar_reset`, RTL in Icarus |
 | model agreement, SAR bench, SAR route and slack | | not built | | | listed in `signoff/pending` |
 
-The run took 21 minutes of wall time on 8 cores. The longest single runs are
+The run took 26 minutes of wall time on 8 cores. The longest single runs are
 `p1db` (about 10 minutes of CPU for 900 ns) and `top` (about 7 minutes for
-350 ns). The `trim` runs take about 4.5 minutes each.
+350 ns). Each of the 40 `trim` runs takes about 4.5 minutes.
 
 ## Running it
 
