@@ -69,6 +69,11 @@ comparator's input-referred offset sigma is still 0.31 to 0.47 mV against the
 trim loop left at most 1.53 mV in 20 mismatch samples at tt, and at most 0.87
 and 1.40 mV in 10 samples each at slow_cold and fast_hot (``trim``).
 
+Every current comes from ``iref`` through mirrors, and no block has a
+feedback amplifier or a self-biased loop, so there is no stability or start-up
+case to show. A 200 ns supply ramp of bias and balun settled to the same
+operating point as ``.op`` in the block bench.
+
 Simulation settings
 -------------------
 
