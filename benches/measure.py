@@ -113,6 +113,15 @@ def input_p1db(levels):
     return previous_power + 10 * math.log10(1.0 / previous_drop)
 
 
+def gain_change_at(levels, power_dbm, tolerance_db=0.5):
+    """Gain change from the small-signal level to the level nearest power_dbm."""
+    levels = sorted(levels)
+    power, gain = min(levels[1:], key=lambda level: abs(level[0] - power_dbm))
+    if abs(power - power_dbm) > tolerance_db:
+        raise MeasureError(f"no level within {tolerance_db} dB of {power_dbm} dBm")
+    return abs(levels[0][1] - gain)
+
+
 # BENCH ENTRY POINTS
 def conv(folder):
     record = read_wrdata(os.path.join(folder, "conv.dat"))
@@ -135,7 +144,7 @@ def p1db(folder, ends):
         print(f"level{index}_pin_dbm = {power:.2f}")
         print(f"level{index}_gain_db = {gain:.3f}")
         levels.append((power, gain))
-    print(f"gain_change_22dbm_db = {abs(levels[0][1] - levels[1][1]):.3f}")
+    print(f"gain_change_22dbm_db = {gain_change_at(levels, -22.0):.3f}")
     print(f"ip1db_dbm = {input_p1db(levels):.2f}")
 
 

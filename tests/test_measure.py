@@ -113,6 +113,18 @@ def test_p1db_without_compression_fails():
         measure.input_p1db([(-40.0, 10.0), (-22.0, 10.0), (-16.0, 10.1)])
 
 
+def test_gain_change_picks_the_named_level_in_any_order():
+    levels = [(-40.0, 10.0), (-22.0, 9.7), (-14.0, 9.0)]
+    assert measure.gain_change_at(levels, -22.0) == pytest.approx(0.3, abs=1e-9)
+    assert measure.gain_change_at(levels[::-1], -22.0) == pytest.approx(0.3, abs=1e-9)
+    assert measure.gain_change_at([levels[1], levels[0], levels[2]], -22.0) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_gain_change_without_the_named_level_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_at([(-40.0, 10.0), (-20.0, 9.7), (-14.0, 9.0)], -22.0)
+
+
 # BAD INPUT
 def test_missing_record_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
