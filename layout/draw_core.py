@@ -1,0 +1,231 @@
+import os
+import sys
+
+import klayout.db as db
+
+sys.modules["pya"] = db
+KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# LAYERS
+DRAWING = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2),
+       "TopMetal1": (126, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
+        "TopMetal1": (126, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+class Sheet:
+    """One cell being drawn, in microns."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pcells = {}
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, name, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(DRAWING[name])).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        return self.pcells[key]
+
+    def place(self, cell, x, y, rotation=0, mirror=False):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, mirror, x, y)))
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """Via arrays from metal `lower` up to metal `upper` filling a box, with the metals drawn."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last + 1):
+            self.box(METALS[level], x1, y1, x2, y2)
+        for level in range(first, last):
+            self.cuts(VIAS[level], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05, 0.19, 0.29)  # V*.b1 in arrays
+
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-9) + 1)
+        x0 = (x1 + x2 - (columns - 1) * pitch - size) / 2
+        y0 = (y1 + y2 - (rows - 1) * pitch - size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.box(name, x, y, x + size, y + size)
+
+    def top_via(self, x1, y1, x2, y2):
+        """Metal5 to TopMetal1 through TopVia1 over a box."""
+        self.box("Metal5", x1, y1, x2, y2)
+        self.box("TopMetal1", x1, y1, x2, y2)
+        self.cuts("TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, 0.42, 0.42)
+
+    def port(self, net, metal, x1, y1, x2, y2):
+        self.box(metal, x1, y1, x2, y2)
+        self.cell.shapes(self.layer(PIN[metal])).insert(db.DBox(x1, y1, x2, y2))
+        self.cell.shapes(self.layer(TEXT[metal])).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+# MOS
+FINGER_PITCH = 0.51    # gate pitch of the kit's MOS PCell at L = 0.13 um
+STRIP = (0.07, 0.23)   # Metal1 contact strip of a diffusion, from its left edge
+
+
+def mos(sheet, kind, x, y, w, l, ng):
+    """A kit MOS at (x, y) with its gates joined by a poly bar above the active.
+
+    Returns the x centres of the diffusion strips (left to right, source first),
+    the finger width and the y of the gate Metal1 bar's centre.
+    """
+    cell = sheet.pcell(kind, model=f"sg13_lv_{kind}", w=f"{w}u", l=f"{l}u", ng=ng)
+    sheet.place(cell, x, y)
+    finger = w / ng
+    pitch = l + 0.38
+    strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
+    gates = [x + 0.30 + l / 2 + i * pitch for i in range(ng)]
+    bar_low = y + finger + 0.18
+    sheet.box("GatPoly", gates[0] - l / 2, y + finger, gates[-1] + l / 2, bar_low + 0.30)
+    for gx in gates:
+        sheet.box("Cont", gx - 0.08, bar_low + 0.07, gx + 0.08, bar_low + 0.23)
+    sheet.box("Metal1", gates[0] - 0.08 - 0.05, bar_low + 0.02, gates[-1] + 0.08 + 0.05, bar_low + 0.28)
+    return strips, finger, bar_low + 0.15
+
+
+def strap(sheet, strips, y1, y2, x_from, x_to):
+    """Via1 from every diffusion strip to a Metal2 bar between y1 and y2."""
+    for sx in strips:
+        sheet.box("Metal1", sx - 0.125, y1, sx + 0.125, y2)
+        sheet.cuts("Via1", sx - 0.095, y1 + 0.05, sx + 0.095, y2 - 0.05, 0.19, 0.22)
+    sheet.box("Metal2", x_from, y1, x_to, y2)
+
+
+# IF LOAD
+RES_W, RES_L = 3.0, 1.46   # two series halves a side, 150 ohm each
+RES_PITCH = 4.0
+
+
+def draw_if_load(layout):
+    sheet = Sheet(layout, "if_load")
+
+    # RESISTORS
+    # Row D A1 B1 B2 A2 D: each side is two series halves about a common
+    # centre, with a dummy at each end shorted to vdd.
+    half = sheet.pcell("rppd", model="res_rppd", w=f"{RES_W}u", l=f"{RES_L}u", b="0")
+    left = [i * RES_PITCH for i in range(6)]
+    for x in left:
+        sheet.place(half, x, 0)
+    low = (-0.43, -0.13)            # contact heads, Metal1
+    high = (RES_L + 0.13, RES_L + 0.43)
+
+    def head(i, y):
+        return left[i] + 0.02, y[0], left[i] + RES_W - 0.02, y[1]
+
+    # vdd bus on Metal2 below the row, to the dummies and the first halves
+    bus = (low[0] - 2.0, low[0] - 0.8)
+    sheet.box("Metal2", left[0] - 3.0, bus[0], left[5] + RES_W, bus[1])
+    for i in (0, 1, 2, 5):
+        x1, y1, x2, y2 = head(i, low)
+        sheet.via("Metal1", "Metal2", x1, y1, x2, y2)
+        sheet.box("Metal2", x1, bus[0], x2, y2)
+    for i in (0, 5):
+        sheet.box("Metal1", left[i] + 0.02, low[0], left[i] + 0.5, high[1])
+
+    # middle nodes: n halves side by side in Metal1, p halves over them in Metal2
+    sheet.box("Metal1", left[2] + 0.02, high[0], left[3] + RES_W - 0.02, high[1])
+    for i in (1, 4):
+        x1, y1, x2, y2 = head(i, high)
+        sheet.via("Metal1", "Metal2", x1, y1, x2, y2)
+        sheet.box("Metal2", x1, y1, x1 + 0.8, high[1] + 1.4)
+    sheet.box("Metal2", left[1] + 0.02, high[1] + 0.8, left[4] + 0.8, high[1] + 1.4)
+
+    # outputs: Metal3 down from the second halves, if_n right on Metal3, if_p left on Metal4
+    run_y = {"if_p": (low[0] - 4.6, low[0] - 3.6), "if_n": (low[0] - 6.2, low[0] - 5.2)}
+    for i, net in ((3, "if_n"), (4, "if_p")):
+        x1, y1, x2, y2 = head(i, low)
+        sheet.via("Metal1", "Metal3", x1, y1, x2, y2)
+        sheet.box("Metal3", x1, run_y[net][0], x1 + 1.0, y2)
+    sheet.via("Metal3", "Metal4", left[4] + 0.02, run_y["if_p"][0], left[4] + 1.02, run_y["if_p"][1])
+
+    # SUBSTRATE TIE
+    tap = sheet.pcell("ptap1", w="2u", l="1u")
+    sheet.place(tap, left[5] + RES_W + 2.0, -1.2)
+    sheet.port("vss", "Metal1", left[5] + RES_W + 2.1, -1.1, left[5] + RES_W + 2.9, 0.7)
+
+    # CAPACITORS
+    # cap_p and cap_n to vdd in the upper row, the bridge halves below them,
+    # mirrored about the centre line. Top plates are TopMetal1, bottom plates Metal5.
+    centre = (left[0] + left[5] + RES_W) / 2
+    big, small, gap, trunk = 31.6, 18.26, 8.0, 4.0
+    small_y = high[1] + 8.0
+    big_y = small_y + small + gap
+    cap_big = sheet.pcell("cmim", model="cap_cmim", w=f"{big}u", l=f"{big}u")
+    cap_small = sheet.pcell("cmim", model="cap_cmim", w=f"{small}u", l=f"{small}u")
+    for net, side in (("if_p", -1), ("if_n", 1)):
+        x_big = centre + gap / 2 if side > 0 else centre - gap / 2 - big
+        x_small = centre + gap / 2 if side > 0 else centre - gap / 2 - small
+        sheet.place(cap_big, x_big, big_y)
+        sheet.place(cap_small, x_small, small_y)
+
+        # top plates out to a TopMetal1 trunk on the outer edge
+        outer = centre + side * (gap / 2 + big + 3.0)
+        trunk_x = sorted((outer, outer + side * trunk))
+        for x_cap, width in ((x_big, big), (x_small, small)):
+            y_cap = big_y if width == big else small_y
+            inner = x_cap + width - 2 if side > 0 else x_cap + 2
+            sheet.box("TopMetal1", min(inner, trunk_x[0]), y_cap + 2, max(inner, trunk_x[1]), y_cap + 6)
+        foot = (run_y["if_n"][0] - 1.0, run_y["if_p"][1] + 1.0)
+        sheet.box("TopMetal1", trunk_x[0], foot[0], trunk_x[1], big_y + 6)
+        sheet.top_via(trunk_x[0], foot[0], trunk_x[1], foot[1])
+        sheet.via("Metal3", "Metal5", trunk_x[0], foot[0], trunk_x[1], foot[1])
+        sheet.port(net, "TopMetal1", trunk_x[0], foot[0], trunk_x[1], foot[1])
+        metal = "Metal4" if net == "if_p" else "Metal3"
+        start = left[4] if net == "if_p" else left[3]
+        sheet.box(metal, min(start, trunk_x[0]), run_y[net][0], max(start + 1.0, trunk_x[1]), run_y[net][1])
+
+        # bridge bottom plate: a Metal5 tab into the gap, then Metal4 under the
+        # other bridge half to the far trunk
+        far_outer = centre - side * (gap / 2 + big + 3.0)
+        far_x = sorted((far_outer, far_outer - side * trunk))
+        tab = (centre - 0.6, centre - 0.1) if side < 0 else (centre + 0.1, centre + 0.6)
+        y_tab = small_y + (12.0 if side < 0 else 5.0)
+        edge = x_small + small + 0.6 if side < 0 else x_small - 0.6
+        sheet.box("Metal5", min(edge, tab[0]), y_tab, max(edge, tab[1]), y_tab + 2)
+        sheet.via("Metal4", "Metal5", tab[0], y_tab, tab[1], y_tab + 2)
+        sheet.box("Metal4", min(tab[0], far_x[0]), y_tab, max(tab[1], far_x[1]), y_tab + 2)
+        sheet.via("Metal4", "Metal5", far_x[0], y_tab, far_x[1], y_tab + 2)
+        sheet.top_via(far_x[0], y_tab, far_x[1], y_tab + 2)
+
+    # vdd: both big bottom plates joined across the gap, down the left side to the bus
+    spine = (left[0] - 3.0, left[0] - 1.5)
+    sheet.box("Metal5", centre - gap / 2, big_y + 10, centre + gap / 2, big_y + 14)
+    sheet.via("Metal3", "Metal5", centre - 1.0, big_y + 10, centre + 1.0, big_y + 14)
+    sheet.box("Metal3", spine[0], big_y + 10, centre + 1.0, big_y + 12)
+    sheet.box("Metal3", spine[0], bus[0], spine[1], big_y + 12)
+    sheet.via("Metal2", "Metal3", spine[0], bus[0], spine[1], bus[1])
+    sheet.port("vdd", "Metal2", left[0] + 0.02, bus[0], left[0] + RES_W - 0.02, bus[1])
+    return sheet
+
+
+def main(out):
+    os.makedirs(out, exist_ok=True)
+    for draw in (draw_if_load,):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        sheet = draw(layout)
+        layout.write(os.path.join(out, sheet.cell.name + ".gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
