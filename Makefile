@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD   := build
 PYTHON  := build/venv/bin/python
 
-.PHONY: setup rtl top check measure-tests signoff pending clean
+.PHONY: setup rtl layout top check measure-tests signoff pending clean
 
 # SET-UP
 setup:
@@ -16,6 +16,11 @@ $(BUILD)/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -s trim_sar_cosim -o $@ $^
 
+# DRAWN CORE
+# balun, quad and if_load, one GDS each
+layout:
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $${PYTHON_EXE:-python3} layout/draw_core.py $(BUILD)/layout
+
 # MAIN JOB
 # The whole macro at typical: reset, trim search, then the conversion gain.
 top: rtl
@@ -25,7 +30,7 @@ top: rtl
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -94,13 +94,13 @@ def mos(sheet, kind, x, y, w, l, ng):
     finger = w / ng
     pitch = l + 0.38
     strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
-    gates = [x + 0.30 + l / 2 + i * pitch for i in range(ng)]
-    bar_low = y + finger + 0.18
-    sheet.box("GatPoly", gates[0] - l / 2, y + finger, gates[-1] + l / 2, bar_low + 0.30)
+    gates = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
+    bar_low = y + finger + 0.12
+    sheet.box("GatPoly", gates[0] - 0.15, bar_low, gates[-1] + 0.15, bar_low + 0.40)
     for gx in gates:
-        sheet.box("Cont", gx - 0.08, bar_low + 0.07, gx + 0.08, bar_low + 0.23)
-    sheet.box("Metal1", gates[0] - 0.08 - 0.05, bar_low + 0.02, gates[-1] + 0.08 + 0.05, bar_low + 0.28)
-    return strips, finger, bar_low + 0.15
+        sheet.box("Cont", gx - 0.08, bar_low + 0.14, gx + 0.08, bar_low + 0.30)
+    sheet.box("Metal1", gates[0] - 0.13, bar_low + 0.09, gates[-1] + 0.13, bar_low + 0.35)
+    return strips, finger, bar_low + 0.22
 
 
 def strap(sheet, strips, y1, y2, x_from, x_to):
@@ -218,14 +218,29 @@ def draw_if_load(layout):
     return sheet
 
 
-def main(out):
+# BALUN
+def draw_balun(layout):
+    sheet = Sheet(layout, "balun")
+    return sheet
+
+
+# QUAD
+def draw_quad(layout):
+    sheet = Sheet(layout, "quad")
+    return sheet
+
+
+CELLS = {"balun": draw_balun, "quad": draw_quad, "if_load": draw_if_load}
+
+
+def main(out, names):
     os.makedirs(out, exist_ok=True)
-    for draw in (draw_if_load,):
+    for name in names or CELLS:
         layout = db.Layout()
         layout.dbu = 0.001
-        sheet = draw(layout)
-        layout.write(os.path.join(out, sheet.cell.name + ".gds"))
+        sheet = CELLS[name](layout)
+        layout.write(os.path.join(out, name + ".gds"))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout", sys.argv[2:])
