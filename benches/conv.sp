@@ -23,6 +23,12 @@ meas tran if_cm_v avg if_cm from=40n to=240n
 meas tran da_min_v min v(xdut.da) from=40n to=240n
 meas tran db_min_v min v(xdut.db) from=40n to=240n
 
+* CG and CS margins at the lowest drain voltage of the run, the hand-off dip
+let cg_dip_margin = (da_min_v - $cg_need)*1000
+let cs_dip_margin = (db_min_v - $cs_need)*1000
+echo "margin_cg_dip_mv = $&cg_dip_margin"
+echo "margin_cs_dip_mv = $&cs_dip_margin"
+
 * hand-off from p0 to p90 at the switch threshold and at mid-swing, in ps;
 * a negative gap is an overlap
 meas tran p0_fall_th when v(xdut.p0)=$gate_th fall=100

@@ -25,6 +25,20 @@ cln if_n 0 1p
 xdut vdd vss rf_in lo_0 lo_90 lo_180 lo_270 iref if_p if_n trim_clk comp
 + c5 c4 c3 c2 c1 c0 settle spire_mix
 
+* SWITCH THRESHOLD SENSE
+* Copies of an on switch (p0) of each balun drain, held by ideal sensing at that
+* switch's gate, source and drain, read the switch Vth at its body bias. They
+* draw nothing from the macro, and the quad's own devices lose their names once
+* it is extracted.
+esense_a_g sense_a_g 0 xdut.p0 0 1
+esense_a_s sense_a_s 0 xdut.da 0 1
+esense_a_d sense_a_d 0 if_p 0 1
+xsense_a sense_a_d sense_a_g sense_a_s 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+esense_b_g sense_b_g 0 xdut.p0 0 1
+esense_b_s sense_b_s 0 xdut.db 0 1
+esense_b_d sense_b_d 0 if_n 0 1
+xsense_b sense_b_d sense_b_g sense_b_s 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
 * Against reltol=1e-4 this moved the gain by 0.02 dB and the trimmed offset by
 * 0.002 mV, and it halves the run time.
 .options method=gear reltol=1e-3

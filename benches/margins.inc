@@ -1,17 +1,26 @@
 * DEVICE MARGINS AT THE OPERATING POINT
-* Vds - Vdsat in mV of the devices that set the headroom, with the switch state p0 held
-let sat_sink = (@n.xdut.xbalun.xsink.nsg13_lv_nmos[vds] - @n.xdut.xbalun.xsink.nsg13_lv_nmos[vdss])*1000
-let sat_cg = (@n.xdut.xbalun.xcg.nsg13_lv_nmos[vds] - @n.xdut.xbalun.xcg.nsg13_lv_nmos[vdss])*1000
-let sat_cs = (@n.xdut.xbalun.xcs.nsg13_lv_nmos[vds] - @n.xdut.xbalun.xcs.nsg13_lv_nmos[vdss])*1000
-let sat_bleed_a = (abs(@n.xdut.xbalun.xbleeda.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbalun.xbleeda.nsg13_lv_pmos[vdss]))*1000
-let sat_bleed_b = (abs(@n.xdut.xbalun.xbleedb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbalun.xbleedb.nsg13_lv_pmos[vdss]))*1000
-let vov_switch_a = (@n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vgs] - @n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vth])*1000
-let vov_switch_b = (@n.xdut.xquad.xdb_if_n_p0.nsg13_lv_nmos[vgs] - @n.xdut.xquad.xdb_if_n_p0.nsg13_lv_nmos[vth])*1000
-let sat_switch_a = (@n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vds] - @n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vdss])*1000
+* Vds - Vdsat in mV of the devices that set the headroom, with the switch state p0
+* held. The balun and quad devices are renumbered once extracted, so each margin
+* is read from node voltages against the Vdsat of the bias replica that sits at
+* the same current density, and the switch threshold from the sense device of
+* the fixture.
+let vdsat_cg = @n.xdut.xbias.xcgrep.nsg13_lv_nmos[vdss]
+let vdsat_sink = @n.xdut.xbias.xsinkrep.nsg13_lv_nmos[vdss]
+let vdsat_cs = @n.xdut.xbias.xcsdiode.nsg13_lv_nmos[vdss]
+let vdsat_bleed = abs(@n.xdut.xbias.xbleedref.nsg13_lv_pmos[vdss])
+let cg_source = v(xdut.xbias.replica)
+let sat_sink = (cg_source - vdsat_sink)*1000
+let sat_cg = (v(xdut.da) - cg_source - vdsat_cg)*1000
+let sat_cs = (v(xdut.db) - vdsat_cs)*1000
+let sat_bleed_a = (v(vdd) - v(xdut.da) - vdsat_bleed)*1000
+let sat_bleed_b = (v(vdd) - v(xdut.db) - vdsat_bleed)*1000
+let vov_switch_a = (@n.xsense_a.nsg13_lv_nmos[vgs] - @n.xsense_a.nsg13_lv_nmos[vth])*1000
+let vov_switch_b = (@n.xsense_b.nsg13_lv_nmos[vgs] - @n.xsense_b.nsg13_lv_nmos[vth])*1000
+let sat_switch_a = (@n.xsense_a.nsg13_lv_nmos[vds] - @n.xsense_a.nsg13_lv_nmos[vdss])*1000
 let if_cm_op = (v(if_p) + v(if_n))/2
 let v_da = v(xdut.da)
 let v_db = v(xdut.db)
-let gate_threshold = v(xdut.da) + @n.xdut.xquad.xda_if_p_p0.nsg13_lv_nmos[vth]
+let gate_threshold = v(xdut.da) + @n.xsense_a.nsg13_lv_nmos[vth]
 echo "margin_sink_mv = $&sat_sink"
 echo "margin_cg_mv = $&sat_cg"
 echo "margin_cs_mv = $&sat_cs"
@@ -27,3 +36,8 @@ echo "switch_gate_threshold_v = $&gate_threshold"
 let vmid = v(vdd)/2
 set vmid = "$&vmid"
 set gate_th = "$&gate_threshold"
+set cg_floor = "$&cg_source"
+let cg_need = cg_source + vdsat_cg
+let cs_need = vdsat_cs
+set cg_need = "$&cg_need"
+set cs_need = "$&cs_need"

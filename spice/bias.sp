@@ -50,11 +50,12 @@ xsrccg13 ncg pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u
 xsrccg14 ncg pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
 xsrccg15 ncg pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
 xsrccg16 ncg pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
-* one CG finger at CG density
-xcgdiode ncg ncg drop vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
+* two CG fingers at CG density, 50 uA as 1.6 mA in 64 fingers
+xcgdiode ncg ncg drop vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 * The drop puts the CG source about 0.2 V above vss. The triode NMOS part rises with
 * temperature and tracks the sink Vdsat, which rppd alone would not.
-xdroppoly drop drop_mid vss rppd w=1u l=10u
+* 7 um puts the sink about 20 mV above its Vdsat at slow_cold, the rest of the stack goes to the CG
+xdroppoly drop drop_mid vss rppd w=1u l=7u
 xdroptr drop_mid ncg vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * SINK GATE
@@ -76,9 +77,9 @@ xsrcsink14 nsink pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=2
 xsrcsink15 nsink pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
 xsrcsink16 nsink pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
 * The sink replica sits under a CG replica on ncg, so its Vds equals the sink Vds
-* and the 40:1 ratio holds near Vdsat.
-* one CG finger
-xcgrep nsink ncg replica vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
+* and the 32:1 ratio holds near Vdsat.
+* two CG fingers, as xcgdiode
+xcgrep nsink ncg replica vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 * one sink finger
 xsinkrep replica nsink vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
