@@ -3,16 +3,12 @@
 * INPUT
 * 10 pF DC block, bottom plate on the pin
 xblock x rf_in cap_cmim w=81.6u l=81.6u
-* bottom plate to substrate
-xpinpar rf_in vss cparasitic c=60f
-* wiring and top plates on x
-xwire x vss cparasitic c=30f
 
 * CG
-* 2 mA, gm + gmb about 22 mS for the match
-xcg da ncg x vss sg13_lv_nmos w=90u l=0.13u ng=40 as=17.77p ad=17.1p ps=110.3u pd=105.2u
-* 40 sink replica fingers, 2 mA at Vdsat 0.15 V
-xsink x nsink vss vss sg13_lv_nmos w=240u l=0.13u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u
+* 1.6 mA in 64 fingers keeps Vdsat near 0.14 V for headroom at the hand-off dip, gm + gmb about 22 mS
+xcg da ncg x vss sg13_lv_nmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
+* 32 sink replica fingers, 1.6 mA at Vdsat 0.15 V
+xsink x nsink vss vss sg13_lv_nmos w=192u l=0.13u ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u
 
 * CS
 * 2 pF keeps 90 % of x on the gate, bottom plate on x
@@ -23,8 +19,8 @@ xfeed ncs cs_gate vss rppd w=0.5u l=40u
 xcs db cs_gate vss vss sg13_lv_nmos w=110u l=0.13u ng=40 as=21.72p ad=20.9p ps=131.3u pd=125.2u
 
 * BLEED
-* 22 bleed fingers, 1.1 mA, gm/Id 5 to keep bleed noise low
-xbleeda da pbleed vdd vdd sg13_lv_pmos w=66u l=0.3u ng=22 as=13.44p ad=12.54p ps=80.96u pd=74.36u
+* 14 and 22 bleed fingers, 0.7 and 1.1 mA, so each switch path carries 0.9 mA; gm/Id 5 keeps bleed noise low
+xbleeda da pbleed vdd vdd sg13_lv_pmos w=42u l=0.3u ng=14 as=8.88p ad=7.98p ps=53.92u pd=47.32u
 xbleedb db pbleed vdd vdd sg13_lv_pmos w=66u l=0.3u ng=22 as=13.44p ad=12.54p ps=80.96u pd=74.36u
 
 * BYPASS
