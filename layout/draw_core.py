@@ -219,14 +219,211 @@ def draw_if_load(layout):
 
 
 # BALUN
+BLOCK_W, BLOCK_L = 81.6, 40.8   # 10 pF as two halves, because one MIM may not exceed 5625 um2
+COUPLE, BYPASS_CG, BYPASS = 36.5, 36.0, 26.0
+
+
 def draw_balun(layout):
     sheet = Sheet(layout, "balun")
+    left, top = 87.0, 50.0   # CG left edge, CS top edge
+    cg_right = left + 0.3 + 64 * FINGER_PITCH
+    axis, cs_left = cg_right + 1.0, cg_right + 2.0
+    cs_right = cs_left + 0.3 + 40 * FINGER_PITCH
+    stack = (BLOCK_W + 1.8, BLOCK_W + 3.8)  # x from Metal2 up to TopMetal1
+
+    # DC BLOCK
+    # Bottom plates (rf_in) on Metal5, top plates (x) joined on TopMetal1
+    block = sheet.pcell("cmim", model="cap_cmim", w=f"{BLOCK_W}u", l=f"{BLOCK_L}u")
+    sheet.place(block, 0, 0)
+    sheet.place(block, 0, BLOCK_L + 0.6)
+    sheet.box("TopMetal1", 0.48, BLOCK_L - 0.4, BLOCK_W - 0.48, BLOCK_L + 1.0)
+    sheet.port("rf_in", "Metal5", -3.6, BLOCK_L - 1.2, 0.0, BLOCK_L + 1.8)
+
+    # CG, SINK AND CS
+    # CG and CS sit either side of the axis with their centres on one line.
+    # The sink hangs below the CG, and x is the Metal2 plate between them.
+    cg, _, cg_gate = mos(sheet, "nmos", left, top - 2.5, 144, 0.13, 64)
+    sink, _, sink_gate = mos(sheet, "nmos", left, top - 9.6, 192, 0.13, 32)
+    cs, _, cs_gate = mos(sheet, "nmos", cs_left, top - 2.75, 110, 0.13, 40)
+    sink_right = left + 0.3 + 32 * FINGER_PITCH
+    strap(sheet, cg[1::2], top - 0.95, top - 0.35, left, cg_right)
+    strap(sheet, cs[1::2], top - 0.7, top - 0.1, cs_left, cs_right)
+    strap(sheet, cg[0::2], top - 2.4, top - 1.8, left, cg_right)
+    strap(sheet, sink[1::2], top - 4.3, top - 3.7, left, sink_right)
+    strap(sheet, sink[0::2], top - 9.5, top - 8.9, left, sink_right)
+    strap(sheet, cs[0::2], top - 2.65, top - 2.05, cs_left, cs_right)
+    sheet.box("Metal2", stack[0], top - 4.3, sink_right, top - 1.8)
+
+    # SUBSTRATE TIE
+    tap = sheet.pcell("ptap1", w="13.4u", l="1u")
+    for i in range(4):
+        x = left + 0.2 + i * 13.9
+        sheet.place(tap, x, top - 11.6)
+        sheet.cuts("Via1", x + 0.15, top - 11.5, x + 13.25, top - 10.7, 0.19, 0.29)
+    sheet.box("Metal2", left, top - 11.6, cs_right, top - 8.9)
+    sheet.box("Metal2", cs_left, top - 11.6, cs_right, top - 2.05)
+    sheet.port("vss", "Metal2", left + 1.0, top - 11.6, left + 3.0, top - 8.9)
+
+    # BLEED
+    # The da and db plates, vdd straps, taps and risers are mirror images about
+    # the axis, and each bleed is centred on its own plate.
+    plate = 15.66
+    da_plate, db_plate = (cg_right - plate, cg_right), (cs_left, cs_left + plate)
+    bleed_y = top + 1.6
+    half_a, half_b = (0.3 + 14 * 0.68) / 2, (0.3 + 22 * 0.68) / 2
+    bleed_a, _, bleed_gate = mos(sheet, "pmos", sum(da_plate) / 2 - half_a, bleed_y, 42, 0.3, 14)
+    bleed_b, _, _ = mos(sheet, "pmos", sum(db_plate) / 2 - half_b, bleed_y, 66, 0.3, 22)
+    strap(sheet, bleed_a[1::2], bleed_y + 0.1, bleed_y + 0.7, *da_plate)
+    strap(sheet, bleed_b[1::2], bleed_y + 0.1, bleed_y + 0.7, *db_plate)
+    for net, (x1, x2) in (("da", da_plate), ("db", db_plate)):
+        sheet.box("Metal2", x1, top - 0.95, x2, bleed_y + 0.7)
+        sheet.port(net, "Metal2", (x1 + x2) / 2 - 1.0, top, (x1 + x2) / 2 + 1.0, top + 1.0)
+
+    # NWELL TIE
+    tap_a, tap_b = axis - 18.54, axis + 17.54
+    ntap = sheet.pcell("ntap1", w="1u", l="3u")
+    strap(sheet, bleed_a[0::2], bleed_y + 2.3, bleed_y + 2.9, tap_a, cg_right)
+    strap(sheet, bleed_b[0::2], bleed_y + 2.3, bleed_y + 2.9, cs_left, tap_b + 1.0)
+    for x in (tap_a, tap_b):
+        sheet.place(ntap, x, bleed_y)
+        sheet.cuts("Via1", x + 0.15, bleed_y + 2.35, x + 0.85, bleed_y + 2.85, 0.19, 0.29)
+    sheet.box("NWell", tap_a - 0.5, top + 0.9, tap_b + 1.5, bleed_y + 4.0)
+    sheet.port("vdd", "Metal2", tap_a, bleed_y + 2.3, tap_a + 1.0, bleed_y + 2.9)
+
+    # bleed gates joined across the axis and up to their bypass cap
+    bypass = sheet.pcell("cmim", model="cap_cmim", w=f"{BYPASS}u", l=f"{BYPASS}u")
+    sheet.place(bypass, axis - BYPASS / 2, top + 12.0)
+    sheet.box("Metal1", axis - 5.0, bleed_gate - 0.13, axis + 2.0, bleed_gate + 0.13)
+    sheet.via("Metal1", "Metal5", axis - 1.0, bleed_gate - 0.13, axis + 1.0, bleed_gate + 1.87)
+    sheet.top_via(axis - 1.0, bleed_gate - 0.13, axis + 1.0, bleed_gate + 1.87)
+    sheet.box("TopMetal1", axis - 1.0, bleed_gate - 0.13, axis + 1.0, top + 13.0)
+    sheet.port("pbleed", "Metal2", axis - 1.0, bleed_gate - 0.13, axis + 1.0, bleed_gate + 1.87)
+    for x in (axis - 10.0, axis + 8.0):
+        sheet.box("Metal2", x, bleed_y + 2.3, x + 2.0, top + 11.6)
+        sheet.via("Metal2", "Metal5", x, top + 9.0, x + 2.0, top + 11.6)
+
+    # COUPLING CAP AND FEED
+    # Bottom plate (x) on the x stack, top plate (cs_gate) round the CS sources to the gate.
+    sheet.place(sheet.pcell("cmim", model="cap_cmim", w=f"{COUPLE}u", l=f"{COUPLE}u"), BLOCK_W + 2.4, 0)
+    sheet.via("Metal2", "Metal5", stack[0], top - 4.3, stack[1], top - 1.8)
+    sheet.top_via(stack[0], top - 4.3, stack[1], top - 1.8)
+    sheet.box("TopMetal1", BLOCK_W - 1.0, top - 4.3, stack[1], top - 1.8)
+    sheet.box("Metal5", stack[0], COUPLE, stack[1], top - 1.8)
+
+    sheet.box("Metal1", cs_right - 0.5, cs_gate - 0.13, cs_right + 2.8, cs_gate + 0.13)
+    sheet.via("Metal1", "Metal5", cs_right + 0.8, top, cs_right + 2.8, top + 2.0)
+    sheet.top_via(cs_right + 0.8, top, cs_right + 2.8, top + 2.0)
+    sheet.box("TopMetal1", 116.0, COUPLE - 1.5, 120.1, top - 7.0)
+    sheet.box("TopMetal1", 116.0, top - 9.0, cs_right + 2.8, top - 7.0)
+    sheet.box("TopMetal1", cs_right + 0.8, top - 9.0, cs_right + 2.8, top + 2.0)
+
+    feed = sheet.pcell("rppd", model="res_rppd", w="0.5u", l="40u", b="0")
+    feed_x, feed_y = cs_right + 3.86, cs_gate + 0.3
+    sheet.place(feed, feed_x, feed_y)
+    sheet.box("Metal1", cs_right + 2.0, cs_gate - 0.13, feed_x + 0.48, cs_gate + 0.17)
+    sheet.box("Metal1", feed_x - 0.1, feed_y + 40.13, feed_x + 0.6, feed_y + 41.5)
+    sheet.via("Metal1", "Metal2", feed_x - 0.1, feed_y + 40.5, feed_x + 0.6, feed_y + 41.5)
+    sheet.port("ncs", "Metal2", feed_x - 0.1, feed_y + 40.5, feed_x + 0.6, feed_y + 41.5)
+
+    # BYPASS
+    # ncg runs down beside the x stack and under the coupling cap. The CG and
+    # sink bypass caps share one vss bottom plate.
+    sheet.place(sheet.pcell("cmim", model="cap_cmim", w=f"{BYPASS_CG}u", l=f"{BYPASS_CG}u"), 125.1, 0)
+    sheet.place(bypass, 150.3, BYPASS_CG + 1.2)
+    sheet.box("Metal1", 85.9, cg_gate - 0.13, left + 0.4, cg_gate + 0.13)
+    sheet.box("Metal1", 85.9, 19.0, 86.4, cg_gate + 0.13)
+    sheet.via("Metal1", "Metal2", 85.9, 19.0, 87.4, 21.0)
+    sheet.box("Metal2", 85.9, 19.0, 123.8, 21.0)
+    sheet.via("Metal2", "Metal5", 122.2, 19.0, 123.8, 21.0)
+    sheet.top_via(122.2, 19.0, 123.8, 21.0)
+    sheet.box("TopMetal1", 122.2, 19.0, 126.2, 21.0)
+    sheet.port("ncg", "Metal2", 122.2, 19.0, 123.8, 21.0)
+
+    sheet.box("Metal1", sink_right - 0.5, sink_gate - 0.13, cs_right + 1.4, sink_gate + 0.13)
+    sheet.via("Metal1", "Metal2", cs_right + 0.4, sink_gate - 0.5, cs_right + 1.4, sink_gate + 0.5)
+    sheet.box("Metal2", cs_right + 0.4, sink_gate - 0.5, 149.0, sink_gate + 0.5)
+    sheet.via("Metal2", "Metal5", 147.4, sink_gate - 1.0, 149.0, sink_gate + 1.0)
+    sheet.top_via(147.4, sink_gate - 1.0, 149.0, sink_gate + 1.0)
+    sheet.box("TopMetal1", 147.4, sink_gate - 1.0, 151.2, sink_gate + 1.0)
+    sheet.port("nsink", "Metal2", cs_right + 0.4, sink_gate - 0.5, cs_right + 1.4, sink_gate + 0.5)
+
+    # vss up to the shared bottom plate
+    sheet.box("Metal2", cs_right, top - 11.6, 148.0, top - 8.9)
+    sheet.via("Metal2", "Metal5", 146.0, top - 11.6, 148.0, top - 8.9)
+    sheet.box("Metal5", 146.0, top - 11.6, 150.2, top - 8.9)
     return sheet
 
 
 # QUAD
+SWITCH_W, SWITCH_L, SWITCH_NG = 40.0, 0.13, 8
+SWITCH_PITCH = 5.0
+# Row A0 B90 C0 D90 D270 C180 B270 A180 as (drain, gate, source). Every switch
+# position, balun drain and output has its centroid at the middle of the row,
+# and the right half mirrors the left with p0 and p90 swapped for p180 and p270.
+SWITCH_ROW = [("da", "p0", "if_p"), ("da", "p90", "if_n"), ("db", "p0", "if_n"), ("db", "p90", "if_p"),
+              ("db", "p270", "if_p"), ("db", "p180", "if_n"), ("da", "p270", "if_n"), ("da", "p180", "if_p")]
+
+
 def draw_quad(layout):
     sheet = Sheet(layout, "quad")
+    row_width = SWITCH_PITCH * (len(SWITCH_ROW) - 1) + 4.38
+    dummy_width, gap = 1.32, 0.62
+    start, end = -dummy_width - gap - 0.6, row_width + dummy_width + gap + 0.6
+
+    # TRUNKS
+    # Drains and outputs run on Metal4 below the row, pulse lines on Metal3 above
+    # it. The trunks are paired (da db, if_p if_n, p0 p180, p90 p270) with a wide
+    # gap between pairs, so each couples to one neighbour and a pulse line's
+    # neighbour is quiet while it switches.
+    low = {"da": (-4.0, -3.0), "db": (-5.6, -4.6), "if_p": (-9.0, -8.0), "if_n": (-10.6, -9.6)}
+    high = {"p0": (6.2, 7.0), "p180": (7.6, 8.4), "p90": (10.6, 11.4), "p270": (12.0, 12.8)}
+    floor, ceiling = low["if_n"][0], high["p270"][1]
+    for net, (y1, y2) in low.items():
+        sheet.box("Metal4", start, y1, end, y2)
+        sheet.port(net, "Metal4", start, y1, start + 1.0, y2)
+    for net, (y1, y2) in high.items():
+        sheet.box("Metal3", start, y1, end, y2)
+        sheet.port(net, "Metal3", start, y1, start + 1.0, y2)
+
+    # SWITCHES
+    for slot, (drain, gate, source) in enumerate(SWITCH_ROW):
+        x = slot * SWITCH_PITCH
+        strips, finger, gate_y = mos(sheet, "nmos", x, 0, SWITCH_W, SWITCH_L, SWITCH_NG)
+        edges = strips[0] - 0.125, strips[-1] + 0.125
+        source_bar = (0.2, 1.1)
+        drain_bar = (finger - 1.1, finger - 0.2)
+        strap(sheet, strips[0::2], *source_bar, *edges)
+        strap(sheet, strips[1::2], *drain_bar, *edges)
+
+        # Every riser runs across all trunks to the far one, so each net sees the
+        # same crossings. The drain riser is on the outer side to mirror the halves.
+        outer, inner = (x + 0.8, x + 2.98) if slot < len(SWITCH_ROW) // 2 else (x + 2.98, x + 0.8)
+        for rx, net, bar in ((outer, drain, drain_bar), (inner, source, source_bar)):
+            sheet.via("Metal2", "Metal3", rx, bar[0], rx + 0.6, bar[1])
+            sheet.box("Metal3", rx, floor, rx + 0.6, bar[1])
+            sheet.via("Metal3", "Metal4", rx, low[net][0], rx + 0.6, low[net][1])
+
+        # gate bar up to its pulse line
+        gate_x = ((strips[0] + strips[1]) / 2 - 0.13, (strips[-2] + strips[-1]) / 2 + 0.13)
+        sheet.box("Metal2", gate_x[0], gate_y - 0.13, gate_x[1], gate_y + 0.13)
+        sheet.cuts("Via1", gate_x[0] + 0.05, gate_y - 0.095, gate_x[1] - 0.05, gate_y + 0.095, 0.19, 0.22)
+        middle = x + 2.19
+        sheet.box("Metal2", middle - 0.3, gate_y, middle + 0.3, ceiling)
+        sheet.via("Metal2", "Metal3", middle - 0.3, high[gate][0], middle + 0.3, high[gate][1])
+
+    # END DUMMIES
+    # A two-finger dummy at each end gives the outer switches the same
+    # neighbours as the inner ones. Its gate and diffusions go down to the tap.
+    for x in (-dummy_width - gap, row_width + gap):
+        strips, finger, gate_y = mos(sheet, "nmos", x, 0, 2 * SWITCH_W / SWITCH_NG, SWITCH_L, 2)
+        for sx in strips:
+            sheet.box("Metal1", sx - 0.08, -1.3, sx + 0.08, 0.0)
+        sheet.box("Metal1", strips[0] - 0.08, finger - 0.2, strips[0] + 0.23, gate_y + 0.13)
+
+    # SUBSTRATE TIE
+    tap = sheet.pcell("ptap1", w=f"{row_width + 2 * (dummy_width + gap + 0.3)}u", l="0.5u")
+    sheet.place(tap, -dummy_width - gap - 0.3, -1.6)
+    sheet.port("vss", "Metal1", -dummy_width - gap - 0.1, -1.48, -gap, -1.22)
     return sheet
 
 
