@@ -12,6 +12,11 @@ F_RF = 2.405e9
 F_IF = 5e6
 Z0 = 50.0
 
+# short bench: one 25 MHz IF cycle, 97 RF cycles, 48 LO cycles
+SHORT_WINDOW = 40e-9
+SHORT_F_RF = 2.425e9
+SHORT_F_IF = 25e6
+
 
 class MeasureError(Exception):
     pass
@@ -63,11 +68,11 @@ def phasor(time, value, frequency, t_end, window=WINDOW, points=POINTS):
     return scale * np.mean(samples * turn)
 
 
-def gain_db(record, t_end):
+def gain_db(record, t_end, f_rf=F_RF, f_if=F_IF, window=WINDOW):
     """RF pin to differential IF voltage conversion gain."""
     time = record["time"]
-    rf = phasor(time, record["v(rf_in)"], F_RF, t_end)
-    out = phasor(time, record["v(if_p)"] - record["v(if_n)"], F_IF, t_end)
+    rf = phasor(time, record["v(rf_in)"], f_rf, t_end, window)
+    out = phasor(time, record["v(if_p)"] - record["v(if_n)"], f_if, t_end, window)
     if abs(rf) == 0:
         raise MeasureError("no RF at the pin")
     return 20 * math.log10(abs(out) / abs(rf))
@@ -130,6 +135,12 @@ def conv(folder):
     print(f"s11_db = {s11_db(record, t_end):.3f}")
 
 
+def mix_short(folder):
+    record = read_wrdata(os.path.join(folder, "mix_short.dat"))
+    gain = gain_db(record, record["time"][-1], SHORT_F_RF, SHORT_F_IF, SHORT_WINDOW)
+    print(f"gain_db = {gain:.3f}")
+
+
 def top(folder):
     record = read_wrdata(os.path.join(folder, "top.dat"))
     print(f"conv_gain_db = {gain_db(record, record['time'][-1]):.3f}")
@@ -150,10 +161,12 @@ def p1db(folder, ends):
 
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py conv|top|p1db [window ends in s]")
+        raise MeasureError("usage: measure.py conv|mix_short|top|p1db [window ends in s]")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if argv[1] == "conv":
         conv(folder)
+    elif argv[1] == "mix_short":
+        mix_short(folder)
     elif argv[1] == "top":
         top(folder)
     elif argv[1] == "p1db":

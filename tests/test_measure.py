@@ -199,3 +199,58 @@ def test_bench_entry_without_record_exits_nonzero(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# SHORT BENCH
+def short_record(if_amplitude=0.05, rf_amplitude=0.02, t_end=60e-9):
+    rng = np.random.default_rng(11)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 5e-12, size=30000))))
+    time = time[time <= t_end + 5e-12]
+    baseband = if_amplitude * np.cos(2 * np.pi * measure.SHORT_F_IF * time + 0.4)
+    ripple = 0.03 * np.sin(2 * np.pi * 2.4e9 * time) + 0.02 * np.cos(2 * np.pi * 4.8e9 * time)
+    return {
+        "time": time,
+        "v(rf_in)": 0.3 + rf_amplitude * np.sin(2 * np.pi * measure.SHORT_F_RF * time)
+                    + 0.01 * np.sin(2 * np.pi * 1.2e9 * time),
+        "v(if_p)": 0.85 + 0.004 + baseband / 2 + ripple,
+        "v(if_n)": 0.85 - baseband / 2 + ripple,
+    }
+
+
+def run_short(folder):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+    return subprocess.run([sys.executable, script, "mix_short"], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def test_short_entry_prints_known_gain(tmp_path):
+    write_record(tmp_path / "mix_short.dat", short_record())
+    result = run_short(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(0.05 / 0.02), abs=0.01)
+
+
+def test_short_gain_follows_the_if_amplitude():
+    record = short_record(if_amplitude=0.1)
+    gain = measure.gain_db(record, 60e-9, measure.SHORT_F_RF, measure.SHORT_F_IF, measure.SHORT_WINDOW)
+    assert gain == pytest.approx(20 * math.log10(0.1 / 0.02), abs=0.01)
+
+
+def test_short_record_shorter_than_window_fails():
+    record = short_record(t_end=30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db(record, 30e-9, measure.SHORT_F_RF, measure.SHORT_F_IF, measure.SHORT_WINDOW)
+
+
+def test_short_entry_without_record_exits_nonzero(tmp_path):
+    result = run_short(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_short_entry_with_garbled_record_exits_nonzero(tmp_path):
+    (tmp_path / "mix_short.dat").write_text("time v(rf_in) v(if_p) v(if_n)\n0 0.3 0.85 0.85\n1e-9 0.3 nan? 0.85\n")
+    result = run_short(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
