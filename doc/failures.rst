@@ -51,3 +51,17 @@ d_cosim cannot be run twice
 Control-mode measures reject parameters
   ``meas`` in a ``.control`` block took neither ``par()`` nor ``{vdd/2}``. The
   benches compute such values as vectors and pass levels as variables.
+
+No overlap left at the fast_hot hand-off
+  The pulses crossed just above the gate-referred switch threshold, and near
+  the top of the rising edge each millivolt of threshold cost about 0.3 ps.
+  At fast_hot the p0 to p90 hand-off had no overlap left there (``conv``), and
+  the ``lo_pulse`` bench, which takes the higher of the da and db thresholds,
+  found gaps of up to 2.6 ps at fs and 1.32 V and of 6.9 ps in 10 mismatch
+  samples at tt and 1.32 V. The NAND PMOS is now 12 um instead of 16 um, which
+  delays the pulse fall, and the driver PMOS 18 um instead of 16 um, which
+  steepens the rise through the threshold. The pulses now cross 75 to 93 mV
+  above the threshold and overlap there by 11.8 to 27.8 ps over tt, ss, ff, sf
+  and fs at 1.08 and 1.32 V, and by at least 6.0 ps in 10 mismatch samples
+  at each of these cases (``lo_pulse``). The fast_hot gain fell by 0.05 dB to
+  14.52 dB (``conv``) and the supply current rose by 0.01 mA (``idd``).
