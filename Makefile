@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD   := build
 PYTHON  := build/venv/bin/python
 
-.PHONY: setup rtl layout top check measure-tests signoff pending clean
+.PHONY: setup rtl layout top check measure-tests signoff pending crossings comparator layout-png clean
 
 # SET-UP
 setup:
@@ -21,10 +21,30 @@ $(BUILD)/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 layout:
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $${PYTHON_EXE:-python3} layout/draw_core.py $(BUILD)/layout
 
+# pictures of the drawn cells for the documents
+layout-png: layout
+	klayout -zz -r layout/render_core.py
+
 # MAIN JOB
 # The whole macro at typical: reset, trim search, then the conversion gain.
 top: rtl
 	signoff sim signoff/spire_mix.toml top --corner tt
+
+# RECORDS OUTSIDE CI
+# Each block's shortest bench at the crossed corners of the specification's
+# ranges, one folder a corner; doc/crossings.rst keeps the figures.
+CROSSED := slow_cold fast_hot_low ff_wcs ss_bcs sf fs
+CROSSING_BENCHES := headroom mix_short dac comparator lo_pulse startup
+
+crossings: rtl layout
+	@for corner in $(CROSSED); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out $(BUILD)/crossings/$$corner || exit 1; \
+	done
+
+# comparator offset sigma, 20 mismatch samples at each corner
+comparator:
+	signoff sim signoff/spire_mix.toml comparator --corner tt,slow_cold,fast_hot --out $(BUILD)/comparator
 
 # TESTS
 measure-tests:

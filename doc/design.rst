@@ -10,39 +10,59 @@ Signal path
 -----------
 
 The RF pin drives node x through a 10 pF cap_cmim DC block. Node x is the
-source of the CG device (40 fingers of 2.25/0.13 um, 2.1 mA) and its NMOS sink,
-and it drives the CS gate (40 fingers of 2.75/0.13 um, 2.0 mA) through a 2 pF
-coupling capacitor. PMOS bleed sources (22 fingers of 3/0.3 um) take about
-1.1 mA from each drain, so each switch path carries about 0.9 mA.
+source of the CG device (64 fingers of 2.25/0.13 um, 1.6 mA) and its NMOS sink
+(32 fingers of 6/0.13 um), and it drives the CS gate (40 fingers of
+2.75/0.13 um, 2.0 mA) through a 2 pF coupling capacitor. PMOS bleed sources of
+3/0.3 um fingers take 0.7 mA from da (14 fingers) and 1.1 mA from db
+(22 fingers), so each switch path carries about 0.9 mA.
 
-- The input node carries about 455 fF, which limits S11 to about -11 dB at
-  every corner (``conv``).
-- The CS output resistance at L = 0.13 um is about 500 ohm, so the drain
-  currents differ by a factor of 1.07 to 1.17 over corners. The DC currents in
-  the two switch paths differ more at slow_cold (0.90 and 0.65 mA), because the
-  CS current falls with its drain voltage. The difference is commutated at
-  2.4 GHz and shows as differential ripple at the IF nodes (about 4 mV peak to
-  peak at tt under mismatch, before the preamp).
+- The input node carries about 0.78 pF at slow_cold (0.12 pF of it wiring on
+  the drawn balun), which holds S11 near -11 dB at every corner.
+- The CS output resistance at L = 0.13 um is about 500 ohm, so the two switch
+  currents differ over corners (0.90 and 0.65 mA at slow_cold). The difference
+  is commutated at 2.4 GHz and shows as differential ripple at the IF nodes.
 
-Each of the eight quad switches is 40/0.13 um in 8 fingers. At slow_cold its
-Vgs - Vth is 0.14 to 0.17 V at the operating point and the CG keeps 14 mV of
-Vds - Vdsat (``conv``). The IF load is 300 ohm of rppd a side with 1.5 pF to
-vdd and a 1 pF bridge, which leaves the 5 MHz output flat and filters 2.4 and
-4.8 GHz.
+Each of the eight quad switches is 40/0.13 um in 8 fingers, and the IF load is
+two series rppd halves of 150 ohm a side with 1.5 pF to vdd and a 1 pF bridge,
+which leaves the 5 MHz output flat and filters 2.4 and 4.8 GHz.
+
+Headroom
+--------
+
+The tallest stack is switch, CG and sink at slow_cold. The switch gate is at
+vdd, so da sits one switch Vgs below it (0.38 V), and the CG and the sink share
+what is left above ground. A 90 um CG at 2 mA had a Vdsat of 0.19 V and left
+12 mV at the operating point, less than the 48 mV that da falls at each LO
+hand-off. The CG now runs at 1.6 mA in 64 fingers with a Vdsat near 0.14 V, and
+the CG source is placed about 20 mV above the sink's Vdsat.
+
+The balun and quad devices are renumbered in their extracted netlists, so the
+benches read each margin from node voltages against the Vdsat of the bias
+replica at the same density (the CG and sink replicas, the CS diode and the
+bleed reference), and the switch threshold from a sense copy of an on switch in
+the fixture, held at that switch's terminal voltages by ideal sensing. The
+``headroom`` bench prints them, with the CG margin at the lowest da of four LO
+cycles. At slow_cold and 1.08 V the CG keeps 57 mV at the operating point and
+32 mV at the dip on the extracted core (9.7 mV on the schematic, where da
+carries less capacitance), and the sink keeps 23 mV. Rows ``cg_margin_at_dip``
+and ``sink_margin`` hold them at every corner at 1.08 and 1.32 V. The sink's
+own dip is not read on the extracted core, because x is an inner net of the
+balun. On the schematic it was 3 mV below its operating point.
 
 LO pulses
 ---------
 
 Each phase is a NAND2 followed by one inverter that drives its two switch
-gates. A switch carrying 0.9 mA conducts only when its gate is above
-v(da) + Vth, so the hand-off rule is set against that gate-referred threshold
-(0.91 V at slow_cold, 1.02 V at tt, 1.13 V at fast_hot). A strong NAND
-pull-down gives an early rising edge and a weak driver NMOS a late falling edge,
-so adjacent pulses cross at or just above that threshold. The plan's rule that
-pulses must not overlap at mid-swing was dropped, because a switch is off at
-mid-swing anyway. ``conv`` prints the gap at the threshold (-8.5 ps at
-slow_cold, -1.6 ps at tt and -0.1 ps at fast_hot, where a negative gap is an
-overlap) and at mid-swing.
+gates. A switch carrying 0.9 mA conducts only when its gate is above its
+source plus Vth, the gate-referred threshold (0.91 to 0.94 V at slow_cold,
+1.02 V at tt, 1.14 V at fast_hot, the higher of the da and db sides). A strong
+NAND pull-down gives an early rising edge, a weak driver NMOS and a slower NAND
+PMOS a late falling edge, so adjacent pulses cross 75 to 93 mV above that
+threshold. The plan's rule that pulses must not overlap at mid-swing was
+dropped, because a switch is off at mid-swing anyway. The ``lo_pulse`` bench
+prints the worst overlap of the four hand-offs at the threshold. It is 11.8 to
+27.8 ps at every corner at 1.08 and 1.32 V and at sf and fs, and at least
+6.0 ps in 10 mismatch samples a case (row ``pulse_overlap``, at least 3 ps).
 
 Offset trim
 -----------
@@ -63,16 +83,24 @@ With ``enable`` asserted before the rising edge at 5 ns, ``done`` rises at
 The preamp pair is 200/1.5 um with a 100 uA tail of five 4/0.5 um units, the
 same device as the ``npre`` reference. Its gain is 5 to 6 at 5 MHz, not the
 plan's 10, because the pair has little Vds at the fast_hot common mode. The
-comparator's input-referred offset sigma is still 0.31 to 0.47 mV against the
-0.83 mV allowed (block bench, 20 mismatched copies a corner). The preamp passes
-2.4 GHz with a gain of about 2.3, so IF ripple reaches the latch. In CI the whole
-trim loop left at most 1.53 mV in 20 mismatch samples at tt, and at most 0.87
-and 1.40 mV in 10 samples each at slow_cold and fast_hot (``trim``).
+preamp passes 2.4 GHz with a gain of about 2.3, so IF ripple reaches the latch.
+
+The comparator's input-referred offset sigma must stay under the 0.83 mV that
+the offset budget allows. The ``comparator`` bench finds the offset of preamp
+and StrongARM by bisection on the differential input, fed through 300 ohm and
+2 pF like an IF node, and row ``comparator_offset_sigma`` holds 20 mismatch
+samples at tt. ``make comparator`` runs 20 samples at each corner.
+
+The ``dac`` bench steps the held code through all 64 values as static operating
+points with the signal path biased. It prints the LSB (1.82 mV at tt), the
+worst DNL (row ``dac_dnl``) and the margin of a bit-5 cell at codes 0 and 63.
 
 Every current comes from ``iref`` through mirrors, and no block has a
-feedback amplifier or a self-biased loop, so there is no stability or start-up
-case to show. A 200 ns supply ramp of bias and balun settled to the same
-operating point as ``.op`` in the block bench.
+feedback amplifier or a self-biased loop, so there is no stability case to
+show. The ``startup`` bench ramps the supply and iref from zero in 100 ns and
+compares every bias and signal-path node 600 ns later with the operating point
+at full supply (row ``startup_settled``, within 1 mV). The CS gate feed
+(21 kohm into 2 pF) is the slowest node.
 
 Simulation settings
 -------------------

@@ -65,3 +65,25 @@ No overlap left at the fast_hot hand-off
   and fs at 1.08 and 1.32 V, and by at least 6.0 ps in 10 mismatch samples
   at each of these cases (``lo_pulse``). The fast_hot gain fell by 0.05 dB to
   14.52 dB (``conv``) and the supply current rose by 0.01 mA (``idd``).
+
+CG in triode at the hand-off dip
+  At slow_cold the CG kept 12 mV of Vds - Vdsat at the operating point, but da
+  fell by 48 mV at every LO hand-off, so the CG left saturation for part of each
+  one (-35 mV at the dip, schematic). The CG had 90 um at 2 mA and a Vdsat of
+  0.19 V. It now has 64 fingers (144 um) at 1.6 mA, the sink 32 fingers, and the
+  da bleed 14 fingers, so each switch path still carries 0.9 mA. The CG source
+  is set 20 mV lower by a shorter drop resistor. The CG keeps 9.7 mV at the dip
+  on the schematic and 32 mV on the extracted core at slow_cold, and the sink
+  23 mV at its operating point (``headroom``). S11 and gain moved by less than
+  0.3 dB.
+
+Bias replica of the CG at another finger width
+  The first CG replica for the new size was one 4.22 um finger at the CG's
+  current density, against 2.25 um fingers in the CG. Narrow-width effects put
+  its Vgs 16 mV away from the CG's, so the sink margin read from the replica was
+  wrong by that much. The replicas are now two 2.25 um fingers.
+
+Single 10 pF MIM over the area limit
+  One 81.6 um square cap_cmim fails the kit's rule MIM.g (at most 5,625 um2 a
+  device). The DC block is drawn as two 81.6 x 40.8 um halves in parallel, which
+  LVS merges to the schematic's single device.
