@@ -16,14 +16,16 @@ xpre vdd vss if_p if_n pre_p pre_n npre preamp
 xlatch vdd vss pre_p pre_n trim_clk comp strongarm
 
 * ESTIMATED WIRE LOADS
+* Routes between cells. The drawn balun, quad and IF load carry their own wiring
+* in their extractions, so only the runs from one cell to the next are here.
 * Balun drains to quad sources, about 60 um of Metal2 each
 xw_da da vss cparasitic c=12f
 xw_db db vss cparasitic c=12f
-* Pulse lines to both switch gates, about 100 um each
-xw_p0 p0 vss cparasitic c=20f
-xw_p90 p90 vss cparasitic c=20f
-xw_p180 p180 vss cparasitic c=20f
-xw_p270 p270 vss cparasitic c=20f
+* Pulse generator outputs to the quad's pulse trunks, about 50 um each
+xw_p0 p0 vss cparasitic c=10f
+xw_p90 p90 vss cparasitic c=10f
+xw_p180 p180 vss cparasitic c=10f
+xw_p270 p270 vss cparasitic c=10f
 * Outputs to loads, DAC and preamp
 xw_ifp if_p vss cparasitic c=20f
 xw_ifn if_n vss cparasitic c=20f
