@@ -17,5 +17,6 @@ build/venv/bin/python -m pip install -q --disable-pip-version-check numpy pytest
 for tool in ngspice iverilog signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
+"${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null || { echo "setup: no klayout module for the layout script" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice has no ivlng.so for d_cosim" >&2; exit 1; }
