@@ -27,7 +27,7 @@ layout-png: layout
 
 # MAIN JOB
 # The whole macro at typical: reset, trim search, then the conversion gain.
-top: rtl
+top: rtl layout
 	signoff sim signoff/spire_mix.toml top --corner tt
 
 # RECORDS OUTSIDE CI

@@ -16,8 +16,10 @@ source of the CG device (64 fingers of 2.25/0.13 um, 1.6 mA) and its NMOS sink
 3/0.3 um fingers take 0.7 mA from da (14 fingers) and 1.1 mA from db
 (22 fingers), so each switch path carries about 0.9 mA.
 
-- The input node carries about 0.78 pF at slow_cold (0.12 pF of it wiring on
-  the drawn balun), which holds S11 near -11 dB at every corner.
+- The input admittance at slow_cold is about 22 mS in parallel with 0.78 pF
+  on the schematic, and the drawn balun adds about 0.09 pF of wiring to node x.
+  S11 is -10.6 dB at every corner on the extracted core (``conv``) and
+  -12.3 dB on the schematic at tt (``balun_match``).
 - The CS output resistance at L = 0.13 um is about 500 ohm, so the two switch
   currents differ over corners (0.90 and 0.65 mA at slow_cold). The difference
   is commutated at 2.4 GHz and shows as differential ripple at the IF nodes.
@@ -117,3 +119,23 @@ sidebands, F_dsb = (pi^2/8) x (total output noise / output noise of the source
 resistor). Flicker noise and the noise of the switches while they change state
 are not counted. The rppd loads do make noise in ``.noise`` (checked on a
 single resistor).
+
+CI time
+-------
+
+The plan aimed CI at 30 minutes on 8 cores. With the balun, quad and IF load
+extracted, the run of ``.ci/run`` took 48 minutes, and the macro's ``spec``
+check used about 350 CPU-minutes. The extracted balun and quad carry one
+device a finger (236 MOS instead of 13), and a ``trim`` run grew from about
+4.5 minutes to 5 to 6.6 minutes. The 40 ``trim`` runs are two thirds of the
+CPU time. Three attempts to shorten them were made on one extracted run:
+
+- A larger time step (``tran 50p`` and ``100p`` in place of ``20p``) changed
+  nothing, because the breakpoints of the LO and clock edges set the steps.
+- KLU in place of the default sparse solver gave the same time to within 1%.
+- ``trtol = 20`` cut a 25 ns ``conv`` window by 24%, but moved the minimum of
+  da by 2.7 mV and the IF common mode by 0.1 mV, so it was not adopted.
+
+The sample counts of the offset rows were not cut, because that would ease a
+gate. The CI time stays listed in ``signoff/pending`` with its figure.
+

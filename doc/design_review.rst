@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed against the specification by hand calculation before any
-design work, and a second reading added two cases. Each row below is a fault
+design work, and a second reading added two cases. A review of the first
+landed circuit added cases 11 to 14. Each row below is a fault
 that was shown with a concrete failing case. The plan was fixed, and the last
 column names the test or run that covers the case, with its figure once the run
-exists. Figures come from the schematic at the named corner unless the row says
-otherwise.
+exists. Figures come from one run of ``.ci/run`` with the balun, quad and IF
+load extracted and the other blocks as schematics, at the named corner, unless
+the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -36,17 +38,17 @@ otherwise.
      - A 10 pF cap_cmim DC block at ``rf_in`` with its bottom plate on the pin
        side, counted in S11.
      - ``conv`` with a 50 ohm source that has a DC path, at every corner:
-       S11 -11.08 to -11.21 dB, gain 14.72 to 15.70 dB. ``idd`` at tt:
-       6.03 mA.
+       S11 -10.56 to -10.60 dB, gain 14.03 to 15.37 dB. ``idd`` at tt:
+       5.68 mA.
    * - 3
      - high
      - Each switch carried the whole 2 mA of its balun device, which does not
        fit the headroom at slow_cold or the LO drive budget.
      - PMOS bleed sources at both balun drains. See also case 10, which set
        the split.
-     - ``conv`` at slow_cold prints Vds - Vdsat of 27 mV (sink), 14 mV (CG),
-       243 mV (CS) and 382 mV (bleed), and switch Vgs - Vth of 144 to 174 mV.
-       ``p1db`` at slow_cold: -11.9 dBm.
+     - ``conv`` and ``headroom`` at slow_cold print Vds - Vdsat of 23 mV
+       (sink), 57 mV (CG), 242 mV (CS) and 382 to 410 mV (bleed), and switch
+       Vgs - Vth of 144 to 174 mV. ``p1db`` at slow_cold: -12.26 dBm.
    * - 4
      - high
      - The IF common mode was 0.60 to 0.71 V at slow_cold, outside both the
@@ -54,9 +56,9 @@ otherwise.
      - R, the bleed and the DAC unit are chosen together for an IF common mode
        of 0.76 to 0.88 V at slow_cold. NMOS preamp pair with a low-Vdsat tail.
      - ``trim`` prints the IF common mode and the margins. At slow_cold under
-       mismatch (10 samples) the common mode was 0.81 to 0.91 V, above the
+       mismatch (10 samples) the common mode was 0.80 to 0.89 V, above the
        planned 0.88 V in some samples, where the DAC cells still kept at least
-       32 mV of Vds - Vdsat. Every sample trimmed to 0.87 mV or less there.
+       48 mV of Vds - Vdsat. Every sample trimmed to 1.14 mV or less there.
    * - 5
      - high
      - The StrongARM and the SAR both acted on the rising edge, so the SAR
@@ -65,8 +67,8 @@ otherwise.
      - The StrongARM resets while ``trim_clk`` is high and evaluates on the
        falling edge. The SAR samples on the rising edge and takes no decision
        on the first edge that sees ``enable``.
-     - ``trim`` (20 samples at tt, every one trimmed to 1.53 mV or less, with
-       ``done`` at 125.2 ns) and ``top`` at every corner (14.77 to 15.60 dB
+     - ``trim`` (20 samples at tt, every one trimmed to 1.51 mV or less, with
+       ``done`` at 125.2 ns) and ``top`` at every corner (14.03 to 15.25 dB
        after the macro's own trim). ``sar_reset`` and its planted fault.
    * - 6
      - medium
@@ -74,9 +76,9 @@ otherwise.
        hand-off, and the drain node slewed by about 15 mV/ps.
      - Adjacent pulses cross at or above the switch threshold and stay
        non-overlapping at mid-swing.
-     - ``conv`` prints the gap at the gate-referred switch threshold: -8.5 ps
-       at slow_cold, -1.6 ps at tt and -0.1 ps at fast_hot, all overlaps, so a
-       drain is never left open. The plan's mid-swing rule was wrong for this
+     - ``conv`` prints the gap at the gate-referred switch threshold of da:
+       -30.1 ps at slow_cold, -16.5 ps at tt and -8.8 ps at fast_hot, all
+       overlaps, so a drain is never left open. See case 12 for the margin. The plan's mid-swing rule was wrong for this
        topology and was dropped (see the design notes).
    * - 7
      - medium
@@ -84,14 +86,15 @@ otherwise.
        exactly 24, so every decision sees the same ripple phase.
      - Superseded by case 9. Ripple is budgeted at its peak and filtered by
        the IF load and the preamp.
-     - ``trim``: 20 samples at tt, worst 1.53 mV after trim.
+     - ``trim``: 20 samples at tt, worst 1.51 mV after trim.
    * - 8
      - medium
      - The CPU plan did not close (p1db with five windows took 35 to 41 min).
      - At most three windows in ``p1db``, ``trim`` stops shortly after
        ``done``, no run over 15 min of CPU.
-     - The whole CI run took 26 minutes on 8 cores, with ``p1db`` the longest
-       single run at about 10 minutes of CPU. Recorded in the README.
+     - With the core extracted the whole CI run took 48 minutes on 8 cores,
+       and ``p1db`` is the longest single run at about 18 minutes, over the
+       plan's 15 (case 14). Recorded in the README.
    * - 9
      - high
      - A fixed half-LSB cell that is on during the search and after it only
@@ -102,11 +105,14 @@ otherwise.
        and to ``if_p`` once ``done`` (or the override) is asserted, so the held
        output moves up by half an LSB and the residual lies in -1 to +1 mV.
        The comparator's total input-referred sigma is held to 0.83 mV.
-     - ``trim``: 20 samples at tt, worst residual 1.53 mV. Row
+     - ``trim``: 20 samples at tt, worst residual 1.51 mV. Row
        ``trim_residual`` holds every sample within 2 mV at slow_cold and
-       fast_hot (worst 0.87 and 1.40 mV in 10 samples each). The comparator's offset sigma was 0.31 to 0.47 mV in its block
-       bench. The SAR's decision rule was first checked with an ideal loop in
-       d_cosim (offsets of -13.7 and +42.1 mV ended at -0.2 and -0.4 mV).
+       fast_hot (worst 1.14 and 1.99 mV in 10 samples each, the latter close
+       to the limit). Row
+       ``comparator_offset_sigma`` holds the comparator's offset sigma under
+       0.83 mV at tt (``comparator``, 20 samples). The SAR's decision rule
+       around an ideal loop is left to the SAR testbench, which is not built
+       yet.
    * - 10
      - high
      - With 0.3 to 0.5 mA in each switch, the 0.5 mA peak RF current of each
@@ -114,6 +120,60 @@ otherwise.
        alone costs about 1.3 dB of gain.
      - The bleed carries about 1.1 mA of each 2 mA, so each switch path carries
        about 0.9 mA, and the load is near 300 ohm to keep the IF common mode.
-     - ``p1db`` at every corner: -10.5 to -11.9 dBm, and 0.045 to 0.056 dB
+     - ``p1db`` at every corner: -10.91 to -12.26 dBm, and 0.055 to 0.078 dB
        of gain change at -22 dBm. Row ``gain_change_at_22dbm`` holds that change
        within 0.5 dB.
+   * - 11
+     - high
+     - At slow_cold the CG kept 11.8 mV of Vds - Vdsat and the sink 28.8 mV at
+       the operating point, but da fell from 0.379 to 0.331 V at each LO
+       hand-off, so the CG left saturation for part of every one, before
+       layout capacitance and mismatch.
+     - The CG runs at 1.6 mA in 64 fingers (Vdsat near 0.14 V), the sink in 32
+       fingers and the da bleed in 14, so each switch path still carries
+       0.9 mA. The CG source is placed 20 mV lower. Margins are read from node
+       voltages against bias replicas, so they hold on the extracted core.
+     - ``headroom`` at every corner at 1.08 and 1.32 V (rows
+       ``cg_margin_at_dip``, at least 5 mV, and ``sink_margin``, at least
+       10 mV): CG 37.0 mV at the dip and sink 22.9 mV at slow_cold, lowest
+       sink 13.8 mV at tt and 1.08 V, extracted core, CI run. ``conv`` prints
+       the CG and CS margins at the minimum of da and db. Crossings down to
+       12.7 mV (sink, fs at 1.08 V) in ``doc/crossings.rst``.
+   * - 12
+     - medium
+     - The gap at the gate-referred switch threshold was -8.5 ps at slow_cold,
+       -1.5 ps at tt and 0.0 ps at fast_hot, so no overlap was left at
+       fast_hot, and sf, fs, ff at 1.08 V and the pulse generator's mismatch
+       move the crossing level further.
+     - The NAND PMOS is narrower (12 um) and the driver PMOS wider (18 um), so
+       adjacent pulses cross 75 to 93 mV above the higher of the da and db
+       thresholds.
+     - ``lo_pulse`` (row ``pulse_overlap``, at least 3 ps, 10 mismatch
+       samples at tt at 1.08 and 1.32 V): worst 7.4 ps, extracted core, CI
+       run. Without mismatch 13.4 to 23.0 ps at every crossing
+       (``doc/crossings.rst``).
+   * - 13
+     - medium
+     - The design notes cited a comparator block bench, a supply-ramp run of
+       bias and balun, and an ideal-loop check of the SAR, and none of them was
+       in the project.
+     - The comparator and start-up runs are now benches with rows. The
+       ideal-loop figure was removed; the SAR testbench around the
+       real-number model is to cover the decision rule and is listed as not
+       built.
+     - ``comparator`` (row ``comparator_offset_sigma``, at most 0.83 mV):
+       0.56 mV at tt in CI; ``make comparator`` gave 0.49 mV at slow_cold and
+       0.77 mV at fast_hot (20 samples each, schematic). ``startup`` (row
+       ``startup_settled``, at most 1 mV): 0.113 mV worst, at slow_cold.
+   * - 14
+     - medium
+     - With extracted netlists and three more configurations, CI must still
+       end within 30 minutes on 8 cores, and the trim runs were most of its
+       CPU time.
+     - Not met. The extracted balun and quad carry one device a finger, and
+       a trim run went from about 4.5 to 5 to 6.6 minutes. Three attempts
+       are recorded in the design notes.
+     - The ``.ci/run`` of this state: 48 minutes on 8 cores, 350 CPU-minutes
+       in the macro's ``spec`` check (``trim`` 229, ``p1db`` 53, ``top`` 36).
+       Listed in ``signoff/pending`` as ``ci_time``.
+

@@ -14,41 +14,68 @@ SystemVerilog SAR trim the baseband offset at enable.
              |                                   |
           [bias] --- ncg nsink ncs pbleed pdac npre
              |                              [lo_pulse]  NAND2 + driver x4 -> p0 p90 p180 p270 (25%)
- rf_in -||-[balun]-- da (CG drain) --+           |
-  DC block  bleed    db (CS drain) --+------[quad]  (p0||p180 and p90||p270 pairs)
+ rf_in -||-[balun]*- da (CG drain) --+           |
+  DC block  bleed    db (CS drain) --+------[quad]*  (p0||p180 and p90||p270 pairs)
                                              |    |
-                            [trim_dac] ---> if_p  if_n <--- [if_load] rppd || cap_cmim
+                            [trim_dac] ---> if_p  if_n <--- [if_load]* rppd || cap_cmim
                               ^ code[5:0], settle |
                               |           [preamp] -> [strongarm] -> comp
                           [trim_sar] (SystemVerilog) <- comp, trim_clk, enable, rst_n, override
+
+ * drawn by layout/draw_core.py and simulated from its extraction (capacitance only)
 ```
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/spire_mix.toml` (the
-run that `make check` and CI make) on the schematic with estimated wire loads.
-No block is drawn yet, so none is from an extracted layout, and the
-real-number model does not exist yet. Corners are tt (1.2 V, 27 C), slow_cold
-(ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+Every figure below comes from one run of `.ci/run` in a fresh clone (which
+runs `signoff run` on every configuration in `signoff/`). In the macro's
+configuration the balun, quad and IF load are simulated from their extracted
+layouts and the other blocks from their schematics with estimated wire loads
+between cells ("extracted core" below). The real-number model does not exist
+yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 70 C).
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| conversion gain, RF pin to differential baseband | at least 6 dB | 15.40 dB | 15.70 dB | 14.72 dB | `conv`, schematic |
-| S11 at 2.405 GHz | at most -7 dB | -11.16 dB | -11.08 dB | -11.21 dB | `conv`, schematic |
-| input 1 dB compression | at least -22 dBm | -11.09 dBm | -11.92 dBm | -10.51 dBm | `p1db`, schematic |
-| gain change at -22 dBm (project row) | at most 0.5 dB | 0.049 dB | 0.056 dB | 0.045 dB | `p1db`, schematic |
-| supply current | at most 7 mA | 6.03 mA | | | `idd`, schematic, iref included |
-| offset after trim, worst sample | at most 5 mV | 1.53 mV (20 samples) | | | `trim`, schematic |
-| offset after trim, worst sample (project row) | at most 2 mV | | 0.87 mV (10 samples) | 1.40 mV (10 samples) | `trim`, schematic |
-| offset before trim, same samples as at tt | reported | 0.23 to 6.41 mV | | | `trim`, schematic |
-| whole macro after its own trim (whole_circuit_tt, whole_circuit) | at least 6 dB | 15.41 dB | 15.60 dB | 14.77 dB | `top`, schematic |
-| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 11.08 dB | 10.62 dB | 10.97 dB | `nf`, schematic |
+| conversion gain, RF pin to differential baseband | at least 6 dB | 14.78 dB | 15.37 dB | 14.03 dB | `conv`, extracted core |
+| S11 at 2.405 GHz | at most -7 dB | -10.60 dB | -10.59 dB | -10.56 dB | `conv`, extracted core |
+| input 1 dB compression | at least -22 dBm | -11.25 dBm | -12.26 dBm | -10.91 dBm | `p1db`, extracted core |
+| gain change at -22 dBm (project row) | at most 0.5 dB | 0.063 dB | 0.078 dB | 0.055 dB | `p1db`, extracted core |
+| supply current | at most 7 mA | 5.68 mA | | | `idd`, extracted core, iref included |
+| offset after trim, worst sample | at most 5 mV | 1.51 mV (20 samples) | | | `trim`, extracted core |
+| offset after trim, worst sample (project row) | at most 2 mV | | 1.14 mV (10 samples) | 1.99 mV (10 samples) | `trim`, extracted core |
+| offset before trim, same samples as at tt | reported | 0.10 to 3.23 mV | | | `trim`, extracted core |
+| whole macro after its own trim (whole_circuit_tt, whole_circuit) | at least 6 dB | 14.75 dB | 15.25 dB | 14.03 dB | `top`, extracted core |
+| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 10.98 dB | 10.48 dB | 10.76 dB | `nf`, extracted core |
+| pulse overlap at the switch threshold, worst of 10 samples at 1.08 and 1.32 V (project row) | at least 3 ps | 7.4 ps | | | `lo_pulse`, extracted core |
+| CG margin at the hand-off dip, 1.08 and 1.32 V (project row) | at least 5 mV | 65.5 mV | 37.0 mV | 91.7 mV | `headroom`, extracted core |
+| sink margin, 1.08 and 1.32 V (project row) | at least 10 mV | 13.8 mV | 22.9 mV | 15.0 mV | `headroom`, extracted core |
+| trim DAC worst DNL (project row) | at most 0.5 LSB | 0.001 LSB | 0.008 LSB | 0.003 LSB | `dac`, extracted core |
+| comparator offset sigma (project row) | at most 0.83 mV | 0.56 mV (20 samples) | | | `comparator`, schematic |
+| start-up settling error (project row) | at most 1 mV | 0.007 mV | 0.113 mV | 0.004 mV | `startup`, extracted core |
 | unknown SAR outputs after reset | 0 | 0 | | | `sar_reset`, RTL in Icarus |
 | model agreement, SAR bench, SAR route and slack | | not built | | | listed in `signoff/pending` |
 
-The run took 26 minutes of wall time on 8 cores. The longest single runs are
-`p1db` (about 10 minutes of CPU for 900 ns) and `top` (about 7 minutes for
-350 ns). Each of the 40 `trim` runs takes about 4.5 minutes.
+The drawn blocks each pass their own configuration (`signoff/balun.toml`,
+`quad.toml`, `if_load.toml`) with zero DRC errors, an LVS match and one row at
+every corner on the extracted block, the other leaves as schematics:
+
+| block | row | limit | tt | slow_cold | fast_hot | area | wiring |
+|---|---|---|---|---|---|---|---|
+| balun | `balun_s11` (`balun_match`) | at most -7 dB | -10.83 dB | -10.78 dB | -10.82 dB | 16,740 um2 | 278 fF |
+| quad | `quad_gain` (`mix_short`) | at least 6 dB | 14.68 dB | 15.20 dB | 14.06 dB | 1,040 um2 | 115 fF |
+| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.86 dB | 15.37 dB | 14.24 dB | 6,473 um2 | 113 fF |
+
+The run of `.ci/run` took 48 minutes of wall time on 8 cores, against the
+project's aim of 30 (listed in `signoff/pending`). The macro's `spec` check
+took 46 minutes and about 350 CPU-minutes, of which the 40 `trim` runs took
+229 (5 to 6.6 minutes each), the three `p1db` runs 53 (about 18 minutes each)
+and the three `top` runs 36. On a 2-core machine the same run would take
+about three hours, over CI's limit.
+
+The crossed corners of the specification's ranges are recorded in
+`doc/crossings.rst` (`make crossings`, outside CI). The drawn cells are shown
+in `doc/balun.png`, `doc/quad.png` and `doc/if_load.png` (`make layout-png`).
 
 ## Running it
 
@@ -59,13 +86,14 @@ Two commands do all the set-up on a fresh machine and run the work:
 | the whole macro at typical (reset, trim search, then the conversion gain) | `make setup top` |
 | the tests (what CI runs) | `make setup check` |
 
-`make check` builds the SAR for d_cosim from `rtl/`, runs the measurement
-tests in `tests/`, runs `signoff run` on every configuration in `signoff/`,
-and prints `signoff/pending`. `.ci/run` calls exactly these two targets.
+`make check` builds the SAR for d_cosim from `rtl/`, draws the core into
+`build/layout/`, runs the measurement tests in `tests/`, runs `signoff run` on
+every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run`
+calls exactly these two targets.
 
 The benches need the machine's EDA image: ngspice 45 with d_cosim and Icarus
 Verilog's `ivlng.so`, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`,
-and `signoff`. `make setup` installs the rest (make, Python venv with numpy
+KLayout's Python module (`$PYTHON_EXE`), and `signoff`. `make setup` installs the rest (make, Python venv with numpy
 and pytest) and stops if one of those is missing.
 
 `signoff` is the project's sign-off tool and the project needs it. Only
@@ -76,9 +104,10 @@ that failed is listed in `signoff/pending`, which CI prints.
 
 | folder | contents |
 |---|---|
-| `spice/` | one leaf subcircuit a file, and `spire_mix.sp`, which only wires the leaves and adds estimated wire loads |
+| `spice/` | one leaf subcircuit a file, and `spire_mix.sp`, which only wires the leaves and adds estimated wire loads between cells |
 | `rtl/` | `trim_sar.sv` and the d_cosim wrapper with one input and one output vector |
-| `benches/` | ngspice decks (`conv`, `p1db`, `idd`, `trim`, `top`, `nf`), the shared bench fixture, `measure.py` (direct DFT and P1dB extraction) and the SAR reset test |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `layout/` | `draw_core.py`, the klayout.db script that draws balun, quad and if_load from the kit's PCells (`make layout`, GDS in `build/layout/`), and `render_core.py` for their pictures |
+| `benches/` | ngspice decks (`conv`, `p1db`, `idd`, `trim`, `top`, `nf`, and the short `headroom`, `lo_pulse`, `dac`, `comparator`, `startup`, `mix_short`, `balun_match`), the shared bench fixture, `measure.py` (direct DFT and P1dB extraction), the SAR reset test and the crossed-corner configuration |
+| `signoff/` | the macro's configuration, one configuration a drawn block, the locked limits copies and the pending list |
 | `tests/` | tests of the measurement code, the RTL reset testbench, and planted faults |
-| `doc/` | design review table, design notes and design failures |
+| `doc/` | design review table, design notes, design failures, crossed corners and pictures of the drawn cells |
