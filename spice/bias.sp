@@ -54,8 +54,8 @@ xsrccg16 ncg pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u
 xcgdiode ncg ncg drop vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 * The drop puts the CG source about 0.2 V above vss. The triode NMOS part rises with
 * temperature and tracks the sink Vdsat, which rppd alone would not.
-* 7 um puts the sink about 20 mV above its Vdsat at slow_cold, the rest of the stack goes to the CG
-xdroppoly drop drop_mid vss rppd w=1u l=7u
+* 7.8 um puts the sink 25 to 35 mV above its Vdsat at slow_cold, so it holds under mismatch, and leaves the rest of the stack to the CG
+xdroppoly drop drop_mid vss rppd w=1u l=7.8u
 xdroptr drop_mid ncg vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * SINK GATE
