@@ -66,26 +66,26 @@ Results
      - sf
      - fs
    * - conversion gain, dB (``mix_short``)
-     - 14.91
+     - 14.89
      - 13.13
      - 15.33
      - 13.64
      - 14.43
      - 14.56
    * - CG margin at the dip, 1.08 V, mV (``headroom``)
-     - 37.0
-     - 91.7
-     - 94.2
-     - 42.6
-     - 53.1
-     - 80.6
+     - 28.6
+     - 85.3
+     - 85.8
+     - 36.0
+     - 45.5
+     - 73.1
    * - sink margin, 1.08 V, mV (``headroom``)
-     - 22.9
-     - 15.0
-     - 19.8
-     - 15.2
-     - 18.5
-     - 12.7
+     - 31.3
+     - 21.4
+     - 28.2
+     - 21.8
+     - 26.0
+     - 20.2
    * - IF common mode, V (``lo_pulse``, corner supply)
      - 0.858
      - 0.839
@@ -94,7 +94,7 @@ Results
      - 0.956
      - 0.935
    * - pulse overlap at the threshold, ps (``lo_pulse``)
-     - 23.0
+     - 22.9
      - 18.8
      - 13.4
      - 18.9
@@ -113,7 +113,7 @@ Results
      - 0.002
      - 0.004
      - 0.002
-     - 0.002
+     - 0.001
    * - bit-5 cell margin at code 0, mV (``dac``)
      - 18.1
      - 53.8
@@ -129,32 +129,60 @@ Results
      - 0.005
      - 0.005
    * - start-up settling error, mV (``startup``)
-     - 0.113
+     - 0.105
      - 0.001
-     - 0.025
+     - 0.016
      - 0.003
-     - 0.008
-     - 0.005
+     - 0.007
+     - 0.004
 
 Every row that these benches carry was met at every crossing. The closest
 cases are:
 
-- The sink margin at fs and 1.08 V (12.7 mV against the 10 mV of row
-  ``sink_margin``). The CG source tracks the NMOS, and a fast NMOS with a slow
-  PMOS takes the most from the sink.
 - The bit-5 DAC cell at slow_cold, code 0 (18 mV). All of the DAC current is
   then in ``if_n``, which sits highest.
 - The gain at fast_hot_low (13.1 dB), the lowest of all corners, because fast
   devices at low supply leave the switches the least gate drive. It is still
   7 dB above the specification's 6 dB.
+- The sink at fs and 1.08 V (20.2 mV). The CG source tracks the NMOS, and a
+  fast NMOS with a slow PMOS takes the most from the sink.
 
 Without mismatch the comparator took every decision of the bisection the right
 way at every crossing and ended within its 10 uV resolution of zero, so the
-latch and its clocking work at each. Its offset under mismatch at sf and fs is
-in the next section.
+latch and its clocking work at each.
 
-Comparator under mismatch at sf and fs
---------------------------------------
+Mismatch at sf and fs
+---------------------
 
-Not yet run at the crossings. ``comparator_offset_sigma`` is judged at tt in CI,
-and ``make comparator`` records the three sign-off corners.
+The two benches whose figures depend on the NMOS/PMOS ratio ran with 10
+mismatch samples at sf and fs, at 1.08 and 1.32 V (``signoff sim
+benches/crossings.toml comparator lo_pulse --corner sf,fs --samples 10 --at
+vdd=1.08,1.32``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sf 1.08 V
+     - sf 1.32 V
+     - fs 1.08 V
+     - fs 1.32 V
+   * - comparator offset sigma, mV (limit 0.83)
+     - 0.44
+     - 0.45
+     - 0.45
+     - 0.47
+   * - worst pulse overlap, ps (limit 3)
+     - 14.9
+     - 8.7
+     - 16.1
+     - 6.4
+   * - lowest sink margin read by ``lo_pulse``, mV
+     - 15.7
+     - 20.7
+     - 10.0
+     - 14.5
+
+The sink margin under mismatch is read from the bias replicas, which are one
+or two fingers wide (sigma 6.3 mV over the samples), so part of that spread is
+the replicas' own and not the 32-finger sink's.

@@ -72,10 +72,16 @@ CG in triode at the hand-off dip
   one (-35 mV at the dip, schematic). The CG had 90 um at 2 mA and a Vdsat of
   0.19 V. It now has 64 fingers (144 um) at 1.6 mA, the sink 32 fingers, and the
   da bleed 14 fingers, so each switch path still carries 0.9 mA. The CG source
-  is set 20 mV lower by a shorter drop resistor. The CG keeps 9.7 mV at the dip
-  on the schematic and 32 mV on the extracted core at slow_cold, and the sink
-  23 mV at its operating point (``headroom``). S11 and gain moved by less than
-  0.3 dB.
+  is set 10 mV lower by a shorter drop resistor. The layout capacitance on da
+  also shrinks the dip. S11 and gain moved by less than 0.6 dB.
+
+Sink margin under mismatch
+  With the CG source first set 20 mV lower, the sink kept 14 mV at tt and
+  1.08 V, and the sink replica read 3.6 mV in the worst of 10 mismatch samples
+  there (``lo_pulse`` at tt, extracted core). The drop resistor went from 7 to
+  7.8 um, which gives 10 mV back to the sink. The sink now keeps 21 mV at its
+  lowest corner and 11 mV in the worst sample, and the CG 28.6 mV at the dip
+  at slow_cold (``headroom`` and ``lo_pulse``, extracted core).
 
 Bias replica of the CG at another finger width
   The first CG replica for the new size was one 4.22 um finger at the CG's
