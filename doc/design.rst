@@ -36,7 +36,7 @@ vdd, so da sits one switch Vgs below it (0.38 V), and the CG and the sink share
 what is left above ground. A 90 um CG at 2 mA had a Vdsat of 0.19 V and left
 12 mV at the operating point, less than the 48 mV that da falls at each LO
 hand-off. The CG now runs at 1.6 mA in 64 fingers with a Vdsat near 0.14 V, and
-the CG source is placed about 20 mV above the sink's Vdsat.
+the CG source is placed about 30 mV above the sink's Vdsat at slow_cold.
 
 The balun and quad devices are renumbered in their extracted netlists, so the
 benches read each margin from node voltages against the Vdsat of the bias
@@ -44,12 +44,14 @@ replica at the same density (the CG and sink replicas, the CS diode and the
 bleed reference), and the switch threshold from a sense copy of an on switch in
 the fixture, held at that switch's terminal voltages by ideal sensing. The
 ``headroom`` bench prints them, with the CG margin at the lowest da of four LO
-cycles. At slow_cold and 1.08 V the CG keeps 57 mV at the operating point and
-32 mV at the dip on the extracted core (9.7 mV on the schematic, where da
-carries less capacitance), and the sink keeps 23 mV. Rows ``cg_margin_at_dip``
-and ``sink_margin`` hold them at every corner at 1.08 and 1.32 V. The sink's
-own dip is not read on the extracted core, because x is an inner net of the
-balun. On the schematic it was 3 mV below its operating point.
+cycles. At slow_cold and 1.08 V the CG keeps 28.6 mV at the dip on the
+extracted core (the layout capacitance on da makes the dip smaller than on the
+schematic), and the sink keeps 21 mV or more at every corner. Rows
+``cg_margin_at_dip`` and ``sink_margin`` hold them at every corner at 1.08 and
+1.32 V. The sink's own dip is not read on the extracted core, because x is an
+inner net of the balun. On the schematic it was 3 mV below its operating
+point. Under mismatch the sink replica reads 11 mV in the worst of 10 samples
+at tt and 1.08 V.
 
 LO pulses
 ---------
@@ -60,11 +62,12 @@ source plus Vth, the gate-referred threshold (0.91 to 0.94 V at slow_cold,
 1.02 V at tt, 1.14 V at fast_hot, the higher of the da and db sides). A strong
 NAND pull-down gives an early rising edge, a weak driver NMOS and a slower NAND
 PMOS a late falling edge, so adjacent pulses cross 75 to 93 mV above that
-threshold. The plan's rule that pulses must not overlap at mid-swing was
+threshold on the schematic. The plan's rule that pulses must not overlap at mid-swing was
 dropped, because a switch is off at mid-swing anyway. The ``lo_pulse`` bench
-prints the worst overlap of the four hand-offs at the threshold. It is 11.8 to
-27.8 ps at every corner at 1.08 and 1.32 V and at sf and fs, and at least
-6.0 ps in 10 mismatch samples a case (row ``pulse_overlap``, at least 3 ps).
+prints the worst overlap of the four hand-offs at the threshold. Without
+mismatch it is 13.4 to 22.9 ps at the sign-off and crossed corners, and the
+worst of 10 mismatch samples is 7.4 ps at tt and 6.4 ps at fs, both at 1.32 V
+(row ``pulse_overlap``, at least 3 ps, extracted core).
 
 Offset trim
 -----------

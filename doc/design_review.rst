@@ -38,7 +38,7 @@ the row says otherwise.
      - A 10 pF cap_cmim DC block at ``rf_in`` with its bottom plate on the pin
        side, counted in S11.
      - ``conv`` with a 50 ohm source that has a DC path, at every corner:
-       S11 -10.56 to -10.60 dB, gain 14.03 to 15.37 dB. ``idd`` at tt:
+       S11 -10.56 to -10.60 dB, gain 14.02 to 15.35 dB. ``idd`` at tt:
        5.68 mA.
    * - 3
      - high
@@ -46,9 +46,9 @@ the row says otherwise.
        fit the headroom at slow_cold or the LO drive budget.
      - PMOS bleed sources at both balun drains. See also case 10, which set
        the split.
-     - ``conv`` and ``headroom`` at slow_cold print Vds - Vdsat of 23 mV
-       (sink), 57 mV (CG), 242 mV (CS) and 382 to 410 mV (bleed), and switch
-       Vgs - Vth of 144 to 174 mV. ``p1db`` at slow_cold: -12.26 dBm.
+     - ``conv`` and ``headroom`` at slow_cold print Vds - Vdsat of 31 mV
+       (sink), 49 mV (CG), 242 mV (CS) and 382 to 410 mV (bleed), and switch
+       Vgs - Vth of 144 to 174 mV. ``p1db`` at slow_cold: -12.25 dBm.
    * - 4
      - high
      - The IF common mode was 0.60 to 0.71 V at slow_cold, outside both the
@@ -68,7 +68,7 @@ the row says otherwise.
        falling edge. The SAR samples on the rising edge and takes no decision
        on the first edge that sees ``enable``.
      - ``trim`` (20 samples at tt, every one trimmed to 1.51 mV or less, with
-       ``done`` at 125.2 ns) and ``top`` at every corner (14.03 to 15.25 dB
+       ``done`` at 125.2 ns) and ``top`` at every corner (14.03 to 15.24 dB
        after the macro's own trim). ``sar_reset`` and its planted fault.
    * - 6
      - medium
@@ -120,7 +120,7 @@ the row says otherwise.
        alone costs about 1.3 dB of gain.
      - The bleed carries about 1.1 mA of each 2 mA, so each switch path carries
        about 0.9 mA, and the load is near 300 ohm to keep the IF common mode.
-     - ``p1db`` at every corner: -10.91 to -12.26 dBm, and 0.055 to 0.078 dB
+     - ``p1db`` at every corner: -10.92 to -12.25 dBm, and 0.055 to 0.078 dB
        of gain change at -22 dBm. Row ``gain_change_at_22dbm`` holds that change
        within 0.5 dB.
    * - 11
@@ -131,14 +131,15 @@ the row says otherwise.
        layout capacitance and mismatch.
      - The CG runs at 1.6 mA in 64 fingers (Vdsat near 0.14 V), the sink in 32
        fingers and the da bleed in 14, so each switch path still carries
-       0.9 mA. The CG source is placed 20 mV lower. Margins are read from node
+       0.9 mA. The CG source is placed 10 mV lower. Margins are read from node
        voltages against bias replicas, so they hold on the extracted core.
      - ``headroom`` at every corner at 1.08 and 1.32 V (rows
        ``cg_margin_at_dip``, at least 5 mV, and ``sink_margin``, at least
-       10 mV): CG 37.0 mV at the dip and sink 22.9 mV at slow_cold, lowest
-       sink 13.8 mV at tt and 1.08 V, extracted core, CI run. ``conv`` prints
+       10 mV): CG 28.6 mV at the dip and sink 31.3 mV at slow_cold, lowest
+       sink 21.3 mV at tt and 1.08 V, extracted core, CI run. ``conv`` prints
        the CG and CS margins at the minimum of da and db. Crossings down to
-       12.7 mV (sink, fs at 1.08 V) in ``doc/crossings.rst``.
+       20.2 mV (sink, fs at 1.08 V) without mismatch and 10.0 mV in the worst
+       of 10 samples there (``doc/crossings.rst``).
    * - 12
      - medium
      - The gap at the gate-referred switch threshold was -8.5 ps at slow_cold,
@@ -150,8 +151,8 @@ the row says otherwise.
        thresholds.
      - ``lo_pulse`` (row ``pulse_overlap``, at least 3 ps, 10 mismatch
        samples at tt at 1.08 and 1.32 V): worst 7.4 ps, extracted core, CI
-       run. Without mismatch 13.4 to 23.0 ps at every crossing
-       (``doc/crossings.rst``).
+       run. Without mismatch 13.4 to 22.9 ps at every crossing, and at least
+       6.4 ps in 10 samples at sf and fs (``doc/crossings.rst``).
    * - 13
      - medium
      - The design notes cited a comparator block bench, a supply-ramp run of
@@ -164,7 +165,7 @@ the row says otherwise.
      - ``comparator`` (row ``comparator_offset_sigma``, at most 0.83 mV):
        0.56 mV at tt in CI; ``make comparator`` gave 0.49 mV at slow_cold and
        0.77 mV at fast_hot (20 samples each, schematic). ``startup`` (row
-       ``startup_settled``, at most 1 mV): 0.113 mV worst, at slow_cold.
+       ``startup_settled``, at most 1 mV): 0.105 mV worst, at slow_cold.
    * - 14
      - medium
      - With extracted netlists and three more configurations, CI must still
@@ -173,7 +174,7 @@ the row says otherwise.
      - Not met. The extracted balun and quad carry one device a finger, and
        a trim run went from about 4.5 to 5 to 6.6 minutes. Three attempts
        are recorded in the design notes.
-     - The ``.ci/run`` of this state: 48 minutes on 8 cores, 350 CPU-minutes
+     - A ``.ci/run`` on a fresh clone: 48 minutes on 8 cores, 350 CPU-minutes
        in the macro's ``spec`` check (``trim`` 229, ``p1db`` 53, ``top`` 36).
        Listed in ``signoff/pending`` as ``ci_time``.
 

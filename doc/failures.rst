@@ -63,8 +63,9 @@ No overlap left at the fast_hot hand-off
   steepens the rise through the threshold. The pulses now cross 75 to 93 mV
   above the threshold and overlap there by 11.8 to 27.8 ps over tt, ss, ff, sf
   and fs at 1.08 and 1.32 V, and by at least 6.0 ps in 10 mismatch samples
-  at each of these cases (``lo_pulse``). The fast_hot gain fell by 0.05 dB to
-  14.52 dB (``conv``) and the supply current rose by 0.01 mA (``idd``).
+  at each of these cases (``lo_pulse``, schematic, before the core was drawn).
+  The fast_hot gain fell by 0.05 dB to 14.52 dB (``conv``) and the supply
+  current rose by 0.01 mA (``idd``).
 
 CG in triode at the hand-off dip
   At slow_cold the CG kept 12 mV of Vds - Vdsat at the operating point, but da

@@ -37,22 +37,22 @@ yet. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| conversion gain, RF pin to differential baseband | at least 6 dB | 14.78 dB | 15.37 dB | 14.03 dB | `conv`, extracted core |
+| conversion gain, RF pin to differential baseband | at least 6 dB | 14.77 dB | 15.35 dB | 14.02 dB | `conv`, extracted core |
 | S11 at 2.405 GHz | at most -7 dB | -10.60 dB | -10.59 dB | -10.56 dB | `conv`, extracted core |
-| input 1 dB compression | at least -22 dBm | -11.25 dBm | -12.26 dBm | -10.91 dBm | `p1db`, extracted core |
+| input 1 dB compression | at least -22 dBm | -11.26 dBm | -12.25 dBm | -10.92 dBm | `p1db`, extracted core |
 | gain change at -22 dBm (project row) | at most 0.5 dB | 0.063 dB | 0.078 dB | 0.055 dB | `p1db`, extracted core |
 | supply current | at most 7 mA | 5.68 mA | | | `idd`, extracted core, iref included |
 | offset after trim, worst sample | at most 5 mV | 1.51 mV (20 samples) | | | `trim`, extracted core |
 | offset after trim, worst sample (project row) | at most 2 mV | | 1.14 mV (10 samples) | 1.99 mV (10 samples) | `trim`, extracted core |
 | offset before trim, same samples as at tt | reported | 0.10 to 3.23 mV | | | `trim`, extracted core |
-| whole macro after its own trim (whole_circuit_tt, whole_circuit) | at least 6 dB | 14.75 dB | 15.25 dB | 14.03 dB | `top`, extracted core |
-| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 10.98 dB | 10.48 dB | 10.76 dB | `nf`, extracted core |
+| whole macro after its own trim (whole_circuit_tt, whole_circuit) | at least 6 dB | 14.75 dB | 15.24 dB | 14.03 dB | `top`, extracted core |
+| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 10.97 dB | 10.46 dB | 10.75 dB | `nf`, extracted core |
 | pulse overlap at the switch threshold, worst of 10 samples at 1.08 and 1.32 V (project row) | at least 3 ps | 7.4 ps | | | `lo_pulse`, extracted core |
-| CG margin at the hand-off dip, 1.08 and 1.32 V (project row) | at least 5 mV | 65.5 mV | 37.0 mV | 91.7 mV | `headroom`, extracted core |
-| sink margin, 1.08 and 1.32 V (project row) | at least 10 mV | 13.8 mV | 22.9 mV | 15.0 mV | `headroom`, extracted core |
+| CG margin at the hand-off dip, 1.08 and 1.32 V (project row) | at least 5 mV | 58.0 mV | 28.6 mV | 85.3 mV | `headroom`, extracted core |
+| sink margin, 1.08 and 1.32 V (project row) | at least 10 mV | 21.3 mV | 31.3 mV | 21.4 mV | `headroom`, extracted core |
 | trim DAC worst DNL (project row) | at most 0.5 LSB | 0.001 LSB | 0.008 LSB | 0.003 LSB | `dac`, extracted core |
 | comparator offset sigma (project row) | at most 0.83 mV | 0.56 mV (20 samples) | | | `comparator`, schematic |
-| start-up settling error (project row) | at most 1 mV | 0.007 mV | 0.113 mV | 0.004 mV | `startup`, extracted core |
+| start-up settling error (project row) | at most 1 mV | 0.006 mV | 0.105 mV | 0.002 mV | `startup`, extracted core |
 | unknown SAR outputs after reset | 0 | 0 | | | `sar_reset`, RTL in Icarus |
 | model agreement, SAR bench, SAR route and slack | | not built | | | listed in `signoff/pending` |
 
@@ -63,15 +63,17 @@ every corner on the extracted block, the other leaves as schematics:
 | block | row | limit | tt | slow_cold | fast_hot | area | wiring |
 |---|---|---|---|---|---|---|---|
 | balun | `balun_s11` (`balun_match`) | at most -7 dB | -10.83 dB | -10.78 dB | -10.82 dB | 16,740 um2 | 278 fF |
-| quad | `quad_gain` (`mix_short`) | at least 6 dB | 14.68 dB | 15.20 dB | 14.06 dB | 1,040 um2 | 115 fF |
-| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.86 dB | 15.37 dB | 14.24 dB | 6,473 um2 | 113 fF |
+| quad | `quad_gain` (`mix_short`) | at least 6 dB | 14.68 dB | 15.18 dB | 14.06 dB | 1,040 um2 | 115 fF |
+| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.86 dB | 15.36 dB | 14.24 dB | 6,473 um2 | 113 fF |
 
-The run of `.ci/run` took 48 minutes of wall time on 8 cores, against the
-project's aim of 30 (listed in `signoff/pending`). The macro's `spec` check
-took 46 minutes and about 350 CPU-minutes, of which the 40 `trim` runs took
-229 (5 to 6.6 minutes each), the three `p1db` runs 53 (about 18 minutes each)
-and the three `top` runs 36. On a 2-core machine the same run would take
-about three hours, over CI's limit.
+A run of `.ci/run` in a fresh clone took 48 minutes of wall time on 8 cores,
+against the project's aim of 30 (listed in `signoff/pending`), on the state
+before the last bias change. The macro's `spec` check took 46 minutes and
+about 350 CPU-minutes, of which the 40 `trim` runs took 229 (5 to 6.6 minutes
+each), the three `p1db` runs 53 (about 18 minutes each) and the three `top`
+runs 36. The run of this state, whose figures are above, shared the machine
+with the crossed-corner runs for its first 14 minutes and took 51 minutes. On
+a 2-core machine the same run would take about three hours, over CI's limit.
 
 The crossed corners of the specification's ranges are recorded in
 `doc/crossings.rst` (`make crossings`, outside CI). The drawn cells are shown
