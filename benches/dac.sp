@@ -72,7 +72,7 @@ echo "lsb_mv = $&lsb_mv"
 echo "range_mv = $&range_mv"
 echo "dnl_max_lsb = $&worst"
 
-* Vds - Vdsat of a bit-5 cell at codes 0 and 63, where the IF it feeds sits lowest and highest
+* Vds - Vdsat of a bit-5 cell at code 0, where it feeds if_n, and at code 63, where it feeds if_p
 echo "margin_dac_code0_mv = $margin_low"
 echo "margin_dac_code63_mv = $&msb_mv"
 .endc

@@ -36,7 +36,6 @@ echo "switch_gate_threshold_v = $&gate_threshold"
 let vmid = v(vdd)/2
 set vmid = "$&vmid"
 set gate_th = "$&gate_threshold"
-set cg_floor = "$&cg_source"
 let cg_need = cg_source + vdsat_cg
 let cs_need = vdsat_cs
 set cg_need = "$&cg_need"
