@@ -64,3 +64,5 @@ check: rtl measure-tests signoff pending
 
 clean:
 	rm -rf $(BUILD)
+
+include flow/flow.mk

@@ -1,0 +1,335 @@
+// Real-number model of the Spire-Mix receive mixer macro.
+`timescale 1ns / 1fs
+
+module spire_mix_rnm (
+    input  real  vdd,                       // supply, V
+    input  real  rf_in,                     // voltage at the RF pin, V
+    input  logic lo_0, lo_90, lo_180, lo_270, // 50% quadrature LO, 1.2 GHz
+    input  logic trim_clk,
+    input  logic c5, c4, c3, c2, c1, c0,    // trim code from the SAR or the override pins
+    input  logic settle,                    // half-LSB cell to if_p when high
+    output logic comp,                      // 1 when if_p (plus comparator offset) is above if_n
+    output real  if_p, if_n,                // IF outputs, V
+    output real  idd                        // supply current, A
+);
+
+  // INPUT MATCH
+  parameter real g_in_s = 22.0e-3;
+  parameter real c_in_f = 0.80e-12;
+
+  // BALUN
+  // Transconductances from the pin voltage to each drain with the drain held,
+  // their delays, and the drain's own admittance.
+  parameter real gm_cg_s = 19.0e-3;
+  parameter real gm_cs_s = 18.0e-3;
+  parameter real tau_cg_s = 0.0;
+  parameter real tau_cs_s = 0.0;
+  parameter real g_drain_da_s = 1.0e-3;
+  parameter real g_drain_db_s = 2.0e-3;
+  parameter real c_drain_da_f = 0.35e-12;        // whole da node, quad and wiring included
+  parameter real c_drain_db_f = 0.35e-12;
+  parameter real i_switch_da_a = 0.9e-3;         // DC current of the da switch path
+  parameter real i_switch_db_a = 0.9e-3;
+  // each drain's pull on the other through node x
+  parameter real g_cross_ab_s = 0.0;            // da current per volt at db
+  parameter real c_cross_ab_f = 0.0;
+  parameter real g_cross_ba_s = 0.0;            // db current per volt at da
+  parameter real c_cross_ba_f = 0.0;
+
+  // LO PULSES
+  // Delay from the LO edge that sets the NAND to each level of the pulse, as a
+  // fraction of vdd. The switches conduct only in the top 15 % of the swing, so
+  // the upper levels carry the shape.
+  parameter real t_rise_10_s = 30e-12;
+  parameter real t_rise_50_s = 40e-12;
+  parameter real t_rise_80_s = 50e-12;
+  parameter real t_rise_90_s = 55e-12;
+  parameter real t_rise_95_s = 62e-12;
+  parameter real t_fall_95_s = 40e-12;
+  parameter real t_fall_90_s = 45e-12;
+  parameter real t_fall_80_s = 52e-12;
+  parameter real t_fall_50_s = 70e-12;
+  parameter real t_fall_10_s = 100e-12;
+  parameter real c_pulse_f = 0.25e-12;          // charge drawn from vdd on each pulse rise, over vdd
+
+  // SWITCHES
+  // I = k (vgs - vth)^2 in saturation, vth at each drain's body bias
+  parameter real k_switch_da_a_per_v2 = 28e-3;
+  parameter real k_switch_db_a_per_v2 = 28e-3;
+  parameter real v_th_switch_da_v = 0.45;
+  parameter real v_th_switch_db_v = 0.45;
+  parameter real gmb_per_gm_da = 0.1;           // vth rises with the source
+  parameter real gmb_per_gm_db = 0.1;
+  // Each pulse edge couples into da and db through its switches' gate
+  // capacitance, more once the channel has formed. This lifts the drains at
+  // every hand-off and costs conversion gain, so it is kept.
+  parameter real c_gate_on_f = 25e-15;
+  parameter real c_gate_off_f = 19e-15;
+
+  // IF LOAD
+  parameter real r_load_ohm = 300.0;
+  parameter real c_load_f = 1.5e-12;            // each side to vdd
+  parameter real c_bridge_f = 1.0e-12;
+  parameter real c_out_f = 1.0e-12;             // bench load on each output
+
+  // TRIM DAC
+  parameter real dac_lsb_a = 3.1e-6;            // one unit cell, so a code step moves 2 dac_lsb_a r_load_ohm
+
+  // COMPARATOR
+  parameter real f_preamp_hz = 180e6;
+  parameter real t_decision_s = 0.3e-9;
+
+  // SUPPLY
+  parameter real i_static_a = 5.3e-3;           // LO stopped
+
+  // TIME STEP
+  parameter real t_step_s = 2e-12;
+
+  // RUN-TIME OFFSETS
+  real if_offset_v = 0.0;                       // if_p - if_n from mismatch, added at the outputs
+  real comp_offset_v = 0.0;                     // added to if_p - if_n before the decision
+
+  localparam real PI = 3.14159265358979;
+  localparam real NS = 1e9;                     // seconds to time units
+  localparam integer HISTORY = 4096;
+
+  // STATE
+  real v_da, v_db;                              // balun drains
+  real v_p, v_n;                                // IF nodes before the offset
+  real v_pre;                                   // preamp output, referred to its input
+  real rf_history [0:HISTORY-1];
+  integer newest = 0;
+  real t_now;
+  logic started = 1'b0;
+
+  // FUNCTIONS
+  function real square(input real x);
+    return x * x;
+  endfunction
+
+  function real s11_db(input real f_hz);
+    real g, b, denominator, gamma_re, gamma_im;
+    // gamma = (1 - 50 Y) / (1 + 50 Y)
+    g = 50.0 * g_in_s;
+    b = 50.0 * 2.0 * PI * f_hz * c_in_f;
+    denominator = square(1.0 + g) + square(b);
+    gamma_re = (1.0 - g * g - b * b) / denominator;
+    gamma_im = -2.0 * b / denominator;
+    return 10.0 * $log10(square(gamma_re) + square(gamma_im));
+  endfunction
+
+  // pin voltage delay seconds ago, interpolated between stored steps
+  function real rf_delayed(input real delay);
+    real steps, share;
+    integer whole, older, younger;
+    steps = delay / t_step_s;
+    whole = $rtoi(steps);
+    share = steps - whole;
+    younger = (newest - whole + HISTORY) % HISTORY;
+    older = (younger - 1 + HISTORY) % HISTORY;
+    return (1.0 - share) * rf_history[younger] + share * rf_history[older];
+  endfunction
+
+  // saturated and triode square law, no reverse conduction
+  function real switch_current(input real k, input real v_th, input real v_gate,
+                               input real v_source, input real v_drain);
+    real overdrive, v_ds;
+    overdrive = v_gate - v_source - v_th;
+    v_ds = v_drain - v_source;
+    if (overdrive <= 0.0 || v_ds <= 0.0) return 0.0;
+    if (v_ds >= overdrive) return k * square(overdrive);
+    return k * (2.0 * overdrive * v_ds - square(v_ds));
+  endfunction
+
+  // drain level at which the on switch carries the path current
+  function real drain_level(input real k, input real v_th, input real current);
+    return vdd - v_th - $sqrt(current / k);
+  endfunction
+
+  // LO PULSES
+  // p0 = lo_0 AND lo_270, p90 = lo_90 AND lo_0, p180 = lo_180 AND lo_90,
+  // p270 = lo_270 AND lo_180, each a NAND2 and an inverter.
+  logic [3:0] pulse_on;
+  real        pulse_edge [0:3];                 // time of the last LO edge that changed the pulse, s
+
+  always_comb begin
+    pulse_on[0] = lo_0 & lo_270;
+    pulse_on[1] = lo_90 & lo_0;
+    pulse_on[2] = lo_180 & lo_90;
+    pulse_on[3] = lo_270 & lo_180;
+  end
+
+  genvar phase;
+  generate
+    for (phase = 0; phase < 4; phase++) begin : edges
+      always @(pulse_on[phase]) pulse_edge[phase] = $realtime / NS;
+    end
+  endgenerate
+
+  // piecewise-linear edge through the measured levels, rails beyond
+  function real rising_level(input real since);
+    if (since <= t_rise_10_s)
+      return 0.1 - 0.4 * (t_rise_10_s - since) / (t_rise_50_s - t_rise_10_s);
+    if (since <= t_rise_50_s) return 0.1 + 0.4 * (since - t_rise_10_s) / (t_rise_50_s - t_rise_10_s);
+    if (since <= t_rise_80_s) return 0.5 + 0.3 * (since - t_rise_50_s) / (t_rise_80_s - t_rise_50_s);
+    if (since <= t_rise_90_s) return 0.8 + 0.1 * (since - t_rise_80_s) / (t_rise_90_s - t_rise_80_s);
+    if (since <= t_rise_95_s) return 0.9 + 0.05 * (since - t_rise_90_s) / (t_rise_95_s - t_rise_90_s);
+    return 0.95 + 0.05 * (since - t_rise_95_s) / (t_rise_95_s - t_rise_90_s);
+  endfunction
+
+  function real falling_level(input real since);
+    if (since <= t_fall_95_s)
+      return 0.95 + 0.05 * (t_fall_95_s - since) / (t_fall_90_s - t_fall_95_s);
+    if (since <= t_fall_90_s) return 0.95 - 0.05 * (since - t_fall_95_s) / (t_fall_90_s - t_fall_95_s);
+    if (since <= t_fall_80_s) return 0.9 - 0.1 * (since - t_fall_90_s) / (t_fall_80_s - t_fall_90_s);
+    if (since <= t_fall_50_s) return 0.8 - 0.3 * (since - t_fall_80_s) / (t_fall_50_s - t_fall_80_s);
+    if (since <= t_fall_10_s) return 0.5 - 0.4 * (since - t_fall_50_s) / (t_fall_10_s - t_fall_50_s);
+    return 0.1 - 0.4 * (since - t_fall_10_s) / (t_fall_10_s - t_fall_50_s);
+  endfunction
+
+  function real pulse_level(input integer k);
+    real level;
+    if (pulse_on[k] === 1'b1) level = rising_level(t_now - pulse_edge[k]);
+    else level = falling_level(t_now - pulse_edge[k]);
+    if (level < 0.0) level = 0.0;
+    if (level > 1.0) level = 1.0;
+    return level;
+  endfunction
+
+  // TRIM DAC
+  // A high bit steers its 2^k units to if_p, a low bit to if_n. The half cell
+  // goes to if_n while settle is low.
+  function real dac_units_p();
+    real units;
+    units = 32.0 * (c5 === 1'b1) + 16.0 * (c4 === 1'b1) + 8.0 * (c3 === 1'b1)
+          + 4.0 * (c2 === 1'b1) + 2.0 * (c1 === 1'b1) + 1.0 * (c0 === 1'b1);
+    return units + 0.5 * (settle === 1'b1);
+  endfunction
+
+  // COMPARATOR
+  // The latch evaluates on the falling edge of trim_clk and the SR latch holds
+  // the decision until the next one.
+  initial comp = 1'b0;
+
+  always @(negedge trim_clk)
+    comp <= #(t_decision_s * NS) (v_pre + comp_offset_v > 0.0);
+
+  // ANALOG STATE
+  real pulse [0:3];
+  real pulse_before [0:3];
+  real i_da_signal, i_db_signal;
+  real i_da_p, i_da_n, i_db_p, i_db_n;
+  real i_to_p, i_to_n, i_from_da, i_from_db;
+  real units_p, i_dac_p, i_dac_n;
+  real i_node_p, i_node_n, dv_common, dv_differential;
+  real v_da_rest, v_db_rest;
+  real v_da_before, v_db_before;
+  real v_th_da, v_th_db;
+  real i_pulses;
+  real i_gate_da, i_gate_db;
+  integer k;
+
+  initial begin
+    for (k = 0; k < HISTORY; k++) rf_history[k] = 0.0;
+    for (k = 0; k < 4; k++) begin
+      pulse_edge[k] = -1.0;
+      pulse_before[k] = 0.0;
+    end
+    if_p = 0.0;
+    if_n = 0.0;
+    idd = 0.0;
+    forever begin
+      #(t_step_s * NS);
+      step();
+    end
+  end
+
+  task step();
+    t_now = $realtime / NS;
+    newest = (newest + 1) % HISTORY;
+    rf_history[newest] = rf_in;
+
+    // operating point, taken once the supply is up
+    v_da_rest = drain_level(k_switch_da_a_per_v2, v_th_switch_da_v, i_switch_da_a);
+    v_db_rest = drain_level(k_switch_db_a_per_v2, v_th_switch_db_v, i_switch_db_a);
+    units_p = dac_units_p();
+    i_dac_p = dac_lsb_a * units_p;
+    i_dac_n = dac_lsb_a * (63.5 - units_p);
+    if (!started) begin
+      if (vdd <= v_th_switch_da_v || vdd <= v_th_switch_db_v) return;
+      v_da = v_da_rest;
+      v_db = v_db_rest;
+      v_da_before = v_da;
+      v_db_before = v_db;
+      v_p = vdd - r_load_ohm * ((i_switch_da_a + i_switch_db_a) / 2.0 - i_dac_p);
+      v_n = vdd - r_load_ohm * ((i_switch_da_a + i_switch_db_a) / 2.0 - i_dac_n);
+      v_pre = v_p - v_n;
+      started = 1'b1;
+    end
+
+    for (k = 0; k < 4; k++) pulse[k] = vdd * pulse_level(k);
+
+    // balun: the CG drain current falls and the CS drain current rises with the pin
+    i_da_signal = -gm_cg_s * rf_delayed(tau_cg_s)
+                + g_cross_ab_s * (v_db - v_db_rest) + c_cross_ab_f * (v_db - v_db_before) / t_step_s;
+    i_db_signal = gm_cs_s * rf_delayed(tau_cs_s)
+                + g_cross_ba_s * (v_da - v_da_rest) + c_cross_ba_f * (v_da - v_da_before) / t_step_s;
+    v_da_before = v_da;
+    v_db_before = v_db;
+
+    // quad: da to if_p on p0 and p180, to if_n on p90 and p270; db the other way
+    v_th_da = v_th_switch_da_v + gmb_per_gm_da * (v_da - v_da_rest);
+    v_th_db = v_th_switch_db_v + gmb_per_gm_db * (v_db - v_db_rest);
+    i_da_p = switch_current(k_switch_da_a_per_v2, v_th_da, pulse[0], v_da, v_p)
+           + switch_current(k_switch_da_a_per_v2, v_th_da, pulse[2], v_da, v_p);
+    i_da_n = switch_current(k_switch_da_a_per_v2, v_th_da, pulse[1], v_da, v_n)
+           + switch_current(k_switch_da_a_per_v2, v_th_da, pulse[3], v_da, v_n);
+    i_db_p = switch_current(k_switch_db_a_per_v2, v_th_db, pulse[1], v_db, v_p)
+           + switch_current(k_switch_db_a_per_v2, v_th_db, pulse[3], v_db, v_p);
+    i_db_n = switch_current(k_switch_db_a_per_v2, v_th_db, pulse[0], v_db, v_n)
+           + switch_current(k_switch_db_a_per_v2, v_th_db, pulse[2], v_db, v_n);
+    i_to_p = i_da_p + i_db_p;
+    i_to_n = i_da_n + i_db_n;
+    i_from_da = i_da_p + i_da_n;
+    i_from_db = i_db_p + i_db_n;
+
+    // gate edges into the drains
+    i_gate_da = 0.0;
+    i_gate_db = 0.0;
+    for (k = 0; k < 4; k++) begin
+      i_gate_da = i_gate_da + (pulse[k] - pulse_before[k]) / t_step_s
+                * (pulse[k] > v_da + v_th_da ? c_gate_on_f : c_gate_off_f);
+      i_gate_db = i_gate_db + (pulse[k] - pulse_before[k]) / t_step_s
+                * (pulse[k] > v_db + v_th_db ? c_gate_on_f : c_gate_off_f);
+    end
+
+    // drains: the switches feed the node, the balun draws its path current
+    v_da = v_da + t_step_s / c_drain_da_f
+         * (i_from_da + i_gate_da - i_switch_da_a - i_da_signal - g_drain_da_s * (v_da - v_da_rest));
+    v_db = v_db + t_step_s / c_drain_db_f
+         * (i_from_db + i_gate_db - i_switch_db_a - i_db_signal - g_drain_db_s * (v_db - v_db_rest));
+
+    // IF load: common mode sees the side caps, the difference sees the bridge twice
+    i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p;
+    i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n;
+    dv_common = t_step_s * (i_node_p + i_node_n) / (2.0 * (c_load_f + c_out_f));
+    dv_differential = t_step_s * (i_node_p - i_node_n) / (c_load_f + c_out_f + 2.0 * c_bridge_f);
+    v_p = v_p + dv_common + dv_differential / 2.0;
+    v_n = v_n + dv_common - dv_differential / 2.0;
+
+    if_p = v_p + if_offset_v / 2.0;
+    if_n = v_n - if_offset_v / 2.0;
+
+    // preamp pole
+    v_pre = v_pre + 2.0 * PI * f_preamp_hz * t_step_s * ((if_p - if_n) - v_pre);
+
+    // supply: the static draw and the charge of each rising pulse line
+    i_pulses = 0.0;
+    for (k = 0; k < 4; k++) begin
+      if (pulse[k] > pulse_before[k]) i_pulses = i_pulses + c_pulse_f * (pulse[k] - pulse_before[k]) / t_step_s;
+      pulse_before[k] = pulse[k];
+    end
+    idd = i_static_a + i_pulses;
+  endtask
+
+endmodule
