@@ -66,3 +66,5 @@ clean:
 	rm -rf $(BUILD)
 
 include flow/flow.mk
+include model/model.mk
+include doc/plots.mk

@@ -7,7 +7,7 @@ iiref vdd iref 50u
 * 1.2 GHz quadrature square waves, 30 ps edges, each through 50 ohm. The phases
 * start a quarter into the p0 pulse, so the operating point holds the switch
 * state p0 and the transient starts from it.
-.param tlo={1/1.2e9} tedge=30p
+.param flo=1.2e9 tlo={1/flo} tedge=30p
 vlo0 lo0_emf 0 pulse({vdd} 0 {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
 vlo90 lo90_emf 0 pulse(0 {vdd} {tlo/8-tedge/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
 vlo180 lo180_emf 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/2-tedge} {tlo})

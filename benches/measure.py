@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -16,6 +17,11 @@ Z0 = 50.0
 SHORT_WINDOW = 40e-9
 SHORT_F_RF = 2.425e9
 SHORT_F_IF = 25e6
+
+# LO leak bench: 20 LO cycles, harmonics 1, 2 and 4 of the LO
+F_LO = 1.2e9
+LEAK_CYCLES = 20
+LEAK_HARMONICS = {"lo": 1, "2lo": 2, "4lo": 4}
 
 
 class MeasureError(Exception):
@@ -78,11 +84,11 @@ def gain_db(record, t_end, f_rf=F_RF, f_if=F_IF, window=WINDOW):
     return 20 * math.log10(abs(out) / abs(rf))
 
 
-def s11_db(record, t_end):
+def s11_db(record, t_end, f_rf=F_RF):
     """Reflection seen by a 50 ohm source whose open-circuit voltage is v(rf_emf)."""
     time = record["time"]
-    pin = phasor(time, record["v(rf_in)"], F_RF, t_end)
-    emf = phasor(time, record["v(rf_emf)"], F_RF, t_end)
+    pin = phasor(time, record["v(rf_in)"], f_rf, t_end)
+    emf = phasor(time, record["v(rf_emf)"], f_rf, t_end)
     if abs(emf) == 0:
         raise MeasureError("no RF at the source")
     return 20 * math.log10(abs((2 * pin - emf) / emf))
@@ -92,6 +98,39 @@ def available_dbm(record, t_end):
     time = record["time"]
     emf = abs(phasor(time, record["v(rf_emf)"], F_RF, t_end))
     return 10 * math.log10(emf ** 2 / (8 * Z0) / 1e-3)
+
+
+def power_dbm(amplitude, resistance=Z0):
+    """Power of a sine of the given peak voltage in a resistor."""
+    if amplitude <= 0:
+        raise MeasureError("no signal, so no power in dBm")
+    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+
+
+# FIGURES PRINTED BY A DECK
+def read_figures(path):
+    """The "name = number" lines of an ngspice log, the last value of each name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no log {path}")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+            if match:
+                try:
+                    figures[match[1].lower()] = float(match[2])
+                except ValueError:
+                    continue
+    return figures
+
+
+def figure(figures, name, path):
+    if name not in figures:
+        raise MeasureError(f"{path}: no {name} printed")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return value
 
 
 # COMPRESSION
@@ -159,9 +198,37 @@ def p1db(folder, ends):
     print(f"ip1db_dbm = {input_p1db(levels):.2f}")
 
 
+def band(folder):
+    log = os.path.join(folder, "run.log")
+    figures = read_figures(log)
+    f_rf = figure(figures, "rf_hz", log)
+    f_lo = figure(figures, "lo_hz", log)
+    expected_lo = (f_rf - F_IF) / 2
+    if abs(f_lo - expected_lo) > 1e-4 * expected_lo:
+        raise MeasureError(f"LO at {f_lo:.6e} Hz, not {expected_lo:.6e} Hz, so the IF is not {F_IF:g} Hz")
+    record = read_wrdata(os.path.join(folder, "band.dat"))
+    t_end = record["time"][-1]
+    print(f"gain_db = {gain_db(record, t_end, f_rf):.3f}")
+    print(f"s11_db = {s11_db(record, t_end, f_rf):.3f}")
+
+
+def leak_dbm(record, t_end, f_lo=F_LO, cycles=LEAK_CYCLES):
+    """Power at each listed LO harmonic in the 50 ohm termination at the RF pin."""
+    time = record["time"]
+    window = cycles / f_lo
+    return {name: power_dbm(abs(phasor(time, record["v(rf_in)"], order * f_lo, t_end, window)))
+            for name, order in LEAK_HARMONICS.items()}
+
+
+def lo_leak(folder):
+    record = read_wrdata(os.path.join(folder, "lo_leak.dat"))
+    for name, power in leak_dbm(record, record["time"][-1]).items():
+        print(f"leak_{name}_dbm = {power:.2f}")
+
+
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py conv|mix_short|top|p1db [window ends in s]")
+        raise MeasureError("usage: measure.py conv|mix_short|top|band|lo_leak|p1db [window ends in s]")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if argv[1] == "conv":
         conv(folder)
@@ -169,6 +236,10 @@ def main(argv):
         mix_short(folder)
     elif argv[1] == "top":
         top(folder)
+    elif argv[1] == "band":
+        band(folder)
+    elif argv[1] == "lo_leak":
+        lo_leak(folder)
     elif argv[1] == "p1db":
         p1db(folder, [float(value) for value in argv[2:]])
     else:

@@ -8,7 +8,7 @@ rrf rf_in 0 50
 
 .control
 set num_threads=1
-save v(vdd) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(vdd) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_clk)
 * d_cosim cannot be run twice, so there is no separate operating point
 tran 20p 150n
 let vmid = v(vdd)[0]/2
@@ -38,5 +38,9 @@ let sat_pre_tail = (@n.xdut.xpre.xt1.nsg13_lv_nmos[vds] - @n.xdut.xpre.xt1.nsg13
 echo "margin_dac_msb_mv = $&sat_dac_msb"
 echo "margin_dac_lsb_mv = $&sat_dac_lsb"
 echo "margin_preamp_tail_mv = $&sat_pre_tail"
+
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat v(trim_clk) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

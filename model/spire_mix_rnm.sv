@@ -14,73 +14,73 @@ module spire_mix_rnm (
 );
 
   // INPUT MATCH
-  parameter real g_in_s = 22.0e-3;
-  parameter real c_in_f = 0.80e-12;
+  parameter real g_in_s = 0.0244;
+  parameter real c_in_f = 7.8e-13;
 
   // BALUN
   // Transconductances from the pin voltage to each drain with the drain held,
   // their delays, and the drain's own admittance.
-  parameter real gm_cg_s = 19.0e-3;
-  parameter real gm_cs_s = 18.0e-3;
-  parameter real tau_cg_s = 0.0;
-  parameter real tau_cs_s = 0.0;
-  parameter real g_drain_da_s = 1.0e-3;
-  parameter real g_drain_db_s = 2.0e-3;
-  parameter real c_drain_da_f = 0.35e-12;        // whole da node, quad and wiring included
-  parameter real c_drain_db_f = 0.35e-12;
-  parameter real i_switch_da_a = 0.9e-3;         // DC current of the da switch path
-  parameter real i_switch_db_a = 0.9e-3;
+  parameter real gm_cg_s = 0.02194;
+  parameter real gm_cs_s = 0.01881;
+  parameter real tau_cg_s = 0;
+  parameter real tau_cs_s = 3.47e-12;
+  parameter real g_drain_da_s = 0.002332;
+  parameter real g_drain_db_s = 0.002198;
+  parameter real c_drain_da_f = 2.878e-13;        // whole da node, quad and wiring included
+  parameter real c_drain_db_f = 2.905e-13;
+  parameter real i_switch_da_a = 0.0009692;         // DC current of the da switch path
+  parameter real i_switch_db_a = 0.0009295;
   // each drain's pull on the other through node x
-  parameter real g_cross_ab_s = 0.0;            // da current per volt at db
-  parameter real c_cross_ab_f = 0.0;
-  parameter real g_cross_ba_s = 0.0;            // db current per volt at da
-  parameter real c_cross_ba_f = 0.0;
+  parameter real g_cross_ab_s = -4.142e-05;            // da current per volt at db
+  parameter real c_cross_ab_f = -2.218e-15;
+  parameter real g_cross_ba_s = 0.0001514;            // db current per volt at da
+  parameter real c_cross_ba_f = -1.874e-14;
 
   // LO PULSES
   // Delay from the LO edge that sets the NAND to each level of the pulse, as a
   // fraction of vdd. The switches conduct only in the top 15 % of the swing, so
   // the upper levels carry the shape.
-  parameter real t_rise_10_s = 30e-12;
-  parameter real t_rise_50_s = 40e-12;
-  parameter real t_rise_80_s = 50e-12;
-  parameter real t_rise_90_s = 55e-12;
-  parameter real t_rise_95_s = 62e-12;
-  parameter real t_fall_95_s = 40e-12;
-  parameter real t_fall_90_s = 45e-12;
-  parameter real t_fall_80_s = 52e-12;
-  parameter real t_fall_50_s = 70e-12;
-  parameter real t_fall_10_s = 100e-12;
-  parameter real c_pulse_f = 0.25e-12;          // charge drawn from vdd on each pulse rise, over vdd
+  parameter real t_rise_10_s = 3.249e-11;
+  parameter real t_rise_50_s = 5.037e-11;
+  parameter real t_rise_80_s = 6.947e-11;
+  parameter real t_rise_90_s = 8.145e-11;
+  parameter real t_rise_95_s = 9.42e-11;
+  parameter real t_fall_95_s = 7.938e-11;
+  parameter real t_fall_90_s = 8.553e-11;
+  parameter real t_fall_80_s = 9.593e-11;
+  parameter real t_fall_50_s = 1.25e-10;
+  parameter real t_fall_10_s = 1.772e-10;
+  parameter real c_pulse_f = 2.428e-13;          // charge drawn from vdd on each pulse rise, over vdd
 
   // SWITCHES
   // I = k (vgs - vth)^2 in saturation, vth at each drain's body bias
-  parameter real k_switch_da_a_per_v2 = 28e-3;
-  parameter real k_switch_db_a_per_v2 = 28e-3;
-  parameter real v_th_switch_da_v = 0.45;
-  parameter real v_th_switch_db_v = 0.45;
-  parameter real gmb_per_gm_da = 0.1;           // vth rises with the source
-  parameter real gmb_per_gm_db = 0.1;
+  parameter real k_switch_da_a_per_v2 = 0.02078;
+  parameter real k_switch_db_a_per_v2 = 0.02043;
+  parameter real v_th_switch_da_v = 0.446;
+  parameter real v_th_switch_db_v = 0.4443;
+  parameter real gmb_per_gm_da = 0.1636;           // vth rises with the source
+  parameter real gmb_per_gm_db = 0.1629;
   // Each pulse edge couples into da and db through its switches' gate
   // capacitance, more once the channel has formed. This lifts the drains at
   // every hand-off and costs conversion gain, so it is kept.
-  parameter real c_gate_on_f = 25e-15;
-  parameter real c_gate_off_f = 19e-15;
+  parameter real c_gate_on_f = 2.568e-14;
+  parameter real c_gate_off_f = 1.923e-14;
 
   // IF LOAD
-  parameter real r_load_ohm = 300.0;
-  parameter real c_load_f = 1.5e-12;            // each side to vdd
-  parameter real c_bridge_f = 1.0e-12;
-  parameter real c_out_f = 1.0e-12;             // bench load on each output
+  parameter real r_load_ohm = 298.7;
+  parameter real c_load_f = 1.534e-12;            // each side to vdd
+  parameter real c_bridge_f = 1.019e-12;
+  parameter real c_out_f = 1e-12;             // bench load on each output
 
   // TRIM DAC
-  parameter real dac_lsb_a = 3.1e-6;            // one unit cell, so a code step moves 2 dac_lsb_a r_load_ohm
+  parameter real dac_lsb_a = 3.119e-06;            // one unit cell, so a code step moves 2 dac_lsb_a r_load_ohm
 
   // COMPARATOR
-  parameter real f_preamp_hz = 180e6;
-  parameter real t_decision_s = 0.3e-9;
+  parameter real f_preamp_hz = 1.776e+08;
+  parameter real t_decision_s = 2.418e-09;
 
   // SUPPLY
-  parameter real i_static_a = 5.3e-3;           // LO stopped
+  parameter real i_static_a = 0.00425;           // LO stopped
 
   // TIME STEP
   parameter real t_step_s = 2e-12;

@@ -254,3 +254,351 @@ def test_short_entry_with_garbled_record_exits_nonzero(tmp_path):
     result = run_short(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# BAND BENCH
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+BAND_F_RF = 2.36e9
+
+
+def band_record(f_rf=BAND_F_RF, if_amplitude=0.05, rf_amplitude=0.02, reflection=0.3 - 0.2j):
+    # the 2.405 GHz tone of mixer_record stays in, at another level and match, and must not be read
+    record = mixer_record(reflection=0.1)
+    time = record["time"]
+    emf = 2 * rf_amplitude / abs(1 + reflection)
+    pin = (emf / 2) * (1 + reflection)
+    record["v(rf_in)"] = record["v(rf_in)"] + np.real(pin * np.exp(2j * np.pi * f_rf * time))
+    record["v(rf_emf)"] = record["v(rf_emf)"] + np.real(emf * np.exp(2j * np.pi * f_rf * time))
+    baseband = if_amplitude * np.sin(2 * np.pi * F_IF * time)
+    record["v(if_p)"] = 0.854 + baseband / 2
+    record["v(if_n)"] = 0.85 - baseband / 2
+    return record
+
+
+def band_folder(folder, record, log="rf_hz = 2.36e+09\nlo_hz = 1.17750e+09\n"):
+    write_record(folder / "band.dat", record)
+    (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                                    "lo_start            =  3.582e-08 at=  3.582e-08\n" + log)
+
+
+def run_entry(name, folder):
+    return subprocess.run([sys.executable, SCRIPT, name], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def test_band_entry_reads_the_run_frequency(tmp_path):
+    band_folder(tmp_path, band_record())
+    result = run_entry("band", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(0.05 / 0.02), abs=0.01)
+    assert float(figures["s11_db"]) == pytest.approx(20 * math.log10(abs(0.3 - 0.2j)), abs=0.01)
+
+
+def test_band_gain_follows_the_if_amplitude(tmp_path):
+    band_folder(tmp_path, band_record(if_amplitude=0.025))
+    result = run_entry("band", tmp_path)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(0.025 / 0.02), abs=0.01)
+
+
+def test_s11_at_a_given_frequency():
+    record = band_record(reflection=-0.5)
+    assert measure.s11_db(record, T_END, BAND_F_RF) == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert measure.s11_db(record, T_END) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_band_entry_with_lo_not_tracking_exits_nonzero(tmp_path):
+    band_folder(tmp_path, band_record(), log="rf_hz = 2.36e+09\nlo_hz = 1.2e+09\n")
+    result = run_entry("band", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_band_entry_without_lo_figure_exits_nonzero(tmp_path):
+    band_folder(tmp_path, band_record(), log="rf_hz = 2.36e+09\n")
+    result = run_entry("band", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_band_entry_without_log_exits_nonzero(tmp_path):
+    write_record(tmp_path / "band.dat", band_record())
+    result = run_entry("band", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_band_frequency_off_bin_fails(tmp_path):
+    band_folder(tmp_path, band_record(), log="rf_hz = 2.4835e+09\nlo_hz = 1.23925e+09\n")
+    result = run_entry("band", tmp_path)
+    assert result.returncode != 0
+    assert "bin" in result.stderr
+
+
+def test_figures_keep_the_last_value_and_skip_words(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("rf_hz = 1e9\nnote = none\nrf_hz = 2.36e+09\n")
+    assert measure.read_figures(str(path)) == {"rf_hz": 2.36e9}
+
+
+def test_figure_that_is_not_finite_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("lo_hz = nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.figure(measure.read_figures(str(path)), "lo_hz", str(path))
+
+
+# LO LEAK BENCH
+LEAK_END = 37e-9
+
+
+def leak_record(amplitudes=(1e-3, 1e-4, 5e-4), t_end=LEAK_END):
+    rng = np.random.default_rng(5)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 5e-12, size=15000))))
+    time = time[time <= t_end + 3e-12]
+    value = np.zeros_like(time) + 2e-3
+    for order, amplitude in zip((1, 2, 4), amplitudes):
+        value += amplitude * np.cos(2 * np.pi * order * measure.F_LO * time + 0.3 * order)
+    # the third harmonic is left out of the figures
+    value += 3e-3 * np.sin(2 * np.pi * 3 * measure.F_LO * time)
+    return {"time": time, "v(rf_in)": value}
+
+
+def test_leak_of_known_tones():
+    leak = measure.leak_dbm(leak_record(), LEAK_END)
+    # 1 mV peak in 50 ohm is 10 nW, -50 dBm
+    assert leak["lo"] == pytest.approx(-50.0, abs=0.01)
+    assert leak["2lo"] == pytest.approx(-70.0, abs=0.01)
+    assert leak["4lo"] == pytest.approx(-50.0 + 20 * math.log10(0.5), abs=0.01)
+
+
+def test_leak_entry_prints_figures(tmp_path):
+    write_record(tmp_path / "lo_leak.dat", leak_record(amplitudes=(1e-4, 1e-3, 1e-5)))
+    result = run_entry("lo_leak", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["leak_lo_dbm"]) == pytest.approx(-70.0, abs=0.01)
+    assert float(figures["leak_2lo_dbm"]) == pytest.approx(-50.0, abs=0.01)
+    assert float(figures["leak_4lo_dbm"]) == pytest.approx(-90.0, abs=0.05)
+
+
+def test_leak_record_shorter_than_window_fails():
+    record = leak_record(t_end=15e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.leak_dbm(record, 15e-9)
+
+
+def test_leak_entry_without_record_exits_nonzero(tmp_path):
+    result = run_entry("lo_leak", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_power_of_no_signal_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.power_dbm(0.0)
+
+
+# DATASHEET PLOTS
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import datasheet_plots as plots  # noqa: E402
+
+PLOTS = os.path.join(os.path.dirname(__file__), "..", "tools", "datasheet_plots.py")
+
+
+def trim_record(offsets_mv=(-1.5, 26.0, 12.5, 5.7, 2.2, 0.4, -0.5), codes=(32, 48, 40, 36, 34, 33, 32)):
+    rng = np.random.default_rng(3)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(2e-12, 8e-12, size=40000))))
+    time = time[time <= 150e-9]
+    phase = (time - 5e-9) % 20e-9
+    clock = np.where(time < 5e-9, 0.0, np.clip(phase / 100e-12, 0, 1) * np.clip((10e-9 - phase) / 100e-12 + 1, 0, 1)) * 1.2
+    # the code follows each clock edge by 0.2 ns
+    period = np.clip(((time - 5.2e-9) // 20e-9).astype(int), 0, len(codes) - 1)
+    code = np.array(codes)[period]
+    # ripple of whole LO cycles averages out
+    difference = np.array(offsets_mv)[period] * 1e-3 + 0.01 * np.sin(2 * np.pi * measure.F_LO * time)
+    record = {"time": time, "v(trim_clk)": clock, "v(if_p)": 0.9 + difference / 2, "v(if_n)": 0.9 - difference / 2,
+              "v(done)": np.where(time > 125.2e-9, 1.2, 0.0)}
+    for bit in range(6):
+        record[f"v(c{bit})"] = np.where((code >> bit) & 1, 1.2, 0.0)
+    return record
+
+
+def test_trim_periods_read_code_and_settled_offset():
+    periods, done_at, code = plots.trim_periods(trim_record())
+    assert [value for _, _, value, _ in periods] == [32, 48, 40, 36, 34, 33, 32]
+    assert [settled * 1e3 for _, _, _, settled in periods] == pytest.approx([-1.5, 26.0, 12.5, 5.7, 2.2, 0.4, -0.5], abs=0.01)
+    assert periods[0][0] == pytest.approx(5.05e-9, abs=0.01e-9)
+    assert periods[0][1] - periods[0][0] == pytest.approx(20e-9, abs=1e-12)
+    assert done_at == pytest.approx(125.2e-9, abs=0.01e-9)
+
+
+def test_trim_code_bit_order():
+    periods, _, _ = plots.trim_periods(trim_record(codes=(1, 2, 4, 8, 16, 32, 3)))
+    assert [value for _, _, value, _ in periods] == [1, 2, 4, 8, 16, 32, 3]
+
+
+def test_trim_record_without_done_fails():
+    record = trim_record()
+    record["v(done)"] = np.zeros_like(record["time"])
+    with pytest.raises(plots.PlotError):
+        plots.trim_periods(record)
+
+
+def test_trim_record_without_a_bit_fails():
+    record = trim_record()
+    del record["v(c3)"]
+    with pytest.raises(plots.PlotError):
+        plots.trim_periods(record)
+
+
+def test_lo_cycle_means_remove_the_lo():
+    time = np.linspace(0, 10 / measure.F_LO, 20001)
+    starts, means = plots.lo_cycle_means(time, 0.3 + 0.2 * np.sin(2 * np.pi * measure.F_LO * time) + time * 1e6)
+    assert len(starts) == 10
+    assert means[0] == pytest.approx(0.3 + 0.5e6 / measure.F_LO, abs=1e-6)
+
+
+def test_window_outside_record_fails():
+    time = np.linspace(0, 1e-9, 11)
+    assert plots.window_mean(time, time * 2, 0, 1e-9) == pytest.approx(1e-9, rel=1e-9)
+    with pytest.raises(plots.PlotError):
+        plots.window_mean(time, time, 0.5e-9, 2e-9)
+
+
+VALUES_HEAD = "row,where,value,unit,netlist\n"
+
+
+def values_file(folder, lines):
+    path = folder / "values.csv"
+    path.write_text(VALUES_HEAD + "".join(line + "\n" for line in lines))
+    return str(path)
+
+
+def test_values_read_samples_by_number(tmp_path):
+    path = values_file(tmp_path, ["conversion_gain,tt,14.7,dB,schematic", "offset_before_trim,tt sample 2,1.8,mV,schematic",
+                                  "offset_before_trim,tt sample 1,3.2,mV,schematic", "trim_residual,fast_hot sample 1,0.5,mV,schematic"])
+    rows = plots.read_values(path)
+    assert plots.samples_at(rows, "offset_before_trim", "tt", path) == {1: 3.2, 2: 1.8}
+    assert plots.samples_at(rows, "trim_residual", "fast_hot", path) == {1: 0.5}
+    with pytest.raises(plots.PlotError):
+        plots.samples_at(rows, "trim_residual", "slow_cold", path)
+
+
+def test_values_in_another_unit_fail(tmp_path):
+    path = values_file(tmp_path, ["offset_after_trim,tt sample 1,0.0005,V,schematic"])
+    with pytest.raises(plots.PlotError):
+        plots.read_values(path)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = values_file(tmp_path, ["offset_after_trim,tt sample 1,0.4x,mV,schematic"])
+    with pytest.raises(plots.PlotError):
+        plots.read_values(path)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.read_values(str(tmp_path / "values.csv"))
+
+
+def test_spread_in_either_order():
+    assert plots.spread([0.3, 1.9, 0.1]) == (0.1, 1.9)
+    assert plots.spread([1.9, 0.1, 0.3]) == (0.1, 1.9)
+
+
+def test_model_curve_is_read_and_sorted(tmp_path):
+    path = tmp_path / "compression_tt.csv"
+    path.write_text("pin_dbm,gain_db\n-10,13.0\n-40,14.8\n")
+    assert plots.read_model_curve(str(path)) == [(-40.0, 14.8), (-10.0, 13.0)]
+    path.write_text("pin_dbm,gain_db\n-40,14.8\n-10,\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_model_curve(str(path))
+    path.write_text("power,gain\n-40,14.8\n-10,13\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_model_curve(str(path))
+
+
+CELLS = {"extracted": "* balun, extracted by Magic\n.subckt balun a\n.ends\n* quad, extracted by Magic\n* if_load, extracted by Magic\n",
+         "schematic": "* balun\n.subckt balun a\n.ends\n* quad\n* if_load\n"}
+
+
+def fake_run(place, corner, figures, cells="extracted", log="run.log"):
+    place.mkdir(parents=True)
+    (place / "cells.spice").write_text(CELLS[cells])
+    (place / log).write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_netlist_kind(tmp_path):
+    fake_run(tmp_path / "a", "tt", {}, "extracted")
+    fake_run(tmp_path / "b", "tt", {}, "schematic")
+    assert plots.netlist_kind([str(tmp_path / "a")]) == "extracted core"
+    assert plots.netlist_kind([str(tmp_path / "b")]) == "schematic"
+    with pytest.raises(plots.PlotError):
+        plots.netlist_kind([str(tmp_path / "a"), str(tmp_path / "b")])
+    with pytest.raises(plots.PlotError):
+        plots.netlist_kind([str(tmp_path)])
+
+
+def test_corner_from_run_folder_name():
+    assert plots.corner_of("spec/band/slow_cold_frf_2360000000.0") == "slow_cold"
+    assert plots.corner_of("spec/trim/fast_hot_sample_3") == "fast_hot"
+    assert plots.corner_of("spec/lo_leak/tt/") == "tt"
+    for name in ("fast_hot_low", "fast_hot_low_frf_2.4e9", "ss"):
+        with pytest.raises(plots.PlotError):
+            plots.corner_of(f"spec/band/{name}")
+
+
+def band_runs(folder, leave_out=None):
+    for corner in plots.CORNERS:
+        for number, f_rf in enumerate(plots.BAND_RF_HZ):
+            if (corner, f_rf) == leave_out:
+                continue
+            place = folder / "spec" / "band" / f"{corner}_frf_{f_rf}"
+            fake_run(place, corner, {"rf_hz": f"{f_rf:.10e}", "lo_hz": (f_rf - 5e6) / 2})
+            (place / "post.log").write_text(f"gain_db = {14 + number / 10}\ns11_db = {-10 - number}\n")
+
+
+def test_band_table_of_all_runs(tmp_path):
+    band_runs(tmp_path)
+    table, places = plots.band_table(str(tmp_path))
+    assert len(places) == 15
+    assert table[("slow_cold", 2.44e9)] == (14.3, -13.0)
+
+
+def test_band_table_with_a_missing_run_fails(tmp_path):
+    band_runs(tmp_path, leave_out=("fast_hot", 2.48e9))
+    with pytest.raises(plots.PlotError, match="fast_hot 2.480"):
+        plots.band_table(str(tmp_path))
+
+
+def test_compression_points_need_every_level(tmp_path):
+    figures = {f"level{index}_{part}": -40 + index for index in range(4) for part in ("pin_dbm", "gain_db")}
+    for corner in plots.CORNERS:
+        fake_run(tmp_path / "spec" / "p1db" / corner, corner, figures | {"ip1db_dbm": -11.2}, log="post.log")
+    points, _ = plots.compression_points(str(tmp_path))
+    assert points["tt"][1] == -11.2
+    (tmp_path / "spec" / "p1db" / "fast_hot" / "post.log").write_text("level0_pin_dbm = -40\n")
+    with pytest.raises(plots.PlotError):
+        plots.compression_points(str(tmp_path))
+
+
+def test_leak_runs_need_every_figure(tmp_path):
+    place = tmp_path / "spec" / "lo_leak" / "tt_sample_1"
+    fake_run(place, "tt", {"leak_lo_dbm": -94.2, "leak_2lo_dbm": -97.6, "leak_4lo_dbm": -43.6}, log="post.log")
+    found, _ = plots.leak_runs(str(tmp_path), r"tt_sample_\d+")
+    assert found["tt_sample_1"]["leak_4lo_dbm"] == -43.6
+    (place / "post.log").write_text("leak_lo_dbm = -94.2\nleak_2lo_dbm = -97.6\n")
+    with pytest.raises(plots.PlotError):
+        plots.leak_runs(str(tmp_path), r"tt_sample_\d+")
+
+
+@pytest.mark.parametrize("plot", ["band", "compression", "offset", "trim", "lo-leak"])
+def test_plot_without_run_folder_exits_nonzero(tmp_path, plot):
+    result = subprocess.run([sys.executable, PLOTS, plot, str(tmp_path / "none"), str(tmp_path / "out.png")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "datasheet_plots.py:" in result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "out.png").exists()

@@ -12,7 +12,7 @@ fi
 python=/usr/bin/python3
 [ -x "$python" ] || python=$(command -v python3)
 [ -x build/venv/bin/python ] || "$python" -m venv build/venv
-build/venv/bin/python -m pip install -q --disable-pip-version-check numpy pytest
+build/venv/bin/python -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 for tool in ngspice iverilog signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }

@@ -1,0 +1,38 @@
+Spire-Mix model parameters: transistor conversion gain and LO pulses, code held at mid-scale
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/spire_mix.sp
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/held_code.inc
+
+* RF SOURCE
+* -40 dBm available from 50 ohm at 2.425 GHz, as the short conversion bench
+vrf rf_emf 0 dc 0 sin(0 6.325m 2.425e9)
+rrf rf_emf rf_in 50
+
+* LATCH HELD IN RESET
+vclk trim_clk 0 {vdd}
+
+.control
+set num_threads=1
+save v(rf_in) v(if_p) v(if_n) v(vdd) v(xdut.p0) i(vdd)
+tran 20p 60n 18n
+set wr_singlescale
+set wr_vecnames
+wrdata mix.dat v(rf_in) v(if_p) v(if_n)
+
+* supply over the 40 ns window, 48 LO cycles
+let i_supply = -i(vdd)
+meas tran idd_run avg i_supply from=20n to=60n
+
+* p0 crossings at fractions of vdd, after lo_0 rises at 34.0625 ns (7/8 of
+* LO cycle 40) and after lo_270 falls at 34.2708 ns
+let supply = v(vdd)[0]
+foreach level 10 50 80 90 95
+  let volts = supply*$level/100
+  set volts = "$&volts"
+  meas tran p0_rise_$level when v(xdut.p0)=$volts rise=1 td=33.96n
+  meas tran p0_fall_$level when v(xdut.p0)=$volts fall=1 td=34.17n
+end
+.endc
+.end

@@ -1,0 +1,51 @@
+Spire-Mix model parameters: operating point and drain node admittance of the whole macro
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/spire_mix.sp
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/held_code.inc
+
+* RF PORT
+rrf rf_in 0 50
+
+* LATCH HELD IN RESET
+vclk trim_clk 0 {vdd}
+
+* DRAIN PROBES
+* AC current into each balun drain, one at a time
+iprobe_a 0 xdut.da dc 0 ac 0
+iprobe_b 0 xdut.db dc 0 ac 0
+
+.control
+set num_threads=1
+* The LO sources sit at their t=0 levels, so this is the switch state p0.
+op
+let v_da = v(xdut.da)
+let v_db = v(xdut.db)
+let v_if_p = v(if_p)
+let v_if_n = v(if_n)
+let i_supply = -i(vdd)
+echo "op_v_da = $&v_da"
+echo "op_v_db = $&v_db"
+echo "op_v_if_p = $&v_if_p"
+echo "op_v_if_n = $&v_if_n"
+echo "op_idd = $&i_supply"
+
+alter iprobe_a ac = 1
+ac lin 1 2.425e9 2.425e9
+let y_a = 1/v(xdut.da)
+let y_a_re = real(y_a)
+let y_a_im = imag(y_a)
+echo "node_a_re = $&y_a_re"
+echo "node_a_im = $&y_a_im"
+
+alter iprobe_a ac = 0
+alter iprobe_b ac = 1
+ac lin 1 2.425e9 2.425e9
+let y_b = 1/v(xdut.db)
+let y_b_re = real(y_b)
+let y_b_im = imag(y_b)
+echo "node_b_re = $&y_b_re"
+echo "node_b_im = $&y_b_im"
+.endc
+.end

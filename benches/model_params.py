@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+
+import cmath
+import math
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+F_RF = measure.SHORT_F_RF
+F_IF = measure.SHORT_F_IF
+F_LO = 1.2e9
+T_LO = 1.0 / F_LO
+OUTPUT_LOAD_F = 1e-12         # fixture load on each IF output
+
+# LO edges that start and end the p0 pulse of cycle 40 in model_mix.sp
+P0_RISE_EDGE_S = (40 + 7 / 8) * T_LO
+P0_FALL_EDGE_S = (41 + 1 / 8) * T_LO
+
+# the clock of model_comparator.sp crosses mid-swing at 25 ns
+DECISION_EDGE_S = 25e-9
+
+PULSE_LEVELS = (10, 50, 80, 90, 95)
+
+FIGURES = {
+    "model_op.log": ["op_v_da", "op_v_db", "op_v_if_p", "op_v_if_n", "op_idd",
+                     "node_a_re", "node_a_im", "node_b_re", "node_b_im"],
+    "model_mix.log": ["idd_run"]
+                     + [f"p0_rise_{level}" for level in PULSE_LEVELS]
+                     + [f"p0_fall_{level}" for level in PULSE_LEVELS],
+    "model_balun.log": ["balun_i_a", "balun_i_b", "balun_y_in_re", "balun_y_in_im",
+                        "balun_y_a_rf_re", "balun_y_a_rf_im", "balun_y_b_rf_re", "balun_y_b_rf_im",
+                        "balun_y_a_a_re", "balun_y_a_a_im", "balun_y_b_b_re", "balun_y_b_b_im",
+                        "balun_y_a_b_re", "balun_y_a_b_im", "balun_y_b_a_re", "balun_y_b_a_im"],
+    "model_quad.log": ["switch_i_a_full", "switch_i_b_full", "switch_i_a_lower", "switch_i_b_lower",
+                       "switch_i_a_raised", "switch_i_b_raised", "gate_c_on", "gate_c_off"],
+    "model_if_load.log": ["load_y_pp_re", "load_y_pp_im", "load_y_np_im"],
+    "model_dac.log": ["dac_i_p_code0", "dac_i_p_code63"],
+    "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at"],
+}
+
+SWITCH_STEP_V = 0.05          # gate step of model_quad.sp
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+class ModelError(Exception):
+    pass
+
+
+# LOG READING
+def read_figures(path, names):
+    """Values printed as 'name = value' by echo or meas; every name must be there."""
+    if not os.path.isfile(path):
+        raise ModelError(f"no log {path}")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            if re.match(r"^\s*Error\b", line) or "failed" in line.lower():
+                raise ModelError(f"{path}: {line.strip()}")
+            match = LINE.match(line)
+            if match and match.group(1) in names:
+                text = match.group(2)
+                if not re.fullmatch(NUMBER, text):
+                    raise ModelError(f"{path}: {match.group(1)} is not a number: {text}")
+                value = float(text)
+                if not math.isfinite(value):
+                    raise ModelError(f"{path}: {match.group(1)} is not finite")
+                found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def read_all(folder):
+    raw = {}
+    for log, names in FIGURES.items():
+        raw.update(read_figures(os.path.join(folder, log), names))
+    return raw
+
+
+# PARAMETERS FROM THE BLOCK FIGURES
+def switch_law(full, lower, raised, step):
+    """k, overdrive and gmb/gm of I = k (vgs - vth)^2.
+
+    full is the current at full gate, lower with the gate one step down, and
+    raised with the source one step up at full gate.
+    """
+    if not 0 < lower < full or not 0 < raised < full:
+        raise ModelError(f"switch currents {full}, {lower} and {raised} A do not follow vgs")
+    root_k = (math.sqrt(full) - math.sqrt(lower)) / step
+    overdrive = math.sqrt(full) / root_k
+    body = (overdrive - math.sqrt(raised) / root_k) / step - 1
+    return root_k ** 2, overdrive, body
+
+
+def derive(raw, vdd):
+    omega = 2 * math.pi * F_RF
+    omega_if = 2 * math.pi * F_IF
+    y_cg = complex(raw["balun_y_a_rf_re"], raw["balun_y_a_rf_im"])
+    y_cs = complex(raw["balun_y_b_rf_re"], raw["balun_y_b_rf_im"])
+
+    # the CG drain current falls with the pin, so its delay is read from -y
+    tau_cg = -cmath.phase(-y_cg) / omega
+    tau_cs = -cmath.phase(y_cs) / omega
+    common = min(tau_cg, tau_cs)
+
+    k_da, overdrive_da, body_da = switch_law(raw["switch_i_a_full"], raw["switch_i_a_lower"],
+                                             raw["switch_i_a_raised"], SWITCH_STEP_V)
+    k_db, overdrive_db, body_db = switch_law(raw["switch_i_b_full"], raw["switch_i_b_lower"],
+                                             raw["switch_i_b_raised"], SWITCH_STEP_V)
+
+    c_bridge = -raw["load_y_np_im"] / omega_if
+    if raw["load_y_pp_re"] <= 0:
+        raise ModelError("IF load conductance is not positive")
+
+    params = {
+        "g_in_s": raw["balun_y_in_re"],
+        "c_in_f": raw["balun_y_in_im"] / omega,
+        "gm_cg_s": abs(y_cg),
+        "gm_cs_s": abs(y_cs),
+        "tau_cg_s": tau_cg - common,
+        "tau_cs_s": tau_cs - common,
+        "g_drain_da_s": raw["balun_y_a_a_re"],
+        "g_drain_db_s": raw["balun_y_b_b_re"],
+        "c_drain_da_f": raw["node_a_im"] / omega,
+        "c_drain_db_f": raw["node_b_im"] / omega,
+        "i_switch_da_a": raw["balun_i_a"],
+        "i_switch_db_a": raw["balun_i_b"],
+        "g_cross_ab_s": raw["balun_y_a_b_re"],
+        "c_cross_ab_f": raw["balun_y_a_b_im"] / omega,
+        "g_cross_ba_s": raw["balun_y_b_a_re"],
+        "c_cross_ba_f": raw["balun_y_b_a_im"] / omega,
+    }
+    for level in PULSE_LEVELS:
+        params[f"t_rise_{level}_s"] = raw[f"p0_rise_{level}"] - P0_RISE_EDGE_S
+    for level in reversed(PULSE_LEVELS):
+        params[f"t_fall_{level}_s"] = raw[f"p0_fall_{level}"] - P0_FALL_EDGE_S
+    params.update({
+        "c_pulse_f": (raw["idd_run"] - raw["op_idd"]) / (4 * vdd * F_LO),
+        "k_switch_da_a_per_v2": k_da,
+        "k_switch_db_a_per_v2": k_db,
+        "v_th_switch_da_v": vdd - raw["op_v_da"] - overdrive_da,
+        "v_th_switch_db_v": vdd - raw["op_v_db"] - overdrive_db,
+        "gmb_per_gm_da": body_da,
+        "gmb_per_gm_db": body_db,
+        "c_gate_on_f": raw["gate_c_on"],
+        "c_gate_off_f": raw["gate_c_off"],
+        "r_load_ohm": 1 / raw["load_y_pp_re"],
+        "c_load_f": raw["load_y_pp_im"] / omega_if - c_bridge,
+        "c_bridge_f": c_bridge,
+        "c_out_f": OUTPUT_LOAD_F,
+        "dac_lsb_a": (raw["dac_i_p_code63"] - raw["dac_i_p_code0"]) / 63,
+        "f_preamp_hz": raw["preamp_pole"],
+        "t_decision_s": raw["decision_at"] - DECISION_EDGE_S,
+        "i_static_a": raw["op_idd"],
+    })
+    check(params)
+    return params
+
+
+def check(params):
+    positive = [name for name, value in params.items()
+                if not name.startswith(("tau_", "g_cross", "c_cross")) and not value > 0]
+    if positive:
+        raise ModelError(f"not positive: {', '.join(positive)}")
+    rises = [params[f"t_rise_{level}_s"] for level in PULSE_LEVELS]
+    falls = [params[f"t_fall_{level}_s"] for level in reversed(PULSE_LEVELS)]
+    if any(b <= a for a, b in zip(rises, rises[1:])) or any(b <= a for a, b in zip(falls, falls[1:])):
+        raise ModelError("pulse levels are not crossed in order")
+
+
+# PARAMETER FILES
+def write_params(params, path):
+    with open(path, "w") as handle:
+        for name, value in params.items():
+            handle.write(f"{name} = {value:.6e}\n")
+
+
+def read_params(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"no parameter file {path}")
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            match = re.fullmatch(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*", line)
+            if not match:
+                raise ModelError(f"{path}:{number}: not 'name = number'")
+            params[match.group(1)] = float(match.group(2))
+    if not params:
+        raise ModelError(f"{path}: no parameters")
+    return params
+
+
+def write_defparams(params, path, instance="dut", extra=None):
+    values = dict(params)
+    values.update(extra or {})
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"defparam {instance}.{name} = {value:.9e};\n")
+
+
+def write_op_include(raw, path):
+    with open(path, "w") as handle:
+        for name in ("op_v_da", "op_v_db", "op_v_if_p", "op_v_if_n"):
+            handle.write(f".param {name}={raw[name]:.9g}\n")
+
+
+# GAIN
+def short_gain_db(path):
+    record = measure.read_wrdata(path)
+    return measure.gain_db(record, record["time"][-1], F_RF, F_IF, measure.SHORT_WINDOW)
+
+
+def gain_error(model_gain, transistor_gain):
+    return abs(model_gain - transistor_gain)
+
+
+# ENTRY POINTS
+def main(argv):
+    if len(argv) < 3:
+        raise ModelError("usage: model_params.py op|params|report FOLDER")
+    command, folder = argv[1], argv[2]
+    if command == "op":
+        raw = read_figures(os.path.join(folder, "model_op.log"), FIGURES["model_op.log"])
+        write_op_include(raw, os.path.join(folder, "model_op.inc"))
+    elif command == "params":
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        params = derive(read_all(folder), vdd)
+        write_params(params, os.path.join(folder, "model_params.txt"))
+        write_defparams(params, os.path.join(folder, "model_params.svh"),
+                        extra={"t_step_s": 1e-12})
+    elif command == "report":
+        params = read_params(os.path.join(folder, "model_params.txt"))
+        model = short_gain_db(os.path.join(folder, "model.dat"))
+        transistor = short_gain_db(os.path.join(folder, "mix.dat"))
+        print(f"gain_error_db = {gain_error(model, transistor):.3f}")
+        print(f"model_gain_db = {model:.3f}")
+        print(f"transistor_gain_db = {transistor:.3f}")
+        for name, value in params.items():
+            print(f"{name} = {value:.4e}")
+    else:
+        raise ModelError(f"unknown command {command}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (ModelError, measure.MeasureError, KeyError) as error:
+        print(f"model_params.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+# DATASHEET RECORDS AND PLOTS
+# Outside CI. The records run on benches/datasheet.toml, the macro's own
+# configuration with the band and lo_leak benches added.
+RUN   ?= $(BUILD)/signoff/spire_mix
+BAND  ?= $(BUILD)/datasheet/band
+LEAK  ?= $(BUILD)/datasheet/lo_leak
+TRIM  ?= $(RUN)/spec/trim/tt_sample_1
+MODEL ?= $(BUILD)/model
+CORE_PICTURES := $(BUILD)/datasheet/core
+
+# RF channels on bins of the 200 ns window; 2.48 GHz stands for the 2.4835 GHz band edge
+BAND_RF := 2.36e9,2.385e9,2.405e9,2.44e9,2.48e9
+
+.PHONY: band lo-leak datasheet-plots
+
+band: layout
+	signoff sim benches/datasheet.toml band --corner tt,slow_cold,fast_hot --at frf=$(BAND_RF) \
+	  -j 3 --out $(BAND)
+
+lo-leak: layout
+	signoff sim benches/datasheet.toml lo_leak --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out $(LEAK)/corners
+	signoff sim benches/datasheet.toml lo_leak --corner tt --samples 10 -j 3 --out $(LEAK)/mismatch
+
+datasheet-plots: layout
+	klayout -zz -rd datasheet=$(CORE_PICTURES) -r layout/render_core.py
+	$(PYTHON) tools/datasheet_plots.py band $(BAND) doc/datasheet_band.png
+	$(PYTHON) tools/datasheet_plots.py compression $(RUN) doc/datasheet_compression.png --model $(MODEL)
+	$(PYTHON) tools/datasheet_plots.py offset $(RUN) doc/datasheet_offset.png
+	$(PYTHON) tools/datasheet_plots.py trim $(TRIM) doc/datasheet_trim.png
+	$(PYTHON) tools/datasheet_plots.py core $(CORE_PICTURES) doc/datasheet_core.png
+	$(PYTHON) tools/datasheet_plots.py lo-leak $(LEAK) doc/datasheet_lo_leak.png

@@ -1,0 +1,240 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import model_params  # noqa: E402
+import model_records  # noqa: E402
+from model_params import ModelError  # noqa: E402
+
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+    return str(path)
+
+
+# LOG READING
+def test_echo_and_meas_lines_are_read(tmp_path):
+    log = write(tmp_path / "run.log", "Doing analysis\nop_v_da = 0.538027\n"
+                "idd_run             =  5.648227e-03 from=  2.000000e-08 to=  6.000000e-08\n")
+    figures = model_params.read_figures(log, ["op_v_da", "idd_run"])
+    assert figures == {"op_v_da": pytest.approx(0.538027), "idd_run": pytest.approx(5.648227e-3)}
+
+
+def test_missing_figure_fails(tmp_path):
+    log = write(tmp_path / "run.log", "op_v_da = 0.5\n")
+    with pytest.raises(ModelError, match="op_v_db"):
+        model_params.read_figures(log, ["op_v_da", "op_v_db"])
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = write(tmp_path / "run.log", "op_v_da = 0.5x\n")
+    with pytest.raises(ModelError, match="not a number"):
+        model_params.read_figures(log, ["op_v_da"])
+
+
+def test_failed_measure_fails(tmp_path):
+    log = write(tmp_path / "run.log", "op_v_da = 0.5\nmeas p0_rise_95 failed!\n")
+    with pytest.raises(ModelError):
+        model_params.read_figures(log, ["op_v_da"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ModelError, match="no log"):
+        model_params.read_figures(str(tmp_path / "absent.log"), ["op_v_da"])
+
+
+# PARAMETERS
+def test_switch_law_known_answer():
+    k, overdrive, body = 0.02, 0.2, 0.15
+    full = k * overdrive ** 2
+    lower = k * (overdrive - 0.05) ** 2
+    raised = k * (overdrive - (1 + body) * 0.05) ** 2
+    assert model_params.switch_law(full, lower, raised, 0.05) == pytest.approx((k, overdrive, body))
+
+
+def test_switch_law_refuses_currents_out_of_order():
+    with pytest.raises(ModelError):
+        model_params.switch_law(0.5e-3, 0.9e-3, 0.4e-3, 0.05)
+
+
+def synthetic_raw():
+    omega = 2 * math.pi * model_params.F_RF
+    omega_if = 2 * math.pi * model_params.F_IF
+    raw = {
+        "op_v_da": 0.54, "op_v_db": 0.55, "op_idd": 4e-3, "idd_run": 5.2e-3,
+        "node_a_im": omega * 0.3e-12, "node_b_im": omega * 0.25e-12,
+        "balun_i_a": 0.9e-3, "balun_i_b": 0.8e-3,
+        "balun_y_in_re": 0.02, "balun_y_in_im": omega * 0.8e-12,
+        "balun_y_a_rf_re": -0.022, "balun_y_a_rf_im": 0.0,
+        "balun_y_b_rf_re": 0.018 * math.cos(0.1), "balun_y_b_rf_im": -0.018 * math.sin(0.1),
+        "balun_y_a_a_re": 2e-3, "balun_y_b_b_re": 3e-3,
+        "balun_y_a_b_re": 0.0, "balun_y_a_b_im": 0.0, "balun_y_b_a_re": 0.0, "balun_y_b_a_im": 0.0,
+        "load_y_pp_re": 1 / 300, "load_y_pp_im": omega_if * 2.5e-12, "load_y_np_im": -omega_if * 1e-12,
+        "dac_i_p_code0": 1e-6, "dac_i_p_code63": 1e-6 + 63 * 3e-6,
+        "preamp_pole": 1.8e8, "decision_at": 27e-9, "gate_c_on": 25e-15, "gate_c_off": 19e-15,
+    }
+    for side, overdrive in (("a", 0.2), ("b", 0.21)):
+        raw[f"switch_i_{side}_full"] = 0.02 * overdrive ** 2
+        raw[f"switch_i_{side}_lower"] = 0.02 * (overdrive - 0.05) ** 2
+        raw[f"switch_i_{side}_raised"] = 0.02 * (overdrive - 1.1 * 0.05) ** 2
+    for step, level in enumerate(model_params.PULSE_LEVELS):
+        raw[f"p0_rise_{level}"] = model_params.P0_RISE_EDGE_S + (30 + 10 * step) * 1e-12
+        raw[f"p0_fall_{level}"] = model_params.P0_FALL_EDGE_S + (90 - 10 * step) * 1e-12
+    return raw
+
+
+def test_derived_parameters_known_answers():
+    params = model_params.derive(synthetic_raw(), 1.2)
+    assert params["gm_cg_s"] == pytest.approx(0.022)
+    assert params["gm_cs_s"] == pytest.approx(0.018)
+    # the CS current lags by 0.1 rad, the CG current not at all
+    assert params["tau_cs_s"] == pytest.approx(0.1 / (2 * math.pi * model_params.F_RF))
+    assert params["tau_cg_s"] == 0
+    assert params["c_in_f"] == pytest.approx(0.8e-12)
+    assert params["c_drain_da_f"] == pytest.approx(0.3e-12)
+    assert params["r_load_ohm"] == pytest.approx(300)
+    assert params["c_bridge_f"] == pytest.approx(1e-12)
+    assert params["c_load_f"] == pytest.approx(1.5e-12)
+    assert params["dac_lsb_a"] == pytest.approx(3e-6)
+    assert params["v_th_switch_da_v"] == pytest.approx(1.2 - 0.54 - 0.2)
+    assert params["gmb_per_gm_db"] == pytest.approx(0.1)
+    assert params["t_decision_s"] == pytest.approx(2e-9)
+    assert params["t_rise_10_s"] == pytest.approx(30e-12)
+    assert params["t_fall_95_s"] == pytest.approx(50e-12)
+
+
+def test_pulse_levels_out_of_order_fail():
+    raw = synthetic_raw()
+    raw["p0_rise_90"] = raw["p0_rise_10"]
+    with pytest.raises(ModelError, match="order"):
+        model_params.derive(raw, 1.2)
+
+
+def test_gain_error_is_a_magnitude():
+    assert model_params.gain_error(14.0, 14.6) == pytest.approx(0.6)
+    assert model_params.gain_error(14.6, 14.0) == pytest.approx(0.6)
+
+
+def test_parameter_file_round_trip_and_garbled_line(tmp_path):
+    path = str(tmp_path / "model_params.txt")
+    model_params.write_params({"gm_cg_s": 0.0219, "r_load_ohm": 298.7}, path)
+    assert model_params.read_params(path) == pytest.approx({"gm_cg_s": 0.0219, "r_load_ohm": 298.7})
+    write(path, "gm_cg_s = 0.0219\nr_load_ohm 298.7\n")
+    with pytest.raises(ModelError, match=":2:"):
+        model_params.read_params(path)
+
+
+# RECORDS
+def values_csv(path, rows):
+    text = "row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows)
+    return write(path, text)
+
+
+def test_mismatch_sigmas_from_values(tmp_path):
+    path = values_csv(tmp_path / "values.csv", [
+        "offset_before_trim,tt sample 1,3.0,mV,extracted",
+        "offset_before_trim,tt sample 2,4.0,mV,extracted",
+        'comparator_offset_sigma,"tt, sigma of 20 samples",0.56,mV,schematic',
+    ])
+    sigma_if, sigma_comp = model_records.mismatch_sigmas(path)
+    assert sigma_if == pytest.approx(math.sqrt(12.5) * 1e-3)
+    assert sigma_comp == pytest.approx(0.56e-3)
+
+
+def test_mismatch_sigmas_need_the_file_and_both_rows(tmp_path):
+    with pytest.raises(ModelError, match="no "):
+        model_records.mismatch_sigmas(str(tmp_path / "values.csv"))
+    path = values_csv(tmp_path / "values.csv", [
+        "offset_before_trim,tt sample 1,3.0,mV,extracted",
+        "offset_before_trim,tt sample 2,4.0,mV,extracted",
+    ])
+    with pytest.raises(ModelError, match="comparator"):
+        model_records.mismatch_sigmas(path)
+
+
+def test_trimmed_range_and_gaps():
+    rows = [[offset * 1e-3, 0.0, 0.0, residual * 1e-3, 0, 1]
+            for offset, residual in ((-3, 9), (-2, 1), (-1, 6), (0, 0.5), (1, -2), (2, 7))]
+    low, high, whole = model_records.trimmed_range(rows, 5e-3)
+    assert (low, high) == pytest.approx((-2e-3, 1e-3))
+    assert not whole
+    rows[2][3] = 4e-3
+    assert model_records.trimmed_range(rows, 5e-3)[2]
+
+
+def test_trim_results_with_a_short_file_fail(tmp_path):
+    path = write(tmp_path / "results.txt",
+                 "if_offset_v comp_offset_v offset_before_v offset_after_v code done\n"
+                 "1e-3 0 1.4e-3 -2e-4 31 1\n")
+    assert model_records.read_trim_results(path, 1)[0][4] == 31
+    with pytest.raises(ModelError, match="1 results for 2"):
+        model_records.read_trim_results(path, 2)
+
+
+# THE MODEL IN ICARUS
+MODEL_CHECK = r"""
+`timescale 1ns / 1fs
+module check;
+  real vdd = 1.2, rf_in = 0.0, if_p, if_n, idd;
+  logic lo_0 = 1'b1, lo_90 = 1'b0, lo_180 = 1'b0, lo_270 = 1'b1, trim_clk = 1'b1;
+  logic c5 = 1'b0, c4 = 1'b0, c3 = 1'b0, c2 = 1'b0, c1 = 1'b0, c0 = 1'b0, settle = 1'b1;
+  logic comp;
+  // equal switch paths, so the held LO state p0 leaves no offset of its own
+  spire_mix_rnm #(.i_switch_da_a(0.9e-3), .i_switch_db_a(0.9e-3), .r_load_ohm(300.0),
+                  .dac_lsb_a(3.1e-6)) dut (.*);
+  task automatic decide(input real offset, input real comparator);
+    dut.if_offset_v = offset;
+    dut.comp_offset_v = comparator;
+    #20 trim_clk = 1'b0;
+    #5 $display("comp %0.1f %0.1f = %b", offset * 1e3, comparator * 1e3, comp);
+    trim_clk = 1'b1;
+  endtask
+  initial begin
+    #20 $display("diff0 = %.6e", if_p - if_n);
+    {c5, c4, c3, c2, c1, c0} = 6'b111111;
+    #20 $display("diff63 = %.6e", if_p - if_n);
+    {c5, c4, c3, c2, c1, c0} = 6'b100000;
+    settle = 1'b0;
+    decide(5e-3, 0.0);
+    decide(-5e-3, 0.0);
+    decide(-5e-3, 10e-3);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on the path")
+    folder = tmp_path_factory.mktemp("model")
+    source = write(folder / "check.sv", MODEL_CHECK)
+    binary = str(folder / "check.vvp")
+    subprocess.run(["iverilog", "-g2012", "-s", "check", "-o", binary,
+                    os.path.join(ROOT, "model", "spire_mix_rnm.sv"), source], check=True)
+    output = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True).stdout
+    return dict(line.rsplit(" = ", 1) for line in output.splitlines() if " = " in line)
+
+
+def test_model_dac_steers_high_bits_to_if_p(model_run):
+    # 300 ohm and 3.1 uA a unit, half cell settled: code 0 leaves 63 units on
+    # if_n against half a unit on if_p, code 63 puts 63.5 units on if_p
+    lsb = 300 * 3.1e-6
+    assert float(model_run["diff0"]) == pytest.approx(-62.5 * lsb, rel=0.03)
+    assert float(model_run["diff63"]) == pytest.approx(63.5 * lsb, rel=0.03)
+
+
+def test_model_comparator_follows_offsets(model_run):
+    assert model_run["comp 5.0 0.0"] == "1"
+    assert model_run["comp -5.0 0.0"] == "0"
+    assert model_run["comp -5.0 10.0"] == "1"
