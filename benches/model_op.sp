@@ -16,6 +16,12 @@ vclk trim_clk 0 {vdd}
 iprobe_a 0 xdut.da dc 0 ac 0
 iprobe_b 0 xdut.db dc 0 ac 0
 
+* IF PROBES
+* AC current into the IF nodes, in both modes, so the load includes the preamp,
+* DAC, quad and wiring on them
+iprobe_p 0 if_p dc 0 ac 0
+iprobe_n 0 if_n dc 0 ac 0
+
 .control
 set num_threads=1
 * The LO sources sit at their t=0 levels, so this is the switch state p0.
@@ -47,5 +53,23 @@ let y_b_re = real(y_b)
 let y_b_im = imag(y_b)
 echo "node_b_re = $&y_b_re"
 echo "node_b_im = $&y_b_im"
+
+* 1 A into if_p and out of if_n, then 1 A into each
+alter iprobe_b ac = 0
+alter iprobe_p ac = 1
+alter iprobe_n ac = -1
+ac lin 1 25e6 25e6
+let z_d = v(if_p) - v(if_n)
+let z_d_re = real(z_d)
+let z_d_im = imag(z_d)
+echo "if_z_diff_re = $&z_d_re"
+echo "if_z_diff_im = $&z_d_im"
+alter iprobe_n ac = 1
+ac lin 1 25e6 25e6
+let z_c = (v(if_p) + v(if_n))/2
+let z_c_re = real(z_c)
+let z_c_im = imag(z_c)
+echo "if_z_common_re = $&z_c_re"
+echo "if_z_common_im = $&z_c_im"
 .endc
 .end

@@ -26,7 +26,8 @@ PULSE_LEVELS = (10, 50, 80, 90, 95)
 
 FIGURES = {
     "model_op.log": ["op_v_da", "op_v_db", "op_v_if_p", "op_v_if_n", "op_idd",
-                     "node_a_re", "node_a_im", "node_b_re", "node_b_im"],
+                     "node_a_re", "node_a_im", "node_b_re", "node_b_im",
+                     "if_z_diff_re", "if_z_diff_im", "if_z_common_re", "if_z_common_im"],
     "model_mix.log": ["idd_run"]
                      + [f"p0_rise_{level}" for level in PULSE_LEVELS]
                      + [f"p0_fall_{level}" for level in PULSE_LEVELS],
@@ -35,13 +36,15 @@ FIGURES = {
                         "balun_y_a_a_re", "balun_y_a_a_im", "balun_y_b_b_re", "balun_y_b_b_im",
                         "balun_y_a_b_re", "balun_y_a_b_im", "balun_y_b_a_re", "balun_y_b_a_im"],
     "model_quad.log": ["switch_i_a_full", "switch_i_b_full", "switch_i_a_lower", "switch_i_b_lower",
-                       "switch_i_a_raised", "switch_i_b_raised", "gate_c_on", "gate_c_off"],
-    "model_if_load.log": ["load_y_pp_re", "load_y_pp_im", "load_y_np_im"],
+                       "switch_i_a_lowest", "switch_i_b_lowest", "switch_i_a_raised", "switch_i_b_raised",
+                       "switch_g_source_a", "switch_g_source_b", "gate_c_on", "gate_c_off"],
     "model_dac.log": ["dac_i_p_code0", "dac_i_p_code63"],
     "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at"],
 }
 
-SWITCH_STEP_V = 0.05          # gate step of model_quad.sp
+GATE_STEP_V = 0.1             # gate steps of model_quad.sp
+SOURCE_STEP_V = 0.05          # source step of model_quad.sp
+SOURCE_G_TOLERANCE = 0.1      # fitted gm + gmb against the small-signal source conductance
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -84,23 +87,63 @@ def read_all(folder):
 
 
 # PARAMETERS FROM THE BLOCK FIGURES
-def switch_law(full, lower, raised, step):
-    """k, overdrive and gmb/gm of I = k (vgs - vth)^2.
+def switch_law(full, lower, lowest, raised, gate_step, source_step):
+    """k, alpha, overdrive and gmb/gm of I = k (vgs - vth)^alpha.
 
-    full is the current at full gate, lower with the gate one step down, and
-    raised with the source one step up at full gate.
+    full, lower and lowest are the currents with the gate at full and one and
+    two gate steps down, raised with the source one source step up at full gate.
     """
-    if not 0 < lower < full or not 0 < raised < full:
-        raise ModelError(f"switch currents {full}, {lower} and {raised} A do not follow vgs")
-    root_k = (math.sqrt(full) - math.sqrt(lower)) / step
-    overdrive = math.sqrt(full) / root_k
-    body = (overdrive - math.sqrt(raised) / root_k) / step - 1
-    return root_k ** 2, overdrive, body
+    if not 0 < lowest < lower < full or not 0 < raised < full:
+        raise ModelError(f"switch currents {full}, {lower}, {lowest} and {raised} A do not follow vgs")
+
+    # I^(1/alpha) is linear in vgs, so its second difference over the equal steps is zero
+    def curvature(power):
+        return full ** power - 2 * lower ** power + lowest ** power
+
+    low, high = 1 / 8, 1.0
+    if not curvature(low) < 0 < curvature(high):
+        raise ModelError(f"switch currents {full}, {lower} and {lowest} A fit no power law")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if curvature(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    power = (low + high) / 2
+    slope = (full ** power - lower ** power) / gate_step
+    overdrive = full ** power / slope
+    body = (overdrive - raised ** power / slope) / source_step - 1
+    return slope ** (1 / power), 1 / power, overdrive, body
+
+
+def check_source_conductance(current, alpha, overdrive, body, measured, name):
+    fitted = alpha * current / overdrive * (1 + body)
+    if abs(fitted / measured - 1) > SOURCE_G_TOLERANCE:
+        raise ModelError(f"{name} switch law gives gm + gmb {fitted:.4e} S, "
+                         f"small-signal source conductance is {measured:.4e} S")
+
+
+def if_load(raw, output_load):
+    """R, side and bridge capacitance of the IF nodes from the macro's probes.
+
+    The differential probe drives 1 A into if_p and out of if_n, the common one
+    1 A into each.
+    """
+    omega_if = 2 * math.pi * F_IF
+    z_diff = complex(raw["if_z_diff_re"], raw["if_z_diff_im"])
+    z_common = complex(raw["if_z_common_re"], raw["if_z_common_im"])
+    if z_diff == 0 or z_common == 0:
+        raise ModelError("IF probe reads no voltage")
+    y_diff = 2 / z_diff
+    y_common = 1 / z_common
+    if y_diff.real <= 0:
+        raise ModelError("IF load conductance is not positive")
+    c_side = y_common.imag / omega_if
+    return 1 / y_diff.real, c_side - output_load, (y_diff.imag / omega_if - c_side) / 2
 
 
 def derive(raw, vdd):
     omega = 2 * math.pi * F_RF
-    omega_if = 2 * math.pi * F_IF
     y_cg = complex(raw["balun_y_a_rf_re"], raw["balun_y_a_rf_im"])
     y_cs = complex(raw["balun_y_b_rf_re"], raw["balun_y_b_rf_im"])
 
@@ -109,14 +152,18 @@ def derive(raw, vdd):
     tau_cs = -cmath.phase(y_cs) / omega
     common = min(tau_cg, tau_cs)
 
-    k_da, overdrive_da, body_da = switch_law(raw["switch_i_a_full"], raw["switch_i_a_lower"],
-                                             raw["switch_i_a_raised"], SWITCH_STEP_V)
-    k_db, overdrive_db, body_db = switch_law(raw["switch_i_b_full"], raw["switch_i_b_lower"],
-                                             raw["switch_i_b_raised"], SWITCH_STEP_V)
+    laws = {}
+    for drain, side in (("da", "a"), ("db", "b")):
+        laws[drain] = switch_law(raw[f"switch_i_{side}_full"], raw[f"switch_i_{side}_lower"],
+                                 raw[f"switch_i_{side}_lowest"], raw[f"switch_i_{side}_raised"],
+                                 GATE_STEP_V, SOURCE_STEP_V)
+        _, alpha, overdrive, body = laws[drain]
+        check_source_conductance(raw[f"switch_i_{side}_full"], alpha, overdrive, body,
+                                 raw[f"switch_g_source_{side}"], drain)
+    k_da, alpha_da, overdrive_da, body_da = laws["da"]
+    k_db, alpha_db, overdrive_db, body_db = laws["db"]
 
-    c_bridge = -raw["load_y_np_im"] / omega_if
-    if raw["load_y_pp_re"] <= 0:
-        raise ModelError("IF load conductance is not positive")
+    r_load, c_load, c_bridge = if_load(raw, OUTPUT_LOAD_F)
 
     params = {
         "g_in_s": raw["balun_y_in_re"],
@@ -142,16 +189,18 @@ def derive(raw, vdd):
         params[f"t_fall_{level}_s"] = raw[f"p0_fall_{level}"] - P0_FALL_EDGE_S
     params.update({
         "c_pulse_f": (raw["idd_run"] - raw["op_idd"]) / (4 * vdd * F_LO),
-        "k_switch_da_a_per_v2": k_da,
-        "k_switch_db_a_per_v2": k_db,
+        "k_switch_da": k_da,
+        "k_switch_db": k_db,
+        "alpha_switch_da": alpha_da,
+        "alpha_switch_db": alpha_db,
         "v_th_switch_da_v": vdd - raw["op_v_da"] - overdrive_da,
         "v_th_switch_db_v": vdd - raw["op_v_db"] - overdrive_db,
         "gmb_per_gm_da": body_da,
         "gmb_per_gm_db": body_db,
         "c_gate_on_f": raw["gate_c_on"],
         "c_gate_off_f": raw["gate_c_off"],
-        "r_load_ohm": 1 / raw["load_y_pp_re"],
-        "c_load_f": raw["load_y_pp_im"] / omega_if - c_bridge,
+        "r_load_ohm": r_load,
+        "c_load_f": c_load,
         "c_bridge_f": c_bridge,
         "c_out_f": OUTPUT_LOAD_F,
         "dac_lsb_a": (raw["dac_i_p_code63"] - raw["dac_i_p_code0"]) / 63,

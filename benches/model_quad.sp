@@ -23,7 +23,8 @@ vifn if_n 0 {op_v_if_n}
 
 .control
 set num_threads=1
-* two gate levels 50 mV apart, as the top of a pulse; the switches deliver their current into da and db
+* three gate levels 100 mV apart, over the top of a pulse where the hand-off
+* takes place; the switches deliver their current into da and db
 op
 let v_da_op = v(da)
 let v_db_op = v(db)
@@ -33,13 +34,20 @@ let on_a = i(vda)
 let on_b = i(vdb)
 echo "switch_i_a_full = $&on_a"
 echo "switch_i_b_full = $&on_b"
-let lower = v(vdd) - 0.05
+let lower = v(vdd) - 0.1
 alter vp0 dc = $&lower
 op
 let on_a = i(vda)
 let on_b = i(vdb)
 echo "switch_i_a_lower = $&on_a"
 echo "switch_i_b_lower = $&on_b"
+let lowest = v(vdd) - 0.2
+alter vp0 dc = $&lowest
+op
+let on_a = i(vda)
+let on_b = i(vdb)
+echo "switch_i_a_lowest = $&on_a"
+echo "switch_i_b_lowest = $&on_b"
 
 * sources 50 mV up at full gate, for the body effect
 let full = v(vdd)
@@ -54,10 +62,22 @@ let on_b = i(vdb)
 echo "switch_i_a_raised = $&on_a"
 echo "switch_i_b_raised = $&on_b"
 
-* gate coupling into da, from the on gate p0 and from the off gate p90, at the
-* operating point
+* source conductance at full gate, gm + gmb + gds, to check the fitted law
 alter vda dc = $v_da_op
 alter vdb dc = $v_db_op
+op
+alter vda ac = 1
+alter vdb ac = 1
+ac lin 1 1e6 1e6
+let source_a = real(-i(vda))
+let source_b = real(-i(vdb))
+echo "switch_g_source_a = $&source_a"
+echo "switch_g_source_b = $&source_b"
+alter vda ac = 0
+alter vdb ac = 0
+
+* gate coupling into da, from the on gate p0 and from the off gate p90, at the
+* operating point
 alter vp0 ac = 1
 ac lin 1 2.425e9 2.425e9
 let coupling = imag(i(vda))/(2*pi*2.425e9)

@@ -53,13 +53,18 @@ module spire_mix_rnm (
   parameter real c_pulse_f = 2.428e-13;          // charge drawn from vdd on each pulse rise, over vdd
 
   // SWITCHES
-  // I = k (vgs - vth)^2 in saturation, vth at each drain's body bias
-  parameter real k_switch_da_a_per_v2 = 0.02078;
-  parameter real k_switch_db_a_per_v2 = 0.02043;
-  parameter real v_th_switch_da_v = 0.446;
-  parameter real v_th_switch_db_v = 0.4443;
-  parameter real gmb_per_gm_da = 0.1636;           // vth rises with the source
-  parameter real gmb_per_gm_db = 0.1629;
+  // I = k (vgs - vth)^alpha in saturation, vth at each drain's body bias. The
+  // switches hand over in moderate inversion, where a square law fitted at the
+  // top of the pulse gives too little current, so alpha comes from the currents
+  // 0.1 and 0.2 V below the top.
+  parameter real k_switch_da = 0.03577;          // A/V^alpha
+  parameter real k_switch_db = 0.03588;
+  parameter real alpha_switch_da = 3.436;
+  parameter real alpha_switch_db = 3.449;
+  parameter real v_th_switch_da_v = 0.3121;
+  parameter real v_th_switch_db_v = 0.3109;
+  parameter real gmb_per_gm_da = 0.1686;           // vth rises with the source
+  parameter real gmb_per_gm_db = 0.1688;
   // Each pulse edge couples into da and db through its switches' gate
   // capacitance, more once the channel has formed. This lifts the drains at
   // every hand-off and costs conversion gain, so it is kept.
@@ -67,9 +72,11 @@ module spire_mix_rnm (
   parameter real c_gate_off_f = 1.923e-14;
 
   // IF LOAD
-  parameter real r_load_ohm = 298.7;
-  parameter real c_load_f = 1.534e-12;            // each side to vdd
-  parameter real c_bridge_f = 1.019e-12;
+  // Everything on if_p and if_n, read at the IF from the whole macro: load
+  // resistors and caps, preamp input pair, DAC cells, quad drains and wiring.
+  parameter real r_load_ohm = 295.0;
+  parameter real c_load_f = 4.836e-12;            // each side to vdd
+  parameter real c_bridge_f = 4.519e-13;
   parameter real c_out_f = 1e-12;             // bench load on each output
 
   // TRIM DAC
@@ -130,20 +137,23 @@ module spire_mix_rnm (
     return (1.0 - share) * rf_history[younger] + share * rf_history[older];
   endfunction
 
-  // saturated and triode square law, no reverse conduction
-  function real switch_current(input real k, input real v_th, input real v_gate,
+  // saturated and triode power law, no reverse conduction
+  // The triode parabola ends at 2 I / gm, which is the overdrive of a square law.
+  function real switch_current(input real k, input real alpha, input real v_th, input real v_gate,
                                input real v_source, input real v_drain);
-    real overdrive, v_ds;
+    real overdrive, v_ds, v_saturation, i_saturation;
     overdrive = v_gate - v_source - v_th;
     v_ds = v_drain - v_source;
     if (overdrive <= 0.0 || v_ds <= 0.0) return 0.0;
-    if (v_ds >= overdrive) return k * square(overdrive);
-    return k * (2.0 * overdrive * v_ds - square(v_ds));
+    i_saturation = k * overdrive ** alpha;
+    v_saturation = 2.0 * overdrive / alpha;
+    if (v_ds >= v_saturation) return i_saturation;
+    return i_saturation * (2.0 * v_ds / v_saturation - square(v_ds / v_saturation));
   endfunction
 
   // drain level at which the on switch carries the path current
-  function real drain_level(input real k, input real v_th, input real current);
-    return vdd - v_th - $sqrt(current / k);
+  function real drain_level(input real k, input real alpha, input real v_th, input real current);
+    return vdd - v_th - (current / k) ** (1.0 / alpha);
   endfunction
 
   // LO PULSES
@@ -250,8 +260,8 @@ module spire_mix_rnm (
     rf_history[newest] = rf_in;
 
     // operating point, taken once the supply is up
-    v_da_rest = drain_level(k_switch_da_a_per_v2, v_th_switch_da_v, i_switch_da_a);
-    v_db_rest = drain_level(k_switch_db_a_per_v2, v_th_switch_db_v, i_switch_db_a);
+    v_da_rest = drain_level(k_switch_da, alpha_switch_da, v_th_switch_da_v, i_switch_da_a);
+    v_db_rest = drain_level(k_switch_db, alpha_switch_db, v_th_switch_db_v, i_switch_db_a);
     units_p = dac_units_p();
     i_dac_p = dac_lsb_a * units_p;
     i_dac_n = dac_lsb_a * (63.5 - units_p);
@@ -280,14 +290,14 @@ module spire_mix_rnm (
     // quad: da to if_p on p0 and p180, to if_n on p90 and p270; db the other way
     v_th_da = v_th_switch_da_v + gmb_per_gm_da * (v_da - v_da_rest);
     v_th_db = v_th_switch_db_v + gmb_per_gm_db * (v_db - v_db_rest);
-    i_da_p = switch_current(k_switch_da_a_per_v2, v_th_da, pulse[0], v_da, v_p)
-           + switch_current(k_switch_da_a_per_v2, v_th_da, pulse[2], v_da, v_p);
-    i_da_n = switch_current(k_switch_da_a_per_v2, v_th_da, pulse[1], v_da, v_n)
-           + switch_current(k_switch_da_a_per_v2, v_th_da, pulse[3], v_da, v_n);
-    i_db_p = switch_current(k_switch_db_a_per_v2, v_th_db, pulse[1], v_db, v_p)
-           + switch_current(k_switch_db_a_per_v2, v_th_db, pulse[3], v_db, v_p);
-    i_db_n = switch_current(k_switch_db_a_per_v2, v_th_db, pulse[0], v_db, v_n)
-           + switch_current(k_switch_db_a_per_v2, v_th_db, pulse[2], v_db, v_n);
+    i_da_p = switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[0], v_da, v_p)
+           + switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[2], v_da, v_p);
+    i_da_n = switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[1], v_da, v_n)
+           + switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[3], v_da, v_n);
+    i_db_p = switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[1], v_db, v_p)
+           + switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[3], v_db, v_p);
+    i_db_n = switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[0], v_db, v_n)
+           + switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[2], v_db, v_n);
     i_to_p = i_da_p + i_db_p;
     i_to_n = i_da_n + i_db_n;
     i_from_da = i_da_p + i_da_n;

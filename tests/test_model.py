@@ -53,22 +53,64 @@ def test_missing_log_fails(tmp_path):
 
 
 # PARAMETERS
+def power_law_currents(k, alpha, overdrive, body):
+    full = k * overdrive ** alpha
+    lower = k * (overdrive - 0.1) ** alpha
+    lowest = k * (overdrive - 0.2) ** alpha
+    raised = k * (overdrive - (1 + body) * 0.05) ** alpha
+    return full, lower, lowest, raised
+
+
 def test_switch_law_known_answer():
-    k, overdrive, body = 0.02, 0.2, 0.15
-    full = k * overdrive ** 2
-    lower = k * (overdrive - 0.05) ** 2
-    raised = k * (overdrive - (1 + body) * 0.05) ** 2
-    assert model_params.switch_law(full, lower, raised, 0.05) == pytest.approx((k, overdrive, body))
+    currents = power_law_currents(0.035, 3.4, 0.35, 0.15)
+    law = model_params.switch_law(*currents, 0.1, 0.05)
+    assert law == pytest.approx((0.035, 3.4, 0.35, 0.15), rel=1e-6)
+
+
+def test_switch_law_finds_a_square_law():
+    currents = power_law_currents(0.02, 2.0, 0.25, 0.1)
+    assert model_params.switch_law(*currents, 0.1, 0.05) == pytest.approx((0.02, 2.0, 0.25, 0.1), rel=1e-6)
 
 
 def test_switch_law_refuses_currents_out_of_order():
     with pytest.raises(ModelError):
-        model_params.switch_law(0.5e-3, 0.9e-3, 0.4e-3, 0.05)
+        model_params.switch_law(0.9e-3, 0.3e-3, 0.5e-3, 0.4e-3, 0.1, 0.05)
+
+
+def test_switch_law_refuses_currents_that_saturate_in_vgs():
+    with pytest.raises(ModelError, match="no power law"):
+        model_params.switch_law(0.9e-3, 0.7e-3, 0.4e-3, 0.5e-3, 0.1, 0.05)
+
+
+def test_source_conductance_check():
+    # 3.4 x 1 mA / 0.35 V x 1.15 = 11.2 mS
+    model_params.check_source_conductance(1e-3, 3.4, 0.35, 0.15, 11.0e-3, "da")
+    with pytest.raises(ModelError, match="da switch"):
+        model_params.check_source_conductance(1e-3, 3.4, 0.35, 0.15, 5.6e-3, "da")
+
+
+def if_probe(r_diff, r_common, c_side, c_bridge):
+    omega_if = 2 * math.pi * model_params.F_IF
+    z_diff = 2 / complex(1 / r_diff, omega_if * (c_side + 2 * c_bridge))
+    z_common = 1 / complex(1 / r_common, omega_if * c_side)
+    return {"if_z_diff_re": z_diff.real, "if_z_diff_im": z_diff.imag,
+            "if_z_common_re": z_common.real, "if_z_common_im": z_common.imag}
+
+
+def test_if_load_known_answer():
+    r_load, c_load, c_bridge = model_params.if_load(if_probe(295, 320, 5e-12, 0.5e-12), 1e-12)
+    assert (r_load, c_load, c_bridge) == pytest.approx((295, 4e-12, 0.5e-12))
+
+
+def test_if_load_refuses_a_dead_probe():
+    raw = if_probe(295, 320, 5e-12, 0.5e-12)
+    raw["if_z_diff_re"] = raw["if_z_diff_im"] = 0.0
+    with pytest.raises(ModelError, match="no voltage"):
+        model_params.if_load(raw, 1e-12)
 
 
 def synthetic_raw():
     omega = 2 * math.pi * model_params.F_RF
-    omega_if = 2 * math.pi * model_params.F_IF
     raw = {
         "op_v_da": 0.54, "op_v_db": 0.55, "op_idd": 4e-3, "idd_run": 5.2e-3,
         "node_a_im": omega * 0.3e-12, "node_b_im": omega * 0.25e-12,
@@ -78,14 +120,15 @@ def synthetic_raw():
         "balun_y_b_rf_re": 0.018 * math.cos(0.1), "balun_y_b_rf_im": -0.018 * math.sin(0.1),
         "balun_y_a_a_re": 2e-3, "balun_y_b_b_re": 3e-3,
         "balun_y_a_b_re": 0.0, "balun_y_a_b_im": 0.0, "balun_y_b_a_re": 0.0, "balun_y_b_a_im": 0.0,
-        "load_y_pp_re": 1 / 300, "load_y_pp_im": omega_if * 2.5e-12, "load_y_np_im": -omega_if * 1e-12,
         "dac_i_p_code0": 1e-6, "dac_i_p_code63": 1e-6 + 63 * 3e-6,
         "preamp_pole": 1.8e8, "decision_at": 27e-9, "gate_c_on": 25e-15, "gate_c_off": 19e-15,
     }
-    for side, overdrive in (("a", 0.2), ("b", 0.21)):
-        raw[f"switch_i_{side}_full"] = 0.02 * overdrive ** 2
-        raw[f"switch_i_{side}_lower"] = 0.02 * (overdrive - 0.05) ** 2
-        raw[f"switch_i_{side}_raised"] = 0.02 * (overdrive - 1.1 * 0.05) ** 2
+    raw.update(if_probe(300, 300, 2.5e-12, 1e-12))
+    for side, overdrive in (("a", 0.35), ("b", 0.36)):
+        currents = power_law_currents(0.035, 3.4, overdrive, 0.1)
+        for name, current in zip(("full", "lower", "lowest", "raised"), currents):
+            raw[f"switch_i_{side}_{name}"] = current
+        raw[f"switch_g_source_{side}"] = 3.4 * currents[0] / overdrive * 1.1
     for step, level in enumerate(model_params.PULSE_LEVELS):
         raw[f"p0_rise_{level}"] = model_params.P0_RISE_EDGE_S + (30 + 10 * step) * 1e-12
         raw[f"p0_fall_{level}"] = model_params.P0_FALL_EDGE_S + (90 - 10 * step) * 1e-12
@@ -105,11 +148,20 @@ def test_derived_parameters_known_answers():
     assert params["c_bridge_f"] == pytest.approx(1e-12)
     assert params["c_load_f"] == pytest.approx(1.5e-12)
     assert params["dac_lsb_a"] == pytest.approx(3e-6)
-    assert params["v_th_switch_da_v"] == pytest.approx(1.2 - 0.54 - 0.2)
+    assert params["v_th_switch_da_v"] == pytest.approx(1.2 - 0.54 - 0.35)
+    assert params["alpha_switch_db"] == pytest.approx(3.4)
+    assert params["k_switch_da"] == pytest.approx(0.035)
     assert params["gmb_per_gm_db"] == pytest.approx(0.1)
     assert params["t_decision_s"] == pytest.approx(2e-9)
     assert params["t_rise_10_s"] == pytest.approx(30e-12)
     assert params["t_fall_95_s"] == pytest.approx(50e-12)
+
+
+def test_missing_if_probe_fails():
+    raw = synthetic_raw()
+    del raw["if_z_common_im"]
+    with pytest.raises(KeyError):
+        model_params.derive(raw, 1.2)
 
 
 def test_pulse_levels_out_of_order_fail():
