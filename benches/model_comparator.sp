@@ -1,7 +1,6 @@
 Spire-Mix model parameters: preamp bandwidth and latch decision time
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include model_op.inc
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -9,8 +8,10 @@ vss vss 0 0
 iiref vdd iref 50u
 
 * INPUTS
-* at the IF level, -5 mV for the first decision at 5 ns and +5 mV for the second at 25 ns
-.param vcm={(op_v_if_p+op_v_if_n)/2}
+* -5 mV for the first decision at 5 ns and +5 mV for the second at 25 ns, about
+* the IF level at mid-scale as the comparator bench sets it, so the block is
+* read at its design point whatever the IF load does.
+.param vcm={vdd-0.26}
 vinp in_p 0 dc {vcm} ac 0.5 pwl(0 {vcm-2.5m} 15n {vcm-2.5m} 15.1n {vcm+2.5m})
 vinn in_n 0 dc {vcm} ac -0.5 pwl(0 {vcm+2.5m} 15n {vcm+2.5m} 15.1n {vcm-2.5m})
 

@@ -13,7 +13,6 @@ F_RF = measure.SHORT_F_RF
 F_IF = measure.SHORT_F_IF
 F_LO = 1.2e9
 T_LO = 1.0 / F_LO
-OUTPUT_LOAD_F = 1e-12         # fixture load on each IF output
 
 # LO edges that start and end the p0 pulse of cycle 40 in model_mix.sp
 P0_RISE_EDGE_S = (40 + 7 / 8) * T_LO
@@ -123,8 +122,8 @@ def check_source_conductance(current, alpha, overdrive, body, measured, name):
                          f"small-signal source conductance is {measured:.4e} S")
 
 
-def if_load(raw, output_load):
-    """R, side and bridge capacitance of the IF nodes from the macro's probes.
+def if_load(raw):
+    """R and the per-side common and differential capacitance of the IF nodes.
 
     The differential probe drives 1 A into if_p and out of if_n, the common one
     1 A into each.
@@ -138,8 +137,7 @@ def if_load(raw, output_load):
     y_common = 1 / z_common
     if y_diff.real <= 0:
         raise ModelError("IF load conductance is not positive")
-    c_side = y_common.imag / omega_if
-    return 1 / y_diff.real, c_side - output_load, (y_diff.imag / omega_if - c_side) / 2
+    return 1 / y_diff.real, y_common.imag / omega_if, y_diff.imag / omega_if
 
 
 def derive(raw, vdd):
@@ -163,7 +161,7 @@ def derive(raw, vdd):
     k_da, alpha_da, overdrive_da, body_da = laws["da"]
     k_db, alpha_db, overdrive_db, body_db = laws["db"]
 
-    r_load, c_load, c_bridge = if_load(raw, OUTPUT_LOAD_F)
+    r_load, c_common, c_differential = if_load(raw)
 
     params = {
         "g_in_s": raw["balun_y_in_re"],
@@ -200,9 +198,8 @@ def derive(raw, vdd):
         "c_gate_on_f": raw["gate_c_on"],
         "c_gate_off_f": raw["gate_c_off"],
         "r_load_ohm": r_load,
-        "c_load_f": c_load,
-        "c_bridge_f": c_bridge,
-        "c_out_f": OUTPUT_LOAD_F,
+        "c_if_common_f": c_common,
+        "c_if_differential_f": c_differential,
         "dac_lsb_a": (raw["dac_i_p_code63"] - raw["dac_i_p_code0"]) / 63,
         "f_preamp_hz": raw["preamp_pole"],
         "t_decision_s": raw["decision_at"] - DECISION_EDGE_S,

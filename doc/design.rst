@@ -107,6 +107,101 @@ compares every bias and signal-path node 600 ns later with the operating point
 at full supply (row ``startup_settled``, within 1 mV). The CS gate feed
 (21 kohm into 2 pF) is the slowest node.
 
+Real-number model
+-----------------
+
+``model/spire_mix_rnm.sv`` describes the macro with the same state variables
+as the circuit, stepped at 2 ps (1 ps in the ``model`` bench):
+
+- The pin drives the two balun drain currents through gm_cg and gm_cs with
+  their relative delay. Each drain is a node with its own conductance and
+  capacitance, and the two drains pull on each other through node x.
+- The four pulses are made from the LO phases by the NAND logic, with edges
+  through the measured 10 to 95% crossing times of p0. Each switch follows
+  I = k (Vgs - Vth)^alpha with body effect and a triode region, so the
+  hand-offs, the drain dips and compression come out of the switch law and
+  the DC path currents, not out of a gain figure.
+- The IF nodes carry the load resistance and a per-side capacitance for a
+  common and a differential swing, read at the IF from the whole macro, so
+  they hold the preamp's input pair, the DAC and switch drains and the wiring
+  as well as the load.
+- The DAC steers 2^k LSB currents by bit and the half cell by ``settle``. The
+  comparator adds ``comp_offset_v`` and decides on the falling edge of
+  ``trim_clk`` through the preamp's pole. ``if_offset_v`` adds a mismatch
+  offset at the outputs.
+
+The ``model`` bench reads every parameter at the corner from block runs on the
+extracted core: the macro's operating point with AC probes on da, db, if_p and
+if_n, the balun with its drains held (.ac at 2.425 GHz), the quad's switch at
+three gate levels and with its source raised, the DAC at codes 0 and 63, the
+comparator at the IF level of mid-scale, and the pulse crossings of p0 in the
+transistor run. It then runs the model and the transistors with the same
+2.425 GHz tone and 40 ns window, and both gains are measured by
+``measure.py``.
+
+A first model read 0.70 to 1.07 dB high. Its IF capacitance came from the load
+alone, and its square-law switch, fitted at the top of the gate swing, gave a
+tenth of the real current at a gate of 1.0 V. A split of the tt run with
+current sensors between the blocks put 0.25 dB in the IF load, 0.25 dB in the
+switch currents and 0.42 dB in the commutation. With the IF nodes read from the
+whole macro and the switch fitted over the hand-off range (alpha 3.4 at tt),
+the model reads 0.73 dB (tt), 0.30 dB (slow_cold) and 0.80 dB (fast_hot) above
+the transistors. The IF part now agrees within 0.07 dB. The model still
+commutates almost ideally (0.633 of the switch current against 0.603 in the
+transistors) and its switch currents are 4% high. A finer table of the pulse
+top (98 and 99% crossings) changed the tt error by under 0.01 dB, so the
+cause lies elsewhere and is not yet found.
+
+Records that are too long for CI use the model, with the parameters that a
+CI run of the ``model`` bench leaves in its folders:
+
+- ``make model-compression`` gives the model's gain from -40 to -5 dBm. The
+  model compresses about 1.5 dB later than the transistors (input P1dB of
+  -9.6, -10.8 and -9.4 dBm against -11.3, -12.3 and -10.9 dBm).
+- ``make model-trim`` runs the SAR RTL around the model for offsets from -80
+  to +80 mV in 0.5 mV steps and comparator offsets of 0 and +-1 mV.
+- ``make model-histogram`` draws 200 offsets with a fixed seed from the
+  sigmas of the CI run's ``trim`` and ``comparator`` samples and trims each.
+
+Trim logic
+----------
+
+``rtl/trim_sar.sv`` holds the search, the override multiplexer and the
+``done`` flag in 15 registers. ``enable`` is read only before the search
+starts, so dropping it does not stop a search and raising it after ``done``
+does not start another. Only ``rst_n`` re-arms the trim.
+
+The ``sar_bench`` testbench (``tests/rtl/trim_sar_tb.sv``) closes the loop
+around the real-number model in Icarus and counts failed checks. It calibrates
+the differential LSB through the override pins (1.860 mV with the model's tt
+parameters), then runs 101 searches from -70 to +70 mV in steps of 0.75 LSB,
+searches at +-100 and +-400 mV that must rail at 0 or 63, comparator offsets of
++-1.2 and +-2.5 mV, the hold after ``done`` while ``comp`` toggles, the
+override pins taken and released, ``enable`` dropped and raised again, and a
+reset in the middle of a search. The expected code comes from the calibration,
+not from the RTL's algorithm, and the residual after ``done`` must lie within
+one LSB plus the comparator offset. A second SAR instance takes a fixed
+decision pattern whose decisions arrive 0.3 ns after the falling edge, 0.5 ns
+before the rising edge and 0.2 ns after it. The first two must give the
+pattern's code and the last one the code of a pattern one bit late, which shows
+that the latch has half a clock period to decide. The bench takes about 45 s,
+because the model steps at 20 ps in place of its 1 ps (the IF level moves by
+under 10 uV). With the planted fault ``sar_trial_not_reset`` applied to a copy
+of the RTL it reports 196 failures.
+
+``flow/sar_flow.sh`` takes the SAR through the kit's stock OpenROAD flow at
+50 MHz with CORNERS = slow fast, the track pitches and layer adjustment that
+the IHP platform needs, clock-tree clusters of 8 for the Liberty fanout limit,
+and a hold margin of 0.1 ns. It then times the routed database once per
+corner with that corner's Liberty alone, the flow's SPEF and a 5% derate, and
+takes the smaller of setup and hold slack. The SDC budgets 20% of the period
+for the chip's inputs and outputs, counts ``comp`` from the falling edge with
+4 ns for the latch, and bounds the release of ``rst_n`` to half a period,
+because the reset has no synchroniser (the datasheet asks for its release on a
+falling edge). The routed block has no route violations, setup slack of
+5.03 ns (slow) and 5.49 ns (fast) and hold slack of 0.28 ns (slow) and
+0.12 ns (fast). The run takes under a minute.
+
 Simulation settings
 -------------------
 

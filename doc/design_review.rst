@@ -70,6 +70,11 @@ the row says otherwise.
      - ``trim`` (20 samples at tt, every one trimmed to 1.51 mV or less, with
        ``done`` at 125.2 ns) and ``top`` at every corner (14.03 to 15.24 dB
        after the macro's own trim). ``sar_reset`` and its planted fault.
+       ``sar_bench`` around the real-number model: decisions that arrive
+       0.3 ns after the falling edge or 0.5 ns before the rising edge give the
+       expected code, and decisions 0.2 ns after the rising edge are taken one
+       bit late, so the latch has half a clock period to decide (the model's
+       latch decides in 2.4 ns at tt).
    * - 6
      - medium
      - Non-overlapping pulses left both switches on a drain off at every
@@ -110,9 +115,9 @@ the row says otherwise.
        fast_hot (worst 1.14 and 1.99 mV in 10 samples each, the latter close
        to the limit). Row
        ``comparator_offset_sigma`` holds the comparator's offset sigma under
-       0.83 mV at tt (``comparator``, 20 samples). The SAR's decision rule
-       around an ideal loop is left to the SAR testbench, which is not built
-       yet.
+       0.83 mV at tt (``comparator``, 20 samples). ``sar_bench`` checks the
+       decision rule around the real-number model: 101 searches from -70 to
+       +70 mV leave at most SARWORST mV with an LSB of SARLSB mV.
    * - 10
      - high
      - With 0.3 to 0.5 mA in each switch, the 0.5 mA peak RF current of each

@@ -94,3 +94,23 @@ Single 10 pF MIM over the area limit
   One 81.6 um square cap_cmim fails the kit's rule MIM.g (at most 5,625 um2 a
   device). The DC block is drawn as two 81.6 x 40.8 um halves in parallel, which
   LVS merges to the schematic's single device.
+
+Real-number model 0.7 to 1.1 dB above the transistors
+  The first model read 0.92 dB (tt), 0.70 dB (slow_cold) and 1.07 dB
+  (fast_hot) above the transistors, over the 1 dB limit at fast_hot. Its IF
+  capacitance came from the IF load alone and missed the preamp's input pair,
+  the DAC and switch drains and the wiring, and its square-law switch, fitted
+  50 mV below the top of the gate swing, turned on far too late. The IF nodes
+  are now read from the whole macro and the switch follows a power law fitted
+  at three gate levels over the hand-off range. The error is 0.30 to 0.80 dB
+  (``model``, extracted core). What is left sits in the commutation and the
+  switch currents and is not yet explained (design notes, real-number model).
+
+Model bench stopped by a fault in the IF load
+  With the IF load drawn from the wrong resistor the IF sat at 1.19 V, where the
+  preamp has a gain of 0.3, and the model bench stopped on the preamp's pole and
+  then on a negative bridge capacitance, so the model printed no gain at all.
+  The comparator is now read at the IF level of mid-scale (vdd - 0.26 V), as
+  the ``comparator`` bench reads it, and the IF nodes are described by a common
+  and a differential capacitance a side, both read directly. The model's gain
+  now follows the fault (-11.9 dB at tt against -12.1 dB for the transistors).

@@ -74,17 +74,18 @@ module spire_mix_rnm (
   // IF LOAD
   // Everything on if_p and if_n, read at the IF from the whole macro: load
   // resistors and caps, preamp input pair, DAC cells, quad drains and wiring.
+  // The capacitances are per side, for a common and a differential swing, with
+  // the 1 pF bench load on each output included.
   parameter real r_load_ohm = 295.0;
-  parameter real c_load_f = 4.836e-12;            // each side to vdd
-  parameter real c_bridge_f = 4.519e-13;
-  parameter real c_out_f = 1e-12;             // bench load on each output
+  parameter real c_if_common_f = 5.836e-12;
+  parameter real c_if_differential_f = 6.740e-12;
 
   // TRIM DAC
   parameter real dac_lsb_a = 3.119e-06;            // one unit cell, so a code step moves 2 dac_lsb_a r_load_ohm
 
   // COMPARATOR
-  parameter real f_preamp_hz = 1.776e+08;
-  parameter real t_decision_s = 2.418e-09;
+  parameter real f_preamp_hz = 1.772e+08;
+  parameter real t_decision_s = 2.417e-09;
 
   // SUPPLY
   parameter real i_static_a = 0.00425;           // LO stopped
@@ -322,8 +323,8 @@ module spire_mix_rnm (
     // IF load: common mode sees the side caps, the difference sees the bridge twice
     i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p;
     i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n;
-    dv_common = t_step_s * (i_node_p + i_node_n) / (2.0 * (c_load_f + c_out_f));
-    dv_differential = t_step_s * (i_node_p - i_node_n) / (c_load_f + c_out_f + 2.0 * c_bridge_f);
+    dv_common = t_step_s * (i_node_p + i_node_n) / (2.0 * c_if_common_f);
+    dv_differential = t_step_s * (i_node_p - i_node_n) / c_if_differential_f;
     v_p = v_p + dv_common + dv_differential / 2.0;
     v_n = v_n + dv_common - dv_differential / 2.0;
 

@@ -98,15 +98,15 @@ def if_probe(r_diff, r_common, c_side, c_bridge):
 
 
 def test_if_load_known_answer():
-    r_load, c_load, c_bridge = model_params.if_load(if_probe(295, 320, 5e-12, 0.5e-12), 1e-12)
-    assert (r_load, c_load, c_bridge) == pytest.approx((295, 4e-12, 0.5e-12))
+    r_load, c_common, c_differential = model_params.if_load(if_probe(295, 320, 5e-12, 0.5e-12))
+    assert (r_load, c_common, c_differential) == pytest.approx((295, 5e-12, 6e-12))
 
 
 def test_if_load_refuses_a_dead_probe():
     raw = if_probe(295, 320, 5e-12, 0.5e-12)
     raw["if_z_diff_re"] = raw["if_z_diff_im"] = 0.0
     with pytest.raises(ModelError, match="no voltage"):
-        model_params.if_load(raw, 1e-12)
+        model_params.if_load(raw)
 
 
 def synthetic_raw():
@@ -145,8 +145,8 @@ def test_derived_parameters_known_answers():
     assert params["c_in_f"] == pytest.approx(0.8e-12)
     assert params["c_drain_da_f"] == pytest.approx(0.3e-12)
     assert params["r_load_ohm"] == pytest.approx(300)
-    assert params["c_bridge_f"] == pytest.approx(1e-12)
-    assert params["c_load_f"] == pytest.approx(1.5e-12)
+    assert params["c_if_common_f"] == pytest.approx(2.5e-12)
+    assert params["c_if_differential_f"] == pytest.approx(4.5e-12)
     assert params["dac_lsb_a"] == pytest.approx(3e-6)
     assert params["v_th_switch_da_v"] == pytest.approx(1.2 - 0.54 - 0.35)
     assert params["alpha_switch_db"] == pytest.approx(3.4)

@@ -1,0 +1,291 @@
+Spire-Mix datasheet
+===================
+
+Spire-Mix is a 2.4 GHz receive mixer hard macro for a body-area radio on IHP
+SG13G2, built from sg13_lv devices on a 1.2 V supply. It converts a 50 ohm RF
+input in the 2.36 to 2.4835 GHz band to one differential baseband channel,
+using a 1.2 GHz quadrature LO at half the RF frequency.
+
+- A coil-less CG-CS noise-cancelling balun matches the RF pin to 50 ohm and
+  gives two antiphase drain currents.
+- A subharmonic switching quad, driven by four 25% pulses made on the macro
+  from the 50% LO phases, commutates both currents at 2.4 GHz.
+- rppd loads with cap_cmim filtering set the gain and the IF bandwidth.
+- A 6-bit PMOS current DAC, a preamplifier with a StrongARM latch and a
+  successive-approximation state machine (``trim_sar``) null the baseband DC
+  offset once at enable and then hold the code.
+
+Because the switches commutate at twice the LO frequency, the LO at 1.2 GHz
+does not mix down to DC with its own leakage, and the LO sits far outside the
+RF band.
+
+Block diagram
+-------------
+
+::
+
+            iref                      lo_0 lo_90 lo_180 lo_270 (50%, 1.2 GHz)
+             |                                   |
+          [bias]                            [lo_pulse]  NAND2 + driver x4 -> p0 p90 p180 p270 (25%)
+             |                                   |
+   rf_in -||-[balun]- da (CG drain) --+          |
+   DC block  bleed    db (CS drain) --+------[quad]   (p0||p180 and p90||p270 pairs)
+                                             |    |
+                            [trim_dac] ---> if_p  if_n <--- [if_load] rppd || cap_cmim
+                              ^ code, settle      |
+                              |           [preamp] -> [strongarm] -> comp
+                          [trim_sar] <- trim_clk, rst_n, enable, override_en, override_code
+
+.. image:: datasheet_core.png
+   :alt: drawn balun, quad and IF load at a common scale
+
+The balun, quad and IF load are drawn (above, ``make layout-png``). The bias,
+pulse generators, DAC and comparator are delivered as schematics with
+estimated wiring loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 54
+
+   * - Pin
+     - Type
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V supply and ground
+   * - ``rf_in``
+     - analog in
+     - RF input, 50 ohm, AC-coupled on the macro by a 10 pF cap_cmim
+   * - ``lo_0``, ``lo_90``, ``lo_180``, ``lo_270``
+     - digital in
+     - 1.2 GHz quadrature LO, 50% duty, rail to rail
+   * - ``iref``
+     - analog in
+     - 50 uA bias reference current into the macro
+   * - ``if_p``, ``if_n``
+     - analog out
+     - differential baseband output, about 0.8 to 0.95 V common mode, for
+       a load of up to 1 pF on each pin
+   * - ``trim_clk``
+     - digital in
+     - 50 MHz trim clock, shared by the latch and ``trim_sar``
+   * - ``rst_n``
+     - digital in
+     - asynchronous reset of ``trim_sar``, active low
+   * - ``enable``
+     - digital in
+     - starts the offset search
+   * - ``override_en``, ``override_code[5:0]``
+     - digital in
+     - trim code from the chip in place of the searched code
+   * - ``done``
+     - digital out
+     - the search has ended and the code is held
+   * - ``comp``, ``c5`` to ``c0``, ``settle``
+     - internal
+     - latch decision into ``trim_sar`` and the trim code back to the DAC;
+       they join the analog macro (``spire_mix``) to the trim logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Condition
+     - Range
+   * - Supply ``vdd``
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - RF frequency
+     - 2.36 to 2.4835 GHz, from 50 ohm
+   * - LO
+     - half the channel frequency less half the IF, 30 ps edges through 50 ohm
+   * - Reference current ``iref``
+     - 50 uA
+   * - Trim clock
+     - 50 MHz
+   * - Output load
+     - 1 pF on each IF pin
+
+Offset trim
+-----------
+
+The baseband offset is trimmed once, with the RF port terminated and the LO
+running. The sequence is:
+
+1. Hold ``rst_n`` low while the supply, ``iref``, the LO and ``trim_clk``
+   start. In reset the code is 100000 and ``settle`` is low, so the half-LSB
+   cell is on ``if_n``.
+2. Release ``rst_n`` and raise ``enable`` on a falling edge of ``trim_clk``.
+   The flow's constraints assume this, so that the release of the
+   asynchronous reset never lands near a rising edge.
+3. The first rising edge that sees ``enable`` starts the search without a
+   decision, so the latch's power-up state never enters the code.
+4. The latch evaluates on each falling edge and holds ``comp`` until the next.
+   Each of the next six rising edges keeps or clears one bit, from bit 5 down.
+   A bit is kept when ``comp`` is low (``if_p`` below ``if_n``).
+5. On the seventh rising edge ``done`` and ``settle`` rise. The half-LSB cell
+   moves to ``if_p`` and centres the residual offset about zero.
+
+The search takes seven trim clock periods (140 ns at 50 MHz). In the ``trim``
+bench ``enable`` is raised 3 ns before the first rising edge and ``done``
+rises at 125.2 ns. The latch must decide within half a clock period: in the
+SAR testbench a decision that lands 0.5 ns before the rising edge is used,
+and one that lands 0.2 ns after it is taken a cycle late.
+
+``enable`` is read only while the search has not started. Dropping it during
+a search does not stop the search, and raising it again after ``done`` does
+not start another one. To trim again, pulse ``rst_n`` low and repeat the
+sequence.
+
+Override pins
+-------------
+
+While ``override_en`` is high, ``override_code`` drives the DAC directly and
+``settle`` is high, so the half-LSB cell sits on ``if_p``. ``done`` and the
+searched code are kept. When ``override_en`` falls, the searched code returns
+at once, because the override is a multiplexer after the search register.
+
+- A chip that stores a code at test can skip the search. It holds
+  ``override_en`` high with the stored code and leaves ``enable`` low.
+- A code step moves ``if_p - if_n`` by one differential LSB (1.8 to 2.1 mV
+  over corners). Code 0 puts every cell on ``if_n``, code 63 every cell on
+  ``if_p``.
+
+Performance
+-----------
+
+Every figure below comes from one run of ``.ci/run`` in a fresh clone
+(RESULTS_RUN), unless the source column names a record. "Extracted core"
+means the balun, quad and IF load simulated from their extracted layouts
+(capacitance only) and the other blocks from their schematics with estimated
+wiring between cells. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
+
+RESULTS_TABLE
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so
+``nf`` holds one switch state and runs ``.noise`` at 2.405 GHz, and the
+noise of the switches while they change state is not counted.
+
+Across the band
+---------------
+
+.. image:: datasheet_band.png
+   :alt: conversion gain and S11 from 2.36 to 2.48 GHz at three corners
+
+``make band`` runs the ``band`` bench of ``benches/datasheet.toml`` at five
+channels with the LO at half the channel less 2.5 MHz, so the IF stays at
+5 MHz (extracted core, -40 dBm). The channel at 2.48 GHz stands for the band
+edge at 2.4835 GHz, because the 200 ns window holds whole cycles only at
+multiples of 5 MHz. Gain moves by 0.06 dB or less across the band at every
+corner and S11 by 0.2 dB.
+
+.. list-table:: Conversion gain / S11 in dB, ``make band``, extracted core
+   :header-rows: 1
+
+   * - RF
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 2.360 GHz
+     - 14.79 / -10.67
+     - 15.39 / -10.66
+     - 14.04 / -10.63
+   * - 2.385 GHz
+     - 14.78 / -10.63
+     - 15.38 / -10.62
+     - 14.03 / -10.59
+   * - 2.405 GHz
+     - 14.77 / -10.60
+     - 15.35 / -10.59
+     - 14.02 / -10.56
+   * - 2.440 GHz
+     - 14.76 / -10.55
+     - 15.35 / -10.53
+     - 14.01 / -10.51
+   * - 2.480 GHz
+     - 14.75 / -10.48
+     - 15.33 / -10.47
+     - 13.99 / -10.45
+
+Compression
+-----------
+
+.. image:: datasheet_compression.png
+   :alt: gain against input power at three corners with the 1 dB points
+
+The points are the four levels of the ``p1db`` bench (RESULTS_RUN, extracted
+core) and the lines the real-number model with the parameters of the same
+run (``make model-compression``). The model compresses about 1.5 dB later than
+the transistors, so the input 1 dB point of the datasheet is the transistors'.
+
+Offset and trim
+---------------
+
+.. image:: datasheet_offset.png
+   :alt: offset before and after trim for each mismatch sample
+
+.. image:: datasheet_trim.png
+   :alt: trim code and IF offset against time in one trim run
+
+The offset plot shows every mismatch sample of the ``trim`` bench in
+RESULTS_RUN: 20 samples at tt with their offset before and after trim, and the
+10 samples a corner of the trimmed offset at slow_cold and fast_hot. The trim
+plot follows tt sample 1 of the same run through its six decisions.
+Both are magnitudes of ``if_p - if_n`` averaged over whole LO cycles.
+
+LO leakage
+----------
+
+.. image:: datasheet_lo_leak.png
+   :alt: LO leakage at the RF pin at 1.2, 2.4 and 4.8 GHz
+
+``make lo-leak`` runs the ``lo_leak`` bench of ``benches/datasheet.toml``
+(extracted core) with the LO running and the RF source's EMF at zero, and
+reads the power into the 50 ohm source at the LO frequency and at twice and
+four times it, over 20 LO cycles after 20 ns. The 1.2 and 2.4 GHz leaks cancel
+by the symmetry of the quad, so they depend on mismatch. The 4.8 GHz leak does
+not cancel: it comes from the dips of the balun drains at the four hand-offs of
+each LO cycle and reaches the pin through the CG device.
+
+.. list-table:: LO leakage into the 50 ohm RF source in dBm, ``make lo-leak``, extracted core
+   :header-rows: 1
+
+   * - Run
+     - 1.2 GHz
+     - 2.4 GHz
+     - 4.8 GHz
+   * - tt
+     - -94.3
+     - -97.6
+     - -43.7
+   * - slow_cold
+     - -84.4
+     - -92.0
+     - -42.6
+   * - fast_hot
+     - -101.2
+     - -99.2
+     - -45.7
+   * - tt, 10 mismatch samples
+     - -89.7 to -71.1
+     - -85.3 to -69.5
+     - -43.9 to -43.4
+
+Real-number model
+-----------------
+
+``model/spire_mix_rnm.sv`` has the macro's ports, with ``rf_in``, ``if_p`` and
+``if_n`` as real voltages and the supply current as a real output. Its
+parameters are read from block simulations at each corner by the ``model``
+bench, and its gain agrees with the transistors within MODEL_ERROR at the
+three corners of RESULTS_RUN (limit 1 dB). Two run-time variables set the
+mismatch offsets for chip simulations: ``if_offset_v`` (the IF offset before
+trim) and ``comp_offset_v`` (the comparator's input offset).
