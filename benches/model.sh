@@ -51,7 +51,8 @@ wait "$mix_pid" || fail "ngspice failed on model_mix.sp, see model_mix.log"
 
 # MODEL RUN
 iverilog -g2012 -Wall -DMODEL_PARAMS -I . -s model_tb -o model_tb.vvp \
-    "$root/model/spire_mix_rnm.sv" "$root/model/model_tb.sv" || fail "model does not compile"
+    "$root/model/spire_mix_rnm.sv" "$root/model/quadrature_lo.sv" "$root/model/model_tb.sv" \
+    || fail "model does not compile"
 vvp -n model_tb.vvp +vdd="$SIGNOFF_VDD" +record=model.dat > model_tb.log || fail "model run failed"
 grep -q '^model_idd_ma = ' model_tb.log || fail "model run did not finish"
 

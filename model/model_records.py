@@ -64,7 +64,7 @@ def compression(runs, out, powers):
     for corner in CORNERS:
         params = corner_params(runs, corner)
         folder = os.path.join(out, f"compression_{corner}")
-        binary = build(folder, "model_tb", ["model/spire_mix_rnm.sv", "model/model_tb.sv"],
+        binary = build(folder, "model_tb", ["model/spire_mix_rnm.sv", "model/quadrature_lo.sv", "model/model_tb.sv"],
                        params, GAIN_STEP_S)
 
         def level(power):
@@ -88,7 +88,8 @@ def compression(runs, out, powers):
 def trim_runs(params, folder, cases, vdd):
     """Each case (if_offset_v, comp_offset_v) through the SAR search, JOBS at a time."""
     binary = build(folder, "model_trim_tb",
-                   ["model/spire_mix_rnm.sv", "rtl/trim_sar.sv", "model/model_trim_tb.sv"],
+                   ["model/spire_mix_rnm.sv", "model/quadrature_lo.sv", "rtl/trim_sar.sv",
+                    "model/model_trim_tb.sv"],
                    params, TRIM_STEP_S)
     chunks = [cases[index::JOBS] for index in range(JOBS)]
 

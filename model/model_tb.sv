@@ -8,7 +8,7 @@ module model_tb;
 
   real        vdd = 1.2;
   real        rf_in = 0.0;
-  logic       lo_0 = 1'b1, lo_90 = 1'b0, lo_180 = 1'b0, lo_270 = 1'b1;
+  logic       lo_0, lo_90, lo_180, lo_270;
   logic       trim_clk = 1'b1;                  // latch held in reset
   logic       c5 = 1'b1, c4 = 1'b0, c3 = 1'b0, c2 = 1'b0, c1 = 1'b0, c0 = 1'b0;
   logic       settle = 1'b1;                    // mid-scale code, settled
@@ -39,21 +39,7 @@ module model_tb;
   end
 
   // LO
-  // Edges at the mid-crossing times of the fixture's sources: one phase pair
-  // changes every quarter period, starting a quarter into the p0 pulse.
-  integer quarter = 0;
-  initial begin
-    forever begin
-      #((T_LO / 8.0 + quarter * T_LO / 4.0) - $realtime);
-      case (quarter % 4)
-        0: begin lo_90 = 1'b1; lo_270 = 1'b0; end
-        1: begin lo_0 = 1'b0; lo_180 = 1'b1; end
-        2: begin lo_90 = 1'b0; lo_270 = 1'b1; end
-        3: begin lo_0 = 1'b1; lo_180 = 1'b0; end
-      endcase
-      quarter = quarter + 1;
-    end
-  end
+  quadrature_lo #(.PERIOD_NS(T_LO)) lo (.lo_0, .lo_90, .lo_180, .lo_270);
 
   // RF SOURCE
   // 50 ohm into the model's input admittance, integrated at the model's step

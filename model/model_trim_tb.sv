@@ -7,7 +7,7 @@ module model_trim_tb;
 
   real        vdd = 1.2;
   real        rf_in = 0.0;                      // RF port terminated
-  logic       lo_0 = 1'b1, lo_90 = 1'b0, lo_180 = 1'b0, lo_270 = 1'b1;
+  logic       lo_0, lo_90, lo_180, lo_270;
   logic       trim_clk = 1'b0;
   logic       rst_n;                            // unknown until the first case asserts it
   logic       enable = 1'b0;
@@ -33,19 +33,7 @@ module model_trim_tb;
 `endif
 
   // LO
-  integer quarter = 0;
-  initial begin
-    forever begin
-      #((T_LO / 8.0 + quarter * T_LO / 4.0) - $realtime);
-      case (quarter % 4)
-        0: begin lo_90 = 1'b1; lo_270 = 1'b0; end
-        1: begin lo_0 = 1'b0; lo_180 = 1'b1; end
-        2: begin lo_90 = 1'b0; lo_270 = 1'b1; end
-        3: begin lo_0 = 1'b1; lo_180 = 1'b0; end
-      endcase
-      quarter = quarter + 1;
-    end
-  end
+  quadrature_lo #(.PERIOD_NS(T_LO)) lo (.lo_0, .lo_90, .lo_180, .lo_270);
 
   // SEARCH SEQUENCE
   // As the transistor trim bench: trim_clk rises at 5 ns and every 20 ns, reset
