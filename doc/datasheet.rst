@@ -122,22 +122,23 @@ running. The sequence is:
 1. Hold ``rst_n`` low while the supply, ``iref``, the LO and ``trim_clk``
    start. In reset the code is 100000 and ``settle`` is low, so the half-LSB
    cell is on ``if_n``.
-2. Release ``rst_n`` and raise ``enable`` on a falling edge of ``trim_clk``.
-   The flow's constraints assume this, so that the release of the
-   asynchronous reset never lands near a rising edge.
+2. Release ``rst_n`` and raise ``enable`` while ``trim_clk`` is low. The
+   reset has no synchroniser, and the flow's constraints give its release half
+   a clock period to reach every register, so it must not land near a rising
+   edge.
 3. The first rising edge that sees ``enable`` starts the search without a
    decision, so the latch's power-up state never enters the code.
 4. The latch evaluates on each falling edge and holds ``comp`` until the next.
    Each of the next six rising edges keeps or clears one bit, from bit 5 down.
    A bit is kept when ``comp`` is low (``if_p`` below ``if_n``).
-5. On the seventh rising edge ``done`` and ``settle`` rise. The half-LSB cell
-   moves to ``if_p`` and centres the residual offset about zero.
+5. The sixth decision edge also raises ``done`` and ``settle``. The half-LSB
+   cell moves to ``if_p`` and centres the residual offset about zero.
 
-The search takes seven trim clock periods (140 ns at 50 MHz). In the ``trim``
-bench ``enable`` is raised 3 ns before the first rising edge and ``done``
-rises at 125.2 ns. The latch must decide within half a clock period: in the
-SAR testbench a decision that lands 0.5 ns before the rising edge is used,
-and one that lands 0.2 ns after it is taken a cycle late.
+The search ends six trim clock periods after the start edge (120 ns at
+50 MHz). In the ``trim`` bench ``enable`` is raised 3 ns before the start edge
+at 5 ns and ``done`` rises at 125.2 ns. The latch must decide within half a
+clock period: in the SAR testbench a decision that lands 0.5 ns before the
+rising edge is used, and one that lands 0.2 ns after it is taken a cycle late.
 
 ``enable`` is read only while the search has not started. Dropping it during
 a search does not stop the search, and raising it again after ``done`` does
@@ -161,14 +162,111 @@ at once, because the override is a multiplexer after the search register.
 Performance
 -----------
 
-Every figure below comes from one run of ``.ci/run`` in a fresh clone
-(RESULTS_RUN), unless the source column names a record. "Extracted core"
-means the balun, quad and IF load simulated from their extracted layouts
-(capacitance only) and the other blocks from their schematics with estimated
-wiring between cells. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+Every figure in the table comes from one run of ``.ci/run`` in a fresh clone
+of commit 7e6db5c (the CI run below). "Extracted core" means the balun, quad
+and IF load simulated from their extracted layouts (capacitance only) and the
+other blocks from their schematics with estimated wiring between cells. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 11 11 11 24
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Conversion gain, RF pin to differential IF, 2.405 GHz, -40 dBm
+     - at least 6 dB
+     - 14.77 dB
+     - 15.35 dB
+     - 14.02 dB
+     - ``conv``, extracted core
+   * - S11 at 2.405 GHz, LO running
+     - at most -7 dB
+     - -10.60 dB
+     - -10.59 dB
+     - -10.56 dB
+     - ``conv``, extracted core
+   * - Input 1 dB compression, available power
+     - at least -22 dBm
+     - -11.26 dBm
+     - -12.25 dBm
+     - -10.92 dBm
+     - ``p1db``, extracted core
+   * - Gain change at -22 dBm
+     - at most 0.5 dB
+     - 0.063 dB
+     - 0.078 dB
+     - 0.055 dB
+     - ``p1db``, extracted core
+   * - Supply current, LO running, ``iref`` included
+     - at most 7 mA
+     - 5.68 mA
+     -
+     -
+     - ``idd``, extracted core
+   * - IF offset after trim, worst mismatch sample
+     - at most 5 mV
+     - 1.51 mV (20)
+     -
+     -
+     - ``trim``, extracted core
+   * - IF offset after trim, worst mismatch sample
+     - at most 2 mV
+     -
+     - 1.14 mV (10)
+     - 1.99 mV (10)
+     - ``trim``, extracted core
+   * - IF offset before trim, mismatch samples
+     - reported
+     - 0.10 to 3.23 mV (20)
+     -
+     -
+     - ``trim``, extracted core
+   * - Conversion gain after the macro's own trim
+     - at least 6 dB
+     - 14.75 dB
+     - 15.24 dB
+     - 14.03 dB
+     - ``top``, extracted core and the SAR RTL
+   * - DSB noise figure, estimate from ``.noise``
+     - at most 15 dB (stretch)
+     - 10.97 dB
+     - 10.46 dB
+     - 10.75 dB
+     - ``nf``, extracted core
+   * - Comparator input offset sigma
+     - at most 0.83 mV
+     - 0.56 mV (20)
+     -
+     -
+     - ``comparator``, schematic
+   * - Trim DAC worst DNL
+     - at most 0.5 LSB
+     - 0.001 LSB
+     - 0.008 LSB
+     - 0.003 LSB
+     - ``dac``, extracted core
+   * - Model gain minus transistor gain, magnitude
+     - at most 1 dB
+     - 0.73 dB
+     - 0.30 dB
+     - 0.80 dB
+     - ``model``, model and extracted core
+   * - Trim logic: route violations, worst slack at the slow and fast Liberty
+       corners with a 5% derate
+     - 0, at least 0 ns
+     - 0, 0.28 ns, 0.12 ns
+     -
+     -
+     - ``sar_flow``, routed in the kit's OpenROAD flow
+
+The numbers in brackets are mismatch samples. The trim logic's own testbench
+around the real-number model (``sar_bench``) and its reset test
+(``sar_reset``) report no failure and no unknown output.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 ``nf`` holds one switch state and runs ``.noise`` at 2.405 GHz, and the
@@ -221,10 +319,12 @@ Compression
 .. image:: datasheet_compression.png
    :alt: gain against input power at three corners with the 1 dB points
 
-The points are the four levels of the ``p1db`` bench (RESULTS_RUN, extracted
-core) and the lines the real-number model with the parameters of the same
-run (``make model-compression``). The model compresses about 1.5 dB later than
-the transistors, so the input 1 dB point of the datasheet is the transistors'.
+The points are the four levels of the ``p1db`` bench at 2.405 GHz (the CI
+run, extracted core). The lines are the real-number model with the parameters
+that the ``model`` bench read in the same run, at its own 2.425 GHz tone with
+a 25 MHz IF (``make model-compression``). The model compresses 1.5 to 1.7 dB
+later than the transistors (input P1dB of -9.57, -10.75 and -9.39 dBm), so the
+1 dB points of the datasheet are the transistors'.
 
 Offset and trim
 ---------------
@@ -236,7 +336,7 @@ Offset and trim
    :alt: trim code and IF offset against time in one trim run
 
 The offset plot shows every mismatch sample of the ``trim`` bench in
-RESULTS_RUN: 20 samples at tt with their offset before and after trim, and the
+the CI run: 20 samples at tt with their offset before and after trim, and the
 10 samples a corner of the trimmed offset at slow_cold and fast_hot. The trim
 plot follows tt sample 1 of the same run through its six decisions.
 Both are magnitudes of ``if_p - if_n`` averaged over whole LO cycles.
@@ -285,7 +385,7 @@ Real-number model
 ``model/spire_mix_rnm.sv`` has the macro's ports, with ``rf_in``, ``if_p`` and
 ``if_n`` as real voltages and the supply current as a real output. Its
 parameters are read from block simulations at each corner by the ``model``
-bench, and its gain agrees with the transistors within MODEL_ERROR at the
-three corners of RESULTS_RUN (limit 1 dB). Two run-time variables set the
+bench, and its gain agrees with the transistors within 0.30 to 0.80 dB at the
+three corners of the CI run (limit 1 dB). Two run-time variables set the
 mismatch offsets for chip simulations: ``if_offset_v`` (the IF offset before
 trim) and ``comp_offset_v`` (the comparator's input offset).

@@ -156,12 +156,23 @@ Records that are too long for CI use the model, with the parameters that a
 CI run of the ``model`` bench leaves in its folders:
 
 - ``make model-compression`` gives the model's gain from -40 to -5 dBm. The
-  model compresses about 1.5 dB later than the transistors (input P1dB of
-  -9.6, -10.8 and -9.4 dBm against -11.3, -12.3 and -10.9 dBm).
+  model compresses 1.5 to 1.7 dB later than the transistors (input P1dB of
+  -9.57, -10.75 and -9.39 dBm against -11.26, -12.25 and -10.92 dBm).
 - ``make model-trim`` runs the SAR RTL around the model for offsets from -80
-  to +80 mV in 0.5 mV steps and comparator offsets of 0 and +-1 mV.
+  to +80 mV in 0.5 mV steps and comparator offsets of 0 and +-1 mV (963
+  searches with the tt parameters, LSB 1.840 mV). Every search reaches
+  ``done``. Offsets from -63.0 to +62.5 mV trim to within 5 mV. The 82, 93 and
+  92 offsets (comparator offset 0, +1 and -1 mV) that leave more than one LSB
+  all end on code 0 or 63, beyond the DAC's range. Where the code is not on a
+  rail the residual is at most 1.06 mV, and at most 2.06 mV with the
+  comparator offset.
 - ``make model-histogram`` draws 200 offsets with a fixed seed from the
-  sigmas of the CI run's ``trim`` and ``comparator`` samples and trims each.
+  sigmas of the CI run's ``trim`` and ``comparator`` samples (1.70 mV, the RMS
+  of the tt offset magnitudes before trim, and 0.56 mV) and trims each. The
+  worst offset after trim is 1.96 mV, and no sample exceeds 5 mV.
+
+The figures of this section come from the CI run of commit 7e6db5c and the
+records made from its ``model`` folders.
 
 Trim logic
 ----------
@@ -173,8 +184,8 @@ does not start another. Only ``rst_n`` re-arms the trim.
 
 The ``sar_bench`` testbench (``tests/rtl/trim_sar_tb.sv``) closes the loop
 around the real-number model in Icarus and counts failed checks. It calibrates
-the differential LSB through the override pins (1.860 mV with the model's tt
-parameters), then runs 101 searches from -70 to +70 mV in steps of 0.75 LSB,
+the differential LSB through the override pins (1.840 mV with the model's tt
+parameters), then runs 102 searches from -70 to +70 mV in steps of 0.75 LSB,
 searches at +-100 and +-400 mV that must rail at 0 or 63, comparator offsets of
 +-1.2 and +-2.5 mV, the hold after ``done`` while ``comp`` toggles, the
 override pins taken and released, ``enable`` dropped and raised again, and a
@@ -235,5 +246,11 @@ CPU time. Three attempts to shorten them were made on one extracted run:
   da by 2.7 mV and the IF common mode by 0.1 mV, so it was not adopted.
 
 The sample counts of the offset rows were not cut, because that would ease a
-gate. The CI time stays listed in ``signoff/pending`` with its figure.
+gate. With the real-number model, the SAR bench and the SAR flow added, the
+run of ``.ci/run`` on commit 7e6db5c took 59 minutes and the ``spec`` check
+about 400 CPU-minutes. The ``trim`` runs took 5.5 to 8.5 minutes each
+(271 CPU-minutes), longer than in the run before, with eight runs sharing the
+cores with the flow's two threads. The new benches themselves added about
+5 CPU-minutes (``model`` 4, ``sar_bench`` and ``sar_flow`` under a minute
+each). The CI time stays listed in ``signoff/pending`` with its figure.
 

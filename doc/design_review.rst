@@ -97,9 +97,10 @@ the row says otherwise.
      - The CPU plan did not close (p1db with five windows took 35 to 41 min).
      - At most three windows in ``p1db``, ``trim`` stops shortly after
        ``done``, no run over 15 min of CPU.
-     - With the core extracted the whole CI run took 48 minutes on 8 cores,
-       and ``p1db`` is the longest single run at about 18 minutes, over the
-       plan's 15 (case 14). Recorded in the README.
+     - With the core extracted and the model and SAR benches added, the whole
+       CI run took 59 minutes on 8 cores, and ``p1db`` is the longest single
+       run at about 20 minutes, over the plan's 15 (case 14). Recorded in the
+       README.
    * - 9
      - high
      - A fixed half-LSB cell that is on during the search and after it only
@@ -116,8 +117,8 @@ the row says otherwise.
        to the limit). Row
        ``comparator_offset_sigma`` holds the comparator's offset sigma under
        0.83 mV at tt (``comparator``, 20 samples). ``sar_bench`` checks the
-       decision rule around the real-number model: 101 searches from -70 to
-       +70 mV leave at most SARWORST mV with an LSB of SARLSB mV.
+       decision rule around the real-number model: 102 searches from -70 to
+       +70 mV leave at most 0.99 mV with an LSB of 1.84 mV.
    * - 10
      - high
      - With 0.3 to 0.5 mA in each switch, the 0.5 mA peak RF current of each
@@ -179,7 +180,8 @@ the row says otherwise.
      - Not met. The extracted balun and quad carry one device a finger, and
        a trim run went from about 4.5 to 5 to 6.6 minutes. Three attempts
        are recorded in the design notes.
-     - A ``.ci/run`` on a fresh clone: 48 minutes on 8 cores, 350 CPU-minutes
-       in the macro's ``spec`` check (``trim`` 229, ``p1db`` 53, ``top`` 36).
-       Listed in ``signoff/pending`` as ``ci_time``.
+     - A ``.ci/run`` on a fresh clone of commit 7e6db5c: 59 minutes on 8
+       cores, about 400 CPU-minutes in the macro's ``spec`` check (``trim``
+       271, ``p1db`` 59, ``top`` 39, ``conv`` 21). Listed in
+       ``signoff/pending`` as ``ci_time``.
 

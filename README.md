@@ -29,7 +29,69 @@ curves, the trim sequence and the override pins) is in the datasheet,
  * drawn by layout/draw_core.py and simulated from its extraction (capacitance only)
 ```
 
-RESULTS_SECTION
+## Results
+
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit
+7e6db5c, which runs `signoff run` on every configuration in `signoff/`. All
+four configurations ended in `SIGNOFF PASS`. In the macro's configuration the
+balun, quad and IF load are simulated from their extracted layouts and the
+other blocks from their schematics with estimated wire loads between cells
+("extracted core" below). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
+0 C) and fast_hot (ff, 1.32 V, 70 C). The datasheet keeps the same figures for
+an integrator.
+
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| conversion gain, RF pin to differential baseband | at least 6 dB | 14.77 dB | 15.35 dB | 14.02 dB | `conv`, extracted core |
+| S11 at 2.405 GHz | at most -7 dB | -10.60 dB | -10.59 dB | -10.56 dB | `conv`, extracted core |
+| input 1 dB compression | at least -22 dBm | -11.26 dBm | -12.25 dBm | -10.92 dBm | `p1db`, extracted core |
+| gain change at -22 dBm (project row) | at most 0.5 dB | 0.063 dB | 0.078 dB | 0.055 dB | `p1db`, extracted core |
+| supply current | at most 7 mA | 5.68 mA | | | `idd`, extracted core, iref included |
+| offset after trim, worst sample | at most 5 mV | 1.51 mV (20 samples) | | | `trim`, extracted core |
+| offset after trim, worst sample (project row) | at most 2 mV | | 1.14 mV (10 samples) | 1.99 mV (10 samples) | `trim`, extracted core |
+| offset before trim, same samples as at tt | reported | 0.10 to 3.23 mV | | | `trim`, extracted core |
+| whole macro after its own trim (whole_circuit_tt, whole_circuit) | at least 6 dB | 14.75 dB | 15.24 dB | 14.03 dB | `top`, extracted core |
+| model gain minus transistor gain, magnitude (model_agreement) | at most 1 dB | 0.73 dB | 0.30 dB | 0.80 dB | `model`, model and extracted core |
+| model's own conversion gain (project row) | at least 6 dB | 15.14 dB | 15.20 dB | 14.55 dB | `model`, model |
+| DSB noise figure, estimate from `.noise` (stretch) | at most 15 dB | 10.97 dB | 10.46 dB | 10.75 dB | `nf`, extracted core |
+| pulse overlap at the switch threshold, worst of 10 samples at 1.08 and 1.32 V (project row) | at least 3 ps | 7.4 ps | | | `lo_pulse`, extracted core |
+| CG margin at the hand-off dip, 1.08 and 1.32 V (project row) | at least 5 mV | 58.0 mV | 28.6 mV | 85.3 mV | `headroom`, extracted core |
+| sink margin, 1.08 and 1.32 V (project row) | at least 10 mV | 21.3 mV | 31.3 mV | 21.4 mV | `headroom`, extracted core |
+| trim DAC worst DNL (project row) | at most 0.5 LSB | 0.001 LSB | 0.008 LSB | 0.003 LSB | `dac`, extracted core |
+| comparator offset sigma (project row) | at most 0.83 mV | 0.56 mV (20 samples) | | | `comparator`, schematic |
+| start-up settling error (project row) | at most 1 mV | 0.006 mV | 0.105 mV | 0.002 mV | `startup`, extracted core |
+| SAR testbench failures around the model | 0 | 0 | | | `sar_bench`, RTL and model in Icarus |
+| unknown SAR outputs after reset | 0 | 0 | | | `sar_reset`, RTL in Icarus |
+| SAR route violations | 0 | 0 | | | `sar_flow`, OpenROAD |
+| SAR worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.28 ns (slow), 0.12 ns (fast) | | | `sar_flow`, OpenROAD |
+
+The planted faults are each caught by their row: `sar_trial_not_reset`
+(`sar_reset` reads 4 unknown outputs), `dac_bits_exchanged` (`dac_dnl` reads
+32 LSB), `if_load_wrong_resistor` (the IF load drawn from rsil, so the model's
+gain falls to -12.4 to -11.3 dB and `model_conversion_gain` fails), and, in
+the quad's own configuration, `quad_gate_wrong_pulse` (LVS).
+
+The drawn blocks each pass their own configuration (`signoff/balun.toml`,
+`quad.toml`, `if_load.toml`) with zero DRC errors, an LVS match and one row at
+every corner on the extracted block, the other leaves as schematics:
+
+| block | row | limit | tt | slow_cold | fast_hot | area | wiring |
+|---|---|---|---|---|---|---|---|
+| balun | `balun_s11` (`balun_match`) | at most -7 dB | -10.83 dB | -10.78 dB | -10.82 dB | 16,740 um2 | 278 fF |
+| quad | `quad_gain` (`mix_short`) | at least 6 dB | 14.68 dB | 15.18 dB | 14.06 dB | 1,040 um2 | 115 fF |
+| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.86 dB | 15.36 dB | 14.24 dB | 6,473 um2 | 113 fF |
+
+The run of `.ci/run` took 59 minutes of wall time on 8 cores, against the
+project's aim of 30 (listed in `signoff/pending`). The macro's `spec` check
+took 54 minutes and about 400 CPU-minutes, of which the 40 `trim` runs took
+271 (5.5 to 8.5 minutes each), the three `p1db` runs 59, the three `top` runs
+39 and the three `conv` runs 21. On a 2-core machine the same run would take
+about three and a half hours, over CI's limit.
+
+The crossed corners of the specification's ranges are recorded in
+`doc/crossings.rst` (`make crossings`, outside CI). The drawn cells are shown
+in `doc/balun.png`, `doc/quad.png` and `doc/if_load.png` (`make layout-png`).
+
 
 ## Running it
 
