@@ -38,8 +38,8 @@ module spire_mix_rnm (
 
   // LO PULSES
   // Delay from the LO edge that sets the NAND to each level of the pulse, as a
-  // fraction of vdd. The switches conduct only in the top 15 % of the swing, so
-  // the upper levels carry the shape.
+  // fraction of vdd. The switches conduct only in the top third of the swing,
+  // so the upper levels carry the shape.
   parameter real t_rise_10_s = 3.249e-11;
   parameter real t_rise_50_s = 5.037e-11;
   parameter real t_rise_80_s = 6.947e-11;
@@ -320,7 +320,7 @@ module spire_mix_rnm (
     v_db = v_db + t_step_s / c_drain_db_f
          * (i_from_db + i_gate_db - i_switch_db_a - i_db_signal - g_drain_db_s * (v_db - v_db_rest));
 
-    // IF load: common mode sees the side caps, the difference sees the bridge twice
+    // IF load: one capacitance a side for the common swing, one for the difference
     i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p;
     i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n;
     dv_common = t_step_s * (i_node_p + i_node_n) / (2.0 * c_if_common_f);
