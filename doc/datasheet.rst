@@ -39,7 +39,7 @@ Block diagram
 .. image:: datasheet_core.png
    :alt: drawn balun, quad and IF load at a common scale
 
-The balun, quad and IF load are drawn (above, ``make layout-png``). The bias,
+The balun, quad and IF load are drawn (above, ``make datasheet-plots``). The bias,
 pulse generators, DAC and comparator are delivered as schematics with
 estimated wiring loads.
 
@@ -67,8 +67,9 @@ Pins
      - 50 uA bias reference current into the macro
    * - ``if_p``, ``if_n``
      - analog out
-     - differential baseband output, about 0.8 to 0.95 V common mode, for
-       a load of up to 1 pF on each pin
+     - differential baseband output, for a load of up to 1 pF on each pin;
+       the common mode lies between 0.80 and 1.07 V over the corners and
+       mismatch samples of the ``trim`` bench
    * - ``trim_clk``
      - digital in
      - 50 MHz trim clock, shared by the latch and ``trim_sar``
@@ -338,8 +339,9 @@ Offset and trim
 The offset plot shows every mismatch sample of the ``trim`` bench in
 the CI run: 20 samples at tt with their offset before and after trim, and the
 10 samples a corner of the trimmed offset at slow_cold and fast_hot. The trim
-plot follows tt sample 1 of the same run through its six decisions.
-Both are magnitudes of ``if_p - if_n`` averaged over whole LO cycles.
+plot follows tt sample 1 of the same run through its six decisions. The
+offset plot shows magnitudes and the trim plot the signed ``if_p - if_n``, both
+averaged over whole LO cycles.
 
 LO leakage
 ----------
@@ -352,8 +354,10 @@ LO leakage
 reads the power into the 50 ohm source at the LO frequency and at twice and
 four times it, over 20 LO cycles after 20 ns. The 1.2 and 2.4 GHz leaks cancel
 by the symmetry of the quad, so they depend on mismatch. The 4.8 GHz leak does
-not cancel: it comes from the dips of the balun drains at the four hand-offs of
-each LO cycle and reaches the pin through the CG device.
+not cancel and hardly moves with mismatch. The balun drains dip at each of the
+four hand-offs of an LO cycle, which puts a 4.8 GHz ripple on da and db in
+common, and the pin sees it through the balun. The path was not traced
+further.
 
 .. list-table:: LO leakage into the 50 ohm RF source in dBm, ``make lo-leak``, extracted core
    :header-rows: 1
