@@ -82,7 +82,9 @@ every corner on the extracted block, the other leaves as schematics:
 | if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.86 dB | 15.36 dB | 14.24 dB | 6,473 um2 | 113 fF |
 
 The run of `.ci/run` took 59 minutes of wall time on 8 cores, against the
-project's aim of 30 (listed in `signoff/pending`). The macro's `spec` check
+project's aim of 30 (listed in `signoff/pending`). A second fresh-clone run on
+commit 656f0b8, which adds only documents and one shared LO module for the
+model's testbenches, printed the same figure in every row and took 58 minutes. The macro's `spec` check
 took 54 minutes and about 400 CPU-minutes, of which the 40 `trim` runs took
 271 (5.5 to 8.5 minutes each), the three `p1db` runs 59, the three `top` runs
 39 and the three `conv` runs 21. On a 2-core machine the same run would take
