@@ -84,6 +84,11 @@ def gain_db(record, t_end, f_rf=F_RF, f_if=F_IF, window=WINDOW):
     return 20 * math.log10(abs(out) / abs(rf))
 
 
+def short_gain_db(record):
+    """Gain of a short-bench record, over its last 40 ns."""
+    return gain_db(record, record["time"][-1], SHORT_F_RF, SHORT_F_IF, SHORT_WINDOW)
+
+
 def s11_db(record, t_end, f_rf=F_RF):
     """Reflection seen by a 50 ohm source whose open-circuit voltage is v(rf_emf)."""
     time = record["time"]
@@ -176,8 +181,7 @@ def conv(folder):
 
 def mix_short(folder):
     record = read_wrdata(os.path.join(folder, "mix_short.dat"))
-    gain = gain_db(record, record["time"][-1], SHORT_F_RF, SHORT_F_IF, SHORT_WINDOW)
-    print(f"gain_db = {gain:.3f}")
+    print(f"gain_db = {short_gain_db(record):.3f}")
 
 
 def top(folder):

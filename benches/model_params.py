@@ -260,8 +260,7 @@ def write_op_include(raw, path):
 
 # GAIN
 def short_gain_db(path):
-    record = measure.read_wrdata(path)
-    return measure.gain_db(record, record["time"][-1], F_RF, F_IF, measure.SHORT_WINDOW)
+    return measure.short_gain_db(measure.read_wrdata(path))
 
 
 def gain_error(model_gain, transistor_gain):
