@@ -23,6 +23,12 @@ F_LO = 1.2e9
 LEAK_CYCLES = 20
 LEAK_HARMONICS = {"lo": 1, "2lo": 2, "4lo": 4}
 
+# two-tone bench: RF tones and their products at the IF, on bins of the 200 ns window
+TONE_RF = (2.410e9, 2.425e9)
+TONE_IF = (10e6, 25e6)
+IM3_IF = (5e6, 40e6)       # 2 f1 - f2 and 2 f2 - f1, mixed by 2.4 GHz
+IM2_IF = 15e6              # f2 - f1
+
 
 class MeasureError(Exception):
     pass
@@ -230,9 +236,42 @@ def lo_leak(folder):
         print(f"leak_{name}_dbm = {power:.2f}")
 
 
+def intermod(record, t_end):
+    """Tone power, IIP3 and IIP2 of a two-tone record, all in dBm available.
+
+    Each IM3 product is referred to the fundamental next to it at the output
+    (5 MHz to 10 MHz, 40 MHz to 25 MHz), so the IF filter counts alike in both.
+    The lower of the two IIP3 figures is the result.
+    """
+    time = record["time"]
+    emf = [abs(phasor(time, record["v(rf_emf)"], f, t_end)) for f in TONE_RF]
+    if min(emf) == 0:
+        raise MeasureError("a tone is missing at the source")
+    tone_dbm = [10 * math.log10(amplitude ** 2 / (8 * Z0) / 1e-3) for amplitude in emf]
+    if abs(tone_dbm[0] - tone_dbm[1]) > 0.1:
+        raise MeasureError(f"tones of {tone_dbm[0]:.2f} and {tone_dbm[1]:.2f} dBm are not equal")
+    out = record["v(if_p)"] - record["v(if_n)"]
+    fundamental = [abs(phasor(time, out, f, t_end)) for f in TONE_IF]
+    im3 = [abs(phasor(time, out, f, t_end)) for f in IM3_IF]
+    im2 = abs(phasor(time, out, IM2_IF, t_end))
+    if min(fundamental) == 0 or min(im3) == 0 or im2 == 0:
+        raise MeasureError("a fundamental or product is exactly zero")
+    pin = sum(tone_dbm) / 2
+    iip3 = [pin + 10 * math.log10(f / p) for f, p in zip(fundamental, im3)]
+    iip2 = pin + 20 * math.log10(math.sqrt(fundamental[0] * fundamental[1]) / im2)
+    return {"tone_dbm": pin, "iip3_low_dbm": iip3[0], "iip3_high_dbm": iip3[1],
+            "iip3_dbm": min(iip3), "iip2_dbm": iip2}
+
+
+def two_tone(folder):
+    record = read_wrdata(os.path.join(folder, "two_tone.dat"))
+    for name, value in intermod(record, record["time"][-1]).items():
+        print(f"{name} = {value:.2f}")
+
+
 def main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: measure.py conv|mix_short|top|band|lo_leak|p1db [window ends in s]")
+        raise MeasureError("usage: measure.py conv|mix_short|top|band|lo_leak|two_tone|p1db [window ends in s]")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if argv[1] == "conv":
         conv(folder)
@@ -244,6 +283,8 @@ def main(argv):
         band(folder)
     elif argv[1] == "lo_leak":
         lo_leak(folder)
+    elif argv[1] == "two_tone":
+        two_tone(folder)
     elif argv[1] == "p1db":
         p1db(folder, [float(value) for value in argv[2:]])
     else:

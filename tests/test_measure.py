@@ -602,3 +602,63 @@ def test_plot_without_run_folder_exits_nonzero(tmp_path, plot):
     assert "datasheet_plots.py:" in result.stderr
     assert result.stdout == ""
     assert not (tmp_path / "out.png").exists()
+
+
+# TWO TONES
+def two_tone_record(tone_emf=0.02, fundamentals=(0.04, 0.03), im3=(4e-4, 3e-5), im2=4e-5):
+    time = time_grid()
+    rf = sum(tone_emf * np.cos(2 * np.pi * f * time + 0.2) for f in measure.TONE_RF)
+    out = 0.003 + 0.02 * np.sin(2 * np.pi * 2.4e9 * time)
+    for frequency, amplitude in zip(measure.TONE_IF + measure.IM3_IF, fundamentals + im3):
+        out = out + amplitude * np.cos(2 * np.pi * frequency * time + 0.7)
+    out = out + im2 * np.sin(2 * np.pi * measure.IM2_IF * time)
+    return {"time": time, "v(rf_emf)": rf, "v(rf_in)": rf / 2,
+            "v(if_p)": 0.85 + out / 2, "v(if_n)": 0.85 - out / 2}
+
+
+def test_intermod_of_known_products():
+    figures = measure.intermod(two_tone_record(), T_END)
+    # 20 mV EMF peak in 50 ohm is 1 uW available, -30 dBm
+    assert figures["tone_dbm"] == pytest.approx(-30.0, abs=0.01)
+    # 40 dB below its fundamental: IIP3 20 dB above the tone
+    assert figures["iip3_low_dbm"] == pytest.approx(-10.0, abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(-30.0 + 30.0, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.01)
+    # IM2 against the geometric mean of the fundamentals
+    expected = -30.0 + 20 * math.log10(math.sqrt(0.04 * 0.03) / 4e-5)
+    assert figures["iip2_dbm"] == pytest.approx(expected, abs=0.01)
+
+
+def test_intermod_takes_the_lower_side_in_either_order():
+    low = measure.intermod(two_tone_record(im3=(4e-4, 3e-5)), T_END)
+    high = measure.intermod(two_tone_record(im3=(4e-5, 3e-4)), T_END)
+    assert low["iip3_dbm"] == pytest.approx(low["iip3_low_dbm"])
+    assert high["iip3_dbm"] == pytest.approx(high["iip3_high_dbm"])
+    assert high["iip3_dbm"] == pytest.approx(-30.0 + 20.0, abs=0.01)
+
+
+def test_intermod_with_unequal_tones_fails():
+    record = two_tone_record()
+    record["v(rf_emf)"] = record["v(rf_emf)"] + 0.01 * np.cos(2 * np.pi * measure.TONE_RF[1] * record["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.intermod(record, T_END)
+
+
+def test_intermod_without_a_tone_fails():
+    record = two_tone_record(tone_emf=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.intermod(record, T_END)
+
+
+def test_two_tone_entry_prints_figures(tmp_path):
+    write_record(tmp_path / "two_tone.dat", two_tone_record())
+    result = run_entry("two_tone", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["iip3_dbm"]) == pytest.approx(-10.0, abs=0.01)
+
+
+def test_two_tone_entry_without_record_exits_nonzero(tmp_path):
+    result = run_entry("two_tone", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -1,0 +1,30 @@
+Spire-Mix two-tone intermodulation, code held at mid-scale
+.include $ROOT/spice/spire_mix.sp
+.include $ROOT/benches/fixture.inc
+
+* RF SOURCE
+* Two tones of ptone dBm available each from 50 ohm, at 2.410 and 2.425 GHz
+* (IF 10 and 25 MHz). IM3 falls at 5 and 40 MHz and IM2 at 15 MHz, all bins
+* of the 200 ns window.
+.param ptone=-30
+.param tone_level={ptone}
+.param vtone={sqrt(8*50*1e-3*pwr(10, tone_level/10))}
+vrf1 rf_emf mid dc 0 sin(0 {vtone} 2.410e9)
+vrf2 mid 0 dc 0 sin(0 {vtone} 2.425e9)
+rrf rf_emf rf_in 50
+
+.include $ROOT/benches/held_code.inc
+
+* LATCH HELD IN RESET
+vclk trim_clk 0 {vdd}
+
+.control
+set num_threads=1
+op
+save v(rf_in) v(rf_emf) v(if_p) v(if_n)
+tran 20p 240n 35n
+set wr_singlescale
+set wr_vecnames
+wrdata two_tone.dat v(rf_in) v(rf_emf) v(if_p) v(if_n)
+.endc
+.end
