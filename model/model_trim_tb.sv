@@ -12,20 +12,20 @@ module model_trim_tb;
   logic       rst_n;                            // unknown until the first case asserts it
   logic       enable = 1'b0;
   logic       comp;
-  logic [5:0] code;
+  logic [5:0] code, dac;
   logic       done, settle;
   real        if_p, if_n, idd;
 
   spire_mix_rnm dut (
       .vdd, .rf_in, .lo_0, .lo_90, .lo_180, .lo_270, .trim_clk,
-      .c5(code[5]), .c4(code[4]), .c3(code[3]), .c2(code[2]), .c1(code[1]), .c0(code[0]),
+      .c5(dac[5]), .c4(dac[4]), .c3(dac[3]), .c2(dac[2]), .c1(dac[1]), .c0(dac[0]),
       .settle, .comp, .if_p, .if_n, .idd
   );
 
   trim_sar sar (
       .clk(trim_clk), .rst_n, .enable, .comp,
       .override_en(1'b0), .override_code(6'b000000),
-      .code, .done, .settle
+      .code, .dac, .done, .settle
   );
 
 `ifdef MODEL_PARAMS
@@ -37,10 +37,10 @@ module model_trim_tb;
 
   // SEARCH SEQUENCE
   // As the transistor trim bench: trim_clk rises at 5 ns and every 20 ns, reset
-  // is released and enable asserted at 2 ns, done rises at 125 ns, and the
-  // residual is averaged from 130 to 150 ns. Each case starts 160 ns after the
+  // is released and enable asserted at 2 ns, done rises at 165 ns, and the
+  // residual is averaged from 170 to 190 ns. Each case starts 200 ns after the
   // last, from reset.
-  localparam real CASE_NS = 160.0;
+  localparam real CASE_NS = 200.0;
   string  cases = "cases.txt";
   string  results = "results.txt";
   integer case_file, result_file, fields, index;
@@ -97,7 +97,7 @@ module model_trim_tb;
       end
       begin
         #5.0;
-        repeat (7) begin
+        repeat (9) begin
           trim_clk = 1'b1;
           #10.0;
           trim_clk = 1'b0;
@@ -106,13 +106,13 @@ module model_trim_tb;
         trim_clk = 1'b1;
         #5.0;
       end
-      while ($realtime - start < 150.0) begin
+      while ($realtime - start < 190.0) begin
         #0.01;
-        if ($realtime - start >= 14.5 && $realtime - start < 24.5) begin
+        if ($realtime - start >= 54.5 && $realtime - start < 64.5) begin
           before_sum = before_sum + (if_p - if_n);
           before_count = before_count + 1;
         end
-        if ($realtime - start >= 130.0) begin
+        if ($realtime - start >= 170.0) begin
           after_sum = after_sum + (if_p - if_n);
           after_count = after_count + 1;
           done_seen = done_seen | done;

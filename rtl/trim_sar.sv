@@ -3,52 +3,96 @@
 
 module trim_sar (
     input  logic       clk,            // trim_clk, rising edge
-    input  logic       rst_n,
-    input  logic       enable,
+    input  logic       rst_n,          // asynchronous
+    input  logic       enable,         // asynchronous
     input  logic       comp,           // 1 when if_p is above if_n
-    input  logic       override_en,
+    input  logic       override_en,    // asynchronous
     input  logic [5:0] override_code,
-    output logic [5:0] code,
+    output logic [5:0] code,           // search result, valid while done is high
+    output logic [5:0] dac,            // DAC drive
     output logic       done,
     output logic       settle          // half-LSB cell to if_p
 );
 
-  typedef enum logic [1:0] {
-    IDLE,
-    SEARCH,
-    HOLD
-  } state_t;
+  // One 3-bit step register holds both the state and the bit under test, and
+  // every one of its eight values is a legal state. It must stay binary: the
+  // flow synthesises without FSM extraction, because a one-hot recoding would
+  // bring back illegal states.
+  localparam logic [2:0] HOLD = 3'd6;
+  localparam logic [2:0] IDLE = 3'd7;
 
-  state_t     state;
+  logic [1:0] reset_sync;
+  logic [1:0] enable_sync;
+  logic [1:0] override_sync;
+  logic       enable_seen;             // enable_sync[1] one edge earlier
+  (* fsm_encoding = "none" *)
+  logic [2:0] step;                    // 5 to 0: bit under test
   logic [5:0] trial;
-  logic [5:0] probe;                   // one-hot bit under test
+  logic       reset_n;
+  logic       overridden;
+  logic       start;
 
-  // SEARCH STATE MACHINE
-  // comp is read only from the second rising edge that sees enable, so the latch's
-  // power-up state and any decision made before enable never reach the code.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // RESET SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // INPUT SYNCHRONISERS
+  // These clear on rst_n itself, so that they sample enable from the first
+  // rising edge after its release while the rest waits for reset_n.
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state <= IDLE;
-      trial <= 6'b100000;
-      probe <= 6'b100000;
+      enable_sync   <= 2'b00;
+      override_sync <= 2'b00;
     end else begin
-      case (state)
-        IDLE:   if (enable) state <= SEARCH;
-        SEARCH: begin
-          if (comp) trial <= (trial & ~probe) | (probe >> 1);
-          else      trial <= trial | (probe >> 1);
-          probe <= probe >> 1;
-          if (probe[0]) state <= HOLD;
-        end
-        HOLD:   state <= HOLD;
-        default: state <= IDLE;
-      endcase
+      enable_sync   <= {enable_sync[0], enable};
+      override_sync <= {override_sync[0], override_en};
     end
-  end
+
+  assign overridden = override_sync[1];
+
+  // A search starts on a rising edge of enable, and from IDLE whenever enable
+  // is high, which covers a release of the override and a reset released with
+  // enable already high.
+  assign start = enable_sync[1] && (!enable_seen || step == IDLE);
+
+  // SEARCH
+  // The DAC holds the start code from the start edge to the first decision,
+  // so the StrongARM's evaluation on the falling edge in between sees it.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      enable_seen <= 1'b0;
+      step        <= IDLE;
+      trial       <= 6'b100000;
+    end else begin
+      enable_seen <= enable_sync[1];
+      if (overridden) begin
+        step <= IDLE;
+      end else if (start) begin
+        step  <= 3'd5;
+        trial <= 6'b100000;
+      end else begin
+        case (step)
+          IDLE, HOLD: ;
+          default: begin
+            trial[step] <= ~comp;
+            if (step == 3'd0) begin
+              step <= HOLD;
+            end else begin
+              trial[step - 3'd1] <= 1'b1;
+              step <= step - 3'd1;
+            end
+          end
+        endcase
+      end
+    end
 
   // OUTPUTS
-  assign done   = (state == HOLD);
-  assign code   = override_en ? override_code : trial;
-  assign settle = done | override_en;
+  assign code   = trial;
+  assign done   = (step == HOLD) && !overridden;
+  assign dac    = overridden ? override_code : trial;
+  assign settle = done | overridden;
 
 endmodule
