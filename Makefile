@@ -1,9 +1,10 @@
+SHELL   := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD   := build
 PYTHON  := build/venv/bin/python
 
-.PHONY: setup rtl layout top check measure-tests signoff pending crossings comparator layout-png clean
+.PHONY: setup rtl layout extracted top check measure-tests signoff pending crossings comparator layout-png clean
 
 # SET-UP
 setup:
@@ -21,13 +22,21 @@ $(BUILD)/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 layout:
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $${PYTHON_EXE:-python3} layout/draw_core.py $(BUILD)/layout
 
+# Magic's netlists of the drawn cells with their exactly parallel fingers
+# merged, which the extracted keys of signoff/spire_mix.toml name
+EXTRACTED_CELLS := balun quad
+
+extracted: layout
+	signoff extract signoff/spire_mix.toml $(EXTRACTED_CELLS)
+	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(PYTHON) layout/extract.py $(BUILD)/extracted $(BUILD)/extracted_merged $(EXTRACTED_CELLS)
+
 # pictures of the drawn cells for the documents
 layout-png: layout
 	klayout -zz -r layout/render_core.py
 
 # MAIN JOB
 # The whole macro at typical: reset, trim search, then the conversion gain.
-top: rtl layout
+top: rtl layout extracted
 	signoff sim signoff/spire_mix.toml top --corner tt
 
 # RECORDS OUTSIDE CI
@@ -50,11 +59,21 @@ comparator:
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
-	@for config in $(CONFIGS); do \
+# Each run's wall time and CPU time (user and system of its children) go to
+# the log, and their sums at the end.
+SIGNOFF_TIMES := $(BUILD)/signoff_times.txt
+TIME_SUM := awk '{wall += $$2; cpu += $$3 + $$4} END {printf "== signoff total: %.1f minutes wall, %.1f CPU-minutes\n", wall/60, cpu/60}'
+
+signoff: rtl layout extracted
+	@mkdir -p $(BUILD); : > $(SIGNOFF_TIMES); \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  TIMEFORMAT="$$config %R %U %S"; \
+	  { time signoff run $$config 2>&3; } 3>&2 2>>$(SIGNOFF_TIMES); status=$$?; \
+	  tail -n 1 $(SIGNOFF_TIMES) | awk '{printf "== %s: %.1f minutes wall, %.1f CPU-minutes\n", $$1, $$2/60, ($$3 + $$4)/60}'; \
+	  if [ $$status != 0 ]; then $(TIME_SUM) $(SIGNOFF_TIMES); exit 1; fi; \
+	done; \
+	$(TIME_SUM) $(SIGNOFF_TIMES)
 
 pending:
 	@echo "== signoff/pending"

@@ -17,10 +17,6 @@ xm1 out_n in_p tail vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u
 xm2 out_p in_n tail vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u pd=206u
 
 * TAIL
-* five copies of the npre reference unit, 100 uA at 20 uA a unit
-xt1 tail npre vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xt2 tail npre vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xt3 tail npre vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xt4 tail npre vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xt5 tail npre vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* the npre reference in 5 fingers, 100 uA at 20 uA a finger
+xt1 tail npre vss vss sg13_lv_nmos w=20u l=0.5u ng=5 as=6p ad=6p ps=43u pd=43u
 .ends
