@@ -23,11 +23,13 @@ layout:
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $${PYTHON_EXE:-python3} layout/draw_core.py $(BUILD)/layout
 
 # Magic's netlists of the drawn cells with their exactly parallel fingers
-# merged, which the extracted keys of signoff/spire_mix.toml name
+# merged, which the extracted keys of signoff/spire_mix.toml name. Magic's
+# netlist comes from each cell's own configuration, because the macro's names
+# the merged file that does not exist yet in a fresh clone.
 EXTRACTED_CELLS := balun quad
 
 extracted: layout
-	signoff extract signoff/spire_mix.toml $(EXTRACTED_CELLS)
+	@for cell in $(EXTRACTED_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	PYTHONPYCACHEPREFIX=$(BUILD)/pycache $(PYTHON) layout/extract.py $(BUILD)/extracted $(BUILD)/extracted_merged $(EXTRACTED_CELLS)
 
 # pictures of the drawn cells for the documents
