@@ -1,7 +1,7 @@
 Spire-Mix datasheet
 ===================
 
-Spire-Mix is a 2.4 GHz receive mixer hard macro for a body-area radio on IHP
+Spire-Mix is a 2.4 GHz receive mixer macro for a body-area radio on IHP
 SG13G2, built from sg13_lv devices on a 1.2 V supply. It converts a 50 ohm RF
 input in the 2.36 to 2.4835 GHz band to one differential baseband channel,
 using a 1.2 GHz quadrature LO at half the RF frequency.
@@ -41,7 +41,38 @@ Block diagram
 
 The balun, quad and IF load are drawn (above, ``make datasheet-plots``). The bias,
 pulse generators, DAC and comparator are delivered as schematics with
-estimated wiring loads.
+estimated wiring loads, so the macro is not yet a hard macro: it has no top
+cell, outline or abstract.
+
+Deliverables
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - View
+     - Blocks
+     - Where
+   * - SPICE schematic
+     - every analog leaf (bias, balun, quad, lo_pulse, if_load, trim_dac,
+       preamp, strongarm) and the top that wires them
+     - ``spice/``
+   * - Layout (GDS, built by a script)
+     - balun, quad, if_load
+     - ``layout/draw_core.py``, ``make layout``
+   * - Extracted netlist (capacitance only)
+     - balun, quad, if_load
+     - built by ``make check``
+   * - RTL and routed block
+     - ``trim_sar``
+     - ``rtl/``, ``flow/`` (the kit's OpenROAD flow)
+   * - Real-number model
+     - the whole macro
+     - ``model/spire_mix_rnm.sv``
+   * - Top layout, outline, LEF abstract
+     - none yet
+     -
 
 Pins
 ----
@@ -113,6 +144,59 @@ Operating conditions
      - 50 MHz
    * - Output load
      - 1 pF on each IF pin
+
+Integration
+-----------
+
+What the chip must provide, and what it can expect at the pins. The pin
+figures come from ``make pins`` (the ``pins`` bench of the datasheet's
+configuration: balun, quad and IF load extracted, the other blocks
+schematic, commit 6b2d360) at the operating point with the switch state p0
+held and the code at mid-scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Item
+     - Figure
+     - Source
+   * - LO pin load at 1.2 GHz
+     - 79 to 120 fF and under 0.01 mS per pin (``lo_0`` is the largest,
+       since both of its NAND2 inputs are on)
+     - ``pins``, tt, slow_cold, fast_hot
+   * - LO timing
+     - 50% duty, 30 ps edges through 50 ohm; LO_SKEW_TEXT
+     - ``lo_pulse``
+   * - ``iref``
+     - 50 uA sourced into the pin; the pin sits at 0.40 V (fast_hot),
+       0.45 V (tt) and 0.50 V (slow_cold), so the source must hold its
+       current from 0.5 V up to the supply
+     - ``pins``
+   * - IF output impedance, differential, 5 MHz
+     - 535 to 637 ohm (267 to 318 ohm a side)
+     - ``pins``
+   * - IF bandwidth, 1 pF on each pin
+     - 67 MHz (slow_cold) to 86 MHz (fast_hot), 78 MHz at tt
+     - ``pins``
+   * - Power-up wait
+     - hold ``rst_n`` low for at least 700 ns after the supply and ``iref``
+       reach their final values; every bias and signal-path node settles to
+       within 1 mV 600 ns after a 100 ns ramp
+     - ``startup``
+   * - ``enable`` and ``override_*`` to ``trim_clk``
+     - SAR_TIMING_TEXT
+     - ``sar_bench``
+   * - Trim range
+     - TRIM_RANGE_TEXT
+     - ``dac``, ``trim_range``
+   * - Area and outline
+     - no outline yet; the drawn balun, quad and IF load cover 16,740,
+       1,040 and 6,473 um2
+     - the blocks' own configurations
+   * - Two-tone linearity
+     - see Two tones below
+     - ``make two-tone``
 
 Offset trim
 -----------

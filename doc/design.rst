@@ -2,7 +2,8 @@ Design notes
 ============
 
 These notes give the first-cut sizes of Spire-Mix and the places where the
-benches moved the design away from the plan's hand estimates. Figures are from
+benches moved the design away from the hand estimates of the architecture
+(Spire-Mix architecture, Budgets). Figures are from
 the schematic with estimated wire loads, from ``signoff sim`` runs of the named
 bench, unless a line says otherwise.
 
@@ -62,8 +63,9 @@ source plus Vth, the gate-referred threshold (0.91 to 0.94 V at slow_cold,
 1.02 V at tt, 1.14 V at fast_hot, the higher of the da and db sides). A strong
 NAND pull-down gives an early rising edge, a weak driver NMOS and a slower NAND
 PMOS a late falling edge, so adjacent pulses cross 75 to 93 mV above that
-threshold on the schematic. The plan's rule that pulses must not overlap at mid-swing was
-dropped, because a switch is off at mid-swing anyway. The ``lo_pulse`` bench
+threshold on the schematic. The first rule that pulses must not overlap at
+mid-swing was dropped, because a switch is off at mid-swing anyway, and the
+pulses now overlap there by design. The ``lo_pulse`` bench
 prints the worst overlap of the four hand-offs at the threshold. Without
 mismatch it is 13.4 to 22.9 ps at the sign-off and crossed corners, and the
 worst of 10 mismatch samples is 7.4 ps at tt and 6.4 ps at fs, both at 1.32 V
@@ -87,7 +89,7 @@ With ``enable`` asserted before the rising edge at 5 ns, ``done`` rises at
 
 The preamp pair is 200/1.5 um with a 100 uA tail of five 4/0.5 um units, the
 same device as the ``npre`` reference. Its gain is 5 to 6 at 5 MHz, not the
-plan's 10, because the pair has little Vds at the fast_hot common mode. The
+estimated 10, because the pair has little Vds at the fast_hot common mode. The
 preamp passes 2.4 GHz with a gain of about 2.3, so IF ripple reaches the latch.
 
 The comparator's input-referred offset sigma must stay under the 0.83 mV that
@@ -232,7 +234,7 @@ single resistor).
 CI time
 -------
 
-The plan aimed CI at 30 minutes on 8 cores. With the balun, quad and IF load
+The specification aims CI at 30 minutes. With the balun, quad and IF load
 extracted, the run of ``.ci/run`` took 48 minutes, and the macro's ``spec``
 check used about 350 CPU-minutes. The extracted balun and quad carry one
 device a finger (236 MOS instead of 13), and a ``trim`` run grew from about

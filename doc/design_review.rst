@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the specification by hand calculation before any
-design work, and a second reading added two cases. A review of the first
+The architecture (Spire-Mix architecture) was reviewed against the
+specification by hand calculation before any design work, and a second
+reading added two cases. A review of the first
 landed circuit added cases 11 to 14. Each row below is a fault
-that was shown with a concrete failing case. The plan was fixed, and the last
+that was shown with a concrete failing case. The architecture was fixed, and the last
 column names the test or run that covers the case, with its figure once the run
 exists. Figures come from one run of ``.ci/run`` with the balun, quad and IF
 load extracted and the other blocks as schematics, at the named corner, unless
@@ -47,7 +48,8 @@ the row says otherwise.
      - PMOS bleed sources at both balun drains. See also case 10, which set
        the split.
      - ``conv`` and ``headroom`` at slow_cold print Vds - Vdsat of 31 mV
-       (sink), 49 mV (CG), 242 mV (CS) and 382 to 410 mV (bleed), and switch
+       (sink), 49 mV (CG at the operating point; 28.6 mV at the hand-off dip,
+       case 11), 242 mV (CS) and 382 to 410 mV (bleed), and switch
        Vgs - Vth of 144 to 174 mV. ``p1db`` at slow_cold: -12.25 dBm.
    * - 4
      - high
@@ -79,12 +81,13 @@ the row says otherwise.
      - medium
      - Non-overlapping pulses left both switches on a drain off at every
        hand-off, and the drain node slewed by about 15 mV/ps.
-     - Adjacent pulses cross at or above the switch threshold and stay
-       non-overlapping at mid-swing.
+     - Adjacent pulses cross at or above the gate-referred switch threshold.
+       They overlap at mid-swing, where both switches are still off; the
+       first rule that they must not overlap there was wrong for this
+       topology and was dropped (design notes, LO pulses).
      - ``conv`` prints the gap at the gate-referred switch threshold of da:
        -30.1 ps at slow_cold, -16.5 ps at tt and -8.8 ps at fast_hot, all
-       overlaps, so a drain is never left open. See case 12 for the margin. The plan's mid-swing rule was wrong for this
-       topology and was dropped (see the design notes).
+       overlaps, so a drain is never left open. See case 12 for the margin.
    * - 7
      - medium
      - A sign-only SAR leaves a whole LSB of residual, and 1.2 GHz / 50 MHz is
@@ -94,12 +97,13 @@ the row says otherwise.
      - ``trim``: 20 samples at tt, worst 1.51 mV after trim.
    * - 8
      - medium
-     - The CPU plan did not close (p1db with five windows took 35 to 41 min).
-     - At most three windows in ``p1db``, ``trim`` stops shortly after
-       ``done``, no run over 15 min of CPU.
+     - The CPU budget did not close (p1db with five windows took 35 to 41 min).
+     - Not met in the first release. ``p1db`` has four windows, ``trim``
+       stops shortly after ``done``, and the longest run took about 20 min
+       of CPU, over the 15 min aimed at. Case 21 takes the budget up again.
      - With the core extracted and the model and SAR benches added, the whole
        CI run took 59 minutes on 8 cores, and ``p1db`` is the longest single
-       run at about 20 minutes, over the plan's 15 (case 14). Recorded in the
+       run at about 20 minutes, over the 15 minutes a run allowed (case 14). Recorded in the
        README.
    * - 9
      - high
@@ -124,8 +128,9 @@ the row says otherwise.
      - With 0.3 to 0.5 mA in each switch, the 0.5 mA peak RF current of each
        device at -22 dBm clips the switch current to zero every RF cycle, which
        alone costs about 1.3 dB of gain.
-     - The bleed carries about 1.1 mA of each 2 mA, so each switch path carries
-       about 0.9 mA, and the load is near 300 ohm to keep the IF common mode.
+     - The bleeds take 0.7 mA of the CG's 1.6 mA and 1.1 mA of the CS's
+       2.0 mA (case 11 set the CG current), so each switch path carries about
+       0.9 mA, and the load is near 300 ohm to keep the IF common mode.
      - ``p1db`` at every corner: -10.92 to -12.25 dBm, and 0.055 to 0.078 dB
        of gain change at -22 dBm. Row ``gain_change_at_22dbm`` holds that change
        within 0.5 dB.
@@ -145,7 +150,7 @@ the row says otherwise.
        sink 21.3 mV at tt and 1.08 V, extracted core, CI run. ``conv`` prints
        the CG and CS margins at the minimum of da and db. Crossings down to
        20.2 mV (sink, fs at 1.08 V) without mismatch and 10.0 mV in the worst
-       of 10 samples there (``doc/crossings.rst``).
+       of 10 samples there (Crossed corners).
    * - 12
      - medium
      - The gap at the gate-referred switch threshold was -8.5 ps at slow_cold,
@@ -158,16 +163,16 @@ the row says otherwise.
      - ``lo_pulse`` (row ``pulse_overlap``, at least 3 ps, 10 mismatch
        samples at tt at 1.08 and 1.32 V): worst 7.4 ps, extracted core, CI
        run. Without mismatch 13.4 to 22.9 ps at every crossing, and at least
-       6.4 ps in 10 samples at sf and fs (``doc/crossings.rst``).
+       6.4 ps in 10 samples at sf and fs (Crossed corners).
    * - 13
      - medium
      - The design notes cited a comparator block bench, a supply-ramp run of
        bias and balun, and an ideal-loop check of the SAR, and none of them was
        in the project.
      - The comparator and start-up runs are now benches with rows. The
-       ideal-loop figure was removed; the SAR testbench around the
-       real-number model is to cover the decision rule and is listed as not
-       built.
+       ideal-loop figure was removed. The decision rule is covered by the
+       SAR testbench around the real-number model (``sar_bench``, case 9
+       and case 17).
      - ``comparator`` (row ``comparator_offset_sigma``, at most 0.83 mV):
        0.56 mV at tt in CI; ``make comparator`` gave 0.49 mV at slow_cold and
        0.77 mV at fast_hot (20 samples each, schematic). ``startup`` (row

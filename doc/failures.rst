@@ -31,7 +31,7 @@ LO pulses overlapping by 47 ps
   the stacked NMOS discharged it. The NAND was resized.
 
 Both switches off at every hand-off
-  The plan asked for pulses that cross at or above the switch threshold and do
+  The first rule asked for pulses that cross at or above the switch threshold and do
   not overlap at mid-swing. A switch carrying 0.9 mA conducts only when its gate
   is above v(da) + Vth, which is 0.90 V at slow_cold and 1.02 V at tt, far above
   mid-swing. With the pulses crossing near mid-swing both switches on a drain
@@ -40,7 +40,7 @@ Both switches off at every hand-off
   strong NAND pull-down and lets it fall late through a weak driver NMOS, so the
   pulses cross at 0.94 to 1.14 V, at or above the gate-referred threshold at every
   corner. They now overlap by 42 to 87 ps at mid-swing, where both switches are
-  still off, so the plan's mid-swing rule was dropped. The dip shrank to about
+  still off, so the mid-swing rule was dropped. The dip shrank to about
   55 mV.
 
 d_cosim cannot be run twice
