@@ -259,8 +259,11 @@ def intermod(record, t_end):
     pin = sum(tone_dbm) / 2
     iip3 = [pin + 10 * math.log10(f / p) for f, p in zip(fundamental, im3)]
     iip2 = pin + 20 * math.log10(math.sqrt(fundamental[0] * fundamental[1]) / im2)
+    dbv = lambda amplitude: 20 * math.log10(amplitude)
     return {"tone_dbm": pin, "iip3_low_dbm": iip3[0], "iip3_high_dbm": iip3[1],
-            "iip3_dbm": min(iip3), "iip2_dbm": iip2}
+            "iip3_dbm": min(iip3), "iip2_dbm": iip2,
+            "fundamental_low_dbv": dbv(fundamental[0]), "fundamental_high_dbv": dbv(fundamental[1]),
+            "im3_low_dbv": dbv(im3[0]), "im3_high_dbv": dbv(im3[1]), "im2_dbv": dbv(im2)}
 
 
 def two_tone(folder):

@@ -15,6 +15,10 @@ rrf rf_emf rf_in 50
 
 .include $ROOT/benches/held_code.inc
 
+* The products sit 50 to 70 dB below the tones, under what reltol = 1e-3
+* resolves, so this record runs at 1e-4.
+.options reltol=1e-4
+
 * LATCH HELD IN RESET
 vclk trim_clk 0 {vdd}
 

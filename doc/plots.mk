@@ -29,7 +29,7 @@ pins: layout
 # IIP3 and IIP2 at two tone levels a corner, without mismatch
 two-tone: layout
 	signoff sim benches/datasheet.toml two_tone --corner tt,slow_cold,fast_hot --samples 0 \
-	  --at ptone=-30,-20 -j 2 --out $(TWO_TONE)
+	  --at ptone=-25,-20 -j 3 --out $(TWO_TONE)
 
 datasheet-plots: layout
 	klayout -zz -rd datasheet=$(CORE_PICTURES) -r layout/render_core.py

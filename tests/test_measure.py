@@ -627,6 +627,8 @@ def test_intermod_of_known_products():
     # IM2 against the geometric mean of the fundamentals
     expected = -30.0 + 20 * math.log10(math.sqrt(0.04 * 0.03) / 4e-5)
     assert figures["iip2_dbm"] == pytest.approx(expected, abs=0.01)
+    assert figures["im3_low_dbv"] == pytest.approx(20 * math.log10(4e-4), abs=0.01)
+    assert figures["fundamental_high_dbv"] == pytest.approx(20 * math.log10(0.03), abs=0.01)
 
 
 def test_intermod_takes_the_lower_side_in_either_order():
