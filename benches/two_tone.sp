@@ -16,7 +16,9 @@ rrf rf_emf rf_in 50
 .include $ROOT/benches/held_code.inc
 
 * The products sit 50 to 70 dB below the tones, under what reltol = 1e-3
-* resolves, so this record runs at 1e-4.
+* resolves, so this record runs at 1e-4, with a 5 ps step limit. Against a
+* 20 ps limit the 40 MHz product moved by under 0.2 dB, so its slow growth
+* with the tone level is the circuit's and not the step pattern's.
 .options reltol=1e-4
 
 * LATCH HELD IN RESET
@@ -29,7 +31,7 @@ save v(rf_in) v(rf_emf) v(if_p) v(if_n)
 * The tones rectify at the CS gate, whose 21 kohm feed and 2 pF settle over
 * about 42 ns. After 40 ns that tail still leaked into the 5 and 40 MHz bins,
 * so the window starts after 240 ns.
-tran 20p 440n 235n
+tran 5p 440n 235n 5p
 set wr_singlescale
 set wr_vecnames
 wrdata two_tone.dat v(rf_in) v(rf_emf) v(if_p) v(if_n)

@@ -467,6 +467,50 @@ further.
      - -85.3 to -69.5
      - -43.9 to -43.4
 
+Two tones
+---------
+
+``make two-tone`` runs the ``two_tone`` bench of the datasheet's
+configuration (balun, quad and IF load extracted, the other blocks
+schematic, no mismatch, commit CURRENT_COMMIT) with two equal tones at 2.410 and
+2.425 GHz, so the IF tones fall at 10 and 25 MHz, IM3 at 5 and 40 MHz and IM2
+at 15 MHz, all bins of the 200 ns window. Each IM3 product is referred to the
+IF tone next to it. The window starts 240 ns after the tones, at
+reltol = 1e-4 and a 5 ps step limit.
+
+.. list-table:: IIP3 (5 MHz / 40 MHz product) and IIP2 in dBm, tone level in dBm available each, ``make two-tone``, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 at -25
+     - IIP3 at -20
+     - IIP2 at -25
+     - IIP2 at -20
+   * - tt
+     - 8.6 / -1.8
+     - 6.2 / 1.4
+     - 45.4
+     - 50.7
+   * - slow_cold
+     - 5.2 / -2.1
+     - 4.1 / 1.4
+     - 53.5
+     - 42.4
+   * - fast_hot
+     - 11.6 / -1.7
+     - 6.4 / 0.9
+     - 45.1
+     - 51.6
+
+The upper product (40 MHz, from 2 x 2.425 - 2.410 GHz) is the larger one and
+sets the IIP3. It grows by 8.5 to 9.7 dB for the 5 dB step in tone level, not
+by 15 dB, so the extrapolated IIP3 depends on the level at which it is read.
+We quote -2.1 dBm, the worst figure, for an integrator's budget. The lower
+product grows by 17 to 25 dB over the same step and sits 60 to 74 dB below
+its tone at -25 dBm. IIP2 is that of the mismatch-free circuit, where the
+differential output cancels most second-order products, so it is an upper
+bound; no mismatch sample was run.
+
 Real-number model
 -----------------
 
