@@ -472,7 +472,7 @@ Two tones
 
 ``make two-tone`` runs the ``two_tone`` bench of the datasheet's
 configuration (balun, quad and IF load extracted, the other blocks
-schematic, no mismatch, commit CURRENT_COMMIT) with two equal tones at 2.410 and
+schematic, no mismatch, commit e223a4b) with two equal tones at 2.410 and
 2.425 GHz, so the IF tones fall at 10 and 25 MHz, IM3 at 5 and 40 MHz and IM2
 at 15 MHz, all bins of the 200 ns window. Each IM3 product is referred to the
 IF tone next to it. The window starts 240 ns after the tones, at
