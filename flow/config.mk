@@ -11,6 +11,10 @@ export SDC_FILE = $(FLOW_DIR)/trim_sar.sdc
 export SAR_SDC = $(SDC_FILE)
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
+# The step register must keep its binary encoding, where every value is a legal
+# state, so Yosys's FSM extraction and recoding are switched off.
+export SYNTH_ARGS = -nofsm
+
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6

@@ -30,6 +30,19 @@ for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds
 done
 echo "flow time: $(( $(date +%s) - start )) s"
 
+# FSM ENCODING
+# The synthesis must leave the step register binary, so Yosys's FSM pass must
+# not have run, and the netlist must hold the step register's three flops.
+synth_log="$logs/1_2_yosys.log"
+[[ -s $synth_log ]] || { echo "sar_flow: no synthesis log $synth_log" >&2; exit 1; }
+if grep -q 'Executing FSM pass' "$synth_log"; then
+  echo "sar_flow: Yosys ran its FSM pass, see $synth_log" >&2
+  exit 1
+fi
+step_flops=$(grep -cE '^ *sg13g2_dfr[a-z0-9_]* .*step' "$results/1_synth.v" || true)
+echo "step_register_flops = $step_flops"
+[[ $step_flops == 3 ]] || { echo "sar_flow: the step register has $step_flops flops, not 3" >&2; exit 1; }
+
 # ROUTE VIOLATIONS
 # The router's final count must agree with the violations listed in its report.
 violations=$(python3 -c '

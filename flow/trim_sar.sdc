@@ -9,15 +9,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT ELECTRICAL
-# a buf_4 drives every input; code and settle go to the DAC switches, done to the chip
+# a buf_4 drives every input; dac and settle go to the DAC switches, code and done to the chip
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # PORT BUDGETS
 set outside [at_mean_arrival clk]
-set chip_inputs [get_ports {enable override_en override_code[*]}]
+set chip_inputs [get_ports {override_code[*]}]
 
-# enable and the override pins come from registers of the chip on trim_clk: 20% of the period
+# override_code comes from registers of the chip on trim_clk: 20% of the period.
+# It is not sampled, and passes through the override mux to dac.
 set_input_delay {*}$outside -max 4.0 $chip_inputs
 set_input_delay {*}$outside -min 0.1 $chip_inputs
 
@@ -29,9 +30,10 @@ set_input_delay {*}$outside -clock_fall -min 0.1 [get_ports comp]
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# ASYNCHRONOUS RESET
-# rst_n is released without a synchroniser: its release must reach every
-# register within half a period, and it has no hold or removal check.
-set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay -ignore_clock_latency -from [get_ports rst_n] 10.0
-set_false_path -hold -from [get_ports rst_n]
+# ASYNCHRONOUS INPUTS
+# rst_n clears only the reset synchroniser and the two input synchronisers,
+# whose release is taken up again on trim_clk, so it has no timing relation to
+# the clock. The synchronised reset that clears the other registers comes from
+# a register on clk and is timed by the recovery and removal checks.
+# enable and override_en drive only the first flop of their synchronisers.
+set_false_path -from [get_ports {rst_n enable override_en}]

@@ -11,29 +11,31 @@ module trim_sar_tb;
   localparam real T_LO = 1.0 / 1.2;             // ns
   localparam real MV = 1e-3;
   localparam real EDGE_TOLERANCE_LSB = 0.1;     // ripple and settling at a decision
+  localparam integer SEARCH_EDGES = 9;          // from a start event to done
+  localparam integer PHASES = 20;               // start events across the 20 ns period
 
   real        vdd = 1.2;
   real        rf_in = 0.0;                      // RF port terminated
   logic       lo_0, lo_90, lo_180, lo_270;
   logic       trim_clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       enable = 1'b0;
   logic       override_en = 1'b0;
   logic [5:0] override_code = 6'd0;
   logic       comp;
-  logic [5:0] code;
+  logic [5:0] code, dac;
   logic       done, settle;
   real        if_p, if_n, idd;
 
   spire_mix_rnm #(.t_step_s(MODEL_STEP_S)) dut (
       .vdd, .rf_in, .lo_0, .lo_90, .lo_180, .lo_270, .trim_clk,
-      .c5(code[5]), .c4(code[4]), .c3(code[3]), .c2(code[2]), .c1(code[1]), .c0(code[0]),
+      .c5(dac[5]), .c4(dac[4]), .c3(dac[3]), .c2(dac[2]), .c1(dac[1]), .c0(dac[0]),
       .settle, .comp, .if_p, .if_n, .idd
   );
 
   trim_sar sar (
       .clk(trim_clk), .rst_n, .enable, .comp, .override_en, .override_code,
-      .code, .done, .settle
+      .code, .dac, .done, .settle
   );
 
   // LO
@@ -58,6 +60,7 @@ module trim_sar_tb;
   integer failures = 0;
   integer case_failures;
   string  case_name;
+  integer upset_failures = 0;
 
   task automatic start_case(input string name);
     case_name = name;
@@ -75,10 +78,11 @@ module trim_sar_tb;
   endtask
 
   // HELD OUTPUTS
-  // While watching, any change of code, done or settle is a failure.
+  // While watching, any change of code, dac, done or settle is a failure.
   logic   watching = 1'b0;
-  always @(code or done or settle)
-    if (watching) fail($sformatf("held outputs changed to code %0d done %b settle %b", code, done, settle));
+  always @(code or dac or done or settle)
+    if (watching)
+      fail($sformatf("held outputs changed to code %0d dac %0d done %b settle %b", code, dac, done, settle));
 
   integer comp_toggles = 0;
   always @(comp) comp_toggles = comp_toggles + 1;
@@ -119,27 +123,53 @@ module trim_sar_tb;
     return c;
   endfunction
 
-  // SEARCH
-  // Starts with a short reset while trim_clk is low and enable high, and ends
-  // once done is seen or ten rising edges have passed since the start.
+  // Offset that puts the search level of the given code half an LSB below zero
+  function automatic real offset_for(input integer target);
+    return (32.0 - target - 0.5) * lsb - level_mid;
+  endfunction
+
+  // START EVENTS
+  // Each event is placed a given time after a rising edge of trim_clk and
+  // counts its rising edges from there. The offset is set first, while the
+  // DAC holds its code.
   integer first_rise, edges_to_done;
 
-  task automatic start_search(input real offset, input real comp_offset);
-    if (trim_clk !== 1'b0) @(negedge trim_clk);
-    dut.if_offset_v = offset;
-    dut.comp_offset_v = comp_offset;
-    rst_n = 1'b0;
-    #0.5 rst_n = 1'b1;
-    enable = 1'b1;
+  task automatic at_phase(input real phase);
+    @(posedge trim_clk);
+    #(phase);
     first_rise = rises;
   endtask
 
+  task automatic reset_start(input real offset, input real comp_offset, input real phase);
+    dut.if_offset_v = offset;
+    dut.comp_offset_v = comp_offset;
+    enable = 1'b1;
+    at_phase(phase - 0.5 >= 0.0 ? phase - 0.5 : phase + 19.5);
+    rst_n = 1'b0;
+    #0.5 rst_n = 1'b1;
+    first_rise = rises;
+  endtask
+
+  // enable must be seen low on one rising edge before it rises again.
+  task automatic enable_start(input real offset, input real comp_offset, input real phase);
+    dut.if_offset_v = offset;
+    dut.comp_offset_v = comp_offset;
+    if (enable !== 1'b0) begin
+      @(negedge trim_clk);
+      enable = 1'b0;
+    end
+    at_phase(phase);
+    enable = 1'b1;
+  endtask
+
+  // Waits for done, and checks that it is low from the start edge on and
+  // rises exactly SEARCH_EDGES rising edges after the start event.
   task automatic wait_done();
     edges_to_done = -1;
-    while (edges_to_done < 0 && rises - first_rise < 10) begin
+    while (edges_to_done < 0 && rises - first_rise < SEARCH_EDGES + 3) begin
       @(posedge trim_clk);
       #0.1;
-      if (done === 1'b1) edges_to_done = rises - first_rise;
+      if (done === 1'b1 && rises - first_rise >= 3) edges_to_done = rises - first_rise;
     end
   endtask
 
@@ -147,18 +177,26 @@ module trim_sar_tb;
   // residual where the offset lies inside the DAC range.
   real residual, worst_residual;
 
-  task automatic check_search(input real offset, input real comp_offset);
+  task automatic check_code(input real offset, input real comp_offset);
     real position;
     integer low, high;
     position = code_position(offset, comp_offset);
     low = code_below(position - EDGE_TOLERANCE_LSB);
     high = code_below(position + EDGE_TOLERANCE_LSB);
-    if (edges_to_done != 7)
-      fail($sformatf("offset %0.3f mV: done after %0d rising edges, expected 7", offset / MV, edges_to_done));
+    if (edges_to_done != SEARCH_EDGES)
+      fail($sformatf("offset %0.3f mV: done after %0d rising edges, expected %0d", offset / MV,
+                     edges_to_done, SEARCH_EDGES));
     if ($isunknown(code) || code < low || code > high)
       fail($sformatf("offset %0.3f mV, comparator %0.3f mV: code %0d, expected %0d to %0d",
                      offset / MV, comp_offset / MV, code, low, high));
+    if (dac !== code) fail($sformatf("dac %0d is not the held code %0d", dac, code));
     if (settle !== 1'b1) fail("settle is not high after done");
+  endtask
+
+  task automatic check_search(input real offset, input real comp_offset);
+    real position;
+    check_code(offset, comp_offset);
+    position = code_position(offset, comp_offset);
     if (position > 0.0 && position < 64.0) begin
       #8.0;
       average_if(residual);
@@ -169,8 +207,25 @@ module trim_sar_tb;
     end
   endtask
 
+  // override_en is raised on a falling edge and released at the phase, so
+  // that the release starts the search.
+  task automatic override_start(input real offset, input real comp_offset, input real phase);
+    override_code = 6'b010101;
+    @(negedge trim_clk);
+    override_en = 1'b1;
+    repeat (3) @(posedge trim_clk);
+    #1.0;
+    if (dac !== override_code || done !== 1'b0 || settle !== 1'b1)
+      fail($sformatf("override before a start: dac %0d done %b settle %b", dac, done, settle));
+    dut.if_offset_v = offset;
+    dut.comp_offset_v = comp_offset;
+    at_phase(phase);
+    override_en = 1'b0;
+  endtask
+
   task automatic search(input real offset, input real comp_offset);
-    start_search(offset, comp_offset);
+    if (trim_clk !== 1'b0) @(negedge trim_clk);
+    reset_start(offset, comp_offset, 10.5);
     wait_done();
     check_search(offset, comp_offset);
   endtask
@@ -183,20 +238,24 @@ module trim_sar_tb;
   endtask
 
   // CASES
+  // The override acts only with reset released, and only after its two
+  // synchroniser edges, so each level is read 60 ns after the pins change.
   task automatic calibration();
     start_case("calibration");
     dut.if_offset_v = 0.0;
     dut.comp_offset_v = 0.0;
-    rst_n = 1'b0;
     enable = 1'b0;
+    rst_n = 1'b0;
+    #1.0 rst_n = 1'b1;
     override_en = 1'b1;
     override_code = 6'd0;
-    #30.0;
+    #60.0;
     average_if(level_low);
     override_code = 6'd63;
     #30.0;
     average_if(level_high);
     override_en = 1'b0;
+    rst_n = 1'b0;
     #30.0;
     average_if(level_reset);
     lsb = (level_high - level_low) / 63.0;
@@ -210,18 +269,39 @@ module trim_sar_tb;
                        lsb / MV, level_mid / MV, level_reset / MV));
   endtask
 
-  // -70 to +70 mV in steps of 0.75 LSB, past both ends of the DAC's range
+  // -70 to +70 mV in steps of 0.75 LSB, past both ends of the DAC's range.
+  // The searches are started in turn by a reset release, a rising edge of
+  // enable and a release of the override, each placed in turn at PHASES times
+  // across the trim_clk period, from 0.5 ns after a rising edge to 0.5 ns
+  // before the next.
   task automatic offset_sweep();
-    real offset;
-    integer count;
+    real offset, phase;
+    integer count, kind, starts [0:2];
+    string kinds [0:2];
+    kinds[0] = "reset release";
+    kinds[1] = "enable";
+    kinds[2] = "override release";
     start_case("offset sweep");
     worst_residual = 0.0;
     count = 0;
+    for (kind = 0; kind < 3; kind = kind + 1) starts[kind] = 0;
     for (offset = -70.0 * MV; offset <= 70.0 * MV; offset = offset + 0.75 * lsb) begin
-      search(offset, 0.0);
+      kind = count % 3;
+      phase = 0.5 + (starts[kind] % PHASES) * 20.0 / PHASES;
+      case (kind)
+        0: reset_start(offset, 0.0, phase);
+        1: enable_start(offset, 0.0, phase);
+        default: override_start(offset, 0.0, phase);
+      endcase
+      wait_done();
+      check_search(offset, 0.0);
+      starts[kind] = starts[kind] + 1;
       count = count + 1;
     end
-    end_case($sformatf("%0d searches, worst residual %0.3f mV", count, worst_residual / MV));
+    end_case($sformatf("%0d searches (%0d from a %s, %0d from %s, %0d from an %s, each at %0d phases), worst residual %0.3f mV",
+                       count, starts[0], kinds[0], starts[1], kinds[1], starts[2], kinds[2], PHASES,
+                       worst_residual / MV));
+    if (starts[2] < PHASES) fail("too few searches to cover every phase");
   endtask
 
   // Well beyond the range the code rails and stays there.
@@ -284,43 +364,53 @@ module trim_sar_tb;
     end_case($sformatf("code %0d held over %0d comp toggles", code, comp_toggles - toggles_before));
   endtask
 
+  // The override takes the DAC two rising edges after override_en rises, and
+  // its release starts a new search, whose code must follow the offset set
+  // while the override was on.
   task automatic override_pins();
-    real offset, level;
+    real offset, offset_after, level;
     logic [5:0] held, forced [0:2];
     integer k;
     start_case("override");
     offset = -13.3 * MV;
+    offset_after = 21.7 * MV;
     search(offset, 0.0);
     held = code;
     forced[0] = ~held;
     forced[1] = 6'd0;
     forced[2] = 6'd63;
-    @(negedge trim_clk);
+    override_code = forced[0];
+    at_phase(7.0);
     override_en = 1'b1;
+    repeat (2) @(posedge trim_clk);
+    #1.0;
+    if (dac !== forced[0] || settle !== 1'b1 || done !== 1'b0 || code !== held)
+      fail($sformatf("two edges into the override: dac %0d code %0d settle %b done %b", dac, code, settle, done));
     for (k = 0; k < 3; k = k + 1) begin
       override_code = forced[k];
       #1.0;
-      if (code !== forced[k] || settle !== 1'b1 || done !== 1'b1)
-        fail($sformatf("override %0d: code %0d settle %b done %b", forced[k], code, settle, done));
+      if (dac !== forced[k]) fail($sformatf("override %0d: dac %0d", forced[k], dac));
       repeat (2) @(posedge trim_clk);
       #1.0;
-      if (code !== forced[k]) fail($sformatf("override %0d lost after clock edges: code %0d", forced[k], code));
+      if (dac !== forced[k] || settle !== 1'b1 || done !== 1'b0)
+        fail($sformatf("override %0d lost after clock edges: dac %0d settle %b done %b", forced[k], dac,
+                       settle, done));
       average_if(level);
       if (magnitude(level - (level_low + forced[k] * lsb + offset)) > 0.1 * lsb)
         fail($sformatf("override %0d: IF level %0.3f mV does not follow the code", forced[k], level / MV));
-      @(negedge trim_clk);
     end
+    dut.if_offset_v = offset_after;
+    at_phase(13.0);
     override_en = 1'b0;
-    #1.0;
-    if (code !== held || settle !== 1'b1 || done !== 1'b1)
-      fail($sformatf("on release: code %0d settle %b done %b, expected the held code %0d", code, settle, done, held));
+    wait_done();
+    check_search(offset_after, 0.0);
     hold_for(5);
-    end_case($sformatf("held %0d, forced %0d, %0d and %0d, released to %0d", held, forced[0], forced[1],
-                       forced[2], code));
+    end_case($sformatf("held %0d, forced %0d, %0d and %0d, new search on release gave %0d", held, forced[0],
+                       forced[1], forced[2], code));
   endtask
 
-  // enable is read only in IDLE: dropping it neither stops a search nor
-  // starts another once done.
+  // Dropping enable neither stops a search nor clears its result, and each
+  // rising edge of enable starts a new search.
   task automatic enable_toggle();
     real offset_first, offset_second, offset_third;
     logic [5:0] held;
@@ -335,34 +425,43 @@ module trim_sar_tb;
     #1.0 rst_n = 1'b0;
     #1.0 rst_n = 1'b1;
     hold_for(4);
-    if (code !== 6'd32 || done !== 1'b0 || settle !== 1'b0)
+    if (code !== 6'd32 || dac !== 6'd32 || done !== 1'b0 || settle !== 1'b0)
       fail($sformatf("with enable low: code %0d done %b settle %b", code, done, settle));
-    @(negedge trim_clk);
-    enable = 1'b1;
-    first_rise = rises;
+    enable_start(offset_first, 0.0, 10.0);
     wait_done();
     check_search(offset_first, 0.0);
 
-    start_search(offset_second, 0.0);
-    repeat (3) @(posedge trim_clk);
+    enable_start(offset_second, 0.0, 10.0);
+    repeat (6) @(posedge trim_clk);
     @(negedge trim_clk);
     enable = 1'b0;
     wait_done();
     check_search(offset_second, 0.0);
     held = code;
 
-    repeat (2) @(posedge trim_clk);
     dut.if_offset_v = offset_third;
-    watching = 1'b1;
-    repeat (3) @(posedge trim_clk);
-    @(negedge trim_clk);
-    enable = 1'b1;
-    repeat (10) @(posedge trim_clk);
-    #1.0 watching = 1'b0;
+    hold_for(4);
     if (code !== held || done !== 1'b1)
-      fail($sformatf("enable raised again after done: code %0d done %b", code, done));
-    dut.if_offset_v = offset_second;
-    end_case($sformatf("no search while low, search completed to %0d after a drop, no new search", held));
+      fail($sformatf("enable held low after done: code %0d done %b", code, done));
+    enable_start(offset_third, 0.0, 10.0);
+    wait_done();
+    check_search(offset_third, 0.0);
+    end_case($sformatf("no search while low, a search kept to %0d through a drop, a second rising edge gave %0d",
+                       held, code));
+  endtask
+
+  // A second rising edge of enable in the middle of a search starts again.
+  task automatic enable_restart();
+    real offset_first, offset_second;
+    start_case("enable restart");
+    offset_first = -29.0 * MV;
+    offset_second = 11.0 * MV;
+    enable_start(offset_first, 0.0, 10.0);
+    repeat (4) @(posedge trim_clk);
+    enable_start(offset_second, 0.0, 10.0);
+    wait_done();
+    check_search(offset_second, 0.0);
+    end_case($sformatf("the second search gave %0d", code));
   endtask
 
   task automatic reset_mid_search();
@@ -370,13 +469,13 @@ module trim_sar_tb;
     start_case("reset mid-search");
     offset_first = 27.0 * MV;
     offset_second = -31.0 * MV;
-    start_search(offset_first, 0.0);
-    repeat (4) @(posedge trim_clk);
+    enable_start(offset_first, 0.0, 10.0);
+    repeat (6) @(posedge trim_clk);
     @(negedge trim_clk);
     rst_n = 1'b0;
     dut.if_offset_v = offset_second;
     #1.0;
-    if (code !== 6'd32 || done !== 1'b0 || settle !== 1'b0)
+    if (code !== 6'd32 || dac !== 6'd32 || done !== 1'b0 || settle !== 1'b0)
       fail($sformatf("in reset: code %0d done %b settle %b", code, done, settle));
     @(posedge trim_clk);
     #1.0;
@@ -395,16 +494,16 @@ module trim_sar_tb;
   // evaluation. Up to the next rising edge the decision is used; one that lands
   // just after that edge is taken a cycle late, so the latch must decide within
   // half a clock period.
-  logic       rst_n_timed = 1'b0;
+  logic       rst_n_timed = 1'b1;
   logic       enable_timed = 1'b0;
   logic       comp_timed = 1'b0;
-  logic [5:0] code_timed;
+  logic [5:0] code_timed, dac_timed;
   logic       done_timed, settle_timed;
 
   trim_sar sar_timed (
       .clk(trim_clk), .rst_n(rst_n_timed), .enable(enable_timed), .comp(comp_timed),
       .override_en(1'b0), .override_code(6'd0),
-      .code(code_timed), .done(done_timed), .settle(settle_timed)
+      .code(code_timed), .dac(dac_timed), .done(done_timed), .settle(settle_timed)
   );
 
   task automatic timed_search(input logic [5:0] decisions, input real arrival, output logic [5:0] result);
@@ -414,7 +513,7 @@ module trim_sar_tb;
     rst_n_timed = 1'b0;
     #0.5 rst_n_timed = 1'b1;
     enable_timed = 1'b1;
-    @(posedge trim_clk);
+    repeat (3) @(posedge trim_clk);
     for (k = 5; k >= 0; k = k - 1) begin
       @(negedge trim_clk);
       comp_timed <= #(arrival) decisions[k];
@@ -452,15 +551,118 @@ module trim_sar_tb;
     end_case("decisions up to 0.5 ns before the rising edge are used, 0.2 ns after it they slip a bit");
   endtask
 
+  // UPSETS
+  // Run on the second SAR beside the offset sweep. Its comparator decides on
+  // the DAC code it drives, against a threshold between codes, so a search
+  // ends on a known code. Every value of every register is deposited in the
+  // middle of a search with enable high, after which done must rise within
+  // UPSET_EDGES rising edges, and the next rising edge of enable must give
+  // the known code after SEARCH_EDGES.
+  localparam integer UPSET_EDGES = 10;
+  localparam integer UPSET_TARGET = 22;
+  integer upsets = 0;
+  logic   upset_running = 1'b0;
+  logic [5:0] upset_value;                      // static, as force needs
+
+  always @(negedge trim_clk)
+    if (upset_running) comp_timed <= #0.3 (dac_timed > UPSET_TARGET);
+
+  task automatic upset_fail(input string message);
+    upset_failures = upset_failures + 1;
+    $display("  FAIL upsets at %0.1f ns: %s", $realtime, message);
+  endtask
+
+  task automatic upset_search(input string what);
+    integer first, edges;
+    @(negedge trim_clk);
+    enable_timed = 1'b0;
+    @(posedge trim_clk);
+    #3.0 enable_timed = 1'b1;
+    first = rises;
+    edges = -1;
+    while (edges < 0 && rises - first < SEARCH_EDGES + 3) begin
+      @(posedge trim_clk);
+      #0.1;
+      if (done_timed === 1'b1 && rises - first >= 3) edges = rises - first;
+    end
+    if (edges != SEARCH_EDGES || code_timed !== UPSET_TARGET)
+      upset_fail($sformatf("%s: search gave code %0d after %0d edges, expected %0d after %0d", what,
+                           code_timed, edges, UPSET_TARGET, SEARCH_EDGES));
+  endtask
+
+  task automatic upset(input integer register, input integer value);
+    string what;
+    integer edges;
+    upset_search("before the deposit");
+    @(negedge trim_clk);
+    enable_timed = 1'b0;
+    @(posedge trim_clk);
+    #3.0 enable_timed = 1'b1;
+    repeat (5) @(posedge trim_clk);
+    #4.0;
+    upset_value = value;
+    case (register)
+      0: begin what = $sformatf("step %0d", value);        force sar_timed.step = upset_value;        end
+      1: begin what = $sformatf("trial %0d", value);       force sar_timed.trial = upset_value;       end
+      2: begin what = $sformatf("reset_sync %0d", value);  force sar_timed.reset_sync = upset_value;  end
+      3: begin what = $sformatf("enable_sync %0d", value); force sar_timed.enable_sync = upset_value; end
+      4: begin what = $sformatf("override_sync %0d", value); force sar_timed.override_sync = upset_value; end
+      default: begin what = $sformatf("enable_seen %0d", value); force sar_timed.enable_seen = upset_value; end
+    endcase
+    #0.5;
+    case (register)
+      0: release sar_timed.step;
+      1: release sar_timed.trial;
+      2: release sar_timed.reset_sync;
+      3: release sar_timed.enable_sync;
+      4: release sar_timed.override_sync;
+      default: release sar_timed.enable_seen;
+    endcase
+    upsets = upsets + 1;
+    edges = 0;
+    while (edges < UPSET_EDGES && done_timed !== 1'b1) begin
+      @(posedge trim_clk);
+      #0.1 edges = edges + 1;
+    end
+    if (done_timed !== 1'b1 || $isunknown(code_timed))
+      upset_fail($sformatf("%s: done %b code %b after %0d rising edges", what, done_timed, code_timed, edges));
+    upset_search(what);
+  endtask
+
+  task automatic upsets_all();
+    integer value;
+    upset_running = 1'b1;
+    rst_n_timed = 1'b0;
+    #1.0 rst_n_timed = 1'b1;
+    for (value = 0; value < 8; value = value + 1) upset(0, value);
+    upset(1, 6'b111111);
+    upset(1, 6'b000000);
+    upset(1, 6'b010101);
+    for (value = 0; value < 4; value = value + 1) upset(2, value);
+    for (value = 0; value < 4; value = value + 1) upset(3, value);
+    for (value = 0; value < 4; value = value + 1) upset(4, value);
+    for (value = 0; value < 2; value = value + 1) upset(5, value);
+    upset_running = 1'b0;
+    enable_timed = 1'b0;
+    rst_n_timed = 1'b0;
+  endtask
+
   // SEQUENCE
   initial begin
     calibration();
-    offset_sweep();
+    fork
+      offset_sweep();
+      upsets_all();
+    join
+    $display("upsets: %0d deposits, each cleared within %0d rising edges, %0d failed", upsets, UPSET_EDGES,
+             upset_failures);
+    failures = failures + upset_failures;
     rails();
     comparator_offset();
     hold_after_done();
     override_pins();
     enable_toggle();
+    enable_restart();
     reset_mid_search();
     comparator_timing();
     $display("failures = %0d", failures);
@@ -468,7 +670,7 @@ module trim_sar_tb;
   end
 
   initial begin
-    #40000.0;
+    #60000.0;
     $display("  FAIL time-out at %0.1f ns in %s", $realtime, case_name);
     $display("failures = %0d", failures + 1);
     $finish;
