@@ -39,7 +39,7 @@ if grep -q 'Executing FSM pass' "$synth_log"; then
   echo "sar_flow: Yosys ran its FSM pass, see $synth_log" >&2
   exit 1
 fi
-step_flops=$(grep -cE '^ *sg13g2_dfr[a-z0-9_]* .*step' "$results/1_synth.v" || true)
+step_flops=$(grep -cE '^ *sg13g2_dfr[a-z0-9_]* .*step' "$results/1_2_yosys.v" || true)
 echo "step_register_flops = $step_flops"
 [[ $step_flops == 3 ]] || { echo "sar_flow: the step register has $step_flops flops, not 3" >&2; exit 1; }
 
