@@ -21,7 +21,7 @@ let if_cm_op = (v(if_p) + v(if_n))/2
 let v_da = v(xdut.da)
 let v_db = v(xdut.db)
 let gate_threshold = v(xdut.da) + @n.xsense_a.nsg13_lv_nmos[vth]
-echo "margin_sink_mv = $&sat_sink"
+echo "margin_sink_op_mv = $&sat_sink"
 echo "margin_cg_mv = $&sat_cg"
 echo "margin_cs_mv = $&sat_cs"
 echo "margin_bleed_a_mv = $&sat_bleed_a"
@@ -40,3 +40,6 @@ let cg_need = cg_source + vdsat_cg
 let cs_need = vdsat_cs
 set cg_need = "$&cg_need"
 set cs_need = "$&cs_need"
+set vdsat_cg = "$&vdsat_cg"
+set vdsat_cs = "$&vdsat_cs"
+set vdsat_sink = "$&vdsat_sink"
