@@ -1,4 +1,4 @@
-Spire-Mix model parameters: trim DAC unit current, outputs held at the operating point
+Spire-Mix model parameters: trim DAC current of each bit, outputs held at the operating point
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include model_op.inc
@@ -15,7 +15,8 @@ vifp if_p 0 {op_v_if_p}
 vifn if_n 0 {op_v_if_n}
 
 * TRIM PINS
-* code 0, then 63, with the half cell settled
+* code 0 with the half cell settled, then each bit alone, then code 0 with the
+* half cell on if_n
 vc5 c5 0 0
 vc4 c4 0 0
 vc3 c3 0 0
@@ -29,17 +30,26 @@ vsettle settle 0 {vdd}
 .control
 set num_threads=1
 op
-let low = i(vifp)
-echo "dac_i_p_code0 = $&low"
 let high = v(vdd)
-alter vc5 dc = $&high
-alter vc4 dc = $&high
-alter vc3 dc = $&high
-alter vc2 dc = $&high
-alter vc1 dc = $&high
-alter vc0 dc = $&high
+set high = "$&high"
+let p_base = i(vifp)
+let n_base = i(vifn)
+echo "dac_i_p_code0 = $&p_base"
+echo "dac_i_n_code0 = $&n_base"
+foreach bit 0 1 2 3 4 5
+  alter vc$bit dc = $high
+  op
+  let p_bit = i(vifp)
+  let n_bit = i(vifn)
+  echo "dac_i_p_bit$bit = $&p_bit"
+  echo "dac_i_n_bit$bit = $&n_bit"
+  alter vc$bit dc = 0
+end
+alter vsettle dc = 0
 op
-let full = i(vifp)
-echo "dac_i_p_code63 = $&full"
+let p_unsettled = i(vifp)
+let n_unsettled = i(vifn)
+echo "dac_i_p_unsettled = $&p_unsettled"
+echo "dac_i_n_unsettled = $&n_unsettled"
 .endc
 .end

@@ -15,7 +15,7 @@ vclk trim_clk 0 {vdd}
 
 .control
 set num_threads=1
-save v(rf_in) v(if_p) v(if_n) v(vdd) v(xdut.p0) i(vdd)
+save v(rf_in) v(if_p) v(if_n) v(vdd) v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270) i(vdd)
 tran 20p 60n 18n
 set wr_singlescale
 set wr_vecnames
@@ -25,14 +25,23 @@ wrdata mix.dat v(rf_in) v(if_p) v(if_n)
 let i_supply = -i(vdd)
 meas tran idd_run avg i_supply from=20n to=60n
 
-* p0 crossings at fractions of vdd, after lo_0 rises at 34.0625 ns (7/8 of
-* LO cycle 40) and after lo_270 falls at 34.2708 ns
+* Crossings of each pulse at fractions of vdd. p0 rises after lo_0 rises at
+* 34.0625 ns (7/8 of LO cycle 40) and falls after lo_270 falls at 34.2708 ns,
+* and each later pulse a quarter cycle (208.33 ps) after the one before.
 let supply = v(vdd)[0]
-foreach level 10 50 80 90 95
-  let volts = supply*$level/100
-  set volts = "$&volts"
-  meas tran p0_rise_$level when v(xdut.p0)=$volts rise=1 td=33.96n
-  meas tran p0_fall_$level when v(xdut.p0)=$volts fall=1 td=34.17n
+foreach pulse 0 90 180 270
+  let rise_from = 33.96e-9 + $pulse/90*208.333e-12
+  let fall_from = 34.17e-9 + $pulse/90*208.333e-12
+  set rise_from = "$&rise_from"
+  set fall_from = "$&fall_from"
+  foreach level 10 50 80 90 95
+    let volts = supply*$level/100
+    set volts = "$&volts"
+    set rise_name = "_rise_$level"
+    set fall_name = "_fall_$level"
+    meas tran p$pulse$rise_name when v(xdut.p$pulse)=$volts rise=1 td=$rise_from
+    meas tran p$pulse$fall_name when v(xdut.p$pulse)=$volts fall=1 td=$fall_from
+  end
 end
 .endc
 .end

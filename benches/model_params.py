@@ -14,9 +14,12 @@ F_IF = measure.SHORT_F_IF
 F_LO = 1.2e9
 T_LO = 1.0 / F_LO
 
-# LO edges that start and end the p0 pulse of cycle 40 in model_mix.sp
+# LO edges that start and end the p0 pulse of cycle 40 in model_mix.sp; each
+# later pulse comes a quarter cycle after the one before
 P0_RISE_EDGE_S = (40 + 7 / 8) * T_LO
 P0_FALL_EDGE_S = (41 + 1 / 8) * T_LO
+PULSES = (0, 90, 180, 270)
+DAC_BITS = range(6)
 
 # the clock of model_comparator.sp crosses mid-swing at 25 ns
 DECISION_EDGE_S = 25e-9
@@ -28,8 +31,8 @@ FIGURES = {
                      "node_a_re", "node_a_im", "node_b_re", "node_b_im",
                      "if_z_diff_re", "if_z_diff_im", "if_z_common_re", "if_z_common_im"],
     "model_mix.log": ["idd_run"]
-                     + [f"p0_rise_{level}" for level in PULSE_LEVELS]
-                     + [f"p0_fall_{level}" for level in PULSE_LEVELS],
+                     + [f"p{pulse}_{edge}_{level}" for pulse in PULSES
+                        for edge in ("rise", "fall") for level in PULSE_LEVELS],
     "model_balun.log": ["balun_i_a", "balun_i_b", "balun_y_in_re", "balun_y_in_im",
                         "balun_y_a_rf_re", "balun_y_a_rf_im", "balun_y_b_rf_re", "balun_y_b_rf_im",
                         "balun_y_a_a_re", "balun_y_a_a_im", "balun_y_b_b_re", "balun_y_b_b_im",
@@ -37,7 +40,8 @@ FIGURES = {
     "model_quad.log": ["switch_i_a_full", "switch_i_b_full", "switch_i_a_lower", "switch_i_b_lower",
                        "switch_i_a_lowest", "switch_i_b_lowest", "switch_i_a_raised", "switch_i_b_raised",
                        "switch_g_source_a", "switch_g_source_b", "gate_c_on", "gate_c_off"],
-    "model_dac.log": ["dac_i_p_code0", "dac_i_p_code63"],
+    "model_dac.log": ["dac_i_p_code0", "dac_i_n_code0", "dac_i_p_unsettled", "dac_i_n_unsettled"]
+                     + [f"dac_i_{side}_bit{bit}" for bit in DAC_BITS for side in ("p", "n")],
     "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at"],
 }
 
@@ -140,6 +144,36 @@ def if_load(raw):
     return 1 / y_diff.real, y_common.imag / omega_if, y_diff.imag / omega_if
 
 
+def pulse_timing(raw):
+    """Delay of each pulse's crossings after the LO edge that sets it."""
+    timing = {}
+    for pulse in PULSES:
+        shift = pulse / 90 * T_LO / 4
+        for level in PULSE_LEVELS:
+            timing[f"t_rise_{level}_p{pulse}_s"] = raw[f"p{pulse}_rise_{level}"] - P0_RISE_EDGE_S - shift
+        for level in reversed(PULSE_LEVELS):
+            timing[f"t_fall_{level}_p{pulse}_s"] = raw[f"p{pulse}_fall_{level}"] - P0_FALL_EDGE_S - shift
+    return timing
+
+
+def dac_bits(raw):
+    """Each bit's own current to if_p when set and to if_n when clear, and the half cell's.
+
+    The bits are set one at a time from code 0 with the half cell on if_p, and
+    the last point moves the half cell to if_n.
+    """
+    currents = {}
+    for bit in DAC_BITS:
+        currents[f"i_bit{bit}_p_a"] = raw[f"dac_i_p_bit{bit}"] - raw["dac_i_p_code0"]
+        currents[f"i_bit{bit}_n_a"] = raw["dac_i_n_code0"] - raw[f"dac_i_n_bit{bit}"]
+    currents["i_half_p_a"] = raw["dac_i_p_code0"] - raw["dac_i_p_unsettled"]
+    currents["i_half_n_a"] = raw["dac_i_n_unsettled"] - raw["dac_i_n_code0"]
+    weak = [name for name, value in currents.items() if not value > 0]
+    if weak:
+        raise ModelError(f"DAC cells that steer no current: {', '.join(weak)}")
+    return currents
+
+
 def derive(raw, vdd):
     omega = 2 * math.pi * F_RF
     y_cg = complex(raw["balun_y_a_rf_re"], raw["balun_y_a_rf_im"])
@@ -162,6 +196,7 @@ def derive(raw, vdd):
     k_db, alpha_db, overdrive_db, body_db = laws["db"]
 
     r_load, c_common, c_differential = if_load(raw)
+    bits = dac_bits(raw)
 
     params = {
         "g_in_s": raw["balun_y_in_re"],
@@ -181,10 +216,7 @@ def derive(raw, vdd):
         "g_cross_ba_s": raw["balun_y_b_a_re"],
         "c_cross_ba_f": raw["balun_y_b_a_im"] / omega,
     }
-    for level in PULSE_LEVELS:
-        params[f"t_rise_{level}_s"] = raw[f"p0_rise_{level}"] - P0_RISE_EDGE_S
-    for level in reversed(PULSE_LEVELS):
-        params[f"t_fall_{level}_s"] = raw[f"p0_fall_{level}"] - P0_FALL_EDGE_S
+    params.update(pulse_timing(raw))
     params.update({
         "c_pulse_f": (raw["idd_run"] - raw["op_idd"]) / (4 * vdd * F_LO),
         "k_switch_da": k_da,
@@ -200,11 +232,12 @@ def derive(raw, vdd):
         "r_load_ohm": r_load,
         "c_if_common_f": c_common,
         "c_if_differential_f": c_differential,
-        "dac_lsb_a": (raw["dac_i_p_code63"] - raw["dac_i_p_code0"]) / 63,
+        "dac_lsb_a": sum(bits[f"i_bit{bit}_p_a"] for bit in DAC_BITS) / 63,
         "f_preamp_hz": raw["preamp_pole"],
         "t_decision_s": raw["decision_at"] - DECISION_EDGE_S,
         "i_static_a": raw["op_idd"],
     })
+    params.update(bits)
     check(params)
     return params
 
@@ -214,10 +247,11 @@ def check(params):
                 if not name.startswith(("tau_", "g_cross", "c_cross")) and not value > 0]
     if positive:
         raise ModelError(f"not positive: {', '.join(positive)}")
-    rises = [params[f"t_rise_{level}_s"] for level in PULSE_LEVELS]
-    falls = [params[f"t_fall_{level}_s"] for level in reversed(PULSE_LEVELS)]
-    if any(b <= a for a, b in zip(rises, rises[1:])) or any(b <= a for a, b in zip(falls, falls[1:])):
-        raise ModelError("pulse levels are not crossed in order")
+    for pulse in PULSES:
+        rises = [params[f"t_rise_{level}_p{pulse}_s"] for level in PULSE_LEVELS]
+        falls = [params[f"t_fall_{level}_p{pulse}_s"] for level in reversed(PULSE_LEVELS)]
+        if any(b <= a for a, b in zip(rises, rises[1:])) or any(b <= a for a, b in zip(falls, falls[1:])):
+            raise ModelError(f"p{pulse} levels are not crossed in order")
 
 
 # PARAMETER FILES

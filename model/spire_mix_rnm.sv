@@ -37,19 +37,49 @@ module spire_mix_rnm (
   parameter real c_cross_ba_f = -1.874e-14;
 
   // LO PULSES
-  // Delay from the LO edge that sets the NAND to each level of the pulse, as a
-  // fraction of vdd. The switches conduct only in the top third of the swing,
-  // so the upper levels carry the shape.
-  parameter real t_rise_10_s = 3.249e-11;
-  parameter real t_rise_50_s = 5.037e-11;
-  parameter real t_rise_80_s = 6.947e-11;
-  parameter real t_rise_90_s = 8.145e-11;
-  parameter real t_rise_95_s = 9.42e-11;
-  parameter real t_fall_95_s = 7.938e-11;
-  parameter real t_fall_90_s = 8.553e-11;
-  parameter real t_fall_80_s = 9.593e-11;
-  parameter real t_fall_50_s = 1.25e-10;
-  parameter real t_fall_10_s = 1.772e-10;
+  // Delay from the LO edge that sets each pulse's NAND to each level of that
+  // pulse, as a fraction of vdd. The switches conduct only in the top third of
+  // the swing, so the upper levels carry the shape.
+  parameter real t_rise_10_p0_s = 3.249e-11;
+  parameter real t_rise_50_p0_s = 5.037e-11;
+  parameter real t_rise_80_p0_s = 6.947e-11;
+  parameter real t_rise_90_p0_s = 8.145e-11;
+  parameter real t_rise_95_p0_s = 9.42e-11;
+  parameter real t_fall_95_p0_s = 7.938e-11;
+  parameter real t_fall_90_p0_s = 8.553e-11;
+  parameter real t_fall_80_p0_s = 9.593e-11;
+  parameter real t_fall_50_p0_s = 1.25e-10;
+  parameter real t_fall_10_p0_s = 1.772e-10;
+  parameter real t_rise_10_p90_s = 3.249e-11;
+  parameter real t_rise_50_p90_s = 5.037e-11;
+  parameter real t_rise_80_p90_s = 6.947e-11;
+  parameter real t_rise_90_p90_s = 8.145e-11;
+  parameter real t_rise_95_p90_s = 9.42e-11;
+  parameter real t_fall_95_p90_s = 7.938e-11;
+  parameter real t_fall_90_p90_s = 8.553e-11;
+  parameter real t_fall_80_p90_s = 9.593e-11;
+  parameter real t_fall_50_p90_s = 1.25e-10;
+  parameter real t_fall_10_p90_s = 1.772e-10;
+  parameter real t_rise_10_p180_s = 3.249e-11;
+  parameter real t_rise_50_p180_s = 5.037e-11;
+  parameter real t_rise_80_p180_s = 6.947e-11;
+  parameter real t_rise_90_p180_s = 8.145e-11;
+  parameter real t_rise_95_p180_s = 9.42e-11;
+  parameter real t_fall_95_p180_s = 7.938e-11;
+  parameter real t_fall_90_p180_s = 8.553e-11;
+  parameter real t_fall_80_p180_s = 9.593e-11;
+  parameter real t_fall_50_p180_s = 1.25e-10;
+  parameter real t_fall_10_p180_s = 1.772e-10;
+  parameter real t_rise_10_p270_s = 3.249e-11;
+  parameter real t_rise_50_p270_s = 5.037e-11;
+  parameter real t_rise_80_p270_s = 6.947e-11;
+  parameter real t_rise_90_p270_s = 8.145e-11;
+  parameter real t_rise_95_p270_s = 9.42e-11;
+  parameter real t_fall_95_p270_s = 7.938e-11;
+  parameter real t_fall_90_p270_s = 8.553e-11;
+  parameter real t_fall_80_p270_s = 9.593e-11;
+  parameter real t_fall_50_p270_s = 1.25e-10;
+  parameter real t_fall_10_p270_s = 1.772e-10;
   parameter real c_pulse_f = 2.428e-13;          // charge drawn from vdd on each pulse rise, over vdd
 
   // SWITCHES
@@ -81,7 +111,23 @@ module spire_mix_rnm (
   parameter real c_if_differential_f = 6.740e-12;
 
   // TRIM DAC
-  parameter real dac_lsb_a = 3.119e-06;            // one unit cell, so a code step moves 2 dac_lsb_a r_load_ohm
+  // Each bit's own current to if_p when high and to if_n when low, and the
+  // half cell's to if_p while settle is high. dac_lsb_a only sets the defaults.
+  parameter real dac_lsb_a = 3.119e-06;            // mean unit cell
+  parameter real i_bit0_p_a = 1.0 * dac_lsb_a;
+  parameter real i_bit0_n_a = 1.0 * dac_lsb_a;
+  parameter real i_bit1_p_a = 2.0 * dac_lsb_a;
+  parameter real i_bit1_n_a = 2.0 * dac_lsb_a;
+  parameter real i_bit2_p_a = 4.0 * dac_lsb_a;
+  parameter real i_bit2_n_a = 4.0 * dac_lsb_a;
+  parameter real i_bit3_p_a = 8.0 * dac_lsb_a;
+  parameter real i_bit3_n_a = 8.0 * dac_lsb_a;
+  parameter real i_bit4_p_a = 16.0 * dac_lsb_a;
+  parameter real i_bit4_n_a = 16.0 * dac_lsb_a;
+  parameter real i_bit5_p_a = 32.0 * dac_lsb_a;
+  parameter real i_bit5_n_a = 32.0 * dac_lsb_a;
+  parameter real i_half_p_a = 0.5 * dac_lsb_a;
+  parameter real i_half_n_a = 0.5 * dac_lsb_a;
 
   // COMPARATOR
   parameter real f_preamp_hz = 1.772e+08;
@@ -178,43 +224,44 @@ module spire_mix_rnm (
   endgenerate
 
   // piecewise-linear edge through the measured levels, rails beyond
-  function real rising_level(input real since);
-    if (since <= t_rise_10_s)
-      return 0.1 - 0.4 * (t_rise_10_s - since) / (t_rise_50_s - t_rise_10_s);
-    if (since <= t_rise_50_s) return 0.1 + 0.4 * (since - t_rise_10_s) / (t_rise_50_s - t_rise_10_s);
-    if (since <= t_rise_80_s) return 0.5 + 0.3 * (since - t_rise_50_s) / (t_rise_80_s - t_rise_50_s);
-    if (since <= t_rise_90_s) return 0.8 + 0.1 * (since - t_rise_80_s) / (t_rise_90_s - t_rise_80_s);
-    if (since <= t_rise_95_s) return 0.9 + 0.05 * (since - t_rise_90_s) / (t_rise_95_s - t_rise_90_s);
-    return 0.95 + 0.05 * (since - t_rise_95_s) / (t_rise_95_s - t_rise_90_s);
-  endfunction
+  real edge_time [0:39];                        // pulse k rise at 10k, fall at 10k + 5, by level
+  real edge_level [0:9];                        // 10 50 80 90 95 % rising, 95 90 80 50 10 % falling
 
-  function real falling_level(input real since);
-    if (since <= t_fall_95_s)
-      return 0.95 + 0.05 * (t_fall_95_s - since) / (t_fall_90_s - t_fall_95_s);
-    if (since <= t_fall_90_s) return 0.95 - 0.05 * (since - t_fall_95_s) / (t_fall_90_s - t_fall_95_s);
-    if (since <= t_fall_80_s) return 0.9 - 0.1 * (since - t_fall_90_s) / (t_fall_80_s - t_fall_90_s);
-    if (since <= t_fall_50_s) return 0.8 - 0.3 * (since - t_fall_80_s) / (t_fall_50_s - t_fall_80_s);
-    if (since <= t_fall_10_s) return 0.5 - 0.4 * (since - t_fall_50_s) / (t_fall_10_s - t_fall_50_s);
-    return 0.1 - 0.4 * (since - t_fall_10_s) / (t_fall_10_s - t_fall_50_s);
+  function real level_after(input integer first, input integer shape, input real since);
+    integer j;
+    if (since <= edge_time[first])
+      return edge_level[shape] + (edge_level[shape + 1] - edge_level[shape])
+           * (since - edge_time[first]) / (edge_time[first + 1] - edge_time[first]);
+    for (j = 0; j < 4; j++)
+      if (since <= edge_time[first + j + 1])
+        return edge_level[shape + j] + (edge_level[shape + j + 1] - edge_level[shape + j])
+             * (since - edge_time[first + j]) / (edge_time[first + j + 1] - edge_time[first + j]);
+    return edge_level[shape + 4] + (edge_level[shape + 4] - edge_level[shape + 3])
+         * (since - edge_time[first + 4]) / (edge_time[first + 4] - edge_time[first + 3]);
   endfunction
 
   function real pulse_level(input integer k);
     real level;
-    if (pulse_on[k] === 1'b1) level = rising_level(t_now - pulse_edge[k]);
-    else level = falling_level(t_now - pulse_edge[k]);
+    if (pulse_on[k] === 1'b1) level = level_after(10 * k, 0, t_now - pulse_edge[k]);
+    else level = level_after(10 * k + 5, 5, t_now - pulse_edge[k]);
     if (level < 0.0) level = 0.0;
     if (level > 1.0) level = 1.0;
     return level;
   endfunction
 
   // TRIM DAC
-  // A high bit steers its 2^k units to if_p, a low bit to if_n. The half cell
-  // goes to if_n while settle is low.
-  function real dac_units_p();
-    real units;
-    units = 32.0 * (c5 === 1'b1) + 16.0 * (c4 === 1'b1) + 8.0 * (c3 === 1'b1)
-          + 4.0 * (c2 === 1'b1) + 2.0 * (c1 === 1'b1) + 1.0 * (c0 === 1'b1);
-    return units + 0.5 * (settle === 1'b1);
+  // A high bit steers its own current to if_p, a low bit to if_n. The half
+  // cell goes to if_n while settle is low.
+  function real dac_current_p();
+    return (c5 === 1'b1) * i_bit5_p_a + (c4 === 1'b1) * i_bit4_p_a + (c3 === 1'b1) * i_bit3_p_a
+         + (c2 === 1'b1) * i_bit2_p_a + (c1 === 1'b1) * i_bit1_p_a + (c0 === 1'b1) * i_bit0_p_a
+         + (settle === 1'b1) * i_half_p_a;
+  endfunction
+
+  function real dac_current_n();
+    return (c5 !== 1'b1) * i_bit5_n_a + (c4 !== 1'b1) * i_bit4_n_a + (c3 !== 1'b1) * i_bit3_n_a
+         + (c2 !== 1'b1) * i_bit2_n_a + (c1 !== 1'b1) * i_bit1_n_a + (c0 !== 1'b1) * i_bit0_n_a
+         + (settle !== 1'b1) * i_half_n_a;
   endfunction
 
   // COMPARATOR
@@ -231,7 +278,7 @@ module spire_mix_rnm (
   real i_da_signal, i_db_signal;
   real i_da_p, i_da_n, i_db_p, i_db_n;
   real i_to_p, i_to_n, i_from_da, i_from_db;
-  real units_p, i_dac_p, i_dac_n;
+  real i_dac_p, i_dac_n;
   real i_node_p, i_node_n, dv_common, dv_differential;
   real v_da_rest, v_db_rest;
   real v_da_before, v_db_before;
@@ -241,6 +288,57 @@ module spire_mix_rnm (
   integer k;
 
   initial begin
+    // edge tables
+    edge_level[0] = 0.1;
+    edge_level[1] = 0.5;
+    edge_level[2] = 0.8;
+    edge_level[3] = 0.9;
+    edge_level[4] = 0.95;
+    edge_level[5] = 0.95;
+    edge_level[6] = 0.9;
+    edge_level[7] = 0.8;
+    edge_level[8] = 0.5;
+    edge_level[9] = 0.1;
+    edge_time[0] = t_rise_10_p0_s;
+    edge_time[1] = t_rise_50_p0_s;
+    edge_time[2] = t_rise_80_p0_s;
+    edge_time[3] = t_rise_90_p0_s;
+    edge_time[4] = t_rise_95_p0_s;
+    edge_time[5] = t_fall_95_p0_s;
+    edge_time[6] = t_fall_90_p0_s;
+    edge_time[7] = t_fall_80_p0_s;
+    edge_time[8] = t_fall_50_p0_s;
+    edge_time[9] = t_fall_10_p0_s;
+    edge_time[10] = t_rise_10_p90_s;
+    edge_time[11] = t_rise_50_p90_s;
+    edge_time[12] = t_rise_80_p90_s;
+    edge_time[13] = t_rise_90_p90_s;
+    edge_time[14] = t_rise_95_p90_s;
+    edge_time[15] = t_fall_95_p90_s;
+    edge_time[16] = t_fall_90_p90_s;
+    edge_time[17] = t_fall_80_p90_s;
+    edge_time[18] = t_fall_50_p90_s;
+    edge_time[19] = t_fall_10_p90_s;
+    edge_time[20] = t_rise_10_p180_s;
+    edge_time[21] = t_rise_50_p180_s;
+    edge_time[22] = t_rise_80_p180_s;
+    edge_time[23] = t_rise_90_p180_s;
+    edge_time[24] = t_rise_95_p180_s;
+    edge_time[25] = t_fall_95_p180_s;
+    edge_time[26] = t_fall_90_p180_s;
+    edge_time[27] = t_fall_80_p180_s;
+    edge_time[28] = t_fall_50_p180_s;
+    edge_time[29] = t_fall_10_p180_s;
+    edge_time[30] = t_rise_10_p270_s;
+    edge_time[31] = t_rise_50_p270_s;
+    edge_time[32] = t_rise_80_p270_s;
+    edge_time[33] = t_rise_90_p270_s;
+    edge_time[34] = t_rise_95_p270_s;
+    edge_time[35] = t_fall_95_p270_s;
+    edge_time[36] = t_fall_90_p270_s;
+    edge_time[37] = t_fall_80_p270_s;
+    edge_time[38] = t_fall_50_p270_s;
+    edge_time[39] = t_fall_10_p270_s;
     for (k = 0; k < HISTORY; k++) rf_history[k] = 0.0;
     for (k = 0; k < 4; k++) begin
       pulse_edge[k] = -1.0;
@@ -263,9 +361,8 @@ module spire_mix_rnm (
     // operating point, taken once the supply is up
     v_da_rest = drain_level(k_switch_da, alpha_switch_da, v_th_switch_da_v, i_switch_da_a);
     v_db_rest = drain_level(k_switch_db, alpha_switch_db, v_th_switch_db_v, i_switch_db_a);
-    units_p = dac_units_p();
-    i_dac_p = dac_lsb_a * units_p;
-    i_dac_n = dac_lsb_a * (63.5 - units_p);
+    i_dac_p = dac_current_p();
+    i_dac_n = dac_current_n();
     if (!started) begin
       if (vdd <= v_th_switch_da_v || vdd <= v_th_switch_db_v) return;
       v_da = v_da_rest;

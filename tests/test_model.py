@@ -120,7 +120,8 @@ def synthetic_raw():
         "balun_y_b_rf_re": 0.018 * math.cos(0.1), "balun_y_b_rf_im": -0.018 * math.sin(0.1),
         "balun_y_a_a_re": 2e-3, "balun_y_b_b_re": 3e-3,
         "balun_y_a_b_re": 0.0, "balun_y_a_b_im": 0.0, "balun_y_b_a_re": 0.0, "balun_y_b_a_im": 0.0,
-        "dac_i_p_code0": 1e-6, "dac_i_p_code63": 1e-6 + 63 * 3e-6,
+        "dac_i_p_code0": 1e-6 + 1.5e-6, "dac_i_n_code0": 1e-6 + 63 * 3e-6,
+        "dac_i_p_unsettled": 1e-6, "dac_i_n_unsettled": 1e-6 + 63.5 * 3e-6,
         "preamp_pole": 1.8e8, "decision_at": 27e-9, "gate_c_on": 25e-15, "gate_c_off": 19e-15,
     }
     raw.update(if_probe(300, 300, 2.5e-12, 1e-12))
@@ -129,9 +130,15 @@ def synthetic_raw():
         for name, current in zip(("full", "lower", "lowest", "raised"), currents):
             raw[f"switch_i_{side}_{name}"] = current
         raw[f"switch_g_source_{side}"] = 3.4 * currents[0] / overdrive * 1.1
-    for step, level in enumerate(model_params.PULSE_LEVELS):
-        raw[f"p0_rise_{level}"] = model_params.P0_RISE_EDGE_S + (30 + 10 * step) * 1e-12
-        raw[f"p0_fall_{level}"] = model_params.P0_FALL_EDGE_S + (90 - 10 * step) * 1e-12
+    for bit in model_params.DAC_BITS:
+        raw[f"dac_i_p_bit{bit}"] = raw["dac_i_p_code0"] + 2 ** bit * 3e-6
+        raw[f"dac_i_n_bit{bit}"] = raw["dac_i_n_code0"] - 2 ** bit * 3e-6
+    # p90 is 2 ps later than p0, p180 4 ps and p270 6 ps
+    for number, pulse in enumerate(model_params.PULSES):
+        shift = pulse / 90 * model_params.T_LO / 4 + 2e-12 * number
+        for step, level in enumerate(model_params.PULSE_LEVELS):
+            raw[f"p{pulse}_rise_{level}"] = model_params.P0_RISE_EDGE_S + shift + (30 + 10 * step) * 1e-12
+            raw[f"p{pulse}_fall_{level}"] = model_params.P0_FALL_EDGE_S + shift + (90 - 10 * step) * 1e-12
     return raw
 
 
@@ -153,8 +160,11 @@ def test_derived_parameters_known_answers():
     assert params["k_switch_da"] == pytest.approx(0.035)
     assert params["gmb_per_gm_db"] == pytest.approx(0.1)
     assert params["t_decision_s"] == pytest.approx(2e-9)
-    assert params["t_rise_10_s"] == pytest.approx(30e-12)
-    assert params["t_fall_95_s"] == pytest.approx(50e-12)
+    assert params["t_rise_10_p0_s"] == pytest.approx(30e-12)
+    assert params["t_fall_95_p0_s"] == pytest.approx(50e-12)
+    assert params["t_rise_10_p270_s"] == pytest.approx(36e-12)
+    assert params["i_bit5_p_a"] == pytest.approx(96e-6)
+    assert params["i_half_n_a"] == pytest.approx(1.5e-6)
 
 
 def test_missing_if_probe_fails():
@@ -167,8 +177,54 @@ def test_missing_if_probe_fails():
 def test_pulse_levels_out_of_order_fail():
     raw = synthetic_raw()
     raw["p0_rise_90"] = raw["p0_rise_10"]
-    with pytest.raises(ModelError, match="order"):
+    with pytest.raises(ModelError, match="p0 levels"):
         model_params.derive(raw, 1.2)
+    raw = synthetic_raw()
+    raw["p180_fall_10"] = raw["p180_fall_95"]
+    with pytest.raises(ModelError, match="p180 levels"):
+        model_params.derive(raw, 1.2)
+
+
+def test_each_pulse_is_timed_from_its_own_edge():
+    raw = synthetic_raw()
+    raw["p90_rise_95"] += 40e-12
+    raw["p270_fall_10"] -= 7e-12
+    timing = model_params.pulse_timing(raw)
+    assert timing["t_rise_95_p90_s"] == pytest.approx((70 + 2 + 40) * 1e-12)
+    assert timing["t_rise_95_p0_s"] == pytest.approx(70e-12)
+    assert timing["t_fall_10_p270_s"] == pytest.approx((90 + 6 - 7) * 1e-12)
+    assert timing["t_fall_10_p180_s"] == pytest.approx((90 + 4) * 1e-12)
+
+
+def test_missing_pulse_crossing_fails():
+    raw = synthetic_raw()
+    del raw["p180_rise_80"]
+    with pytest.raises(KeyError):
+        model_params.pulse_timing(raw)
+
+
+def test_each_dac_bit_reads_its_own_current():
+    raw = synthetic_raw()
+    # bit 4 runs 10 % strong on if_p, bit 2 5 % weak on if_n
+    raw["dac_i_p_bit4"] = raw["dac_i_p_code0"] + 1.1 * 16 * 3e-6
+    raw["dac_i_n_bit2"] = raw["dac_i_n_code0"] - 0.95 * 4 * 3e-6
+    bits = model_params.dac_bits(raw)
+    assert bits["i_bit4_p_a"] == pytest.approx(52.8e-6)
+    assert bits["i_bit4_n_a"] == pytest.approx(48e-6)
+    assert bits["i_bit2_n_a"] == pytest.approx(11.4e-6)
+    assert bits["i_bit3_p_a"] == pytest.approx(24e-6)
+    assert bits["i_half_p_a"] == pytest.approx(1.5e-6)
+
+
+def test_dac_bit_with_the_wrong_sign_fails():
+    raw = synthetic_raw()
+    raw["dac_i_p_bit1"] = raw["dac_i_p_code0"] - 6e-6
+    with pytest.raises(ModelError, match="i_bit1_p_a"):
+        model_params.dac_bits(raw)
+    raw = synthetic_raw()
+    del raw["dac_i_n_unsettled"]
+    with pytest.raises(KeyError):
+        model_params.dac_bits(raw)
 
 
 def test_gain_error_is_a_magnitude():
@@ -243,6 +299,17 @@ module check;
   // equal switch paths, so the held LO state p0 leaves no offset of its own
   spire_mix_rnm #(.i_switch_da_a(0.9e-3), .i_switch_db_a(0.9e-3), .r_load_ohm(300.0),
                   .dac_lsb_a(3.1e-6)) dut (.*);
+  // bit 3 only, 30 uA to if_p against 20 uA to if_n
+  logic b3 = 1'b0;
+  real bit3_p, bit3_n;
+  spire_mix_rnm #(.i_switch_da_a(0.9e-3), .i_switch_db_a(0.9e-3), .r_load_ohm(300.0),
+                  .i_bit3_p_a(30e-6), .i_bit3_n_a(20e-6), .i_bit0_p_a(0.0), .i_bit0_n_a(0.0),
+                  .i_bit1_p_a(0.0), .i_bit1_n_a(0.0), .i_bit2_p_a(0.0), .i_bit2_n_a(0.0),
+                  .i_bit4_p_a(0.0), .i_bit4_n_a(0.0), .i_bit5_p_a(0.0), .i_bit5_n_a(0.0),
+                  .i_half_p_a(0.0), .i_half_n_a(0.0))
+    bit3 (.vdd(vdd), .rf_in(rf_in), .lo_0(lo_0), .lo_90(lo_90), .lo_180(lo_180), .lo_270(lo_270),
+          .trim_clk(trim_clk), .c5(1'b0), .c4(1'b0), .c3(b3), .c2(1'b0), .c1(1'b0), .c0(1'b0),
+          .settle(1'b1), .comp(), .if_p(bit3_p), .if_n(bit3_n), .idd());
   task automatic decide(input real offset, input real comparator);
     dut.if_offset_v = offset;
     dut.comp_offset_v = comparator;
@@ -251,7 +318,10 @@ module check;
     trim_clk = 1'b1;
   endtask
   initial begin
-    #20 $display("diff0 = %.6e", if_p - if_n);
+    #20 $display("bit3_low = %.6e", bit3_p - bit3_n);
+    b3 = 1'b1;
+    #20 $display("bit3_high = %.6e", bit3_p - bit3_n);
+    #0 $display("diff0 = %.6e", if_p - if_n);
     {c5, c4, c3, c2, c1, c0} = 6'b111111;
     #20 $display("diff63 = %.6e", if_p - if_n);
     {c5, c4, c3, c2, c1, c0} = 6'b100000;
@@ -284,6 +354,12 @@ def test_model_dac_steers_high_bits_to_if_p(model_run):
     lsb = 300 * 3.1e-6
     assert float(model_run["diff0"]) == pytest.approx(-62.5 * lsb, rel=0.03)
     assert float(model_run["diff63"]) == pytest.approx(63.5 * lsb, rel=0.03)
+
+
+def test_model_dac_bit_drives_its_own_current_to_each_side(model_run):
+    # bit 3 low lifts if_n by 20 uA into 300 ohm, high lifts if_p by 30 uA
+    assert float(model_run["bit3_low"]) == pytest.approx(-300 * 20e-6, rel=0.03)
+    assert float(model_run["bit3_high"]) == pytest.approx(300 * 30e-6, rel=0.03)
 
 
 def test_model_comparator_follows_offsets(model_run):
