@@ -602,3 +602,26 @@ def test_plot_without_run_folder_exits_nonzero(tmp_path, plot):
     assert "datasheet_plots.py:" in result.stderr
     assert result.stdout == ""
     assert not (tmp_path / "out.png").exists()
+
+
+# PROBED MACRO OF THE HEADROOM BENCH
+def netlist_lines(path):
+    lines = []
+    with open(os.path.join(os.path.dirname(__file__), "..", path)) as handle:
+        for line in handle:
+            line = line.split(";")[0].strip()
+            if line and not line.startswith("*"):
+                lines.append(" ".join(line.split()))
+    return lines
+
+
+def test_probed_macro_matches_the_macro():
+    macro = netlist_lines("spice/spire_mix.sp")
+    probed = netlist_lines("benches/spire_mix_probed.sp")
+    probes = ["vprobe_da da_quad da 0", "vprobe_db db_quad db 0"]
+    assert all(probe in probed for probe in probes)
+    quad = "xquad vss da_quad db_quad if_p if_n p0 p90 p180 p270 quad"
+    assert quad in probed
+    rest = [line for line in probed if line not in probes]
+    rest[rest.index(quad)] = "xquad vss da db if_p if_n p0 p90 p180 p270 quad"
+    assert rest == macro
