@@ -143,14 +143,14 @@ transistor run. It then runs the model and the transistors with the same
 
 A first model read 0.70 to 1.07 dB high. Its IF capacitance came from the load
 alone, and its square-law switch, fitted at the top of the gate swing, gave a
-tenth of the real current at a gate of 1.0 V. A split of the tt run with
-current sensors between the blocks put 0.25 dB in the IF load, 0.25 dB in the
-switch currents and 0.42 dB in the commutation. With the IF nodes read from the
+tenth of the real current at a gate of 1.0 V. With the IF nodes read from the
 whole macro and the switch fitted over the hand-off range (alpha 3.4 at tt),
 the model reads 0.73 dB (tt), 0.30 dB (slow_cold) and 0.80 dB (fast_hot) above
-the transistors. The IF part now agrees within 0.07 dB. The model still
-commutates almost ideally (0.633 of the switch current against 0.603 in the
-transistors) and its switch currents are 4% high. A finer table of the pulse
+the transistors. A split of the error by block was made once with current
+sensors between the blocks, but that deck was not kept, so its figures are
+not quoted here. Each pulse now has its own crossings and each DAC bit its
+own current, read by the ``model`` bench, which moved the error by under
+0.005 dB at each corner. A finer table of the pulse
 top (98 and 99% crossings) changed the tt error by under 0.01 dB, so the
 cause lies elsewhere and is not yet found.
 
