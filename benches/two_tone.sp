@@ -29,8 +29,7 @@ set num_threads=1
 op
 save v(rf_in) v(rf_emf) v(if_p) v(if_n)
 * The tones rectify at the CS gate, whose 21 kohm feed and 2 pF settle over
-* about 42 ns. After 40 ns that tail still leaked into the 5 and 40 MHz bins,
-* so the window starts after 240 ns.
+* about 42 ns, so the window starts after 240 ns.
 tran 5p 440n 235n 5p
 set wr_singlescale
 set wr_vecnames

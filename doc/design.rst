@@ -54,6 +54,20 @@ inner net of the balun. On the schematic it was 3 mV below its operating
 point. Under mismatch the sink replica reads 11 mV in the worst of 10 samples
 at tt and 1.08 V.
 
+The margins are now read with a -22 dBm tone at 2.425 GHz applied, over one
+whole 25 MHz IF cycle, because node x swings about 25 mV at that level. The
+CG keeps 27 mV at its dip at slow_cold and 1.08 V, but the sink's Vds -
+Vdsat falls to -7.8 mV at tt and 1.08 V, -3.3 mV at slow_cold and 1.08 V
+and 1.5 mV at fast_hot and 1.08 V (200 ns windows, ``signoff sim``), so the
+sink enters triode at the tone's peaks. Its 21 to 37 mV at the operating
+point do not cover a 25 mV swing. ``sink_margin`` stays in
+``signoff/pending`` for the second cut, which moves headroom from the CG
+to the sink. The ``headroom`` bench also reads the switch current of each
+drain, averaged over each LO cycle, through 0 V probes between balun and
+quad in a bench copy of the macro (``benches/spire_mix_probed.sp``, held
+line for line to the macro by a test). The worst is 0.68 mA on db at
+slow_cold and 1.08 V (row ``switch_current_min``, at least 0.4 mA).
+
 LO pulses
 ---------
 
@@ -70,6 +84,15 @@ prints the worst overlap of the four hand-offs at the threshold. Without
 mismatch it is 13.4 to 22.9 ps at the sign-off and crossed corners, and the
 worst of 10 mismatch samples is 7.4 ps at tt and 6.4 ps at fs, both at 1.32 V
 (row ``pulse_overlap``, at least 3 ps, extracted core).
+
+The bench also runs with ``lo_90`` and ``lo_270`` 5 ps late and with a
+2 degree quadrature error (the pair 4.63 ps early), and the row takes the
+worst of the three. At fs and 1.32 V the three read 11.18, 11.19 and
+11.18 ps, and at slow_cold and 1.08 V 22.94, 22.83 and 23.04 ps. Both edges
+of a hand-off come from the same pair of LO phases (p0 falls and p90 rises
+with the edges of ``lo_270`` and ``lo_90``), so a common delay of that pair
+changes the pulse widths and not the overlap. Skew between a phase and its
+own complement would narrow it and was not run.
 
 Offset trim
 -----------
@@ -180,40 +203,66 @@ Trim logic
 ----------
 
 ``rtl/trim_sar.sv`` holds the search, the override multiplexer and the
-``done`` flag in 15 registers. ``enable`` is read only before the search
-starts, so dropping it does not stop a search and raising it after ``done``
-does not start another. Only ``rst_n`` re-arms the trim.
+``done`` flag. ``rst_n`` is asserted asynchronously and released through a
+two-flop synchroniser, and ``enable`` and ``override_en`` each pass two flops
+before they are used. One 3-bit step register holds both the state and the
+bit under test (5 to 0, HOLD, IDLE), so every one of its eight values is a
+legal state and no illegal state can be reached or stick. The flow
+synthesises without FSM extraction, and ``flow/sar_flow.sh`` fails if Yosys
+runs an FSM pass or the step register is not three flops in the netlist.
+
+- A search starts on each rising edge of the synchronised ``enable``, and
+  from IDLE whenever it is high, which covers a release of the override and
+  a reset released with ``enable`` already high. A new rising edge in the
+  middle of a search starts it again.
+- The override forces the step register to IDLE, so a search never resumes
+  on a decision made while the override drove the DAC. Its release starts a
+  new search if ``enable`` is high.
+- ``code[5:0]`` carries the search result on its own pins, beside the DAC
+  drive ``dac[5:0]``, so a chip can store it and later drive it back
+  through ``override_code``.
+- The first decision reads the evaluation made on the falling edge after the
+  start edge, with the start code 100000 in place, never the latch's
+  power-up state. ``done`` rises on the ninth rising edge after the start
+  event, at 165.2 ns in the ``trim`` bench (``rst_n`` and ``enable`` at
+  2 ns, first edge at 5 ns), 40 ns later than without the synchronisers.
 
 The ``sar_bench`` testbench (``tests/rtl/trim_sar_tb.sv``) closes the loop
-around the real-number model in Icarus and counts failed checks. It calibrates
-the differential LSB through the override pins (1.840 mV with the model's tt
-parameters), then runs 102 searches from -70 to +70 mV in steps of 0.75 LSB,
-searches at +-100 and +-400 mV that must rail at 0 or 63, comparator offsets of
-+-1.2 and +-2.5 mV, the hold after ``done`` while ``comp`` toggles, the
-override pins taken and released, ``enable`` dropped and raised again, and a
-reset in the middle of a search. The expected code comes from the calibration,
-not from the RTL's algorithm, and the residual after ``done`` must lie within
-one LSB plus the comparator offset. A second SAR instance takes a fixed
-decision pattern whose decisions arrive 0.3 ns after the falling edge, 0.5 ns
-before the rising edge and 0.2 ns after it. The first two must give the
-pattern's code and the last one the code of a pattern one bit late, which shows
-that the latch has half a clock period to decide. The bench takes about 45 s,
-because the model steps at 20 ps in place of its 1 ps (the IF level moves by
-under 10 uV). With the planted fault ``sar_trial_not_reset`` applied to a copy
-of the RTL it reports 196 failures.
+around the real-number model in Icarus and counts failed checks. It
+calibrates the differential LSB through the override pins (1.840 mV with
+the model's tt parameters), then runs 102 searches from -70 to +70 mV in
+steps of 0.75 LSB, started in turn by a reset release, a rising edge of
+``enable`` and an override release, each at 20 phases of ``trim_clk``
+(0.5 to 19.5 ns after a rising edge). Every search must give ``done``
+exactly nine edges after its start event, with a residual within one LSB
+plus the comparator offset of the code that the calibration predicts. A
+second SAR instance takes 25 deposits into every register (all eight step
+values, trial values, every synchroniser state and the edge detector), each
+of which must reach ``done`` within 10 edges and then search correctly on
+the next ``enable`` edge. The bench also covers the rails, comparator
+offsets of +-1.2 and +-2.5 mV, the hold after ``done``, a second search on
+a new ``enable`` edge, a restart mid-search, a reset mid-search, and the
+comparator timing (a decision 0.5 ns before the rising edge is used, one
+0.2 ns after it is taken a cycle late). It takes about 75 s of CPU. A copy
+of the RTL that freezes the search during the override and resumes it gave
+63 failures.
+
+``sar_reset`` (``tests/rtl/trim_sar_reset_tb.sv``) checks every output and
+register from the first reset edge, raises ``enable`` after the release,
+drives ``comp`` with a known pattern and requires ``done`` on the ninth
+edge with the pattern's code. Its figure counts every unknown or wrong
+value. The planted faults ``sar_trial_not_reset`` and ``sar_step_not_reset``
+give 46 and 45 on patched copies. Icarus's ``$isunknown`` of a
+concatenation returned 1 for known bits, so the test uses a reduction XOR.
 
 ``flow/sar_flow.sh`` takes the SAR through the kit's stock OpenROAD flow at
-50 MHz with CORNERS = slow fast, the track pitches and layer adjustment that
-the IHP platform needs, clock-tree clusters of 8 for the Liberty fanout limit,
-and a hold margin of 0.1 ns. It then times the routed database once per
-corner with that corner's Liberty alone, the flow's SPEF and a 5% derate, and
-takes the smaller of setup and hold slack. The SDC budgets 20% of the period
-for the chip's inputs and outputs, counts ``comp`` from the falling edge with
-4 ns for the latch, and bounds the release of ``rst_n`` to half a period,
-because the reset has no synchroniser (the datasheet asks for its release on a
-falling edge). The routed block has no route violations, setup slack of
-5.03 ns (slow) and 5.49 ns (fast) and hold slack of 0.28 ns (slow) and
-0.12 ns (fast). The run takes under a minute.
+50 MHz with CORNERS = slow fast and a hold margin of 0.1 ns, then times the
+routed database once per corner with that corner's Liberty, the flow's SPEF
+and a 5% derate. The SDC gives ``rst_n``, ``enable`` and ``override_en`` a
+false path, because each enters a synchroniser, and the synchronised reset
+is timed by recovery and removal checks from the synchroniser's output.
+``override_code`` keeps a 4 ns input and output budget through the
+multiplexer.
 
 Simulation settings
 -------------------
@@ -224,22 +273,34 @@ Against reltol = 1e-4 and a 5 ps limit, the conversion gain at tt moved by
 run time halved.
 
 The noise figure is an estimate. ``nf`` holds the switch state p0 and runs
-``.noise`` at 2.405 GHz. With white noise folded from every odd harmonic of
-the 2.4 GHz commutation and the signal taken from the two first-order
-sidebands, F_dsb = (pi^2/8) x (total output noise / output noise of the source
-resistor). Flicker noise and the noise of the switches while they change state
-are not counted. The rppd loads do make noise in ``.noise`` (checked on a
-single resistor).
+``.noise`` at 2.405 GHz, 5 MHz and 100 kHz. Devices on the RF side (source,
+balun, bias, quad and pulse generators) count at 2.405 GHz. Devices on the
+IF side (IF load, DAC, preamp and latch) count at the IF, where their noise
+reaches the baseband, referred to the RF output by the square of the ratio
+of the IF nodes' differential impedance at the two frequencies (21.6 and
+586 ohm at tt). With white noise folded from every odd harmonic of the
+2.4 GHz commutation and the signal taken from the two first-order
+sidebands, F_dsb = (pi^2/8) x (total output noise / output noise of the
+source resistor). ``benches/noise_budget.py`` prints each block's share and a
+second figure with the IF side at 100 kHz, which adds its flicker noise.
+At tt the estimate is 8.46 dB, 9.20 dB with flicker, against 10.97 dB with
+every device at 2.405 GHz (still printed). The balun gives 50.5% of the
+output noise, the source 17.6%, the IF load 11.1%, the DAC 9.4%, the bias
+7.0%, the quad 4.0% and the pulse generators 0.4%. The bias's noise that
+reaches the IF through the DAC's gate line, and the switches' noise while
+they change state, are not counted. The rppd resistors make noise in
+``.noise`` (the script fails if no IF-load resistor does).
 
 CI time
 -------
 
-The specification aims CI at 30 minutes. With the balun, quad and IF load
-extracted, the run of ``.ci/run`` took 48 minutes, and the macro's ``spec``
-check used about 350 CPU-minutes. The extracted balun and quad carry one
-device a finger (236 MOS instead of 13), and a ``trim`` run grew from about
-4.5 minutes to 5 to 6.6 minutes. The 40 ``trim`` runs are two thirds of the
-CPU time. Three attempts to shorten them were made on one extracted run:
+The specification aims CI at 30 minutes. The budget is 150 CPU-minutes for
+``signoff run`` on every configuration of the single channel, inside
+200 CPU-minutes with the quadrature pair, so that a 2-core machine finishes
+within CI's 120 minutes. The first release took 59 minutes on 8 cores and
+about 400 CPU-minutes, 271 of them in the 40 ``trim`` runs.
+
+Earlier attempts, on one extracted run:
 
 - A larger time step (``tran 50p`` and ``100p`` in place of ``20p``) changed
   nothing, because the breakpoints of the LO and clock edges set the steps.
@@ -247,12 +308,88 @@ CPU time. Three attempts to shorten them were made on one extracted run:
 - ``trtol = 20`` cut a 25 ns ``conv`` window by 24%, but moved the minimum of
   da by 2.7 mV and the IF common mode by 0.1 mV, so it was not adopted.
 
-The sample counts of the offset rows were not cut, because that would ease a
-gate. With the real-number model, the SAR bench and the SAR flow added, the
-run of ``.ci/run`` on commit 7e6db5c took 59 minutes and the ``spec`` check
-about 400 CPU-minutes. The ``trim`` runs took 5.5 to 8.5 minutes each
-(271 CPU-minutes), longer than in the run before, with eight runs sharing the
-cores with the flow's two threads. The new benches themselves added about
-5 CPU-minutes (``model`` 4, ``sar_bench`` and ``sar_flow`` under a minute
-each). The CI time stays listed in ``signoff/pending`` with its figure.
+The cost is device count. Magic's netlist of the balun carried one device a
+finger (179 MOS against 19 in the schematic), and the bias and DAC repeated
+their unit devices. Two changes took a trim run from 489 MOS instances to
+141 without cutting any sample, corner, row or window:
 
+- Repeated units in the bias, the DAC and the preamp tail became one
+  instance each with ``ng`` (bias 80 to 18 MOS, DAC 106 to 49, preamp 7 to
+  3). The kit's mismatch scales with the total w*l of one instance, so one
+  instance with ng fingers has the statistics of its repeated units. The
+  mismatch draws themselves change with the instances.
+- ``layout/extract.py`` (``make extracted``) merges the exactly parallel
+  fingers of Magic's netlists of the balun (172 fingers into 5 devices) and
+  the quad (68 into 9): same model, length, gate and bulk and the same pair
+  of source and drain nets. It sums w, the junction areas and perimeters
+  with the orientation kept, sets ng, and keeps every capacitance. The
+  macro's configuration names the result in its ``extracted`` keys. The IF
+  load has no MOS and keeps Magic's netlist, and the blocks' own
+  configurations keep Magic's netlists.
+
+The statistics before and after, at tt (``signoff sim``, -j 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Repeated units
+     - ng
+   * - DAC LSB, 10 mismatch seeds
+     - 1.769 to 1.889 mV
+     - 1.802 to 1.927 mV
+   * - DAC worst DNL, 10 seeds, mean and worst
+     - 0.091, 0.182 LSB
+     - 0.077, 0.156 LSB
+   * - Comparator offset sigma, 20 samples
+     - 0.560 mV
+     - 0.623 mV
+
+The comparator's sigma moved within the sampling error of a sigma from 20
+samples (about 16%).
+
+The merge also moved the nominal figures. At tt ``conv`` read 14.77 dB and
+-10.60 dB on Magic's per-finger netlist and 15.38 dB and -11.92 dB on the
+merged one, against 15.22 dB and -12.18 dB on the schematic. In a test deck
+at 2.4 GHz the gate capacitance of one device with ng = 64 was 114 fF,
+against 171 fF for 64 separate single-finger devices, because the kit
+divides its fringe term by ng. The merged netlist gives the drawn
+multi-finger device the kit's own model of it, as the schematic does, so we
+sign off on it. Magic's per-finger netlist carried about 50% more gate
+capacitance than the kit's model of the same device.
+
+CPU time of one run at tt before and after (user and system time of
+``signoff sim`` with -j 1 on a loaded machine, so somewhat high):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - ``trim``, one sample (150 ns)
+     - 309 s
+     - 90 s
+   * - ``p1db``
+     - 999 s
+     - 308 s
+   * - ``top`` (350 ns)
+     - 720 s
+     - 230 s
+   * - ``conv``
+     - 254 s
+     - 85 s
+
+With the SAR's synchronisers the ``trim`` runs grew to 190 ns and ``top`` to
+390 ns. Two smaller attempts were made on ``p1db``: a 40 ps step limit took
+308 s to 292 s and moved the level gains by 0.013 dB, and was not adopted,
+because the DFT interpolates the 2.4 GHz tone linearly. The deck already
+saves four vectors and its operating point takes under a second. The
+``headroom`` bench with the -22 dBm tone first read a 200 ns window at
+2.405 GHz (about 256 s a run, six runs); it now reads one 40 ns IF cycle of
+a 2.425 GHz tone, about 20 s a run. At tt and 1.08 V the sink margin read
+-7.0 against -7.8 mV and the CG dip margin 56.1 against 51.2 mV: the 40 ns
+window holds 97 RF cycles against 481, so it meets the worst alignment of
+the tone's peak with a hand-off less closely, by about 5 mV on the CG dip.
+
+CI_TIME_RESULT

@@ -190,3 +190,123 @@ the row says otherwise.
        271, ``p1db`` 59, ``top`` 39, ``conv`` 21). Listed in
        ``signoff/pending`` as ``ci_time``.
 
+   * - 15
+     - high
+     - A dead trim passed ``offset_after_trim``. The worst offset before trim
+       was 3.23 mV in 20 samples at tt, so with the code stuck at mid-scale
+       every tt sample stayed under the 5 mV limit.
+     - A ``trim_range`` bench draws 50 uA from ``if_n`` (about +15 mV on
+       ``if_p - if_n``), runs a whole search, moves the current to ``if_p``
+       (about -15 mV) and raises ``enable`` again for a second search. Its
+       trim clock is 104 ps later than the ``trim`` bench's, a quarter of a
+       2.4 GHz cycle, so the latch decides at a second phase of the LO
+       ripple. Row ``trim_range_residual`` (project, at most 2 mV, every
+       corner). Planted fault ``dac_msb_driver_tied``: the input of the
+       DAC's bit-5 driver wired to vss.
+     - ``trim_range``: CI_TRIM_RANGE. With the fault on a copy at tt the
+       second residual is 14.3 mV (codes 55 and 63), and the same copy gives
+       ``dac_dnl`` 64 LSB and, in 20 ``trim`` samples, a worst offset after
+       trim of 4.04 mV, which ``offset_after_trim`` (5 mV) passes and
+       ``trim_residual`` (2 mV) would not (3 of 20 over). Schematic of the
+       DAC, extracted balun, quad and IF load, commit ce166cb.
+   * - 16
+     - high
+     - The reset test checked the outputs with ``enable`` low, so the SAR
+       never left IDLE, and it passed a SAR whose bit pointer was not reset.
+     - ``sar_reset`` monitors every output and register from the first reset
+       edge, raises ``enable`` after reset, drives ``comp`` with a known
+       pattern, requires ``done`` on the ninth edge after the start and the
+       pattern's code, and counts unknown or wrong values. Planted fault
+       ``sar_step_not_reset``: the reset of the step register deleted.
+     - ``sar_reset``: 0 in CI. By hand on patched copies,
+       ``sar_step_not_reset`` gives 45 and ``sar_trial_not_reset`` 46; in
+       CI the faults check shows both caught (CI_FAULTS).
+   * - 17
+     - high
+     - The SAR could hang. Yosys recoded the state machine one-hot, and an
+       illegal state left ``done`` low for good or held the unsearched code.
+       ``rst_n`` and ``enable`` had no synchronisers, and only a reset
+       re-armed the trim. A search resumed after the override would use a
+       decision made while the override drove the DAC.
+     - ``trim_sar`` has a reset synchroniser (asynchronous assertion,
+       release on the second edge), two-flop synchronisers on ``enable``
+       and ``override_en``, and one 3-bit step register whose eight values
+       are all legal. A search starts on each rising edge of ``enable`` and
+       on each release of the override while ``enable`` is high. The flow
+       synthesises without FSM extraction and fails if Yosys runs an FSM
+       pass or the step register is not three flops. The held code is on
+       its own pins (``code[5:0]``). ``trim`` and ``top`` grew by the
+       40 ns of latency.
+     - ``sar_bench``: 0 failures in CI over 102 searches started by reset
+       release, ``enable`` and override release at 20 phases of
+       ``trim_clk``, 25 deposits into every register of a second SAR (each
+       cleared within 10 edges), a second search on a new ``enable`` edge,
+       a restart mid-search and the earlier cases. ``sar_flow``: CI_FLOW.
+       ``trim`` and ``top``: ``done`` at 165.2 ns.
+   * - 18
+     - medium-high
+     - Headroom was read with the RF port terminated. Node x swings about
+       25 mV at -22 dBm.
+     - ``headroom`` applies a -22 dBm tone at 2.425 GHz and reads the
+       margins over one whole 25 MHz IF cycle, and the switch current of
+       each drain through probes between balun and quad in a bench copy of
+       the macro (a test holds it line for line to the macro). Row
+       ``switch_current_min`` (project, at least 0.4 mA).
+     - CI_HEADROOM. ``sink_margin`` is missed with the tone (the sink
+       enters triode at the tone's peaks) and is listed in
+       ``signoff/pending`` for the second cut.
+   * - 19
+     - medium
+     - The NF estimate evaluated every device at 2.405 GHz, so the induced
+       gate noise of the preamp pair and the DAC units, which reach the
+       baseband at the IF, was counted.
+     - ``nf`` runs ``.noise`` at 2.405 GHz, 5 MHz and 100 kHz. RF-side
+       blocks (source, balun, bias, quad, pulse generators) count at
+       2.405 GHz, IF-side blocks (IF load, DAC, preamp, latch) at the IF,
+       referred through the IF impedance ratio. It prints a per-block table
+       and a second figure with flicker at 100 kHz.
+     - ``nf``: CI_NF. At tt the balun gives 50.5% of the output noise, the
+       source 17.6%, the IF load 11.1%, the DAC 9.4% and the bias 7.0%
+       (``signoff sim``, schematic of bias and DAC). The bias noise that
+       reaches the IF through the DAC's gate line is not counted.
+   * - 20
+     - medium
+     - Every bench drove an ideal LO (exact complements and quadrature).
+     - ``lo_pulse`` also runs with ``lo_90`` and ``lo_270`` 5 ps late and
+       with a 2 degree quadrature error, and ``pulse_overlap`` takes the
+       worst of the three cases.
+     - ``pulse_overlap``: CI_PULSE. At fs and 1.32 V (crossed corner):
+       11.18, 11.19 and 11.18 ps; at slow_cold and 1.08 V: 22.94, 22.83 and
+       23.04 ps. A hand-off's two edges come from the same pair of LO
+       phases, so a common delay of ``lo_90`` and ``lo_270`` moves both and
+       changes the overlap by under 0.2 ps. Skew between a phase and its
+       complement was not run.
+   * - 21
+     - high
+     - CI took 59 minutes on 8 cores and about 400 CPU-minutes, which a
+       2-core machine cannot finish within 120 minutes.
+     - Repeated units in bias, DAC and preamp tail became single instances
+       with ``ng``, and the balun and quad are simulated from Magic's
+       netlist with exactly parallel fingers merged (``make extracted``).
+       ``headroom`` reads its tone over a 40 ns IF cycle. No sample,
+       corner, row or window was cut.
+     - CI_CPU
+   * - 22
+     - medium
+     - The model made all four pulses from p0's crossings and had one DAC
+       LSB from codes 0 and 63, and the design notes quoted a split run
+       that was not in the project.
+     - The ``model`` bench reads each pulse's own crossings and each bit's
+       own current on each side. The split run's figures were removed.
+     - ``model``: CI_MODEL.
+   * - 23
+     - medium
+     - The model-moving circuit fault was a layout fault, so no schematic
+       slip was shown to move the model.
+     - Planted fault ``lo_pulse_driver_copied``: the p90 driver PMOS keeps
+       the size of the NMOS line it was copied from (4 um in 2 fingers in
+       place of 18 um in 4).
+     - On a patched copy at tt the model's gain falls from 15.14 to
+       14.84 dB, the overlap reads -129.7 ps and ``cg_margin_at_dip``
+       -118 mV at 1.08 V; the fault entry is aimed at
+       ``cg_margin_at_dip``, the shorter bench. In CI: CI_FAULTS.

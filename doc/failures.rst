@@ -114,3 +114,31 @@ Model bench stopped by a fault in the IF load
   the ``comparator`` bench reads it, and the IF nodes are described by a common
   and a differential capacitance a side, both read directly. The model's gain
   now follows the fault (-11.9 dB at tt against -12.1 dB for the transistors).
+
+Sink in triode at the peaks of a -22 dBm tone
+  With the tone applied, node x swings about 25 mV, and the sink's Vds -
+  Vdsat falls from 21 to 37 mV at the operating point to -7.8 mV at tt and
+  1.08 V, -3.3 mV at slow_cold and 1.08 V and 1.5 mV at fast_hot and 1.08 V
+  (``headroom``). The sink was placed 25 to 35 mV above its Vdsat with the
+  RF port terminated, which does not cover the swing. Not fixed yet: the
+  second cut moves headroom from the CG, which keeps 27 mV at its dip, to
+  the sink. ``sink_margin`` is listed in ``signoff/pending``.
+
+Per-finger extraction heavier than the kit's multi-finger device
+  Magic's netlist gives each finger of a multi-finger PCell its own device,
+  and the kit divides its gate fringe term by ng, so 64 single fingers carry
+  171 fF of gate capacitance at 2.4 GHz where one device with ng = 64
+  carries 114 fF. The first release's figures rested on the per-finger form
+  (gain 0.6 dB lower and S11 1.3 dB higher at tt than the merged netlist).
+  The merged extraction gives the drawn devices the kit's model with ng, as
+  the schematic has them.
+
+Two-tone products under the solver's resolution
+  The first two-tone record ran at reltol = 1e-3 with tones of -30 and
+  -20 dBm. The lower IM3 product sat 70 to 90 dB below its tone, beyond what
+  that tolerance resolves, and its IIP3 wandered by up to 10 dB between
+  levels and corners. The record now runs at reltol = 1e-4 with a 5 ps step
+  limit and tones of -25 and -20 dBm, and its window starts 240 ns after the
+  tones, when the CS gate's 42 ns settling is over. The upper product grew
+  by 8.5 to 9.7 dB for a 5 dB step in every version, so its slow growth is
+  the circuit's, and the datasheet quotes it at both levels.
