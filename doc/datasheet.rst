@@ -106,19 +106,24 @@ Pins
      - 50 MHz trim clock, shared by the latch and ``trim_sar``
    * - ``rst_n``
      - digital in
-     - asynchronous reset of ``trim_sar``, active low
+     - reset of ``trim_sar``, active low, asserted at once and released
+       through a two-flop synchroniser
    * - ``enable``
      - digital in
-     - starts the offset search
+     - each rising edge starts an offset search (synchronised)
    * - ``override_en``, ``override_code[5:0]``
      - digital in
      - trim code from the chip in place of the searched code
+   * - ``code[5:0]``
+     - digital out
+     - the searched code, valid while ``done`` is high, for the chip to store
    * - ``done``
      - digital out
      - the search has ended and the code is held
    * - ``comp``, ``c5`` to ``c0``, ``settle``
      - internal
-     - latch decision into ``trim_sar`` and the trim code back to the DAC;
+     - latch decision into ``trim_sar`` and the DAC drive back to the DAC
+       (``dac[5:0]`` of ``trim_sar``);
        they join the analog macro (``spire_mix``) to the trim logic
 
 Operating conditions
@@ -166,7 +171,7 @@ held and the code at mid-scale.
        since both of its NAND2 inputs are on)
      - ``pins``, tt, slow_cold, fast_hot
    * - LO timing
-     - 50% duty, 30 ps edges through 50 ohm; LO_SKEW_TEXT
+     - 50% duty, 30 ps edges through 50 ohm; the pulses keep their overlap with ``lo_90`` and ``lo_270`` 5 ps late and with a 2 degree quadrature error; duty error and skew between a phase and its complement were not run
      - ``lo_pulse``
    * - ``iref``
      - 50 uA sourced into the pin; the pin sits at 0.40 V (fast_hot),
@@ -185,10 +190,10 @@ held and the code at mid-scale.
        within 1 mV 600 ns after a 100 ns ramp
      - ``startup``
    * - ``enable`` and ``override_*`` to ``trim_clk``
-     - SAR_TIMING_TEXT
+     - none: ``rst_n``, ``enable`` and ``override_en`` are synchronised, so each level must last at least two ``trim_clk`` periods to be seen; ``override_code`` passes straight to the DAC while the override is on
      - ``sar_bench``
    * - Trim range
-     - TRIM_RANGE_TEXT
+     - 63 LSB of 1.64 to 2.1 mV (about +-58 mV) over the sign-off and crossed corners; a +-15 mV offset put on the pins by a bench trims to CI_TRIM_RANGE_DS
      - ``dac``, ``trim_range``
    * - Area and outline
      - no outline yet; the drawn balun, quad and IF load cover 16,740,
@@ -201,48 +206,55 @@ held and the code at mid-scale.
 Offset trim
 -----------
 
-The baseband offset is trimmed once, with the RF port terminated and the LO
+The baseband offset is trimmed with the RF port terminated and the LO
 running. The sequence is:
 
 1. Hold ``rst_n`` low while the supply, ``iref``, the LO and ``trim_clk``
-   start. In reset the code is 100000 and ``settle`` is low, so the half-LSB
-   cell is on ``if_n``.
-2. Release ``rst_n`` and raise ``enable`` while ``trim_clk`` is low. The
-   reset has no synchroniser, and the flow's constraints give its release half
-   a clock period to reach every register, so it must not land near a rising
-   edge.
-3. The first rising edge that sees ``enable`` starts the search without a
-   decision, so the latch's power-up state never enters the code.
-4. The latch evaluates on each falling edge and holds ``comp`` until the next.
-   Each of the next six rising edges keeps or clears one bit, from bit 5 down.
-   A bit is kept when ``comp`` is low (``if_p`` below ``if_n``).
-5. The sixth decision edge also raises ``done`` and ``settle``. The half-LSB
-   cell moves to ``if_p`` and centres the residual offset about zero.
+   start, and for at least 700 ns after the supply and ``iref`` settle. In
+   reset the DAC code is 100000 and ``settle`` is low, so the half-LSB cell
+   is on ``if_n``.
+2. Release ``rst_n`` and raise ``enable``, at any phase of ``trim_clk``. The
+   reset ends on the second rising edge after its release, and ``enable`` is
+   seen two edges after it rises.
+3. The next rising edge starts the search and puts the start code 100000 on
+   the DAC. The latch evaluates on each falling edge, so the first decision
+   reads an evaluation made with the start code in place and never the
+   latch's power-up state.
+4. Each of the next six rising edges keeps or clears one bit, from bit 5
+   down. A bit is kept when ``comp`` is low (``if_p`` below ``if_n``).
+5. The sixth decision edge, the ninth rising edge after the start event,
+   raises ``done`` and ``settle``. The half-LSB cell moves to ``if_p`` and
+   centres the residual offset about zero, and ``code[5:0]`` holds the
+   result.
 
-The search ends six trim clock periods after the start edge (120 ns at
-50 MHz). In the ``trim`` bench ``enable`` is raised 3 ns before the start edge
-at 5 ns and ``done`` rises at 125.2 ns. The latch must decide within half a
-clock period: in the SAR testbench a decision that lands 0.5 ns before the
-rising edge is used, and one that lands 0.2 ns after it is taken a cycle late.
+In the ``trim`` bench ``rst_n`` and ``enable`` change at 2 ns, the first
+rising edge is at 5 ns and ``done`` rises at 165.2 ns. The latch must decide
+within half a clock period: in the SAR testbench a decision that lands
+0.5 ns before the rising edge is used, and one that lands 0.2 ns after it is
+taken a cycle late.
 
-``enable`` is read only while the search has not started. Dropping it during
-a search does not stop the search, and raising it again after ``done`` does
-not start another one. To trim again, pulse ``rst_n`` low and repeat the
-sequence.
+Dropping ``enable`` does not stop a search or clear the code. A new rising
+edge of ``enable`` starts a new search, also in the middle of one, and
+``done`` falls on its third edge. No other event re-arms the trim.
 
 Override pins
 -------------
 
-While ``override_en`` is high, ``override_code`` drives the DAC directly and
-``settle`` is high, so the half-LSB cell sits on ``if_p``. ``done`` and the
-searched code are kept. When ``override_en`` falls, the searched code returns
-at once, because the override is a multiplexer after the search register.
+Two edges after ``override_en`` rises, ``override_code`` drives the DAC,
+``settle`` is high so the half-LSB cell sits on ``if_p``, and ``done`` is
+low. ``code[5:0]`` keeps the searched value. The override acts only once
+``rst_n`` is released, because its synchroniser is held in reset.
 
-- A chip that stores a code at test can skip the search. It holds
+- Two edges after ``override_en`` falls the DAC returns to the search
+  register, and on the next edge a new search starts if ``enable`` is high,
+  with ``done`` nine edges after the release. A search never resumes on a
+  decision made while the override drove the DAC. With ``enable`` low the
+  SAR stays idle until the next rising edge of ``enable``.
+- A chip that stores ``code[5:0]`` at test can skip the search. It holds
   ``override_en`` high with the stored code and leaves ``enable`` low.
-- A code step moves ``if_p - if_n`` by one differential LSB (1.8 to 2.1 mV
-  over corners). Code 0 puts every cell on ``if_n``, code 63 every cell on
-  ``if_p``.
+- A code step moves ``if_p - if_n`` by one differential LSB (1.64 to
+  2.1 mV over the sign-off and crossed corners). Code 0 puts every cell on
+  ``if_n``, code 63 every cell on ``if_p``.
 
 Performance
 -----------
