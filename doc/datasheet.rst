@@ -193,7 +193,7 @@ held and the code at mid-scale.
      - none: ``rst_n``, ``enable`` and ``override_en`` are synchronised, so each level must last at least two ``trim_clk`` periods to be seen; ``override_code`` passes straight to the DAC while the override is on
      - ``sar_bench``
    * - Trim range
-     - 63 LSB of 1.64 to 2.1 mV (about +-58 mV) over the sign-off and crossed corners; a +-15 mV offset put on the pins by a bench trims to CI_TRIM_RANGE_DS
+     - 63 LSB of 1.64 to 2.01 mV (about +-58 mV) over the sign-off and crossed corners; a +-15 mV offset put on the pins by a bench trims to within 0.93 mV (``trim_range``, CI run of bf8013f)
      - ``dac``, ``trim_range``
    * - Area and outline
      - no outline yet; the drawn balun, quad and IF load cover 16,740,
@@ -253,17 +253,21 @@ low. ``code[5:0]`` keeps the searched value. The override acts only once
 - A chip that stores ``code[5:0]`` at test can skip the search. It holds
   ``override_en`` high with the stored code and leaves ``enable`` low.
 - A code step moves ``if_p - if_n`` by one differential LSB (1.64 to
-  2.1 mV over the sign-off and crossed corners). Code 0 puts every cell on
+  2.01 mV over the sign-off and crossed corners). Code 0 puts every cell on
   ``if_n``, code 63 every cell on ``if_p``.
 
 Performance
 -----------
 
 Every figure in the table comes from one run of ``.ci/run`` in a fresh clone
-of commit 7e6db5c (the CI run below). "Extracted core" means the balun, quad
-and IF load simulated from their extracted layouts (capacitance only) and the
-other blocks from their schematics with estimated wiring between cells. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
-0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
+of commit bf8013f. "Extracted core" means the balun and quad simulated from
+Magic's extracted netlists with their parallel fingers merged, the IF load
+from Magic's netlist (capacitance only), and the other blocks from their
+schematics with estimated wiring between cells; every row below is from the
+extracted core unless its source says otherwise. Corners are tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
+70 C, bcs passives). "spec" marks a limit of the specification and
+"project" a project row.
 
 .. list-table::
    :header-rows: 1
@@ -276,98 +280,120 @@ other blocks from their schematics with estimated wiring between cells. Corners 
      - fast_hot
      - Source
    * - Conversion gain, RF pin to differential IF, 2.405 GHz, -40 dBm
-     - at least 6 dB
-     - 14.77 dB
-     - 15.35 dB
-     - 14.02 dB
-     - ``conv``, extracted core
+     - spec, at least 6 dB
+     - 15.38 dB
+     - 15.97 dB
+     - 14.68 dB
+     - ``conv``
    * - S11 at 2.405 GHz, LO running
-     - at most -7 dB
-     - -10.60 dB
-     - -10.59 dB
-     - -10.56 dB
-     - ``conv``, extracted core
-   * - Input 1 dB compression, available power
-     - at least -22 dBm
-     - -11.26 dBm
-     - -12.25 dBm
-     - -10.92 dBm
-     - ``p1db``, extracted core
+     - spec, at most -7 dB
+     - -11.92 dB
+     - -11.94 dB
+     - -11.90 dB
+     - ``conv``
+   * - Input 1 dB compression, available power, interpolated between the -14 and -8 dBm levels
+     - spec, at least -22 dBm
+     - -12.0 dBm
+     - -12.9 dBm
+     - -11.6 dBm
+     - ``p1db``
    * - Gain change at -22 dBm
-     - at most 0.5 dB
-     - 0.063 dB
-     - 0.078 dB
-     - 0.055 dB
-     - ``p1db``, extracted core
+     - project, at most 0.5 dB
+     - 0.060 dB
+     - 0.089 dB
+     - 0.060 dB
+     - ``p1db``
    * - Supply current, LO running, ``iref`` included
-     - at most 7 mA
-     - 5.68 mA
-     -
-     -
-     - ``idd``, extracted core
+     - spec, at most 7 mA
+     - 5.52 mA
+     - tt only (spec)
+     - tt only (spec)
+     - ``idd``
    * - IF offset after trim, worst mismatch sample
-     - at most 5 mV
-     - 1.51 mV (20)
-     -
-     -
-     - ``trim``, extracted core
+     - spec, at most 5 mV
+     - 1.70 mV (20)
+     - samples at tt only
+     - samples at tt only
+     - ``trim``
    * - IF offset after trim, worst mismatch sample
-     - at most 2 mV
-     -
-     - 1.14 mV (10)
-     - 1.99 mV (10)
-     - ``trim``, extracted core
+     - project, at most 2 mV
+     - held by the spec row
+     - 1.20 mV (10)
+     - 1.47 mV (10)
+     - ``trim``
    * - IF offset before trim, mismatch samples
-     - reported
-     - 0.10 to 3.23 mV (20)
-     -
-     -
-     - ``trim``, extracted core
+     - spec, reported
+     - 0.13 to 3.14 mV (20)
+     - samples at tt only
+     - samples at tt only
+     - ``trim``
+   * - Trim of +15 then -15 mV put on the IF pins, worse residual
+     - project, at most 2 mV
+     - 0.47 mV
+     - 0.93 mV
+     - 0.88 mV
+     - ``trim_range``
    * - Conversion gain after the macro's own trim
-     - at least 6 dB
-     - 14.75 dB
-     - 15.24 dB
-     - 14.03 dB
-     - ``top``, extracted core and the SAR RTL
+     - spec, at least 6 dB
+     - 15.38 dB
+     - 15.83 dB
+     - 14.71 dB
+     - ``top``, with the SAR RTL
    * - DSB noise figure, estimate from ``.noise``
-     - at most 15 dB (stretch)
-     - 10.97 dB
-     - 10.46 dB
-     - 10.75 dB
-     - ``nf``, extracted core
+     - spec, stretch, at most 15 dB
+     - 8.23 dB
+     - 8.19 dB
+     - 8.30 dB
+     - ``nf``
+   * - Same, IF side at 100 kHz with flicker
+     - printed
+     - 8.91 dB
+     - 8.87 dB
+     - 8.99 dB
+     - ``nf``
    * - Comparator input offset sigma
-     - at most 0.83 mV
-     - 0.56 mV (20)
-     -
-     -
+     - project, at most 0.83 mV
+     - 0.62 mV (20)
+     - samples at tt only
+     - samples at tt only
      - ``comparator``, schematic
    * - Trim DAC worst DNL
-     - at most 0.5 LSB
+     - project, at most 0.5 LSB
      - 0.001 LSB
      - 0.008 LSB
      - 0.003 LSB
-     - ``dac``, extracted core
+     - ``dac``
    * - Model gain minus transistor gain, magnitude
-     - at most 1 dB
-     - 0.73 dB
-     - 0.30 dB
-     - 0.80 dB
+     - spec, at most 1 dB
+     - 0.62 dB
+     - 0.15 dB
+     - 0.67 dB
      - ``model``, model and extracted core
-   * - Trim logic: route violations, worst slack at the slow and fast Liberty
-       corners with a 5% derate
-     - 0, at least 0 ns
-     - 0, 0.28 ns, 0.12 ns
-     -
-     -
-     - ``sar_flow``, routed in the kit's OpenROAD flow
+   * - Trim logic: route violations, worst slack at the slow and fast Liberty corners with a 5% derate
+     - spec, 0 and at least 0 ns
+     - 0, 0.34 ns, 0.11 ns
+     - no corner
+     - no corner
+     - ``sar_flow``, the kit's OpenROAD flow
 
 The numbers in brackets are mismatch samples. The trim logic's own testbench
 around the real-number model (``sar_bench``) and its reset test
-(``sar_reset``) report no failure and no unknown output.
+(``sar_reset``) report no failure. The sink margin with a -22 dBm tone is
+missed at 1.08 V (-7.0 mV at tt against a project row of 10 mV): the sink
+enters triode at the tone's peaks, and the second cut of the core moves
+headroom to it.
+
+Over the crossed corners of the specification's ranges (``make crossings``,
+schematic of the unextracted blocks, first release's core) the short-bench
+gain falls to 13.13 dB at ff, 1.08 V and 70 C, and the DAC LSB spans 1.64
+to 2.01 mV; every carried row was met there.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
-``nf`` holds one switch state and runs ``.noise`` at 2.405 GHz, and the
-noise of the switches while they change state is not counted.
+``nf`` holds one switch state and runs ``.noise``: RF-side blocks are
+counted at 2.405 GHz and IF-side blocks at the IF, and the noise of the
+switches while they change state is not counted. The first figure counts
+white noise only; the second adds the IF side's flicker noise at a 100 kHz
+IF, which is where a channel close to DC would see it.
 
 Across the band
 ---------------
@@ -377,7 +403,8 @@ Across the band
 
 ``make band`` runs the ``band`` bench of ``benches/datasheet.toml`` at five
 channels with the LO at half the channel less 2.5 MHz, so the IF stays at
-5 MHz (extracted core, -40 dBm). The channel at 2.48 GHz stands for the band
+5 MHz (extracted core of the first release, commit 7e6db5c, with Magic's
+per-finger netlist, -40 dBm). The channel at 2.48 GHz stands for the band
 edge at 2.4835 GHz, because the 200 ns window holds whole cycles only at
 multiples of 5 MHz. Gain moves by 0.06 dB or less across the band at every
 corner and S11 by 0.2 dB.
@@ -416,8 +443,11 @@ Compression
 .. image:: datasheet_compression.png
    :alt: gain against input power at three corners with the 1 dB points
 
-The points are the four levels of the ``p1db`` bench at 2.405 GHz (the CI
-run, extracted core). The lines are the real-number model with the parameters
+The plots of this section and the next were drawn from the first release's
+CI run (commit 7e6db5c, Magic's per-finger extraction, SAR without
+synchronisers), not from the run of the table above, and carry no limit
+lines. The points are the four levels of the ``p1db`` bench at 2.405 GHz
+(transistors, extracted core). The lines are the real-number model with the parameters
 that the ``model`` bench read in the same run, at its own 2.425 GHz tone with
 a 25 MHz IF (``make model-compression``). The model compresses 1.5 to 1.7 dB
 later than the transistors (input P1dB of -9.57, -10.75 and -9.39 dBm), so the
@@ -433,9 +463,9 @@ Offset and trim
    :alt: trim code and IF offset against time in one trim run
 
 The offset plot shows every mismatch sample of the ``trim`` bench in
-the CI run: 20 samples at tt with their offset before and after trim, and the
+the first release's CI run: 20 samples at tt with their offset before and after trim, and the
 10 samples a corner of the trimmed offset at slow_cold and fast_hot. The trim
-plot follows tt sample 1 of the same run through its six decisions. The
+plot follows tt sample 1 of the same run through its six decisions, with ``done`` at 125 ns as that SAR had it. The
 offset plot shows magnitudes and the trim plot the signed ``if_p - if_n``, both
 averaged over whole LO cycles.
 
@@ -446,7 +476,7 @@ LO leakage
    :alt: LO leakage at the RF pin at 1.2, 2.4 and 4.8 GHz
 
 ``make lo-leak`` runs the ``lo_leak`` bench of ``benches/datasheet.toml``
-(extracted core) with the LO running and the RF source's EMF at zero, and
+(extracted core of the first release, commit 7e6db5c) with the LO running and the RF source's EMF at zero, and
 reads the power into the 50 ohm source at the LO frequency and at twice and
 four times it, over 20 LO cycles after 20 ns. The 1.2 and 2.4 GHz leaks cancel
 by the symmetry of the quad, so they depend on mismatch. The 4.8 GHz leak does

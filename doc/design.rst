@@ -392,4 +392,10 @@ a 2.425 GHz tone, about 20 s a run. At tt and 1.08 V the sink margin read
 window holds 97 RF cycles against 481, so it meets the worst alignment of
 the tone's peak with a hand-off less closely, by about 5 mV on the CG dip.
 
-CI_TIME_RESULT
+The run of ``.ci/run`` on a fresh clone of commit bf8013f took 30.6 minutes
+on 8 cores. ``signoff run`` on the four configurations took 30.1 minutes and
+149.9 CPU-minutes, 146.8 of them in the macro's configuration, whose ``spec``
+check took 17.5 minutes and whose faults check 11.6. The CPU budget of 150 is
+met, by 0.1 CPU-minute, and the 25 minutes of wall time are not. The faults
+check reruns one row a fault, and ``trim_range_residual`` alone runs three
+390 ns transients. The wall time stays listed in ``signoff/pending``.

@@ -203,7 +203,7 @@ the row says otherwise.
        ripple. Row ``trim_range_residual`` (project, at most 2 mV, every
        corner). Planted fault ``dac_msb_driver_tied``: the input of the
        DAC's bit-5 driver wired to vss.
-     - ``trim_range``: CI_TRIM_RANGE. With the fault on a copy at tt the
+     - ``trim_range``: worse residual 0.47 mV (tt), 0.93 mV (slow_cold) and 0.88 mV (fast_hot) in the CI run of bf8013f, codes 23 and 39 at tt. With the fault on a copy at tt the
        second residual is 14.3 mV (codes 55 and 63), and the same copy gives
        ``dac_dnl`` 64 LSB and, in 20 ``trim`` samples, a worst offset after
        trim of 4.04 mV, which ``offset_after_trim`` (5 mV) passes and
@@ -220,7 +220,7 @@ the row says otherwise.
        ``sar_step_not_reset``: the reset of the step register deleted.
      - ``sar_reset``: 0 in CI. By hand on patched copies,
        ``sar_step_not_reset`` gives 45 and ``sar_trial_not_reset`` 46; in
-       CI the faults check shows both caught (CI_FAULTS).
+       CI the faults check shows both caught (CI run of bf8013f).
    * - 17
      - high
      - The SAR could hang. Yosys recoded the state machine one-hot, and an
@@ -241,7 +241,7 @@ the row says otherwise.
        release, ``enable`` and override release at 20 phases of
        ``trim_clk``, 25 deposits into every register of a second SAR (each
        cleared within 10 edges), a second search on a new ``enable`` edge,
-       a restart mid-search and the earlier cases. ``sar_flow``: CI_FLOW.
+       a restart mid-search and the earlier cases. ``sar_flow``: no route violation, worst slack 0.341 ns (slow) and 0.113 ns (fast), both hold; setup slack 4.89 and 5.44 ns.
        ``trim`` and ``top``: ``done`` at 165.2 ns.
    * - 18
      - medium-high
@@ -252,7 +252,7 @@ the row says otherwise.
        each drain through probes between balun and quad in a bench copy of
        the macro (a test holds it line for line to the macro). Row
        ``switch_current_min`` (project, at least 0.4 mA).
-     - CI_HEADROOM. ``sink_margin`` is missed with the tone (the sink
+     - ``headroom`` in the CI run of bf8013f: CG margin at the dip 32.6 mV worst (slow_cold, 1.08 V), switch current 0.71 mA worst (slow_cold, 1.08 V), sink margin -7.0 mV (tt, 1.08 V). ``sink_margin`` is missed with the tone (the sink
        enters triode at the tone's peaks) and is listed in
        ``signoff/pending`` for the second cut.
    * - 19
@@ -265,7 +265,7 @@ the row says otherwise.
        2.405 GHz, IF-side blocks (IF load, DAC, preamp, latch) at the IF,
        referred through the IF impedance ratio. It prints a per-block table
        and a second figure with flicker at 100 kHz.
-     - ``nf``: CI_NF. At tt the balun gives 50.5% of the output noise, the
+     - ``nf`` in the CI run of bf8013f: 8.19 to 8.30 dB, 8.87 to 8.99 dB with flicker, against 10.07 to 10.58 dB with every device at 2.405 GHz. At tt the balun gives 50.5% of the output noise, the
        source 17.6%, the IF load 11.1%, the DAC 9.4% and the bias 7.0%
        (``signoff sim``, schematic of bias and DAC). The bias noise that
        reaches the IF through the DAC's gate line is not counted.
@@ -275,7 +275,7 @@ the row says otherwise.
      - ``lo_pulse`` also runs with ``lo_90`` and ``lo_270`` 5 ps late and
        with a 2 degree quadrature error, and ``pulse_overlap`` takes the
        worst of the three cases.
-     - ``pulse_overlap``: CI_PULSE. At fs and 1.32 V (crossed corner):
+     - ``pulse_overlap``: 13.0 ps worst (tt, 1.32 V, sample 2) in the CI run of bf8013f. At fs and 1.32 V (crossed corner):
        11.18, 11.19 and 11.18 ps; at slow_cold and 1.08 V: 22.94, 22.83 and
        23.04 ps. A hand-off's two edges come from the same pair of LO
        phases, so a common delay of ``lo_90`` and ``lo_270`` moves both and
@@ -290,7 +290,7 @@ the row says otherwise.
        netlist with exactly parallel fingers merged (``make extracted``).
        ``headroom`` reads its tone over a 40 ns IF cycle. No sample,
        corner, row or window was cut.
-     - CI_CPU
+     - ``.ci/run`` on a fresh clone of bf8013f: 30.6 minutes on 8 cores; ``signoff run`` 30.1 minutes and 149.9 CPU-minutes. The CPU budget of 150 is met and the 25 minutes of wall time are not (``ci_time`` in ``signoff/pending``). One run at tt before and after: ``trim`` 309 to 90 s (150 ns), ``p1db`` 999 to 308 s, ``top`` 720 to 230 s, ``conv`` 254 to 85 s.
    * - 22
      - medium
      - The model made all four pulses from p0's crossings and had one DAC
@@ -298,7 +298,7 @@ the row says otherwise.
        that was not in the project.
      - The ``model`` bench reads each pulse's own crossings and each bit's
        own current on each side. The split run's figures were removed.
-     - ``model``: CI_MODEL.
+     - ``model`` in the CI run of bf8013f: 0.62 dB (tt), 0.15 dB (slow_cold), 0.67 dB (fast_hot). On the same netlists before the change the error was 0.728, 0.304 and 0.798 dB and after it 0.727, 0.305 and 0.801 dB (``signoff sim``); the CI figures also carry the merged extraction.
    * - 23
      - medium
      - The model-moving circuit fault was a layout fault, so no schematic
@@ -309,4 +309,4 @@ the row says otherwise.
      - On a patched copy at tt the model's gain falls from 15.14 to
        14.84 dB, the overlap reads -129.7 ps and ``cg_margin_at_dip``
        -118 mV at 1.08 V; the fault entry is aimed at
-       ``cg_margin_at_dip``, the shorter bench. In CI: CI_FAULTS.
+       ``cg_margin_at_dip``, the shorter bench. In the CI run of bf8013f the faults check shows all six of the macro's faults caught.
