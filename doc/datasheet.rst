@@ -559,7 +559,7 @@ Real-number model
 ``model/spire_mix_rnm.sv`` has the macro's ports, with ``rf_in``, ``if_p`` and
 ``if_n`` as real voltages and the supply current as a real output. Its
 parameters are read from block simulations at each corner by the ``model``
-bench, and its gain agrees with the transistors within 0.30 to 0.80 dB at the
-three corners of the CI run (limit 1 dB). Two run-time variables set the
+bench, and its gain agrees with the transistors within 0.15 to 0.67 dB at the
+three corners of the CI run of bf8013f (limit 1 dB). Two run-time variables set the
 mismatch offsets for chip simulations: ``if_offset_v`` (the IF offset before
 trim) and ``comp_offset_v`` (the comparator's input offset).

@@ -105,10 +105,10 @@ the held result up by half an LSB.
 
 The SAR keeps a trial bit when ``comp`` is low, so it ends on the largest code
 whose output is still below zero, and the half-LSB move centres the residual.
-It takes no decision on the first rising edge that sees ``enable``, so the
-first decision reads an evaluation made with the reset code 100000 in place.
-With ``enable`` asserted before the rising edge at 5 ns, ``done`` rises at
-125 ns.
+The edge that starts a search takes no decision, so the first decision
+reads an evaluation made with the start code 100000 in place. With ``rst_n``
+released and ``enable`` asserted at 2 ns and the first rising edge at 5 ns,
+``done`` rises at 165.2 ns (Trim logic below).
 
 The preamp pair is 200/1.5 um with a 100 uA tail of five 4/0.5 um units, the
 same device as the ``npre`` reference. Its gain is 5 to 6 at 5 MHz, not the

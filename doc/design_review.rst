@@ -94,7 +94,11 @@ the row says otherwise.
        exactly 24, so every decision sees the same ripple phase.
      - Superseded by case 9. Ripple is budgeted at its peak and filtered by
        the IF load and the preamp.
-     - ``trim``: 20 samples at tt, worst 1.51 mV after trim.
+     - ``trim``: 20 samples at tt, worst 1.51 mV after trim in the first
+       release, at one ripple phase. Since case 15 ``trim_range`` decides at
+       a second phase, 104 ps later: 0.47 to 0.93 mV over the three corners
+       (CI run of bf8013f). The ripple at the latch itself is not yet
+       printed.
    * - 8
      - medium
      - The CPU budget did not close (p1db with five windows took 35 to 41 min).
