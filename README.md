@@ -163,7 +163,7 @@ that failed is listed in `signoff/pending`, which CI prints.
 | `flow/` | the one script, configuration and SDC that take `trim_sar` through the kit's OpenROAD flow |
 | `tools/` | set-up, and the script that draws the datasheet's plots |
 | `layout/` | `draw_core.py`, the klayout.db script that draws balun, quad and if_load from the kit's PCells (`make layout`, GDS in `build/layout/`), `extract.py`, which merges the exactly parallel fingers of Magic's netlists for the macro's configuration (`make extracted`), and `render_core.py` for their pictures |
-| `benches/` | ngspice decks (`conv`, `p1db`, `idd`, `trim`, `top`, `nf`, and the short `headroom`, `lo_pulse`, `dac`, `comparator`, `startup`, `mix_short`, `balun_match`), the model bench `model.sh` with its block decks, the records' decks `band` and `lo_leak`, the shared bench fixture, `measure.py` (direct DFT and P1dB extraction), the SAR commands, and the crossed-corner and datasheet configurations |
+| `benches/` | ngspice decks (`conv`, `p1db`, `idd`, `trim`, `trim_range`, `top`, `nf`, and the short `headroom`, `lo_pulse`, `dac`, `comparator`, `startup`, `mix_short`, `balun_match`), the model bench `model.sh` with its block decks, the records' decks `band`, `lo_leak`, `two_tone` and `pins`, the shared bench fixture, `measure.py` (direct DFT and P1dB extraction), the SAR commands, and the crossed-corner and datasheet configurations |
 | `signoff/` | the macro's configuration, one configuration a drawn block, the locked limits copies and the pending list |
 | `tests/` | tests of the measurement and model code, the SAR's testbenches, and planted faults |
 | `doc/` | datasheet with its plots, design review table, design notes, design failures, crossed corners and pictures of the drawn cells |
