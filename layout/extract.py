@@ -38,13 +38,12 @@ def format_value(key, value):
 
 
 class Mos:
-    def __init__(self, name, nodes, model, params, order, where):
+    def __init__(self, name, nodes, model, params, order):
         self.name = name
         self.drain, self.gate, self.source, self.bulk = nodes
         self.model = model
         self.params = params
         self.order = order
-        self.where = where
 
     def key(self):
         others = tuple(sorted((name, value) for name, value in self.params.items()
@@ -113,7 +112,7 @@ def parse_mos(words, where):
     if "ng" not in params:
         params["ng"] = 1
         order.insert(order.index("l") + 1, "ng")
-    return Mos(name, nodes, model, params, order, where)
+    return Mos(name, nodes, model, params, order)
 
 
 def merge_netlist(text, source="netlist"):
