@@ -89,3 +89,4 @@ clean:
 include flow/flow.mk
 include model/model.mk
 include doc/plots.mk
+include layout/fringe.mk
