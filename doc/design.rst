@@ -320,9 +320,10 @@ their unit devices. Two changes took a trim run from 489 MOS instances to
   mismatch draws themselves change with the instances.
 - ``layout/extract.py`` (``make extracted``) merges the exactly parallel
   fingers of Magic's netlists of the balun (172 fingers into 5 devices) and
-  the quad (68 into 9): same model, length, gate and bulk and the same pair
-  of source and drain nets. It sums w, the junction areas and perimeters
-  with the orientation kept, sets ng, and keeps every capacitance. The
+  the quad (68 into 9): same model, length, finger width, gate and bulk and
+  the same pair of source and drain nets. It sums w, the junction areas and
+  perimeters with the orientation kept, sets ng, keeps every capacitance,
+  and adds the outer gate fringe that one ng device lacks (below). The
   macro's configuration names the result in its ``extracted`` keys. The IF
   load has no MOS and keeps Magic's netlist, and the blocks' own
   configurations keep Magic's netlists.
@@ -348,15 +349,106 @@ The statistics before and after, at tt (``signoff sim``, -j 1):
 The comparator's sigma moved within the sampling error of a sigma from 20
 samples (about 16%).
 
-The merge also moved the nominal figures. At tt ``conv`` read 14.77 dB and
--10.60 dB on Magic's per-finger netlist and 15.38 dB and -11.92 dB on the
-merged one, against 15.22 dB and -12.18 dB on the schematic. In a test deck
-at 2.4 GHz the gate capacitance of one device with ng = 64 was 114 fF,
-against 171 fF for 64 separate single-finger devices, because the kit
-divides its fringe term by ng. The merged netlist gives the drawn
-multi-finger device the kit's own model of it, as the schematic does, so we
-sign off on it. Magic's per-finger netlist carried about 50% more gate
-capacitance than the kit's model of the same device.
+The kit's MOS parameters set the outer fringe as ``cfrw = 2e-16/ng`` for
+sg13_lv_nmos and ``1e-16/ng`` for sg13_lv_pmos (per side, for a 1 um wide
+finger), and PSP computes the fringe of one finger and multiplies it by ng.
+One instance with ng fingers therefore carries the fringe of a single
+finger, while ng separate fingers carry it ng times. Gm, gds and the drain
+current are the same in both forms. A merge into one device thus drops
+CFRW x Wcv x (ng - 1) on each side, where Wcv is the finger width plus the
+card's ``dwq``. For the CG (64 fingers of 2.25 um) this is 28.2 fF from the
+gate to each of its terminals.
+
+``layout/extract.py`` now adds that capacitance back as two plain
+capacitors, gate to drain and gate to source, one half each, because PSP
+puts the same fringe on both sides. It reads ``cfrw`` and ``dwq`` at build
+time from the model card that the extracted instance selects (the plain card
+for ``rfmode = 0``, the ``_rf`` card otherwise) in every definition of the
+subcircuit under the kit's ngspice models, and stops if a file, card or
+parameter is missing or cannot be parsed. The expression may name instance
+parameters only, and the plain and mismatch definitions that the corner
+sections include read the same parameter file, so one value serves every
+corner. The balun gets 194 fF and the quad 112 fF.
+
+The gate capacitance at 2.4 GHz was read from the gate current in ngspice,
+with the CG alone at the ``conv`` operating point at tt (``ncg`` 0.769 V,
+x 0.187 V, da 0.538 V). The tests ``test_cg_gate_capacitance`` and
+``test_switch_gate_capacitance`` in ``tests/test_extract.py`` hold these
+figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CG, 64 x 2.25/0.13 um
+     - Cgg
+     - gate to da
+   * - 64 separate fingers, as in Magic's netlist
+     - 174.9 fF
+     - 70.9 fF
+   * - merged, one device with ng = 64
+     - 118.5 fF
+     - 42.7 fF
+   * - merged with the fringe put back
+     - 174.9 fF
+     - 70.9 fF
+   * - schematic (``pre_layout = 1``, no layout)
+     - 173.3 fF
+     - 61.3 fF
+
+A quad switch (8 x 5 um, on, gate at 1.2 V) reads a Cgg of 49.9 fF as
+separate fingers, 36.0 fF merged and 49.9 fF with the fringe put back. With
+the capacitors the two forms agree to 0.001 fF, so the earlier merge had
+simply lost the fringe. The earlier
+reading, that Magic's netlist carried about 50% more gate capacitance than
+the kit's model and that the merged netlist gave the drawn device the kit's
+own model, was wrong. Both forms model the drawn device once the merged
+one carries its fringe capacitors.
+
+``conv`` on each netlist (``signoff sim``, extracted core, commit ee4271f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Gain
+     - S11
+     - Run folder
+   * - Magic's, one device a finger
+     - tt
+     - 14.772 dB
+     - -10.598 dB
+     - ``build/fringe_check/per_finger``
+   * - merged without the fringe (extraction of commit 6d5ce68)
+     - tt
+     - 15.377 dB
+     - -11.924 dB
+     - ``build/sim_nofringe_tt``
+   * - merged with the fringe
+     - tt
+     - 14.762 dB
+     - -10.591 dB
+     - ``build/fringe_check/merged``
+   * - merged with the fringe
+     - slow_cold
+     - 15.354 dB
+     - -10.583 dB
+     - ``build/sim_merged_slow_cold``
+   * - merged with the fringe
+     - fast_hot
+     - 14.024 dB
+     - -10.557 dB
+     - ``build/sim_merged_fast_hot``
+
+The earlier merge read 0.6 dB more gain and 1.3 dB better S11 because the
+fringe of every merged device was missing (56 fF on the CG alone, half of it
+on node x). The schematic read 15.22 dB and -12.18 dB at tt in the earlier
+record. ``make fringe-check`` runs ``conv`` at tt on both the merged and the
+per-finger netlists (the second through ``benches/per_finger.toml``) and
+fails if they differ by more than 0.05 dB in gain or 0.1 dB in S11. They
+differ by -0.010 dB and +0.007 dB. Figures elsewhere in these notes that
+come from runs of the merged netlist before commit ee4271f rest on the merge
+without the fringe.
 
 CPU time of one run at tt before and after (user and system time of
 ``signoff sim`` with -j 1 on a loaded machine, so somewhat high):

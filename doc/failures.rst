@@ -124,14 +124,21 @@ Sink in triode at the peaks of a -22 dBm tone
   second cut moves headroom from the CG, which keeps 27 mV at its dip, to
   the sink. ``sink_margin`` is listed in ``signoff/pending``.
 
-Per-finger extraction heavier than the kit's multi-finger device
-  Magic's netlist gives each finger of a multi-finger PCell its own device,
-  and the kit divides its gate fringe term by ng, so 64 single fingers carry
-  171 fF of gate capacitance at 2.4 GHz where one device with ng = 64
-  carries 114 fF. The first release's figures rested on the per-finger form
-  (gain 0.6 dB lower and S11 1.3 dB higher at tt than the merged netlist).
-  The merged extraction gives the drawn devices the kit's model with ng, as
-  the schematic has them.
+Merged extraction without the outer gate fringe
+  The kit divides its outer fringe parameter by the finger count (``cfrw =
+  2e-16/ng`` for sg13_lv_nmos, ``1e-16/ng`` for the PMOS), and PSP multiplies
+  the fringe of one finger by ng, so one instance with ng fingers carries the
+  fringe of a single finger. Merging Magic's separate fingers into one device
+  therefore dropped CFRW x Wcv x (ng - 1) from the gate to each terminal, 28
+  fF a side on the CG (Cgg 118 against 175 fF at the ``conv`` operating
+  point). The gap was read as Magic's netlist carrying 50% more gate
+  capacitance than the kit's model, and the merged netlist was taken as the
+  kit's own model of the drawn device, which it is not. The earlier merge read
+  15.377 dB and -11.924 dB at tt against 14.772 dB and -10.598 dB on Magic's
+  netlist. ``layout/extract.py`` now adds the lost fringe back from the kit's
+  model cards as gate-to-drain and gate-to-source capacitors and merges only
+  fingers of equal width. The merged netlist reads 14.762 dB and -10.591 dB
+  (commit ee4271f), and ``make fringe-check`` holds the two forms together.
 
 Two-tone products under the solver's resolution
   The first two-tone record ran at reltol = 1e-3 with tones of -30 and

@@ -288,8 +288,9 @@ def test_missing_or_garbled_figures_fail(log):
 
 
 # GATE CAPACITANCE IN NGSPICE
-# Three separate 2 um fingers against the merged device with its fringe
-# capacitors, at 2.4 GHz and a CG-like bias.
+# Each cell is probed twice at its bias, once with the AC source on the gate
+# (Cgg) and once on one channel terminal (gate to that terminal), and read
+# from the gate current at 2.4 GHz.
 PROBE = """fringe probe
 .lib {models}/cornerMOSlv.lib mos_tt
 {netlist}
@@ -302,23 +303,13 @@ ac lin 1 2.4e9 2.4e9
 """
 
 
-def test_merged_gate_capacitance_matches_separate_fingers(tmp_path, kit):
-    with open(os.path.join(CASES, "pmos_fingers.spice")) as handle:
-        pmos = handle.read()
-    with open(os.path.join(CASES, "fingers.spice")) as handle:
-        separate = handle.read().split("X3 ")[0] + ".ends fingers\n"
-    merged_text = extract.merge_netlist(separate, kit, "fingers")[0]
-    netlist = (separate.replace("fingers", "separate") + merged_text.replace("fingers", "merged")
-               + pmos.replace("pmos_fingers", "pseparate")
-               + extract.merge_netlist(pmos, kit, "pmos_fingers")[0].replace("pmos_fingers", "pmerged"))
+def probe(tmp_path, netlist, cells, bias, terminal):
     instances, prints = [], []
-    bias = {"n": {"d": 0.54, "g": 0.77, "s": 0.19, "b": 0.0}, "p": {"d": 0.54, "g": 0.3, "s": 1.2, "b": 1.2}}
-    for cell in ("separate", "merged", "pseparate", "pmerged"):
-        kind = "p" if cell.startswith("p") else "n"
-        for drive in ("g", "d"):
+    for cell in cells:
+        for drive in ("g", terminal):
             tag = f"{cell}_{drive}"
             instances.append(f"x{tag} {tag}_d {tag}_g {tag}_s {tag}_b {cell}")
-            for node, level in bias[kind].items():
+            for node, level in bias.items():
                 stimulus = " ac 1" if node == drive else ""
                 instances.append(f"v{tag}_{node} {tag}_{node} 0 dc {level}{stimulus}")
             prints.append(f"let c_{tag} = -imag(i(v{tag}_g))/(2*pi*2.4e9)*1e15")
@@ -334,12 +325,71 @@ def test_merged_gate_capacitance_matches_separate_fingers(tmp_path, kit):
         words = line.split()
         if len(words) == 3 and words[0].startswith("c_") and words[1] == "=":
             found[words[0][2:]] = float(words[2])
-    assert len(found) == 8, result.stdout + result.stderr
-    for prefix in ("", "p"):
-        assert found[f"{prefix}merged_g"] == pytest.approx(found[f"{prefix}separate_g"], rel=1e-3)
-        assert found[f"{prefix}merged_d"] == pytest.approx(found[f"{prefix}separate_d"], rel=1e-3)
-    # without the capacitors the merged NMOS lacks the whole fringe of two fingers
-    gap = 2 * 2e-16 * 1.99 * 2 * 1e15
-    bare = found["merged_g"] - sum(extract.spice_number(line.split()[3]) * 1e15
-                                   for line in merged_text.splitlines() if line.startswith("Cfringe_"))
-    assert found["separate_g"] - bare == pytest.approx(gap, rel=1e-3)
+    assert len(found) == 2 * len(cells), result.stdout + result.stderr
+    return found
+
+
+def separate_fingers(name, model, count, width, length, junction):
+    lines = [f".subckt {name} d g s b"]
+    for index in range(count):
+        drain, source = ("d", "s") if index % 2 == 0 else ("s", "d")
+        lines.append(f"X{index} {drain} g {source} b {model} ad={junction}p pd={2 * width + 0.6:.4g}u "
+                     f"as={junction}p ps={2 * width + 0.6:.4g}u w={width}u l={length}u pre_layout=0")
+    return "\n".join(lines) + f"\n.ends {name}\n"
+
+
+def test_small_cases_match_separate_fingers(tmp_path, kit):
+    with open(os.path.join(CASES, "pmos_fingers.spice")) as handle:
+        pmos = handle.read()
+    with open(os.path.join(CASES, "fingers.spice")) as handle:
+        nmos = handle.read().split("X3 ")[0] + ".ends fingers\n"
+    netlist = (nmos.replace("fingers", "separate")
+               + extract.merge_netlist(nmos, kit, "fingers")[0].replace("fingers", "merged"))
+    found = probe(tmp_path, netlist, ["separate", "merged"], {"d": 0.54, "g": 0.77, "s": 0.19, "b": 0.0}, "d")
+    assert found["merged_g"] == pytest.approx(found["separate_g"], rel=1e-3)
+    assert found["merged_d"] == pytest.approx(found["separate_d"], rel=1e-3)
+    netlist = (pmos.replace("pmos_fingers", "separate")
+               + extract.merge_netlist(pmos, kit, "pmos_fingers")[0].replace("pmos_fingers", "merged"))
+    found = probe(tmp_path, netlist, ["separate", "merged"], {"d": 0.54, "g": 0.3, "s": 1.2, "b": 1.2}, "d")
+    assert found["merged_g"] == pytest.approx(found["separate_g"], rel=1e-3)
+    assert found["merged_d"] == pytest.approx(found["separate_d"], rel=1e-3)
+
+
+# The CG (64 x 2.25/0.13 um) at the conv operating point at tt: ncg 0.769 V,
+# x 0.187 V, da 0.538 V. d is da here.
+def test_cg_gate_capacitance(tmp_path, kit):
+    separate = separate_fingers("cg_separate", "sg13_lv_nmos", 64, 2.25, 0.13, 0.43)
+    merged_text = extract.merge_netlist(separate, kit, "cg")[0]
+    bare = "\n".join(line for line in merged_text.splitlines() if not line.startswith("Cfringe_"))
+    schematic = (".subckt cg_schematic d g s b\n"
+                 "xcg d g s b sg13_lv_nmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u\n"
+                 ".ends cg_schematic\n")
+    netlist = (separate + merged_text.replace("cg_separate", "cg_fringe") + "\n"
+               + bare.replace("cg_separate", "cg_bare") + "\n" + schematic)
+    found = probe(tmp_path, netlist, ["cg_separate", "cg_fringe", "cg_bare", "cg_schematic"],
+                  {"d": 0.538, "g": 0.769, "s": 0.187, "b": 0.0}, "d")
+    assert found["cg_separate_g"] == pytest.approx(174.9, abs=0.1)
+    assert -found["cg_separate_d"] == pytest.approx(70.9, abs=0.1)
+    assert found["cg_fringe_g"] == pytest.approx(found["cg_separate_g"], abs=0.01)
+    assert found["cg_fringe_d"] == pytest.approx(found["cg_separate_d"], abs=0.01)
+    assert found["cg_bare_g"] == pytest.approx(118.5, abs=0.1)
+    assert -found["cg_bare_d"] == pytest.approx(42.7, abs=0.1)
+    assert found["cg_schematic_g"] == pytest.approx(173.3, abs=0.1)
+    assert -found["cg_schematic_d"] == pytest.approx(61.3, abs=0.1)
+
+
+# One quad switch (8 x 5/0.13 um) on, gate 1.2 V, if_p 0.941 V, da 0.538 V.
+# s is da here.
+def test_switch_gate_capacitance(tmp_path, kit):
+    separate = separate_fingers("sw_separate", "sg13_lv_nmos", 8, 5, 0.13, 1.0)
+    merged_text = extract.merge_netlist(separate, kit, "sw")[0]
+    bare = "\n".join(line for line in merged_text.splitlines() if not line.startswith("Cfringe_"))
+    netlist = separate + merged_text.replace("sw_separate", "sw_fringe") + "\n" + bare.replace("sw_separate", "sw_bare")
+    found = probe(tmp_path, netlist, ["sw_separate", "sw_fringe", "sw_bare"],
+                  {"d": 0.941, "g": 1.2, "s": 0.538, "b": 0.0}, "s")
+    assert found["sw_separate_g"] == pytest.approx(49.9, abs=0.1)
+    assert -found["sw_separate_s"] == pytest.approx(29.5, abs=0.1)
+    assert found["sw_fringe_g"] == pytest.approx(found["sw_separate_g"], abs=0.01)
+    assert found["sw_fringe_s"] == pytest.approx(found["sw_separate_s"], abs=0.01)
+    assert found["sw_bare_g"] == pytest.approx(36.0, abs=0.1)
+    assert -found["sw_bare_s"] == pytest.approx(22.5, abs=0.1)
