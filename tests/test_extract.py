@@ -131,6 +131,13 @@ def test_drawn_cg_against_separate_fingers(kit):
     assert gap == pytest.approx(2 * 2e-16 * 144 * (1 - 1 / 64) * (2.24 / 2.25), rel=1e-4)
 
 
+def test_every_kit_definition_is_read(kit):
+    for subckt in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        definitions = kit.definitions_of(subckt)
+        assert len(definitions) >= 2
+        assert len({os.path.basename(path) for definition in definitions for path in definition.includes}) == 1
+
+
 def test_fringe_is_added_once_per_side_on_shorted_dummies(kit):
     text = (".subckt dummy s g\n"
             "X0 s s s s sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=0\n"
