@@ -25,6 +25,7 @@ module trim_sar (
   logic [1:0] enable_sync;
   logic [1:0] override_sync;
   logic       enable_seen;             // enable_sync[1] one edge earlier
+  logic       override_seen;           // override_sync[1] one edge earlier
   (* fsm_encoding = "none" *)
   logic [2:0] step;                    // 5 to 0: bit under test
   logic [5:0] trial;
@@ -53,10 +54,16 @@ module trim_sar (
 
   assign overridden = override_sync[1];
 
-  // A search starts on a rising edge of enable, and from IDLE whenever enable
-  // is high, which covers a release of the override and a reset released with
-  // enable already high.
-  assign start = enable_sync[1] && (!enable_seen || step == IDLE);
+  // RELEASE DETECTOR
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) override_seen <= 1'b0;
+    else          override_seen <= overridden;
+
+  // A search starts on a rising edge of enable and on a release of the
+  // override, whatever the level of enable. From IDLE it also starts whenever
+  // enable is high, so that a step register upset into IDLE cannot stop a
+  // search that enable asks for.
+  assign start = (enable_sync[1] && (!enable_seen || step == IDLE)) || (override_seen && !overridden);
 
   // SEARCH
   // The DAC holds the start code from the start edge to the first decision,

@@ -42,9 +42,11 @@ module trim_sar_reset_tb;
     if (watching) begin
       if ((^{code, dac, done, settle}) === 1'bx)
         fail($sformatf("unknown output: code=%b dac=%b done=%b settle=%b", code, dac, done, settle));
-      if ((^{dut.reset_sync, dut.enable_sync, dut.override_sync, dut.enable_seen, dut.step, dut.trial}) === 1'bx)
-        fail($sformatf("unknown state: reset_sync=%b enable_sync=%b override_sync=%b enable_seen=%b step=%b trial=%b",
-                       dut.reset_sync, dut.enable_sync, dut.override_sync, dut.enable_seen, dut.step, dut.trial));
+      if ((^{dut.reset_sync, dut.enable_sync, dut.override_sync, dut.enable_seen, dut.override_seen, dut.step,
+             dut.trial}) === 1'bx)
+        fail($sformatf({"unknown state: reset_sync=%b enable_sync=%b override_sync=%b enable_seen=%b ",
+                        "override_seen=%b step=%b trial=%b"}, dut.reset_sync, dut.enable_sync, dut.override_sync,
+                       dut.enable_seen, dut.override_seen, dut.step, dut.trial));
     end
   end
 

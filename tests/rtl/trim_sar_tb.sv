@@ -409,6 +409,48 @@ module trim_sar_tb;
                        forced[1], forced[2], code));
   endtask
 
+  // A release of the override starts a new search with enable low, both in
+  // the middle of a search started by a 40 ns enable pulse and after done.
+  // The offset moves while the override drives the DAC, so a search that
+  // resumed on the decisions made before it would end on the wrong code.
+  task automatic release_enable_low();
+    real offset_first, offset_second, offset_third;
+    integer pulse_code;
+    start_case("release with enable low");
+    offset_first = offset_for(12);
+    offset_second = offset_for(3);
+    offset_third = offset_for(41);
+
+    enable_start(offset_first, 0.0, 10.0);
+    #40.0 enable = 1'b0;
+    #18.0;
+    override_code = 6'd8;
+    override_en = 1'b1;
+    dut.if_offset_v = offset_second;
+    #60.0 override_en = 1'b0;
+    first_rise = rises;
+    wait_done();
+    check_search(offset_second, 0.0);
+    hold_for(4);
+    pulse_code = code;
+
+    override_code = ~code;
+    at_phase(7.0);
+    override_en = 1'b1;
+    repeat (3) @(posedge trim_clk);
+    #1.0;
+    if (dac !== override_code || done !== 1'b0 || settle !== 1'b1)
+      fail($sformatf("override after done: dac %0d done %b settle %b", dac, done, settle));
+    dut.if_offset_v = offset_third;
+    at_phase(13.0);
+    override_en = 1'b0;
+    wait_done();
+    check_search(offset_third, 0.0);
+    hold_for(4);
+    end_case($sformatf("a release during a search begun by a 40 ns enable pulse gave %0d, a release after done gave %0d",
+                       pulse_code, code));
+  endtask
+
   // Dropping enable neither stops a search nor clears its result, and each
   // rising edge of enable starts a new search.
   task automatic enable_toggle();
@@ -557,7 +599,8 @@ module trim_sar_tb;
   // ends on a known code. Every value of every register is deposited in the
   // middle of a search with enable high, after which done must rise within
   // UPSET_EDGES rising edges, and the next rising edge of enable must give
-  // the known code after SEARCH_EDGES.
+  // the known code after SEARCH_EDGES. The code that each deposit ends on is
+  // printed; it need not be the known code.
   localparam integer UPSET_EDGES = 10;
   localparam integer UPSET_TARGET = 22;
   integer upsets = 0;
@@ -607,7 +650,8 @@ module trim_sar_tb;
       2: begin what = $sformatf("reset_sync %0d", value);  force sar_timed.reset_sync = upset_value;  end
       3: begin what = $sformatf("enable_sync %0d", value); force sar_timed.enable_sync = upset_value; end
       4: begin what = $sformatf("override_sync %0d", value); force sar_timed.override_sync = upset_value; end
-      default: begin what = $sformatf("enable_seen %0d", value); force sar_timed.enable_seen = upset_value; end
+      5: begin what = $sformatf("enable_seen %0d", value); force sar_timed.enable_seen = upset_value; end
+      default: begin what = $sformatf("override_seen %0d", value); force sar_timed.override_seen = upset_value; end
     endcase
     #0.5;
     case (register)
@@ -616,7 +660,8 @@ module trim_sar_tb;
       2: release sar_timed.reset_sync;
       3: release sar_timed.enable_sync;
       4: release sar_timed.override_sync;
-      default: release sar_timed.enable_seen;
+      5: release sar_timed.enable_seen;
+      default: release sar_timed.override_seen;
     endcase
     upsets = upsets + 1;
     edges = 0;
@@ -626,6 +671,8 @@ module trim_sar_tb;
     end
     if (done_timed !== 1'b1 || $isunknown(code_timed))
       upset_fail($sformatf("%s: done %b code %b after %0d rising edges", what, done_timed, code_timed, edges));
+    else
+      $display("  upset %s: done after %0d rising edges with code %0d", what, edges, code_timed);
     upset_search(what);
   endtask
 
@@ -642,6 +689,7 @@ module trim_sar_tb;
     for (value = 0; value < 4; value = value + 1) upset(3, value);
     for (value = 0; value < 4; value = value + 1) upset(4, value);
     for (value = 0; value < 2; value = value + 1) upset(5, value);
+    for (value = 0; value < 2; value = value + 1) upset(6, value);
     upset_running = 1'b0;
     enable_timed = 1'b0;
     rst_n_timed = 1'b0;
@@ -662,6 +710,7 @@ module trim_sar_tb;
     hold_after_done();
     override_pins();
     enable_toggle();
+    release_enable_low();
     enable_restart();
     reset_mid_search();
     comparator_timing();
