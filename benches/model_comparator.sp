@@ -1,4 +1,4 @@
-Spire-Mix model parameters: preamp bandwidth and latch decision time
+Spire-Mix model parameters: preamp bandwidth and latch decision times
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -8,12 +8,17 @@ vss vss 0 0
 iiref vdd iref 50u
 
 * INPUTS
-* -5 mV for the first decision at 5 ns and +5 mV for the second at 25 ns, about
-* the IF level at mid-scale as the comparator bench sets it, so the block is
-* read at its design point whatever the IF load does.
+* Decisions on the falling edges at 5, 25, 45 and 65 ns: -5 mV, +5 mV, -50 uV
+* and +50 uV, with the common mode about the IF level at mid-scale as the
+* comparator bench sets it, so the block is read at its design point whatever
+* the IF load does. The input steps while the latch is in reset, 10 ns before
+* each decision, and the small decisions follow one of their own size so that
+* the preamp's settling tail is far below 50 uV.
 .param vcm={vdd-0.26}
-vinp in_p 0 dc {vcm} ac 0.5 pwl(0 {vcm-2.5m} 15n {vcm-2.5m} 15.1n {vcm+2.5m})
-vinn in_n 0 dc {vcm} ac -0.5 pwl(0 {vcm+2.5m} 15n {vcm+2.5m} 15.1n {vcm-2.5m})
+vinp in_p 0 dc {vcm} ac 0.5 pwl(0 {vcm-2.5m} 15n {vcm-2.5m} 15.1n {vcm+2.5m}
++ 35n {vcm+2.5m} 35.1n {vcm-25u} 55n {vcm-25u} 55.1n {vcm+25u})
+vinn in_n 0 dc {vcm} ac -0.5 pwl(0 {vcm+2.5m} 15n {vcm+2.5m} 15.1n {vcm-2.5m}
++ 35n {vcm-2.5m} 35.1n {vcm+25u} 55n {vcm+25u} 55.1n {vcm-25u})
 
 * CLOCK
 vclk clk_emf 0 pulse({vdd} 0 4.95n 100p 100p 9.9n 20n)
@@ -38,9 +43,11 @@ meas ac preamp_pole when gain=$corner_gain fall=1
 let dc_gain = gain[0]
 echo "preamp_gain = $&dc_gain"
 
-tran 10p 35n
+tran 10p 75n
 let half = v(vdd)[0]/2
 set half = "$&half"
 meas tran decision_at when v(comp)=$half rise=1 td=25n
+meas tran small_low_at when v(comp)=$half fall=1 td=45n
+meas tran small_decision_at when v(comp)=$half rise=1 td=65n
 .endc
 .end

@@ -21,8 +21,12 @@ P0_FALL_EDGE_S = (41 + 1 / 8) * T_LO
 PULSES = (0, 90, 180, 270)
 DAC_BITS = range(6)
 
-# the clock of model_comparator.sp crosses mid-swing at 25 ns
+# falling clock edges of model_comparator.sp that decide on +5 mV and +50 uV,
+# and their input levels; the -50 uV decision comes 20 ns before the second
 DECISION_EDGE_S = 25e-9
+SMALL_DECISION_EDGE_S = 65e-9
+DECISION_LEVEL_V = 5e-3
+SMALL_DECISION_LEVEL_V = 50e-6
 
 PULSE_LEVELS = (10, 50, 80, 90, 95)
 
@@ -42,7 +46,7 @@ FIGURES = {
                        "switch_g_source_a", "switch_g_source_b", "gate_c_on", "gate_c_off"],
     "model_dac.log": ["dac_i_p_code0", "dac_i_n_code0", "dac_i_p_unsettled", "dac_i_n_unsettled"]
                      + [f"dac_i_{side}_bit{bit}" for bit in DAC_BITS for side in ("p", "n")],
-    "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at"],
+    "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at", "small_low_at", "small_decision_at"],
 }
 
 GATE_STEP_V = 0.1             # gate steps of model_quad.sp
@@ -174,6 +178,19 @@ def dac_bits(raw):
     return currents
 
 
+def decision_law(raw):
+    """Latch decision time at 5 mV and its growth per factor of e below it."""
+    if not SMALL_DECISION_EDGE_S - 20e-9 < raw["small_low_at"] < SMALL_DECISION_EDGE_S:
+        raise ModelError(f"comp fell at {raw['small_low_at']:.4e} s, not on the -50 uV decision before "
+                         f"{SMALL_DECISION_EDGE_S:.0e} s")
+    large = raw["decision_at"] - DECISION_EDGE_S
+    small = raw["small_decision_at"] - SMALL_DECISION_EDGE_S
+    if not 0 < large < small:
+        raise ModelError(f"decision times of {large:.4e} s at 5 mV and {small:.4e} s at 50 uV "
+                         "do not grow as the input falls")
+    return large, (small - large) / math.log(DECISION_LEVEL_V / SMALL_DECISION_LEVEL_V)
+
+
 def derive(raw, vdd):
     omega = 2 * math.pi * F_RF
     y_cg = complex(raw["balun_y_a_rf_re"], raw["balun_y_a_rf_im"])
@@ -197,6 +214,7 @@ def derive(raw, vdd):
 
     r_load, c_common, c_differential = if_load(raw)
     bits = dac_bits(raw)
+    t_decision, tau_decision = decision_law(raw)
 
     params = {
         "g_in_s": raw["balun_y_in_re"],
@@ -234,7 +252,8 @@ def derive(raw, vdd):
         "c_if_differential_f": c_differential,
         "dac_lsb_a": sum(bits[f"i_bit{bit}_p_a"] for bit in DAC_BITS) / 63,
         "f_preamp_hz": raw["preamp_pole"],
-        "t_decision_s": raw["decision_at"] - DECISION_EDGE_S,
+        "t_decision_s": t_decision,
+        "tau_decision_s": tau_decision,
         "i_static_a": raw["op_idd"],
     })
     params.update(bits)

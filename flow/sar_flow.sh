@@ -43,6 +43,19 @@ step_flops=$(grep -cE '^ *sg13g2_dfr[a-z0-9_]* .*step' "$results/1_2_yosys.v" ||
 echo "step_register_flops = $step_flops"
 [[ $step_flops == 3 ]] || { echo "sar_flow: the step register has $step_flops flops, not 3" >&2; exit 1; }
 
+# RESET AND SYNCHRONISER NETS
+# rst_n may reach only the synchronisers' reset pins, and each synchroniser's
+# first flop may drive only its second, in the synthesised netlist and, through
+# the buffers that the flow adds, in the final one.
+typical_lib="$flow_home/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+for netlist in "$results/1_2_yosys.v" "$results/6_final.v"; do
+  if ! python3 flow/reset_tree.py "$typical_lib" "$netlist" > "$out/reset_tree.log"; then
+    echo "sar_flow: rst_n or a synchroniser is wired wrongly in $netlist" >&2
+    exit 1
+  fi
+done
+sed -n 's/^rst_n_reset_pins = [0-9]*$/&/p' "$out/reset_tree.log"
+
 # ROUTE VIOLATIONS
 # The router's final count must agree with the violations listed in its report.
 violations=$(python3 -c '

@@ -23,8 +23,11 @@ set_input_delay {*}$outside -max 4.0 $chip_inputs
 set_input_delay {*}$outside -min 0.1 $chip_inputs
 
 # The StrongARM evaluates on the falling edge and its SR latch drives comp,
-# so comp counts from the falling edge, with 4 ns for a slow decision.
-set_input_delay {*}$outside -clock_fall -max 4.0 [get_ports comp]
+# so comp counts from the falling edge. The latest arrival is the latch's
+# decision at slow_cold with 0.5 uV at its input, 8.47 ns. A smaller input
+# decides later still, and below about 0.05 uV not before the rising edge, so
+# the bit then takes the previous decision.
+set_input_delay {*}$outside -clock_fall -max 8.5 [get_ports comp]
 set_input_delay {*}$outside -clock_fall -min 0.1 [get_ports comp]
 
 set_output_delay {*}$outside -max 4.0 [all_outputs]
@@ -32,8 +35,14 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
 # rst_n clears only the reset synchroniser and the two input synchronisers,
-# whose release is taken up again on trim_clk, so it has no timing relation to
-# the clock. The synchronised reset that clears the other registers comes from
-# a register on clk and is timed by the recovery and removal checks.
-# enable and override_en drive only the first flop of their synchronisers.
-set_false_path -from [get_ports {rst_n enable override_en}]
+# and enable and override_en drive only the first flop of their synchronisers,
+# so none of them has a timing relation to the clock and hold does not apply.
+# Their wires still get a bound, with the recovery time included for rst_n:
+# 2 ns, a tenth of the period. The three synchronisers then see an edge at a
+# pin within 2 ns of each other, and the edge counts of the trim sequence hold
+# for a pin edge that leads the rising edge at the flops by more than that.
+# The synchronised reset that clears the other registers comes from a
+# register on clk and is timed by the ordinary recovery and removal checks.
+set asynchronous_inputs [get_ports {rst_n enable override_en}]
+set_max_delay -ignore_clock_latency -from $asynchronous_inputs 2.0
+set_false_path -hold -from $asynchronous_inputs

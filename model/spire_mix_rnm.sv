@@ -130,8 +130,11 @@ module spire_mix_rnm (
   parameter real i_half_n_a = 0.5 * dac_lsb_a;
 
   // COMPARATOR
+  // The latch decides t_decision_s after the falling edge of trim_clk at a
+  // 5 mV input, and tau_decision_s later for each factor of e below 5 mV.
   parameter real f_preamp_hz = 1.772e+08;
   parameter real t_decision_s = 2.417e-09;
+  parameter real tau_decision_s = 4.5e-10;
 
   // SUPPLY
   parameter real i_static_a = 0.00425;           // LO stopped
@@ -142,6 +145,9 @@ module spire_mix_rnm (
   // RUN-TIME OFFSETS
   real if_offset_v = 0.0;                       // if_p - if_n from mismatch, added at the outputs
   real comp_offset_v = 0.0;                     // added to if_p - if_n before the decision
+
+  localparam real DECISION_LEVEL_V = 5e-3;       // input of t_decision_s
+  localparam real DECISION_FLOOR_V = 1e-12;      // no input is taken as smaller
 
   localparam real PI = 3.14159265358979;
   localparam real NS = 1e9;                     // seconds to time units
@@ -266,11 +272,30 @@ module spire_mix_rnm (
 
   // COMPARATOR
   // The latch evaluates on the falling edge of trim_clk and the SR latch holds
-  // the decision until the next one.
+  // the decision until the next one. A large input decides no sooner than at
+  // 5 mV. The rising edge resets the latch, so a decision still pending then
+  // is lost and comp keeps the one before.
   initial comp = 1'b0;
 
-  always @(negedge trim_clk)
-    comp <= #(t_decision_s * NS) (v_pre + comp_offset_v > 0.0);
+  function real decision_delay(input real level);
+    real size;
+    size = level < 0.0 ? -level : level;
+    if (size >= DECISION_LEVEL_V) return t_decision_s;
+    if (size < DECISION_FLOOR_V) size = DECISION_FLOOR_V;
+    return t_decision_s + tau_decision_s * $ln(DECISION_LEVEL_V / size);
+  endfunction
+
+  always @(negedge trim_clk) begin : latch
+    real level;
+    logic decision;
+    level = v_pre + comp_offset_v;
+    decision = level > 0.0;
+    fork
+      #(decision_delay(level) * NS) comp = decision;
+      @(posedge trim_clk);
+    join_any
+    disable fork;
+  end
 
   // ANALOG STATE
   real pulse [0:3];
