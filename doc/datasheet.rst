@@ -228,14 +228,63 @@ running. The sequence is:
    result.
 
 In the ``trim`` bench ``rst_n`` and ``enable`` change at 2 ns, the first
-rising edge is at 5 ns and ``done`` rises at 165.2 ns. The latch must decide
-within half a clock period: in the SAR testbench a decision that lands
-0.5 ns before the rising edge is used, and one that lands 0.2 ns after it is
-taken a cycle late.
+rising edge is at 5 ns and ``done`` rises at 165.2 ns.
 
-Dropping ``enable`` does not stop a search or clear the code. A new rising
-edge of ``enable`` starts a new search, also in the middle of one, and
-``done`` falls on its third edge. No other event re-arms the trim.
+Dropping ``enable`` does not stop a search or clear the code, so ``enable``
+may be a pulse of two ``trim_clk`` periods. A new search starts on each
+rising edge of ``enable``, also in the middle of a search, and on each
+release of ``override_en`` whatever the level of ``enable`` (see Override
+pins). ``done`` falls on the third edge after either event. No other event
+re-arms the trim.
+
+A flipped register (an upset) cannot hang a search that ``enable`` has
+asked for. In the SAR testbench every value of every register, deposited in
+the middle of a search with ``enable`` high, reaches ``done`` within 10
+edges. An upset can end the search on a wrong code, which is held until the
+next rising edge of ``enable`` or release of ``override_en``. For example, a
+step register forced to HOLD with bit 3 under test raises ``done`` at once
+with code 24 where the search gives 22. With ``enable`` low, a step register
+upset into IDLE leaves ``done`` low, as after reset, until one of the same
+events.
+
+Comparator decision time
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch evaluates on the falling edge of ``trim_clk`` and the SAR samples
+``comp`` on the rising edge, half a period (10 ns at 50 MHz) later. The
+latch takes longer to decide as its input falls. At slow_cold, with the
+preamp and StrongARM as schematic, it decides at the following times after
+the falling edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Input (differential)
+     - Decision
+   * - 5 mV
+     - 2.88 ns
+   * - 50 uV
+     - 5.27 ns
+   * - 5 uV
+     - 6.96 ns
+   * - 0.5 uV
+     - 8.47 ns
+
+The 5 mV and 50 uV figures are read by the ``model`` bench at slow_cold, and
+all four come from one run of the same deck with the smaller inputs added
+(commit 6da1939). The trim logic is timed with ``comp`` arriving 8.5 ns after
+the falling edge.
+
+Below about 0.05 uV the latch has not decided when the SAR samples (the
+0.66 ns per factor of e between 5 uV and 0.5 uV, extrapolated to 10 ns).
+While it is undecided both of its outputs sit near 0.5 V, below the
+threshold of the buffers that drive its SR latch, so ``comp`` reads low and
+the bit under test is kept. The input is then within 0.05 uV of the level of
+the trial code, so the search ends on the trial code or on the code below
+it. These are the two codes on either side of zero, and after the half-LSB
+move either leaves a residual within half an LSB. A late decision therefore
+moves the code by at most one step and adds nothing to the residual.
 
 Override pins
 -------------
@@ -246,12 +295,13 @@ low. ``code[5:0]`` keeps the searched value. The override acts only once
 ``rst_n`` is released, because its synchroniser is held in reset.
 
 - Two edges after ``override_en`` falls the DAC returns to the search
-  register, and on the next edge a new search starts if ``enable`` is high,
-  with ``done`` nine edges after the release. A search never resumes on a
-  decision made while the override drove the DAC. With ``enable`` low the
-  SAR stays idle until the next rising edge of ``enable``.
+  register, and on the next edge a new search starts whatever the level of
+  ``enable``, with ``done`` nine edges after the release. A search never
+  resumes on a decision made while the override drove the DAC. This holds
+  for a release in the middle of a search and for one after ``done``.
 - A chip that stores ``code[5:0]`` at test can skip the search. It holds
-  ``override_en`` high with the stored code and leaves ``enable`` low.
+  ``override_en`` high with the stored code and leaves ``enable`` low. A
+  release of ``override_en`` then starts a search.
 - A code step moves ``if_p - if_n`` by one differential LSB (1.64 to
   2.01 mV over the sign-off and crossed corners). Code 0 puts every cell on
   ``if_n``, code 63 every cell on ``if_p``.

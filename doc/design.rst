@@ -152,15 +152,21 @@ as the circuit, stepped at 2 ps (1 ps in the ``model`` bench):
   as well as the load.
 - The DAC steers 2^k LSB currents by bit and the half cell by ``settle``. The
   comparator adds ``comp_offset_v`` and decides on the falling edge of
-  ``trim_clk`` through the preamp's pole. ``if_offset_v`` adds a mismatch
-  offset at the outputs.
+  ``trim_clk`` through the preamp's pole, after t0 + tau ln(5 mV / abs(v)),
+  where v is its input at the edge (t0 at and above 5 mV, abs(v) floored at
+  1 pV). A decision still pending at the rising edge is lost and ``comp``
+  keeps the one before. ``if_offset_v`` adds a mismatch offset at the
+  outputs.
 
 The ``model`` bench reads every parameter at the corner from block runs on the
 extracted core: the macro's operating point with AC probes on da, db, if_p and
 if_n, the balun with its drains held (.ac at 2.425 GHz), the quad's switch at
 three gate levels and with its source raised, the DAC at codes 0 and 63, the
 comparator at the IF level of mid-scale, and the pulse crossings of p0 in the
-transistor run. It then runs the model and the transistors with the same
+transistor run. The comparator deck takes decisions at +-5 mV and +-50 uV.
+t0 is the +5 mV decision and tau the growth to the +50 uV one over ln(100).
+Each small decision follows one of its own size, so the preamp's settling
+tail is far below 50 uV. It then runs the model and the transistors with the same
 2.425 GHz tone and 40 ns window, and both gains are measured by
 ``measure.py``.
 
@@ -197,7 +203,22 @@ CI run of the ``model`` bench leaves in its folders:
   worst offset after trim is 1.96 mV, and no sample exceeds 5 mV.
 
 The figures of this section come from the CI run of commit 7e6db5c and the
-records made from its ``model`` folders.
+records made from its ``model`` folders, except those of the latch's
+decision time below.
+
+The latch's decision time was a fixed 2.4 to 2.9 ns (the 5 mV decision) in
+the model. The ``model`` bench at commit 6da1939 reads t0 = 2.42 ns and
+tau = 0.39 ns at tt (``build/sim_model_tt2``) and t0 = 2.88 ns and
+tau = 0.52 ns at slow_cold (``build/sim_model_slow_cold``). The law fits
+the two points it is read from. Below 50 uV the schematic's decision grows
+faster, at 0.66 ns per factor of e between 5 uV and 0.5 uV at slow_cold, so
+the model decides early there (6.47 against 6.96 ns at 5 uV, 7.67 against
+8.47 ns at 0.5 uV). The model misses the rising edge only below about
+6 nV at slow_cold, where the schematic misses it below about 0.05 uV. In
+that range the schematic reads ``comp`` low (see Trim logic) while the model
+keeps the previous decision. Either way the search ends on one of the two
+codes on either side of zero. The ``model`` bench holds the latch in reset
+while it measures the gain, so its figures do not depend on the comparator.
 
 Trim logic
 ----------
@@ -211,13 +232,15 @@ legal state and no illegal state can be reached or stick. The flow
 synthesises without FSM extraction, and ``flow/sar_flow.sh`` fails if Yosys
 runs an FSM pass or the step register is not three flops in the netlist.
 
-- A search starts on each rising edge of the synchronised ``enable``, and
-  from IDLE whenever it is high, which covers a release of the override and
-  a reset released with ``enable`` already high. A new rising edge in the
-  middle of a search starts it again.
+- A search starts on each rising edge of the synchronised ``enable``, which
+  covers a reset released with ``enable`` already high, and on each release
+  of the synchronised ``override_en`` whatever the level of ``enable``
+  (``override_seen`` holds the override one edge back). A new start event in
+  the middle of a search starts it again.
+- From IDLE a search also starts whenever ``enable`` is high, so that a step
+  register upset into IDLE cannot stop a search that ``enable`` asks for.
 - The override forces the step register to IDLE, so a search never resumes
-  on a decision made while the override drove the DAC. Its release starts a
-  new search if ``enable`` is high.
+  on a decision made while the override drove the DAC.
 - ``code[5:0]`` carries the search result on its own pins, beside the DAC
   drive ``dac[5:0]``, so a chip can store it and later drive it back
   through ``override_code``.
@@ -226,6 +249,33 @@ runs an FSM pass or the step register is not three flops in the netlist.
   power-up state. ``done`` rises on the ninth rising edge after the start
   event, at 165.2 ns in the ``trim`` bench (``rst_n`` and ``enable`` at
   2 ns, first edge at 5 ns), 40 ns later than without the synchronisers.
+
+The SAR samples ``comp`` on the rising edge, 10 ns after the falling edge on
+which the latch evaluates. At slow_cold the schematic preamp and StrongARM
+decide 2.88 ns after the falling edge at 5 mV, 5.27 ns at 50 uV, 6.96 ns at
+5 uV and 8.47 ns at 0.5 uV (the comparator deck of the ``model`` bench with
+these inputs added, run once in ``build/decision_sweep``; tighter tolerances,
+reltol 1e-4 and vntol 1 nV, gave the same times to 0.1 ps). Between 5 uV and
+0.5 uV the time grows by 0.66 ns per factor of e, so below about 0.05 uV
+the latch has not decided by the rising edge. The same run cannot show this
+directly: at 0.05 uV and 5 nV it decided at 9.15 and 9.29 ns, so a residue
+of the previous, opposite decision of the order of 0.1 uV sets its floor.
+While the latch is undecided, both of its outputs sit near 0.5 V, below the
+threshold of the inverters that buffer them, so both SR inputs are low and
+``comp`` reads low from about 6 ns on. The bit under test is then kept, and
+the search ends on the trial code or the code below it, the two codes on
+either side of zero. After the half-LSB move both leave a residual within
+half an LSB, so a late decision costs at most one code step. A decision that
+lands within the trial flop's setup window can leave that flop metastable,
+but nothing reads it before the next falling edge, 10 ns later.
+
+Before commit 3a81993 a search started only while ``enable`` was high, so a
+release of ``override_en`` with ``enable`` low left the step register in IDLE
+and the DAC on a partial code. With ``enable`` high for 40 ns and the
+override on from 58 to 118 ns, the DAC and ``code`` held 8 where the search
+gives 3 (5.5 LSB, about 10 mV), and ``done`` and ``settle`` stayed low. The
+``sar_bench`` case "release with enable low" gives 8 failures on that RTL
+and none now.
 
 The ``sar_bench`` testbench (``tests/rtl/trim_sar_tb.sv``) closes the loop
 around the real-number model in Icarus and counts failed checks. It
@@ -236,16 +286,19 @@ steps of 0.75 LSB, started in turn by a reset release, a rising edge of
 (0.5 to 19.5 ns after a rising edge). Every search must give ``done``
 exactly nine edges after its start event, with a residual within one LSB
 plus the comparator offset of the code that the calibration predicts. A
-second SAR instance takes 25 deposits into every register (all eight step
-values, trial values, every synchroniser state and the edge detector), each
-of which must reach ``done`` within 10 edges and then search correctly on
-the next ``enable`` edge. The bench also covers the rails, comparator
-offsets of +-1.2 and +-2.5 mV, the hold after ``done``, a second search on
-a new ``enable`` edge, a restart mid-search, a reset mid-search, and the
-comparator timing (a decision 0.5 ns before the rising edge is used, one
-0.2 ns after it is taken a cycle late). It takes about 75 s of CPU. A copy
-of the RTL that freezes the search during the override and resumes it gave
-63 failures.
+second SAR instance takes 27 deposits into every register (all eight step
+values, trial values, every synchroniser state and both edge detectors),
+each of which must reach ``done`` within 10 edges and then search correctly
+on the next ``enable`` edge. The code that each deposit ends on is printed.
+The step values 0 to 7 end on 24, 24, 24, 22, 15, 15, 24 and 22 where the
+search gives 22. The bench also covers the rails, comparator offsets of
++-1.2 and +-2.5 mV, the hold after ``done``, a second search on a new
+``enable`` edge, a release of the override with ``enable`` low in the middle
+of a search begun by a 40 ns ``enable`` pulse and after ``done``, a restart
+mid-search, a reset mid-search, and the comparator timing (a decision 0.5 ns
+before the rising edge is used, one 0.2 ns after it is taken a cycle late).
+It takes about 95 s of CPU. A copy of the RTL that freezes the search during
+the override and resumes it gave 63 failures.
 
 ``sar_reset`` (``tests/rtl/trim_sar_reset_tb.sv``) checks every output and
 register from the first reset edge, raises ``enable`` after the release,
@@ -258,11 +311,45 @@ concatenation returned 1 for known bits, so the test uses a reduction XOR.
 ``flow/sar_flow.sh`` takes the SAR through the kit's stock OpenROAD flow at
 50 MHz with CORNERS = slow fast and a hold margin of 0.1 ns, then times the
 routed database once per corner with that corner's Liberty, the flow's SPEF
-and a 5% derate. The SDC gives ``rst_n``, ``enable`` and ``override_en`` a
-false path, because each enters a synchroniser, and the synchronised reset
-is timed by recovery and removal checks from the synchroniser's output.
-``override_code`` keeps a 4 ns input and output budget through the
-multiplexer.
+and a 5% derate. Both corners use the same parasitics, extracted at typical
+RC. The kit's OpenROAD platform has a single RC set (one OpenRCX rules file
+with one density model, one ``set_layer_rc`` table) and the PDK a single
+typical ITF, so no corner RC can be extracted, and the slow corner's wire
+delays are not derated beyond the 5%.
+
+The SDC constrains the three asynchronous inputs as follows:
+
+- ``rst_n``, ``enable`` and ``override_en`` each enter a synchroniser, so
+  they have no hold check (``set_false_path -hold``). Their wires get
+  ``set_max_delay -ignore_clock_latency`` of 2 ns, a tenth of the period,
+  with the recovery time included for ``rst_n``. The three synchronisers
+  then see an edge at a pin within 2 ns of each other.
+- The synchronised reset that clears the other registers is timed by the
+  ordinary recovery and removal checks from the synchroniser's output.
+- ``comp`` arrives 8.5 ns after the falling edge, the latch's decision at
+  slow_cold with 0.5 uV at its input (8.47 ns). It had 4 ns before.
+- ``override_code`` keeps a 4 ns input and output budget through the
+  multiplexer.
+
+The ``sar_flow`` run at commit 6da1939 (``build/sim_sar_flow``) gives no route
+violation and worst slacks of 0.323 ns at slow (hold; setup 0.413 ns, on
+``comp`` to a trial flop) and 0.106 ns at fast (hold; setup 0.943 ns). With
+the 4 ns ``comp`` budget and a false path on the asynchronous inputs the
+setup slacks were 4.89 and 5.44 ns and the worst 0.341 and 0.113 ns. The
+``rst_n`` paths have 1.48 ns of slack against their 2 ns bound at slow.
+
+The script also reads the reset pin of every flop in the synthesised
+netlist (``flow/reset_tree.py``, with pin directions and clear pins from
+the typical Liberty). ``rst_n`` may reach, through buffers only, the reset
+pins of the six synchroniser flops and nothing else, and each
+synchroniser's first flop may drive only the D pin of its second. The same
+check runs on the final netlist, where the flow has put a hold buffer
+between the two flops of each synchroniser. A failure stops the script
+before its figures, so the ``sar_route`` row and both slack rows fail. The
+planted fault ``sar_raw_reset`` clears the search registers from the raw
+``rst_n`` and passes ``sar_reset`` (0 unknown outputs) and ``sar_bench``.
+Run on a patched copy, the check names the ten search flops that ``rst_n``
+reaches and the script exits with an error.
 
 Simulation settings
 -------------------

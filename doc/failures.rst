@@ -142,3 +142,17 @@ Two-tone products under the solver's resolution
   tones, when the CS gate's 42 ns settling is over. The upper product grew
   by 8.5 to 9.7 dB for a 5 dB step in every version, so its slow growth is
   the circuit's, and the datasheet quotes it at both levels.
+
+Override released with enable low stranded the trim
+  A search started only while ``enable`` was high, and the override forced
+  the step register to IDLE. After an ``enable`` pulse, an override released
+  with ``enable`` low left the DAC on a partial code with ``done`` and
+  ``settle`` low (code 8 where the search gives 3). Each release of
+  ``override_en`` now starts a new search through its own edge detector,
+  whatever the level of ``enable``.
+
+Comparator budget shorter than the latch's decision time
+  The SDC gave ``comp`` 4 ns after the falling edge, while at slow_cold the
+  latch takes 5.27 ns at 50 uV and 8.47 ns at 0.5 uV. The budget is now the
+  0.5 uV decision, 8.5 ns, and the slow setup slack went from 4.89 to
+  0.41 ns.

@@ -25,8 +25,8 @@ set_input_delay {*}$outside -min 0.1 $chip_inputs
 # The StrongARM evaluates on the falling edge and its SR latch drives comp,
 # so comp counts from the falling edge. The latest arrival is the latch's
 # decision at slow_cold with 0.5 uV at its input, 8.47 ns. A smaller input
-# decides later still, and below about 0.05 uV not before the rising edge, so
-# the bit then takes the previous decision.
+# decides later still, and below about 0.05 uV not before the rising edge,
+# where comp reads low and the bit is kept.
 set_input_delay {*}$outside -clock_fall -max 8.5 [get_ports comp]
 set_input_delay {*}$outside -clock_fall -min 0.1 [get_ports comp]
 
