@@ -234,8 +234,9 @@ Dropping ``enable`` does not stop a search or clear the code, so ``enable``
 may be a pulse of two ``trim_clk`` periods. A new search starts on each
 rising edge of ``enable``, also in the middle of a search, and on each
 release of ``override_en`` whatever the level of ``enable`` (see Override
-pins). ``done`` falls on the third edge after either event. No other event
-re-arms the trim.
+pins). ``done`` falls on the third edge after a rising edge of ``enable``,
+and is already low while the override is on. No other event re-arms the
+trim.
 
 A flipped register (an upset) cannot hang a search that ``enable`` has
 asked for. In the SAR testbench every value of every register, deposited in

@@ -297,7 +297,7 @@ search gives 22. The bench also covers the rails, comparator offsets of
 of a search begun by a 40 ns ``enable`` pulse and after ``done``, a restart
 mid-search, a reset mid-search, and the comparator timing (a decision 0.5 ns
 before the rising edge is used, one 0.2 ns after it is taken a cycle late).
-It takes about 95 s of CPU. A copy of the RTL that freezes the search during
+It takes about 100 s of CPU. A copy of the RTL that freezes the search during
 the override and resumes it gave 63 failures.
 
 ``sar_reset`` (``tests/rtl/trim_sar_reset_tb.sv``) checks every output and
