@@ -6,13 +6,14 @@ iiref vdd iref 50u
 * LO SOURCES
 * 1.2 GHz quadrature square waves, 30 ps edges, each through 50 ohm. The phases
 * start a quarter into the p0 pulse, so the operating point holds the switch
-* state p0 and the transient starts from it. lo_q_delay moves lo_90 and lo_270
-* together, for the skew cases of the pulse bench.
-.param flo=1.2e9 tlo={1/flo} tedge=30p lo_q_delay=0
+* state p0 and the transient starts from it. For the LO cases of the pulse
+* bench, lo_q_delay moves lo_90 and lo_270 together (quadrature error), and
+* lo_180_skew and lo_270_skew move one phase against its own complement.
+.param flo=1.2e9 tlo={1/flo} tedge=30p lo_q_delay=0 lo_180_skew=0 lo_270_skew=0
 vlo0 lo0_emf 0 pulse({vdd} 0 {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
 vlo90 lo90_emf 0 pulse(0 {vdd} {tlo/8-tedge/2+lo_q_delay} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo180 lo180_emf 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo270 lo270_emf 0 pulse({vdd} 0 {tlo/8-tedge/2+lo_q_delay} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo180 lo180_emf 0 pulse(0 {vdd} {3*tlo/8-tedge/2+lo_180_skew} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo270 lo270_emf 0 pulse({vdd} 0 {tlo/8-tedge/2+lo_q_delay+lo_270_skew} {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlo0 lo0_emf lo_0 50
 rlo90 lo90_emf lo_90 50
 rlo180 lo180_emf lo_180 50

@@ -24,25 +24,45 @@ if gate_threshold_b gt gate_threshold
 end
 
 * LO CASES
-* Exact quadrature, then lo_90 and lo_270 5 ps late, then a 2 degree quadrature
-* error the other way (the pair 4.63 ps early). The row takes the worst case.
+* Each hand-off is set by one LO transition and its complement: p0 falls with
+* lo_270 and p90 rises with lo_90, p90 falls with lo_0 and p180 rises with
+* lo_180, and so on. A delay common to a phase and its complement therefore
+* moves both edges of a hand-off alike, and only skew between the two narrows
+* the overlap. lo_270 against lo_90 sets the hand-offs p0-p90 and p180-p270,
+* lo_180 against lo_0 the other two, so one case can skew both pairs at once.
+* At tt and 1.32 V the combined cases read each hand-off within 0.02 ps of
+* the four single-pair cases.
+* The cases are exact quadrature, lo_270 and lo_180 5 ps late, both 5 ps
+* early, and a 2 degree quadrature error (lo_90 and lo_270 4.63 ps early),
+* kept for the pulse widths. The row takes the worst case.
 * Results are kept in variables because every transient is a plot of its own.
 * A 5 ps step limit, where the other benches use 20 ps, keeps the overlap
 * within 0.5 ps of what a 1 ps limit gives.
 save v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270)
 set worst = 1e3
 set any_misplaced = 0
-foreach delay 0 5e-12 -4.6296e-12
-  if $delay eq 0
-    set name = nominal
+foreach case 0 1 2 3
+  set name = nominal
+  set q_delay = 0
+  set skew_180 = 0
+  set skew_270 = 0
+  if $case eq 1
+    set name = skew_late
+    set skew_180 = 5e-12
+    set skew_270 = 5e-12
   end
-  if $delay gt 0
-    set name = late
+  if $case eq 2
+    set name = skew_early
+    set skew_180 = -5e-12
+    set skew_270 = -5e-12
   end
-  if $delay lt 0
+  if $case eq 3
     set name = quadrature
+    set q_delay = -4.6296e-12
   end
-  alterparam lo_q_delay = $delay
+  alterparam lo_q_delay = $q_delay
+  alterparam lo_180_skew = $skew_180
+  alterparam lo_270_skew = $skew_270
   reset
   tran 2p 11n 0 5p
   let worst = $worst

@@ -171,7 +171,7 @@ held and the code at mid-scale.
        since both of its NAND2 inputs are on)
      - ``pins``, tt, slow_cold, fast_hot
    * - LO timing
-     - 50% duty, 30 ps edges through 50 ohm; the pulses keep their overlap with ``lo_90`` and ``lo_270`` 5 ps late and with a 2 degree quadrature error; duty error and skew between a phase and its complement were not run
+     - 50% duty, 30 ps edges through 50 ohm; the pulses keep at least 3 ps of overlap with ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0`` each 5 ps late or early (7.9 ps worst of 10 mismatch samples at tt) and with a 2 degree quadrature error; duty error was not run
      - ``lo_pulse``
    * - ``iref``
      - 50 uA sourced into the pin; the pin sits at 0.40 V (fast_hot),

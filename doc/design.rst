@@ -56,17 +56,79 @@ at tt and 1.08 V.
 
 The margins are now read with a -22 dBm tone at 2.425 GHz applied, over one
 whole 25 MHz IF cycle, because node x swings about 25 mV at that level. The
-CG keeps 27 mV at its dip at slow_cold and 1.08 V, but the sink's Vds -
-Vdsat falls to -7.8 mV at tt and 1.08 V, -3.3 mV at slow_cold and 1.08 V
-and 1.5 mV at fast_hot and 1.08 V (200 ns windows, ``signoff sim``), so the
-sink enters triode at the tone's peaks. Its 21 to 37 mV at the operating
-point do not cover a 25 mV swing. ``sink_margin`` stays in
-``signoff/pending`` for the second cut, which moves headroom from the CG
-to the sink. The ``headroom`` bench also reads the switch current of each
-drain, averaged over each LO cycle, through 0 V probes between balun and
-quad in a bench copy of the macro (``benches/spire_mix_probed.sp``, held
-line for line to the macro by a test). The worst is 0.68 mA on db at
-slow_cold and 1.08 V (row ``switch_current_min``, at least 0.4 mA).
+smallest Vds of the CG comes where its current is largest, and so is its
+Vdsat. At tt and 1.08 V the CG current spans 1.18 to 2.14 mA over the window
+and its Vdsat 0.159 to 0.182 V, while the bias replica at rest gives
+0.168 V. The ``headroom`` bench therefore holds a copy of the CG and of the
+sink, each the size of the real device, at that device's gate, source and
+drain by ideal sensing, so that each copy carries its device's own current at
+every time point. On the schematic at tt and 1.08 V the copies' currents and
+Vdsat equal the real devices' to within 1e-11 uA and 1e-9 uV over the whole
+window. ngspice keeps an OSDI device's ``vdss`` as a vector of the transient
+when it is saved, so the bench saves it and does not compute it. Rows
+``cg_margin_at_dip`` and ``sink_margin`` take the smallest instantaneous
+Vds - Vdsat of the copy. The old form (smallest Vds less the replica's Vdsat
+at rest) is still printed, as ``margin_cg_dip_rest_mv`` and
+``margin_sink_rest_mv``.
+
+Both forms on the extracted core (``headroom``, ``signoff sim`` of the
+working tree after commit eaf535e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - CG, own current
+     - CG, replica at rest
+     - Sink, own current
+     - Sink, replica at rest
+   * - tt, 1.08 V
+     - 43.3 mV
+     - 56.1 mV
+     - -6.5 mV
+     - -7.0 mV
+   * - tt, 1.32 V
+     - 236.0 mV
+     - 242.4 mV
+     - 11.0 mV
+     - 10.5 mV
+   * - slow_cold, 1.08 V
+     - 15.7 mV
+     - 32.6 mV
+     - -1.9 mV
+     - -2.5 mV
+   * - slow_cold, 1.32 V
+     - 207.6 mV
+     - 218.1 mV
+     - 15.9 mV
+     - 15.4 mV
+   * - fast_hot, 1.08 V
+     - 66.6 mV
+     - 74.3 mV
+     - 2.7 mV
+     - 2.2 mV
+   * - fast_hot, 1.32 V
+     - 260.5 mV
+     - 261.9 mV
+     - 20.2 mV
+     - 19.8 mV
+
+The CG keeps at least 15.7 mV (slow_cold, 1.08 V) against its 5 mV limit.
+The sink's Vdsat hardly moves over the window (0.162 to 0.163 V at tt and
+1.08 V), so its figure moves by under 1 mV. It enters triode at the tone's
+peaks at 1.08 V, because its 21 to 37 mV at the operating point do not cover
+a 25 mV swing. ``sink_margin`` stays in ``signoff/pending`` for the second
+cut, which moves headroom from the CG to the sink.
+
+The ``headroom`` bench also reads the switch current of each drain through
+0 V probes between balun and quad in a bench copy of the macro
+(``benches/spire_mix_probed.sp``, held line for line to the macro by a
+test). Row ``switch_current_min`` (at least 0.4 mA) takes the mean over each
+LO cycle, which holds two RF cycles, so the tone averages out and the row
+judges an operating-point current. Its worst is 0.71 mA on db at slow_cold
+and 1.08 V. The smallest instantaneous current is printed beside it and is
+not judged. It is 0.23 mA on db at slow_cold and 1.08 V, and 0.28 to
+0.58 mA elsewhere.
 
 LO pulses
 ---------
@@ -85,14 +147,23 @@ mismatch it is 13.4 to 22.9 ps at the sign-off and crossed corners, and the
 worst of 10 mismatch samples is 7.4 ps at tt and 6.4 ps at fs, both at 1.32 V
 (row ``pulse_overlap``, at least 3 ps, extracted core).
 
-The bench also runs with ``lo_90`` and ``lo_270`` 5 ps late and with a
-2 degree quadrature error (the pair 4.63 ps early), and the row takes the
-worst of the three. At fs and 1.32 V the three read 11.18, 11.19 and
-11.18 ps, and at slow_cold and 1.08 V 22.94, 22.83 and 23.04 ps. Both edges
-of a hand-off come from the same pair of LO phases (p0 falls and p90 rises
-with the edges of ``lo_270`` and ``lo_90``), so a common delay of that pair
-changes the pulse widths and not the overlap. Skew between a phase and its
-own complement would narrow it and was not run.
+Each hand-off is set by one LO transition and its complement (p0 falls with
+``lo_270`` and p90 rises with ``lo_90``), so a delay common to a phase and its
+complement moves both edges alike. The earlier cases moved ``lo_90`` and
+``lo_270`` together, and the overlap at tt read 20.968, 20.977 and 20.976 ps
+(exact, 5 ps late, quadrature error). The bench now skews a phase against its
+own complement. ``lo_270`` against ``lo_90`` sets the hand-offs p0-p90 and
+p180-p270, and ``lo_180`` against ``lo_0`` the other two, so one case skews
+both pairs by 5 ps late and one by 5 ps early. At tt and 1.32 V, without
+mismatch, the two combined cases read each hand-off within 0.02 ps of the
+four single-pair cases, and the worst is 12.36 ps against 17.47 ps with exact
+quadrature. The 2 degree quadrature error (the pair 4.63 ps early) is kept
+for the pulse widths. The row takes the worst of the four cases. Over 10
+mismatch samples at tt on the extracted core the worst is 7.88 ps at 1.32 V
+(13.00 ps in the same sample with exact quadrature) and 13.57 ps at 1.08 V
+(``signoff sim``, build/sim_lo_samples, working tree after eaf535e). One
+run at tt and 1.08 V without mismatch takes 25.2 s of CPU, against 19.2 s
+with the three earlier cases.
 
 Offset trim
 -----------
