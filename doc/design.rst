@@ -194,7 +194,19 @@ samples at tt. ``make comparator`` runs 20 samples at each corner.
 
 The ``dac`` bench steps the held code through all 64 values as static operating
 points with the signal path biased. It prints the LSB (1.82 mV at tt), the
-worst DNL (row ``dac_dnl``) and the margin of a bit-5 cell at codes 0 and 63.
+worst DNL and the margin of a bit-5 cell at codes 0 and 63. Without mismatch
+the DNL is 0.001 to 0.008 LSB, so it is set by the unit cells' mismatch. Row
+``dac_dnl`` runs 10 mismatch samples at tt and row ``dac_dnl_corners`` the
+extreme corners without mismatch. The samples read 0.046 to 0.156 LSB, the
+worst in sample 2, and the 12 runs took 110 s of CPU (``signoff sim``,
+extracted core, build/sim_dac, working tree after 925a4e9).
+
+The planted fault ``dac_msb_driver_tied`` (the bit-5 driver's input tied to
+vss) is aimed at ``dac_dnl``. A copy patched by hand at tt (commit ce166cb,
+schematic DAC, extracted balun, quad and IF load, not rerun since) gave
+``dac_dnl`` 64 LSB and ``trim_range_residual`` 14.3 mV (second search), and
+a worst offset after trim of 4.04 mV in 20 ``trim`` samples, which
+``offset_after_trim`` (5 mV) passes.
 
 Every current comes from ``iref`` through mirrors, and no block has a
 feedback amplifier or a self-biased loop, so there is no stability case to
