@@ -482,3 +482,133 @@ check took 17.5 minutes and whose faults check 11.6. The CPU budget of 150 is
 met, by 0.1 CPU-minute, and the 25 minutes of wall time are not. The faults
 check reruns one row a fault, and ``trim_range_residual`` alone runs three
 390 ns transients. The wall time stays listed in ``signoff/pending``.
+
+Trim sequence
+~~~~~~~~~~~~~
+
+Before the sequence change, 45 ns of each 190 ns ``trim`` run passed before
+the first trial (first clock edge at 5 ns, then the reset and enable
+synchronisers) and 25 ns after ``done``. trim_clk stays a 50 MHz clock, so
+the search cannot start earlier than the third rising edge after the
+release. ``rst_n`` and ``enable`` are now released at 0.1 ns and the first
+edge comes at 0.5 ns, so the search starts at 40.5 ns and ``done`` rises at
+160.7 ns. The windows keep their lengths and their places against the
+first decision and ``done`` (50 to 60 ns and 165.5 to 185.5 ns), and the run
+ends at 185.5 ns. The IF offset settles from t = 0 to within 0.05 mV in
+about 25 ns, so the first evaluation at 50.5 ns still sees a settled input.
+``trim_range`` and ``top`` take the same change. In ``trim_range`` the
+second rising edge of ``enable`` also moves to 161 ns, just after the first
+``done``, so the second search starts 20 ns sooner, 35.6 ns after the bench
+offset has moved, and the run is 365.5 ns long. ``top`` starts its tone at
+165.5 ns and ends at 385.5 ns.
+
+Attempts on ``trim`` at tt, mismatch sample 1, each run alone with ngspice
+in a copy of the run folder (user time; the machine was shared, so times
+move by a few percent). Offsets are magnitudes in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+     - Offset before
+     - Offset after
+     - Code, ``done``
+     - Adopted
+   * - Sequence as before, 190 ns
+     - 124.9 s
+     - 1.832
+     - 0.743
+     - 33, 165.2 ns
+     - (reference)
+   * - Earlier release and first edge, 185.5 ns
+     - 120.7 s
+     - 1.832
+     - 0.748
+     - 33, 160.7 ns
+     - yes
+   * - The same with itl4 = 50
+     - 119.9 s
+     - 1.832
+     - 0.748
+     - 33, 160.7 ns
+     - no, no gain
+   * - The same without the switch sense copies
+     - 123.7 s
+     - 1.829
+     - 0.751
+     - 33, 160.7 ns
+     - no, no gain
+   * - The same with chgtol = 2e-14
+     - 92.1 s
+     - 1.822
+     - 0.759
+     - 33, 160.7 ns
+     - no
+   * - The same with chgtol = 4e-14
+     - 73.0 s
+     - 1.807
+     - 0.772
+     - 33, 160.7 ns
+     - no
+   * - The same with chgtol = 1e-13
+     - 62.7 s
+     - 1.786
+     - 0.795
+     - 33, 160.7 ns
+     - no
+
+- The run takes 57424 time points, 11796 of them rejected. itl4 left every
+  point and figure unchanged, so the rejections come from the truncation
+  error and not from Newton iterations.
+- chgtol (default 1e-14 C) sets the truncation error of the small device
+  charges, and relaxing it cuts the points by up to 54%. It moves both
+  offsets by 0.011 to 0.047 mV, always the same way, against 0.002 to
+  0.005 mV for changes that only reshuffle the time steps (the two rows
+  above it), so it changes the figures and was not adopted.
+- Moving the after-window 2 ns closer to ``done`` was read from the
+  waveforms of the reference runs. The offset is still moving there by about
+  0.006 mV/ns, and the three samples moved by 0.013, 0.012 and 0.016 mV,
+  so the window stays 4.8 ns after ``done``.
+- A faster clock for the synchroniser edges alone would have saved another
+  20 ns, but the trim clock is a 50 MHz clock, so it was not tried.
+
+The adopted sequence through ``signoff sim`` at tt (build/sim_trim_before
+and build/sim_trim_after, mismatch samples 1 to 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset after, before
+     - Offset after, now
+     - Code before, now
+     - ``done`` before, now
+   * - 1
+     - 0.743 mV
+     - 0.748 mV
+     - 33, 33
+     - 165.2, 160.7 ns
+   * - 2
+     - 0.060 mV
+     - 0.039 mV
+     - 31, 31
+     - 165.2, 160.7 ns
+   * - 3
+     - 0.010 mV
+     - 0.008 mV
+     - 32, 32
+     - 165.2, 160.7 ns
+
+``trim_range`` at tt without mismatch read residuals of 0.434 and 0.469 mV
+(codes 23 and 39) before and 0.433 and 0.469 mV (codes 23 and 39) after, in
+252 s and 248 s of CPU. ``top`` at tt read 15.381 dB and code 31 both
+ways, in 246 s and 253 s (the saving there, 1.2% of the run, is within the
+spread of a shared machine).
+
+For the CI budget the ``trim`` runs lose 2.4% of their length (about
+2 CPU-minutes of 79), ``trim_range`` 6.3%. The ``lo_pulse`` runs grow from
+three LO cases to four (about 19 to 25 s a run, 20 runs), and ``dac_dnl``
+adds 9 mismatch runs of about 9 s. The fault ``dac_msb_driver_tied`` no
+longer reruns three ``trim_range`` transients. These figures are estimates
+from single runs; the whole CI was not run.

@@ -142,3 +142,18 @@ Two-tone products under the solver's resolution
   tones, when the CS gate's 42 ns settling is over. The upper product grew
   by 8.5 to 9.7 dB for a 5 dB step in every version, so its slow growth is
   the circuit's, and the datasheet quotes it at both levels.
+
+CG margin at the dip read against a Vdsat at rest
+  The ``headroom`` bench took the smallest CG Vds over the tone window and
+  subtracted the bias replica's Vdsat at the operating point. The smallest
+  Vds comes at the largest current (2.14 mA against 1.6 mA at rest, tt and
+  1.08 V), where the Vdsat is higher, so the row read 52.3 mV where the
+  device kept 39.9 mV (schematic). The bench now reads both CG and sink from
+  sensed copies that carry their device's own current at every time point.
+
+LO skew cases that could not narrow the overlap
+  The pulse bench moved ``lo_90`` and ``lo_270`` together, but both edges of
+  every hand-off come from one phase and its complement, so the overlap did
+  not move (20.968 against 20.977 ps at tt). The skew cases now move
+  ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0``, which takes
+  5 ps off the worst hand-off.
