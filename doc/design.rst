@@ -142,16 +142,19 @@ PMOS a late falling edge, so adjacent pulses cross 75 to 93 mV above that
 threshold on the schematic. The first rule that pulses must not overlap at
 mid-swing was dropped, because a switch is off at mid-swing anyway, and the
 pulses now overlap there by design. The ``lo_pulse`` bench
-prints the worst overlap of the four hand-offs at the threshold. Without
-mismatch it is 13.4 to 22.9 ps at the sign-off and crossed corners, and the
-worst of 10 mismatch samples is 7.4 ps at tt and 6.4 ps at fs, both at 1.32 V
-(row ``pulse_overlap``, at least 3 ps, extracted core).
+prints the worst overlap of the four hand-offs at the threshold (row
+``pulse_overlap``, at least 3 ps, extracted core). With exact quadrature and
+without mismatch an earlier record read 13.4 to 22.9 ps at the sign-off and
+crossed corners, and 10 mismatch samples read 7.4 ps at tt and 6.4 ps at fs
+in their worst, both at 1.32 V. Those records were made before the skew cases
+below and were not rerun. A 5 ps skew takes about 5 ps off the worst
+hand-off, which would leave fs under mismatch near 1.4 ps.
 
 Each hand-off is set by one LO transition and its complement (p0 falls with
 ``lo_270`` and p90 rises with ``lo_90``), so a delay common to a phase and its
 complement moves both edges alike. The earlier cases moved ``lo_90`` and
 ``lo_270`` together, and the overlap at tt read 20.968, 20.977 and 20.976 ps
-(exact, 5 ps late, quadrature error). The bench now skews a phase against its
+(exact, 5 ps late, quadrature error) in an earlier run. The bench now skews a phase against its
 own complement. ``lo_270`` against ``lo_90`` sets the hand-offs p0-p90 and
 p180-p270, and ``lo_180`` against ``lo_0`` the other two, so one case skews
 both pairs by 5 ps late and one by 5 ps early. At tt and 1.32 V, without
@@ -602,7 +605,9 @@ and build/sim_trim_after, mismatch samples 1 to 3):
 
 ``trim_range`` at tt without mismatch read residuals of 0.434 and 0.469 mV
 (codes 23 and 39) before and 0.433 and 0.469 mV (codes 23 and 39) after, in
-252 s and 248 s of CPU. ``top`` at tt read 15.381 dB and code 31 both
+252 s and 248 s of CPU. After the change it reads 0.935 mV at slow_cold and
+0.874 mV at fast_hot (build/sim_tr_corners), against 0.93 and 0.88 mV in the
+CI run of bf8013f. ``top`` at tt read 15.381 dB and code 31 both
 ways, in 246 s and 253 s (the saving there, 1.2% of the run, is within the
 spread of a shared machine).
 
