@@ -147,8 +147,10 @@ prints the worst overlap of the four hand-offs at the threshold (row
 without mismatch an earlier record read 13.4 to 22.9 ps at the sign-off and
 crossed corners, and 10 mismatch samples read 7.4 ps at tt and 6.4 ps at fs
 in their worst, both at 1.32 V. Those records were made before the skew cases
-below and were not rerun. A 5 ps skew takes about 5 ps off the worst
-hand-off, which would leave fs under mismatch near 1.4 ps.
+below. With them, 10 mismatch samples at fs and 1.32 V now read 8.58 ps in
+their worst (13.68 ps in the same sample with exact quadrature;
+``make crossings`` configuration, build/sim_lo_fs). The other crossed
+corners were not rerun.
 
 Each hand-off is set by one LO transition and its complement (p0 falls with
 ``lo_270`` and p90 rises with ``lo_90``), so a delay common to a phase and its
