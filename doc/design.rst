@@ -56,17 +56,79 @@ at tt and 1.08 V.
 
 The margins are now read with a -22 dBm tone at 2.425 GHz applied, over one
 whole 25 MHz IF cycle, because node x swings about 25 mV at that level. The
-CG keeps 27 mV at its dip at slow_cold and 1.08 V, but the sink's Vds -
-Vdsat falls to -7.8 mV at tt and 1.08 V, -3.3 mV at slow_cold and 1.08 V
-and 1.5 mV at fast_hot and 1.08 V (200 ns windows, ``signoff sim``), so the
-sink enters triode at the tone's peaks. Its 21 to 37 mV at the operating
-point do not cover a 25 mV swing. ``sink_margin`` stays in
-``signoff/pending`` for the second cut, which moves headroom from the CG
-to the sink. The ``headroom`` bench also reads the switch current of each
-drain, averaged over each LO cycle, through 0 V probes between balun and
-quad in a bench copy of the macro (``benches/spire_mix_probed.sp``, held
-line for line to the macro by a test). The worst is 0.68 mA on db at
-slow_cold and 1.08 V (row ``switch_current_min``, at least 0.4 mA).
+smallest Vds of the CG comes where its current is largest, and so is its
+Vdsat. At tt and 1.08 V the CG current spans 1.18 to 2.14 mA over the window
+and its Vdsat 0.159 to 0.182 V, while the bias replica at rest gives
+0.168 V. The ``headroom`` bench therefore holds a copy of the CG and of the
+sink, each the size of the real device, at that device's gate, source and
+drain by ideal sensing, so that each copy carries its device's own current at
+every time point. On the schematic at tt and 1.08 V the copies' currents and
+Vdsat equal the real devices' to within 1e-11 uA and 1e-9 uV over the whole
+window. ngspice keeps an OSDI device's ``vdss`` as a vector of the transient
+when it is saved, so the bench saves it and does not compute it. Rows
+``cg_margin_at_dip`` and ``sink_margin`` take the smallest instantaneous
+Vds - Vdsat of the copy. The old form (smallest Vds less the replica's Vdsat
+at rest) is still printed, as ``margin_cg_dip_rest_mv`` and
+``margin_sink_rest_mv``.
+
+Both forms on the extracted core (``headroom``, ``signoff sim`` of the
+working tree after commit eaf535e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - CG, own current
+     - CG, replica at rest
+     - Sink, own current
+     - Sink, replica at rest
+   * - tt, 1.08 V
+     - 43.3 mV
+     - 56.1 mV
+     - -6.5 mV
+     - -7.0 mV
+   * - tt, 1.32 V
+     - 236.0 mV
+     - 242.4 mV
+     - 11.0 mV
+     - 10.5 mV
+   * - slow_cold, 1.08 V
+     - 15.7 mV
+     - 32.6 mV
+     - -1.9 mV
+     - -2.5 mV
+   * - slow_cold, 1.32 V
+     - 207.6 mV
+     - 218.1 mV
+     - 15.9 mV
+     - 15.4 mV
+   * - fast_hot, 1.08 V
+     - 66.6 mV
+     - 74.3 mV
+     - 2.7 mV
+     - 2.2 mV
+   * - fast_hot, 1.32 V
+     - 260.5 mV
+     - 261.9 mV
+     - 20.2 mV
+     - 19.8 mV
+
+The CG keeps at least 15.7 mV (slow_cold, 1.08 V) against its 5 mV limit.
+The sink's Vdsat hardly moves over the window (0.162 to 0.163 V at tt and
+1.08 V), so its figure moves by under 1 mV. It enters triode at the tone's
+peaks at 1.08 V, because its 21 to 37 mV at the operating point do not cover
+a 25 mV swing. ``sink_margin`` stays in ``signoff/pending`` for the second
+cut, which moves headroom from the CG to the sink.
+
+The ``headroom`` bench also reads the switch current of each drain through
+0 V probes between balun and quad in a bench copy of the macro
+(``benches/spire_mix_probed.sp``, held line for line to the macro by a
+test). Row ``switch_current_min`` (at least 0.4 mA) takes the mean over each
+LO cycle, which holds two RF cycles, so the tone averages out and the row
+judges an operating-point current. Its worst is 0.71 mA on db at slow_cold
+and 1.08 V. The smallest instantaneous current is printed beside it and is
+not judged. It is 0.23 mA on db at slow_cold and 1.08 V, and 0.28 to
+0.58 mA elsewhere.
 
 LO pulses
 ---------
@@ -80,19 +142,33 @@ PMOS a late falling edge, so adjacent pulses cross 75 to 93 mV above that
 threshold on the schematic. The first rule that pulses must not overlap at
 mid-swing was dropped, because a switch is off at mid-swing anyway, and the
 pulses now overlap there by design. The ``lo_pulse`` bench
-prints the worst overlap of the four hand-offs at the threshold. Without
-mismatch it is 13.4 to 22.9 ps at the sign-off and crossed corners, and the
-worst of 10 mismatch samples is 7.4 ps at tt and 6.4 ps at fs, both at 1.32 V
-(row ``pulse_overlap``, at least 3 ps, extracted core).
+prints the worst overlap of the four hand-offs at the threshold (row
+``pulse_overlap``, at least 3 ps, extracted core). With exact quadrature and
+without mismatch an earlier record read 13.4 to 22.9 ps at the sign-off and
+crossed corners, and 10 mismatch samples read 7.4 ps at tt and 6.4 ps at fs
+in their worst, both at 1.32 V. Those records were made before the skew cases
+below. With them, 10 mismatch samples at fs and 1.32 V now read 8.58 ps in
+their worst (13.68 ps in the same sample with exact quadrature;
+``make crossings`` configuration, build/sim_lo_fs). The other crossed
+corners were not rerun.
 
-The bench also runs with ``lo_90`` and ``lo_270`` 5 ps late and with a
-2 degree quadrature error (the pair 4.63 ps early), and the row takes the
-worst of the three. At fs and 1.32 V the three read 11.18, 11.19 and
-11.18 ps, and at slow_cold and 1.08 V 22.94, 22.83 and 23.04 ps. Both edges
-of a hand-off come from the same pair of LO phases (p0 falls and p90 rises
-with the edges of ``lo_270`` and ``lo_90``), so a common delay of that pair
-changes the pulse widths and not the overlap. Skew between a phase and its
-own complement would narrow it and was not run.
+Each hand-off is set by one LO transition and its complement (p0 falls with
+``lo_270`` and p90 rises with ``lo_90``), so a delay common to a phase and its
+complement moves both edges alike. The earlier cases moved ``lo_90`` and
+``lo_270`` together, and the overlap at tt read 20.968, 20.977 and 20.976 ps
+(exact, 5 ps late, quadrature error) in an earlier run. The bench now skews a phase against its
+own complement. ``lo_270`` against ``lo_90`` sets the hand-offs p0-p90 and
+p180-p270, and ``lo_180`` against ``lo_0`` the other two, so one case skews
+both pairs by 5 ps late and one by 5 ps early. At tt and 1.32 V, without
+mismatch, the two combined cases read each hand-off within 0.02 ps of the
+four single-pair cases, and the worst is 12.36 ps against 17.47 ps with exact
+quadrature. The 2 degree quadrature error (the pair 4.63 ps early) is kept
+for the pulse widths. The row takes the worst of the four cases. Over 10
+mismatch samples at tt on the extracted core the worst is 7.88 ps at 1.32 V
+(13.00 ps in the same sample with exact quadrature) and 13.57 ps at 1.08 V
+(``signoff sim``, build/sim_lo_samples, working tree after eaf535e). One
+run at tt and 1.08 V without mismatch takes 25.2 s of CPU, against 19.2 s
+with the three earlier cases.
 
 Offset trim
 -----------
@@ -123,7 +199,19 @@ samples at tt. ``make comparator`` runs 20 samples at each corner.
 
 The ``dac`` bench steps the held code through all 64 values as static operating
 points with the signal path biased. It prints the LSB (1.82 mV at tt), the
-worst DNL (row ``dac_dnl``) and the margin of a bit-5 cell at codes 0 and 63.
+worst DNL and the margin of a bit-5 cell at codes 0 and 63. Without mismatch
+the DNL is 0.001 to 0.008 LSB, so it is set by the unit cells' mismatch. Row
+``dac_dnl`` runs 10 mismatch samples at tt and row ``dac_dnl_corners`` the
+extreme corners without mismatch. The samples read 0.046 to 0.156 LSB, the
+worst in sample 2, and the 12 runs took 110 s of CPU (``signoff sim``,
+extracted core, build/sim_dac, working tree after 925a4e9).
+
+The planted fault ``dac_msb_driver_tied`` (the bit-5 driver's input tied to
+vss) is aimed at ``dac_dnl``. A copy patched by hand at tt (commit ce166cb,
+schematic DAC, extracted balun, quad and IF load, not rerun since) gave
+``dac_dnl`` 64 LSB and ``trim_range_residual`` 14.3 mV (second search), and
+a worst offset after trim of 4.04 mV in 20 ``trim`` samples, which
+``offset_after_trim`` (5 mV) passes.
 
 Every current comes from ``iref`` through mirrors, and no block has a
 feedback amplifier or a self-biased loop, so there is no stability case to
@@ -578,3 +666,135 @@ check took 17.5 minutes and whose faults check 11.6. The CPU budget of 150 is
 met, by 0.1 CPU-minute, and the 25 minutes of wall time are not. The faults
 check reruns one row a fault, and ``trim_range_residual`` alone runs three
 390 ns transients. The wall time stays listed in ``signoff/pending``.
+
+Trim sequence
+~~~~~~~~~~~~~
+
+Before the sequence change, 45 ns of each 190 ns ``trim`` run passed before
+the first trial (first clock edge at 5 ns, then the reset and enable
+synchronisers) and 25 ns after ``done``. trim_clk stays a 50 MHz clock, so
+the search cannot start earlier than the third rising edge after the
+release. ``rst_n`` and ``enable`` are now released at 0.1 ns and the first
+edge comes at 0.5 ns, so the search starts at 40.5 ns and ``done`` rises at
+160.7 ns. The windows keep their lengths and their places against the
+first decision and ``done`` (50 to 60 ns and 165.5 to 185.5 ns), and the run
+ends at 185.5 ns. The IF offset settles from t = 0 to within 0.05 mV in
+about 25 ns, so the first evaluation at 50.5 ns still sees a settled input.
+``trim_range`` and ``top`` take the same change. In ``trim_range`` the
+second rising edge of ``enable`` also moves to 161 ns, just after the first
+``done``, so the second search starts 20 ns sooner, 35.6 ns after the bench
+offset has moved, and the run is 365.5 ns long. ``top`` starts its tone at
+165.5 ns and ends at 385.5 ns.
+
+Attempts on ``trim`` at tt, mismatch sample 1, each run alone with ngspice
+in a copy of the run folder (user time; the machine was shared, so times
+move by a few percent). Offsets are magnitudes in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+     - Offset before
+     - Offset after
+     - Code, ``done``
+     - Adopted
+   * - Sequence as before, 190 ns
+     - 124.9 s
+     - 1.832
+     - 0.743
+     - 33, 165.2 ns
+     - (reference)
+   * - Earlier release and first edge, 185.5 ns
+     - 120.7 s
+     - 1.832
+     - 0.748
+     - 33, 160.7 ns
+     - yes
+   * - The same with itl4 = 50
+     - 119.9 s
+     - 1.832
+     - 0.748
+     - 33, 160.7 ns
+     - no, no gain
+   * - The same without the switch sense copies
+     - 123.7 s
+     - 1.829
+     - 0.751
+     - 33, 160.7 ns
+     - no, no gain
+   * - The same with chgtol = 2e-14
+     - 92.1 s
+     - 1.822
+     - 0.759
+     - 33, 160.7 ns
+     - no
+   * - The same with chgtol = 4e-14
+     - 73.0 s
+     - 1.807
+     - 0.772
+     - 33, 160.7 ns
+     - no
+   * - The same with chgtol = 1e-13
+     - 62.7 s
+     - 1.786
+     - 0.795
+     - 33, 160.7 ns
+     - no
+
+- The run takes 57424 time points, 11796 of them rejected. itl4 left every
+  point and figure unchanged, so the rejections come from the truncation
+  error and not from Newton iterations.
+- chgtol (default 1e-14 C) sets the truncation error of the small device
+  charges, and relaxing it cuts the points by up to 54%. It moves both
+  offsets by 0.011 to 0.047 mV, always the same way, against 0.002 to
+  0.005 mV for changes that only reshuffle the time steps (the two rows
+  above it), so it changes the figures and was not adopted.
+- Moving the after-window 2 ns closer to ``done`` was read from the
+  waveforms of the reference runs. The offset is still moving there by about
+  0.006 mV/ns, and the three samples moved by 0.013, 0.012 and 0.016 mV,
+  so the window stays 4.8 ns after ``done``.
+- A faster clock for the synchroniser edges alone would have saved another
+  20 ns, but the trim clock is a 50 MHz clock, so it was not tried.
+
+The adopted sequence through ``signoff sim`` at tt (build/sim_trim_before
+and build/sim_trim_after, mismatch samples 1 to 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset after, before
+     - Offset after, now
+     - Code before, now
+     - ``done`` before, now
+   * - 1
+     - 0.743 mV
+     - 0.748 mV
+     - 33, 33
+     - 165.2, 160.7 ns
+   * - 2
+     - 0.060 mV
+     - 0.039 mV
+     - 31, 31
+     - 165.2, 160.7 ns
+   * - 3
+     - 0.010 mV
+     - 0.008 mV
+     - 32, 32
+     - 165.2, 160.7 ns
+
+``trim_range`` at tt without mismatch read residuals of 0.434 and 0.469 mV
+(codes 23 and 39) before and 0.433 and 0.469 mV (codes 23 and 39) after, in
+252 s and 248 s of CPU. After the change it reads 0.935 mV at slow_cold and
+0.874 mV at fast_hot (build/sim_tr_corners), against 0.93 and 0.88 mV in the
+CI run of bf8013f. ``top`` at tt read 15.381 dB and code 31 both
+ways, in 246 s and 253 s (the saving there, 1.2% of the run, is within the
+spread of a shared machine).
+
+For the CI budget the ``trim`` runs lose 2.4% of their length (about
+2 CPU-minutes of 79), ``trim_range`` 6.3%. The ``lo_pulse`` runs grow from
+three LO cases to four (about 19 to 25 s a run, 20 runs), and ``dac_dnl``
+adds 9 mismatch runs of about 9 s. The fault ``dac_msb_driver_tied`` no
+longer reruns three ``trim_range`` transients. These figures are estimates
+from single runs; the whole CI was not run.

@@ -163,3 +163,18 @@ Comparator budget shorter than the latch's decision time
   latch takes 5.27 ns at 50 uV and 8.47 ns at 0.5 uV. The budget is now the
   0.5 uV decision, 8.5 ns, and the slow setup slack went from 4.89 to
   0.41 ns.
+
+CG margin at the dip read against a Vdsat at rest
+  The ``headroom`` bench took the smallest CG Vds over the tone window and
+  subtracted the bias replica's Vdsat at the operating point. The smallest
+  Vds comes at the largest current (2.14 mA against 1.6 mA at rest, tt and
+  1.08 V), where the Vdsat is higher, so the row read 52.3 mV where the
+  device kept 39.9 mV (schematic). The bench now reads both CG and sink from
+  sensed copies that carry their device's own current at every time point.
+
+LO skew cases that could not narrow the overlap
+  The pulse bench moved ``lo_90`` and ``lo_270`` together, but both edges of
+  every hand-off come from one phase and its complement, so the overlap did
+  not move (20.968 against 20.977 ps at tt). The skew cases now move
+  ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0``, which takes
+  5 ps off the worst hand-off.
