@@ -47,14 +47,25 @@ echo "step_register_flops = $step_flops"
 # rst_n may reach only the synchronisers' reset pins, and each synchroniser's
 # first flop may drive only its second, in the synthesised netlist and, through
 # the buffers that the flow adds, in the final one.
+# A netlist that cannot be read stops the script; a wrong net is counted, so
+# that the row on the count judges it.
 typical_lib="$flow_home/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-for netlist in "$results/1_2_yosys.v" "$results/6_final.v"; do
-  if ! python3 flow/reset_tree.py "$typical_lib" "$netlist" > "$out/reset_tree.log"; then
-    echo "sar_flow: rst_n or a synchroniser is wired wrongly in $netlist" >&2
+reset_faults=0
+for stage in 1_2_yosys 6_final; do
+  netlist="$results/$stage.v"
+  log="$out/reset_tree_$stage.log"
+  if ! python3 flow/reset_tree.py "$typical_lib" "$netlist" > "$log" 2>&1; then
+    cat "$log" >&2
+    echo "sar_flow: cannot check the reset nets of $netlist" >&2
     exit 1
   fi
+  count=$(sed -nE 's/^reset_tree_faults = ([0-9]+)$/\1/p' "$log")
+  [[ $count =~ ^[0-9]+$ ]] || { echo "sar_flow: no fault count in $log" >&2; exit 1; }
+  (( count == 0 )) || { echo "sar_flow: rst_n or a synchroniser is wired wrongly in $netlist" >&2; grep '^reset_tree.py:' "$log" >&2; }
+  reset_faults=$(( reset_faults + count ))
 done
-sed -n 's/^rst_n_reset_pins = [0-9]*$/&/p' "$out/reset_tree.log"
+sed -n 's/^rst_n_reset_pins = [0-9]*$/&/p' "$out/reset_tree_6_final.log"
+echo "reset_tree_faults = $reset_faults"
 
 # ROUTE VIOLATIONS
 # The router's final count must agree with the violations listed in its report.
