@@ -32,57 +32,74 @@ curves, the trim sequence and the override pins) is in the datasheet,
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-bf8013f with an empty HOME, which runs `signoff run` on every configuration in
+c68a142 with an empty HOME, which runs `signoff run` on every configuration in
 `signoff/`. The three block configurations ended in `SIGNOFF PASS` and the
 macro's in `SIGNOFF OPEN`, with only the rows of `signoff/pending` open. In
 the macro's configuration the balun and quad are simulated from Magic's
-extracted netlists with their parallel fingers merged, the IF load from
-Magic's netlist, and the other blocks from their schematics with estimated
-wire loads between cells ("extracted core" below). Corners are tt (1.2 V,
-27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). "spec"
-marks a limit of the specification, "project" a project row. The datasheet
-keeps the same figures for an integrator.
+extracted netlists with their parallel fingers of equal width merged and the
+outer gate fringe that the merge removes added back as capacitors, the IF
+load from Magic's netlist, and the other blocks from their schematics with
+estimated wire loads between cells ("extracted core" below). Corners are tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+"spec" marks a limit of the specification, "project" a project row. The
+datasheet keeps the same figures for an integrator.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| conversion gain, RF pin to differential baseband | spec, at least 6 dB | 15.38 dB | 15.97 dB | 14.68 dB | `conv`, extracted core |
-| S11 at 2.405 GHz | spec, at most -7 dB | -11.92 dB | -11.94 dB | -11.90 dB | `conv`, extracted core |
-| input 1 dB compression, interpolated between the -14 and -8 dBm levels | spec, at least -22 dBm | -12.0 dBm | -12.9 dBm | -11.6 dBm | `p1db`, extracted core |
-| gain change at -22 dBm | project, at most 0.5 dB | 0.060 dB | 0.089 dB | 0.060 dB | `p1db`, extracted core |
-| supply current, iref included | spec, at most 7 mA | 5.52 mA | tt only (spec) | tt only (spec) | `idd`, extracted core |
-| offset after trim, worst of 20 samples | spec, at most 5 mV | 1.70 mV | samples at tt only | samples at tt only | `trim`, extracted core |
-| offset after trim, worst of 10 samples | project, at most 2 mV | held by the spec row | 1.20 mV | 1.47 mV | `trim`, extracted core |
-| offset before trim, same samples as at tt | spec, reported | 0.13 to 3.14 mV | samples at tt only | samples at tt only | `trim`, extracted core |
-| trim of +15 mV then -15 mV put on the IF pins, worse residual | project, at most 2 mV | 0.47 mV | 0.93 mV | 0.88 mV | `trim_range`, extracted core |
-| whole macro after its own trim | spec, at least 6 dB | 15.38 dB | 15.83 dB | 14.71 dB | `top`, extracted core |
-| model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.62 dB | 0.15 dB | 0.67 dB | `model`, model and extracted core |
-| model's own conversion gain | project, at least 6 dB | 15.64 dB | 15.67 dB | 15.07 dB | `model`, model |
-| DSB noise figure, estimate from `.noise` | spec, stretch, at most 15 dB | 8.23 dB | 8.19 dB | 8.30 dB | `nf`, extracted core |
-| same with flicker, IF side at 100 kHz | printed | 8.91 dB | 8.87 dB | 8.99 dB | `nf`, extracted core |
-| pulse overlap at the switch threshold, nominal and skewed LO, worst of 10 samples at 1.08 and 1.32 V | project, at least 3 ps | 13.0 ps | samples at tt only | samples at tt only | `lo_pulse`, extracted core |
-| CG margin at the hand-off dip, -22 dBm tone, 1.08 and 1.32 V | project, at least 5 mV | 56.1 mV | 32.6 mV | 74.3 mV | `headroom`, extracted core |
-| sink margin, -22 dBm tone, 1.08 and 1.32 V | project, at least 10 mV | **-7.0 mV, missed** | **-2.5 mV, missed** | **2.2 mV, missed** | `headroom`, extracted core |
-| switch current of each drain, -22 dBm tone, 1.08 and 1.32 V | project, at least 0.4 mA | 0.83 mA | 0.71 mA | 0.99 mA | `headroom`, extracted core |
-| trim DAC worst DNL | project, at most 0.5 LSB | 0.001 LSB | 0.008 LSB | 0.003 LSB | `dac`, extracted core |
+| conversion gain, RF pin to differential baseband | spec, at least 6 dB | 14.76 dB | 15.35 dB | 14.02 dB | `conv`, extracted core |
+| S11 at 2.405 GHz | spec, at most -7 dB | -10.59 dB | -10.58 dB | -10.56 dB | `conv`, extracted core |
+| input 1 dB compression, interpolated between the -14 and -8 dBm levels | spec, at least -22 dBm | -11.2 dBm | -12.3 dBm | -10.9 dBm | `p1db`, extracted core |
+| gain change at -22 dBm | project, at most 0.5 dB | 0.067 dB | 0.079 dB | 0.057 dB | `p1db`, extracted core |
+| supply current, iref included | spec, at most 7 mA | 5.68 mA | tt only (spec) | tt only (spec) | `idd`, extracted core |
+| offset after trim, worst of 20 samples | spec, at most 5 mV | 1.40 mV | samples at tt only | samples at tt only | `trim`, extracted core |
+| offset after trim, worst of 10 samples | project, at most 2 mV | held by the spec row | 1.23 mV | 1.33 mV | `trim`, extracted core |
+| offset before trim, same samples as at tt | spec, reported | 0.22 to 3.03 mV | samples at tt only | samples at tt only | `trim`, extracted core |
+| trim of +15 mV then -15 mV put on the IF pins, worse residual | project, at most 2 mV | 0.47 mV | 0.92 mV | 0.88 mV | `trim_range`, extracted core |
+| whole macro after its own trim | spec, at least 6 dB | 14.76 dB | 15.24 dB | 14.05 dB | `top`, extracted core |
+| model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.73 dB | 0.29 dB | 0.79 dB | `model`, model and extracted core |
+| model's own conversion gain | project, at least 6 dB | 15.13 dB | 15.18 dB | 14.54 dB | `model`, model |
+| DSB noise figure, estimate from `.noise` | spec, stretch, at most 15 dB | 8.46 dB | 8.45 dB | 8.51 dB | `nf`, extracted core |
+| same with flicker, IF side at 100 kHz | printed | 9.20 dB | 9.18 dB | 9.26 dB | `nf`, extracted core |
+| pulse overlap at the switch threshold, worst of four LO cases (exact, each phase 5 ps late and early against its complement, quadrature error), 10 samples at 1.08 and 1.32 V | project, at least 3 ps | **1.66 ps, missed** | samples at tt only | samples at tt only | `lo_pulse`, extracted core |
+| CG margin at the hand-off dip, own Vdsat at its own current, -22 dBm tone, 1.08 and 1.32 V | project, at least 5 mV | 38.6 mV | 10.4 mV | 62.5 mV | `headroom`, extracted core |
+| sink margin, same form | project, at least 10 mV | **-6.9 mV, missed** | **-2.3 mV, missed** | **2.4 mV, missed** | `headroom`, extracted core |
+| switch current of each drain, mean over each LO cycle, -22 dBm tone, 1.08 and 1.32 V | project, at least 0.4 mA | 0.82 mA | 0.70 mA | 0.99 mA | `headroom`, extracted core |
+| trim DAC worst DNL | project, at most 0.5 LSB | 0.156 LSB (10 samples) | 0.008 LSB | 0.003 LSB | `dac`, extracted core |
 | comparator offset sigma, 20 samples | project, at most 0.83 mV | 0.62 mV | samples at tt only | samples at tt only | `comparator`, schematic |
-| start-up settling error | project, at most 1 mV | 0.003 mV | 0.070 mV | 0.002 mV | `startup`, extracted core |
+| start-up settling error | project, at most 1 mV | 0.006 mV | 0.104 mV | 0.002 mV | `startup`, extracted core |
 | SAR testbench failures around the model | spec, 0 | 0 | no corner | no corner | `sar_bench`, RTL and model in Icarus |
 | SAR reset test, unknown or wrong values | spec, 0 | 0 | no corner | no corner | `sar_reset`, RTL in Icarus |
 | SAR route violations | spec, 0 | 0 | no corner | no corner | `sar_flow`, OpenROAD |
-| SAR worst slack, slow and fast Liberty, 5% derate | spec, at least 0 ns | 0.34 ns (slow), 0.11 ns (fast) | no corner | no corner | `sar_flow`, OpenROAD |
+| SAR worst slack, slow and fast Liberty, 5% derate | spec, at least 0 ns | 0.32 ns (slow), 0.11 ns (fast) | no corner | no corner | `sar_flow`, OpenROAD |
+| wrong reset or synchroniser nets in the SAR's netlists | project, 0 | 0 | no corner | no corner | `sar_flow`, OpenROAD |
 
-The sink margin with the tone is missed at 1.08 V at every corner and at tt
-at 1.32 V (10.5 mV): node x swings about 25 mV at -22 dBm and the sink enters
-triode at the tone's peaks. The row stays in `signoff/pending` for the second
-cut of the analog core.
+Two project rows are missed and stay in `signoff/pending` for the second cut
+of the analog core:
+
+- The sink margin with the tone is missed at 1.08 V at every corner. Node x
+  swings about 25 mV at -22 dBm and the sink enters triode at the tone's
+  peaks.
+- The pulse overlap is missed with a phase skewed 5 ps against its own
+  complement: 1.66 ps in the worst sample at tt and 1.32 V, where exact
+  quadrature gives 6.89 ps. The merged quad without its fringe read 7.88 ps
+  with the same skew, so the restored gate capacitance on the pulse lines
+  takes about 6 ps off.
+
+The headroom rows read the device's own Vdsat at its own current through
+sensed copies. In the earlier form, against the bias replica's Vdsat at
+rest, the same run reads 26.6 mV for the CG at slow_cold and 1.08 V (10.4 mV
+now). The smallest instantaneous switch current is 0.19 mA (db, slow_cold,
+1.08 V); `switch_current_min` judges the mean over each LO cycle.
 
 The planted faults are each caught by their row: `sar_trial_not_reset` and
-`sar_step_not_reset` (`sar_reset`), `dac_bits_exchanged` (`dac_dnl`),
-`dac_msb_driver_tied` (`trim_range_residual`; `offset_after_trim` does not
-catch it), `lo_pulse_driver_copied` (`cg_margin_at_dip`; it also moves the
+`sar_step_not_reset` (`sar_reset`), `sar_raw_reset` (`sar_reset_tree`; the
+search registers cleared by raw `rst_n`), `dac_bits_exchanged` and
+`dac_msb_driver_tied` (`dac_dnl_corners`; a hand run of the second on a copy
+read 14.3 mV in `trim_range_residual`, which `offset_after_trim` did not
+catch), `lo_pulse_driver_copied` (`cg_margin_at_dip`; it also moves the
 model's gain by 0.3 dB), `if_load_wrong_resistor` (the IF load drawn from
-rsil, so `model_conversion_gain` fails), and, in the quad's own configuration,
-`quad_gate_wrong_pulse` (LVS).
+rsil, so `model_conversion_gain` fails), and, in the quad's own
+configuration, `quad_gate_wrong_pulse` (LVS).
 
 The drawn blocks each pass their own configuration (`signoff/balun.toml`,
 `quad.toml`, `if_load.toml`) with zero DRC errors, an LVS match and one row at
@@ -95,18 +112,20 @@ every corner on the extracted block, the other leaves as schematics:
 | if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.86 dB | 15.36 dB | 14.24 dB | 6,473 um2 | 113 fF |
 
 The blocks' own configurations simulate Magic's netlists with one device a
-finger, which carry about 50% more gate capacitance than the kit's model of a
-multi-finger device (design notes, CI time), so their gains and S11 sit 0.6
-to 1.3 dB below the macro's figures.
+finger, which model the drawn devices as the macro's merged netlists do
+(`make fringe-check` reads `conv` at tt 14.762 dB and -10.591 dB merged
+against 14.772 dB and -10.598 dB per finger). Their benches differ from the
+macro's, so their figures differ slightly from the macro's `conv` figures.
 
-The run of `.ci/run` took 30.6 minutes of wall time on 8 cores. `signoff
-run` on the four configurations took 30.1 minutes and 149.9 CPU-minutes
-(user and system time of its children, printed by `make signoff`): 146.8 in
-the macro's configuration, whose `spec` check took 17.5 minutes and whose
-faults check 11.6, and 3.1 in the three block configurations. The CPU figure
-meets the budget of 150 CPU-minutes; the wall time misses the aim of 25
-minutes and stays in `signoff/pending`. A 2-core machine would need at
-least 75 minutes for the simulations alone; that run was not made.
+The run of `.ci/run` took 22.0 minutes of wall time on 8 cores, within the
+aim of 25. `signoff run` on the four configurations took 21.3 minutes and
+152.5 CPU-minutes (user and system time of its children, printed by `make
+signoff`): 148.8 in the macro's configuration, whose `spec` check took
+17.9 minutes, and 3.7 in the three block configurations. The CPU figure
+misses the 140 CPU-minutes asked for the second cut and the 150 of the
+single channel's budget, and stays in `signoff/pending` (design notes, CI
+time). A 2-core machine would need at least 76 minutes for the simulations
+alone; that run was not made.
 
 The crossed corners of the specification's ranges are recorded in the
 crossed-corner notes (`make crossings`, outside CI). The drawn cells are shown
@@ -132,6 +151,7 @@ documents named here.
 | `make band`, `make lo-leak` | gain and S11 across the band, LO leakage at the RF pin | datasheet |
 | `make two-tone`, `make pins` | IIP3 and IIP2 at two tone levels, and the pin figures for the integrator | datasheet |
 | `make model-compression`, `make model-trim`, `make model-histogram` | the real-number model's compression curve, trim over many offsets, and a 200-sample offset histogram | design notes |
+| `make fringe-check` | `conv` at tt on the merged extraction against Magic's per-finger netlist, within 0.05 dB and 0.1 dB | design notes |
 | `make datasheet-plots` | the datasheet's pictures from the named run folders | `doc/datasheet_*.png` |
 | `make sar-flow`, `make sar-bench` | the SAR's OpenROAD flow and testbench on their own | |
 
@@ -162,7 +182,7 @@ that failed is listed in `signoff/pending`, which CI prints.
 | `model/` | the real-number model `spire_mix_rnm.sv`, its gain and trim testbenches, and the records' script and make targets |
 | `flow/` | the one script, configuration and SDC that take `trim_sar` through the kit's OpenROAD flow |
 | `tools/` | set-up, and the script that draws the datasheet's plots |
-| `layout/` | `draw_core.py`, the klayout.db script that draws balun, quad and if_load from the kit's PCells (`make layout`, GDS in `build/layout/`), `extract.py`, which merges the exactly parallel fingers of Magic's netlists for the macro's configuration (`make extracted`), and `render_core.py` for their pictures |
+| `layout/` | `draw_core.py`, the klayout.db script that draws balun, quad and if_load from the kit's PCells (`make layout`, GDS in `build/layout/`), `extract.py`, which merges the exactly parallel fingers of equal width of Magic's netlists and adds back the outer gate fringe that the merge removes, read from the kit's model cards, for the macro's configuration (`make extracted`), `fringe.mk` (`make fringe-check`, `conv` at tt on the merged against the per-finger netlists), and `render_core.py` for their pictures |
 | `benches/` | ngspice decks (`conv`, `p1db`, `idd`, `trim`, `trim_range`, `top`, `nf`, and the short `headroom`, `lo_pulse`, `dac`, `comparator`, `startup`, `mix_short`, `balun_match`), the model bench `model.sh` with its block decks, the records' decks `band`, `lo_leak`, `two_tone` and `pins`, the shared bench fixture, `measure.py` (direct DFT and P1dB extraction), the SAR commands, and the crossed-corner and datasheet configurations |
 | `signoff/` | the macro's configuration, one configuration a drawn block, the locked limits copies and the pending list |
 | `tests/` | tests of the measurement and model code, the SAR's testbenches, and planted faults |
