@@ -193,7 +193,7 @@ held and the code at mid-scale.
      - none: ``rst_n``, ``enable`` and ``override_en`` are synchronised, so each level must last at least two ``trim_clk`` periods to be seen; ``override_code`` passes straight to the DAC while the override is on
      - ``sar_bench``
    * - Trim range
-     - 63 LSB of 1.64 to 2.01 mV (about +-58 mV) over the sign-off and crossed corners; a +-15 mV offset put on the pins by a bench trims to within 0.93 mV (``trim_range``, CI run of bf8013f)
+     - 63 LSB of 1.64 to 2.01 mV (about +-58 mV) over the sign-off and crossed corners; a +-15 mV offset put on the pins by a bench trims to within 0.92 mV (``trim_range``, CI run of c68a142)
      - ``dac``, ``trim_range``
    * - Area and outline
      - no outline yet; the drawn balun, quad and IF load cover 16,740,
@@ -311,8 +311,10 @@ Performance
 -----------
 
 Every figure in the table comes from one run of ``.ci/run`` in a fresh clone
-of commit bf8013f. "Extracted core" means the balun and quad simulated from
-Magic's extracted netlists with their parallel fingers merged, the IF load
+of commit c68a142. "Extracted core" means the balun and quad simulated from
+Magic's extracted netlists with their parallel fingers of equal width merged
+and the outer gate fringe that the merge removes added back as capacitors,
+the IF load
 from Magic's netlist (capacitance only), and the other blocks from their
 schematics with estimated wiring between cells; every row below is from the
 extracted core unless its source says otherwise. Corners are tt (1.2 V,
@@ -332,75 +334,75 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
      - Source
    * - Conversion gain, RF pin to differential IF, 2.405 GHz, -40 dBm
      - spec, at least 6 dB
-     - 15.38 dB
-     - 15.97 dB
-     - 14.68 dB
+     - 14.76 dB
+     - 15.35 dB
+     - 14.02 dB
      - ``conv``
    * - S11 at 2.405 GHz, LO running
      - spec, at most -7 dB
-     - -11.92 dB
-     - -11.94 dB
-     - -11.90 dB
+     - -10.59 dB
+     - -10.58 dB
+     - -10.56 dB
      - ``conv``
    * - Input 1 dB compression, available power, interpolated between the -14 and -8 dBm levels
      - spec, at least -22 dBm
-     - -12.0 dBm
-     - -12.9 dBm
-     - -11.6 dBm
+     - -11.2 dBm
+     - -12.3 dBm
+     - -10.9 dBm
      - ``p1db``
    * - Gain change at -22 dBm
      - project, at most 0.5 dB
-     - 0.060 dB
-     - 0.089 dB
-     - 0.060 dB
+     - 0.067 dB
+     - 0.079 dB
+     - 0.057 dB
      - ``p1db``
    * - Supply current, LO running, ``iref`` included
      - spec, at most 7 mA
-     - 5.52 mA
+     - 5.68 mA
      - tt only (spec)
      - tt only (spec)
      - ``idd``
    * - IF offset after trim, worst mismatch sample
      - spec, at most 5 mV
-     - 1.70 mV (20)
+     - 1.40 mV (20)
      - samples at tt only
      - samples at tt only
      - ``trim``
    * - IF offset after trim, worst mismatch sample
      - project, at most 2 mV
      - held by the spec row
-     - 1.20 mV (10)
-     - 1.47 mV (10)
+     - 1.23 mV (10)
+     - 1.33 mV (10)
      - ``trim``
    * - IF offset before trim, mismatch samples
      - spec, reported
-     - 0.13 to 3.14 mV (20)
+     - 0.22 to 3.03 mV (20)
      - samples at tt only
      - samples at tt only
      - ``trim``
    * - Trim of +15 then -15 mV put on the IF pins, worse residual
      - project, at most 2 mV
      - 0.47 mV
-     - 0.93 mV
+     - 0.92 mV
      - 0.88 mV
      - ``trim_range``
    * - Conversion gain after the macro's own trim
      - spec, at least 6 dB
-     - 15.38 dB
-     - 15.83 dB
-     - 14.71 dB
+     - 14.76 dB
+     - 15.24 dB
+     - 14.05 dB
      - ``top``, with the SAR RTL
    * - DSB noise figure, estimate from ``.noise``
      - spec, stretch, at most 15 dB
-     - 8.23 dB
-     - 8.19 dB
-     - 8.30 dB
+     - 8.46 dB
+     - 8.45 dB
+     - 8.51 dB
      - ``nf``
    * - Same, IF side at 100 kHz with flicker
      - printed
-     - 8.91 dB
-     - 8.87 dB
-     - 8.99 dB
+     - 9.20 dB
+     - 9.18 dB
+     - 9.26 dB
      - ``nf``
    * - Comparator input offset sigma
      - project, at most 0.83 mV
@@ -410,29 +412,35 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
      - ``comparator``, schematic
    * - Trim DAC worst DNL
      - project, at most 0.5 LSB
-     - 0.001 LSB
+     - 0.156 LSB (10)
      - 0.008 LSB
      - 0.003 LSB
      - ``dac``
    * - Model gain minus transistor gain, magnitude
      - spec, at most 1 dB
-     - 0.62 dB
-     - 0.15 dB
-     - 0.67 dB
+     - 0.73 dB
+     - 0.29 dB
+     - 0.79 dB
      - ``model``, model and extracted core
    * - Trim logic: route violations, worst slack at the slow and fast Liberty corners with a 5% derate
      - spec, 0 and at least 0 ns
-     - 0, 0.34 ns, 0.11 ns
+     - 0, 0.32 ns, 0.11 ns
      - no corner
      - no corner
      - ``sar_flow``, the kit's OpenROAD flow
 
 The numbers in brackets are mismatch samples. The trim logic's own testbench
 around the real-number model (``sar_bench``) and its reset test
-(``sar_reset``) report no failure. The sink margin with a -22 dBm tone is
-missed at 1.08 V (-7.0 mV at tt against a project row of 10 mV): the sink
-enters triode at the tone's peaks, and the second cut of the core moves
-headroom to it.
+(``sar_reset``) report no failure. Two project rows are missed, and the
+second cut of the core takes them up:
+
+- The sink margin with a -22 dBm tone, read at the sink's own current, is
+  -6.9 mV at tt and 1.08 V against 10 mV. The sink enters triode at the
+  tone's peaks.
+- The overlap of adjacent LO pulses at the switch threshold is 1.66 ps in
+  the worst of 10 samples at tt and 1.32 V against 3 ps, with a phase 5 ps
+  late against its own complement (6.89 ps with exact quadrature). No
+  hand-off opens a gap in those runs.
 
 Over the crossed corners of the specification's ranges (``make crossings``,
 schematic of the unextracted blocks, first release's core) the short-bench
@@ -569,7 +577,10 @@ schematic, no mismatch, commit e223a4b) with two equal tones at 2.410 and
 2.425 GHz, so the IF tones fall at 10 and 25 MHz, IM3 at 5 and 40 MHz and IM2
 at 15 MHz, all bins of the 200 ns window. Each IM3 product is referred to the
 IF tone next to it. The window starts 240 ns after the tones, at
-reltol = 1e-4 and a 5 ps step limit.
+reltol = 1e-4 and a 5 ps step limit. The run of e223a4b used the merged
+extraction before it carried the fingers' outer fringe (about 0.6 dB more
+gain than the corrected core), and it was not repeated on the corrected
+core.
 
 .. list-table:: IIP3 (5 MHz / 40 MHz product) and IIP2 in dBm, tone level in dBm available each, ``make two-tone``, extracted core
    :header-rows: 1
@@ -610,7 +621,7 @@ Real-number model
 ``model/spire_mix_rnm.sv`` has the macro's ports, with ``rf_in``, ``if_p`` and
 ``if_n`` as real voltages and the supply current as a real output. Its
 parameters are read from block simulations at each corner by the ``model``
-bench, and its gain agrees with the transistors within 0.15 to 0.67 dB at the
-three corners of the CI run of bf8013f (limit 1 dB). Two run-time variables set the
+bench, and its gain agrees with the transistors within 0.29 to 0.79 dB at the
+three corners of the CI run of c68a142 (limit 1 dB). Two run-time variables set the
 mismatch offsets for chip simulations: ``if_offset_v`` (the IF offset before
 trim) and ``comp_offset_v`` (the comparator's input offset).

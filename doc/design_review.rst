@@ -96,8 +96,8 @@ the row says otherwise.
        the IF load and the preamp.
      - ``trim``: 20 samples at tt, worst 1.51 mV after trim in the first
        release, at one ripple phase. Since case 15 ``trim_range`` decides at
-       a second phase, 104 ps later: 0.47 to 0.93 mV over the three corners
-       (CI run of bf8013f). The ripple at the latch itself is not yet
+       a second phase, 104 ps later: 0.47 to 0.92 mV over the three corners
+       (CI run of c68a142). The ripple at the latch itself is not yet
        printed.
    * - 8
      - medium
