@@ -4,7 +4,8 @@ Design review
 The architecture (Spire-Mix architecture) was reviewed against the
 specification by hand calculation before any design work, and a second
 reading added two cases. A review of the first
-landed circuit added cases 11 to 14. Each row below is a fault
+landed circuit added cases 11 to 14, and reviews of later landings cases 15
+to 23 and 34 to 40. Each row below is a fault
 that was shown with a concrete failing case. The architecture was fixed, and the last
 column names the test or run that covers the case, with its figure once the run
 exists. Figures come from one run of ``.ci/run`` with the balun, quad and IF
@@ -207,7 +208,7 @@ the row says otherwise.
        ripple. Row ``trim_range_residual`` (project, at most 2 mV, every
        corner). Planted fault ``dac_msb_driver_tied``: the input of the
        DAC's bit-5 driver wired to vss.
-     - ``trim_range``: worse residual 0.47 mV (tt), 0.93 mV (slow_cold) and 0.88 mV (fast_hot) in the CI run of bf8013f, codes 23 and 39 at tt. With the fault on a copy at tt the
+     - ``trim_range``: worse residual 0.47 mV (tt), 0.92 mV (slow_cold) and 0.88 mV (fast_hot) in the CI run of c68a142, codes 23 and 39 at tt. The fault is now aimed at ``dac_dnl_corners`` (case 38). With the fault on a copy at tt the
        second residual is 14.3 mV (codes 55 and 63), and the same copy gives
        ``dac_dnl`` 64 LSB and, in 20 ``trim`` samples, a worst offset after
        trim of 4.04 mV, which ``offset_after_trim`` (5 mV) passes and
@@ -224,7 +225,7 @@ the row says otherwise.
        ``sar_step_not_reset``: the reset of the step register deleted.
      - ``sar_reset``: 0 in CI. By hand on patched copies,
        ``sar_step_not_reset`` gives 45 and ``sar_trial_not_reset`` 46; in
-       CI the faults check shows both caught (CI run of bf8013f).
+       CI the faults check shows both caught (CI run of c68a142).
    * - 17
      - high
      - The SAR could hang. Yosys recoded the state machine one-hot, and an
@@ -256,7 +257,7 @@ the row says otherwise.
        each drain through probes between balun and quad in a bench copy of
        the macro (a test holds it line for line to the macro). Row
        ``switch_current_min`` (project, at least 0.4 mA).
-     - ``headroom`` in the CI run of bf8013f: CG margin at the dip 32.6 mV worst (slow_cold, 1.08 V), switch current 0.71 mA worst (slow_cold, 1.08 V), sink margin -7.0 mV (tt, 1.08 V). ``sink_margin`` is missed with the tone (the sink
+     - ``headroom`` in the CI run of c68a142, read at each device's own current (case 35): CG margin at the dip 10.4 mV worst (slow_cold, 1.08 V), switch current 0.70 mA worst (slow_cold, 1.08 V), sink margin -6.9 mV (tt, 1.08 V). ``sink_margin`` is missed with the tone (the sink
        enters triode at the tone's peaks) and is listed in
        ``signoff/pending`` for the second cut.
    * - 19
@@ -269,7 +270,7 @@ the row says otherwise.
        2.405 GHz, IF-side blocks (IF load, DAC, preamp, latch) at the IF,
        referred through the IF impedance ratio. It prints a per-block table
        and a second figure with flicker at 100 kHz.
-     - ``nf`` in the CI run of bf8013f: 8.19 to 8.30 dB, 8.87 to 8.99 dB with flicker, against 10.07 to 10.58 dB with every device at 2.405 GHz. At tt the balun gives 50.5% of the output noise, the
+     - ``nf`` in the CI run of c68a142: 8.45 to 8.51 dB, 9.18 to 9.26 dB with flicker, against 10.46 to 10.96 dB with every device at 2.405 GHz. At tt the balun gives 50.5% of the output noise, the
        source 17.6%, the IF load 11.1%, the DAC 9.4% and the bias 7.0%
        (``signoff sim``, schematic of bias and DAC). The bias noise that
        reaches the IF through the DAC's gate line is not counted.
@@ -279,7 +280,7 @@ the row says otherwise.
      - ``lo_pulse`` also runs with ``lo_90`` and ``lo_270`` 5 ps late and
        with a 2 degree quadrature error, and ``pulse_overlap`` takes the
        worst of the three cases.
-     - ``pulse_overlap``: 13.0 ps worst (tt, 1.32 V, sample 2) in the CI run of bf8013f. At fs and 1.32 V (crossed corner):
+     - ``pulse_overlap``: 13.0 ps worst (tt, 1.32 V, sample 2) in the CI run of bf8013f, before the complement skew of case 36 and the fringe of case 34. At fs and 1.32 V (crossed corner):
        11.18, 11.19 and 11.18 ps; at slow_cold and 1.08 V: 22.94, 22.83 and
        23.04 ps. A hand-off's two edges come from the same pair of LO
        phases, so a common delay of ``lo_90`` and ``lo_270`` moves both and
@@ -291,7 +292,7 @@ the row says otherwise.
        2-core machine cannot finish within 120 minutes.
      - Repeated units in bias, DAC and preamp tail became single instances
        with ``ng``, and the balun and quad are simulated from Magic's
-       netlist with exactly parallel fingers merged (``make extracted``).
+       netlist with exactly parallel fingers merged (``make extracted``; since case 34 only fingers of equal width, with their outer gate fringe added back).
        ``headroom`` reads its tone over a 40 ns IF cycle. No sample,
        corner, row or window was cut.
      - ``.ci/run`` on a fresh clone of bf8013f: 30.6 minutes on 8 cores; ``signoff run`` 30.1 minutes and 149.9 CPU-minutes. The CPU budget of 150 is met and the 25 minutes of wall time are not (``ci_time`` in ``signoff/pending``). One run at tt before and after: ``trim`` 309 to 90 s (150 ns), ``p1db`` 999 to 308 s, ``top`` 720 to 230 s, ``conv`` 254 to 85 s.
@@ -302,7 +303,7 @@ the row says otherwise.
        that was not in the project.
      - The ``model`` bench reads each pulse's own crossings and each bit's
        own current on each side. The split run's figures were removed.
-     - ``model`` in the CI run of bf8013f: 0.62 dB (tt), 0.15 dB (slow_cold), 0.67 dB (fast_hot). On the same netlists before the change the error was 0.728, 0.304 and 0.798 dB and after it 0.727, 0.305 and 0.801 dB (``signoff sim``); the CI figures also carry the merged extraction.
+     - ``model`` in the CI run of c68a142: 0.73 dB (tt), 0.29 dB (slow_cold), 0.79 dB (fast_hot), on the extraction with its fringe (0.62, 0.15 and 0.67 dB in the CI run of bf8013f without it). On the same netlists before the change the error was 0.728, 0.304 and 0.798 dB and after it 0.727, 0.305 and 0.801 dB (``signoff sim``); the CI figures also carry the merged extraction.
    * - 23
      - medium
      - The model-moving circuit fault was a layout fault, so no schematic
@@ -313,4 +314,145 @@ the row says otherwise.
      - On a patched copy at tt the model's gain falls from 15.14 to
        14.84 dB, the overlap reads -129.7 ps and ``cg_margin_at_dip``
        -118 mV at 1.08 V; the fault entry is aimed at
-       ``cg_margin_at_dip``, the shorter bench. In the CI run of bf8013f the faults check shows all six of the macro's faults caught.
+       ``cg_margin_at_dip``, the shorter bench. In the CI run of c68a142 the faults check shows all seven of the macro's faults caught.
+   * - 34
+     - high
+     - The merged extraction dropped the fingers' outer fringe. The kit's
+       MOS cards set ``cfrw = 2e-16/ng`` (NMOS, ``1e-16/ng`` PMOS) and PSP
+       multiplies the fringe of one finger by ng, so one device with ng
+       fingers carries the fringe of a single finger. The merged CG read a
+       Cgg of 118.4 fF against 174.9 fF as Magic's 64 separate fingers, and
+       ``conv`` at tt read 15.377 dB and -11.924 dB against 14.772 dB and
+       -10.598 dB. The design notes had read this as Magic's netlist
+       carrying too much gate capacitance.
+     - ``layout/extract.py`` adds CFRW x Wcv x (ng - 1) from gate to drain
+       and from gate to source for each merged device, with ``cfrw`` and
+       ``dwq`` read from the model card that the instance selects (plain or
+       ``_rf``) at build time, and merges only fingers of equal width.
+       Balun 194 fF, quad 112 fF. The notes, failures and README were
+       corrected.
+     - ``tests/test_extract.py``: the added value on NMOS, PMOS and rf
+       cases, unequal widths kept apart, Cgg of the CG and a switch in
+       ngspice within 0.001 fF of the separate fingers, missing or garbled
+       cards fail. ``make fringe-check`` (``signoff sim``, tt, commit
+       ee4271f): merged 14.762 dB and -10.591 dB against per-finger
+       14.772 dB and -10.598 dB, within 0.05 dB and 0.1 dB. The CI run of
+       c68a142 reads 14.76 dB and -10.59 dB at tt, 15.35 and 14.02 dB, -10.58 and -10.56 dB at slow_cold and fast_hot..
+   * - 35
+     - high
+     - Headroom was read at the peak against a Vdsat at rest.
+       ``cg_margin_at_dip`` subtracted the bias replica's operating-point
+       Vdsat from the smallest CG Vds, which comes at the largest CG current
+       (2.14 mA against 1.18 mA at the other extreme, tt and 1.08 V), so it
+       read 52.3 mV where the device kept 39.9 mV. ``sink_margin`` had the
+       same form. ``switch_current_min`` averages over each LO cycle, so the
+       tone averages out.
+     - ``headroom`` holds sensed copies of the CG and the sink (ideal
+       sensing at the real device's terminals, same size) and reads the
+       smallest instantaneous Vds - Vdsat of each at its own current, with
+       vdss saved at every time point. The earlier form is printed beside
+       it. The bench also prints the smallest instantaneous switch current
+       of each drain; ``switch_current_min`` judges the LO-cycle mean, and
+       its text says so.
+     - Schematic at tt and 1.08 V: copy and device currents agree to
+       2e-11 uA, new form 39.9 mV against 52.3 mV. ``headroom`` in the CI
+       run of c68a142: CG 38.6, 10.4 and 62.5 mV at tt, slow_cold and fast_hot
+       (1.08 V), against 50.5, 26.6 and 69.4 mV in the earlier form of the
+       same runs. Sink -6.9, -2.3 and 2.4 mV, against -7.7, -3.1 and
+       1.7 mV, missed and listed in ``signoff/pending``. The smallest
+       instantaneous switch current is 0.19 mA (db, slow_cold, 1.08 V)
+       against a mean of 0.70 mA over the LO cycle.
+   * - 36
+     - medium
+     - The skewed-LO cases could not move the overlap. Each hand-off is set
+       by one LO transition and its complement, and the cases delayed
+       ``lo_90`` and ``lo_270`` together, so ``pulse_overlap_ps`` read
+       20.968, 20.977 and 20.976 ps at tt. With ``lo_270`` alone 5 ps late
+       or early it spans 16.0 to 26.1 ps.
+     - ``lo_pulse`` skews ``lo_270`` against ``lo_90`` and ``lo_180``
+       against ``lo_0``, both 5 ps late in one case and 5 ps early in
+       another, beside exact quadrature and the 2 degree quadrature error.
+       The row takes the worst of the four.
+     - At tt and 1.32 V without mismatch the combined cases read each
+       hand-off within 0.02 ps of the four single-pair cases (worst
+       12.36 ps against 17.47 ps with exact quadrature, merged quad without
+       its fringe). ``pulse_overlap`` in the CI run of c68a142: 1.66 ps worst (tt, 1.32 V, sample 2, ``lo_270`` and
+       ``lo_180`` late against their complements), 6.89 ps with exact
+       quadrature in the same sample, 4 of the 20 samples under 3 ps. The
+       merged quad without its fringe read 7.88 ps worst in the same
+       samples. Listed in ``signoff/pending`` for the second cut.
+   * - 37
+     - high
+     - An override released with ``enable`` low stranded the trim: after a
+       40 ns ``enable`` pulse and ``override_en`` high from 58 to 118 ns
+       the DAC held code 8 where the search gives 3, with ``done`` and
+       ``settle`` low for good. A SAR whose search registers took raw
+       ``rst_n`` passed both benches. The SDC cut ``rst_n``, ``enable`` and
+       ``override_en`` by a full false path and gave ``comp`` 4 ns, while
+       the latch needs 8.47 ns at 0.5 uV at slow_cold, and the model used a
+       fixed decision time.
+     - A release of ``override_en`` starts a new search whatever
+       ``enable`` is. ``sar_flow`` counts, in the synthesised and the final
+       netlist, the places where ``rst_n`` reaches a pin other than a
+       synchroniser's reset or a synchroniser's first flop drives more than
+       its second (row ``sar_reset_tree``, planted fault
+       ``sar_raw_reset``). The SDC bounds the three inputs by
+       ``set_max_delay -ignore_clock_latency 2.0`` and ``set_false_path
+       -hold`` and gives ``comp`` 8.5 ns. The model decides at t0 +
+       tau ln(5 mV/|v|) with t0 and tau from the model bench. The upset case
+       prints the code each forced step value ends on. Both corners are
+       timed on the one typical-RC parasitics file, because the kit's
+       OpenROAD platform has no corner RC; the bench's text says so.
+     - ``sar_bench``: 0 failures in the CI run of c68a142. On the earlier
+       RTL the new release cases give 8 failures (code 8 where 3 is
+       expected). The upset case ends on codes 24, 24, 24, 22, 15, 15, 24
+       and 22 for forced step values 0 to 7, where the search gives 22.
+       ``sar_flow``: ``sar_reset_tree`` 0, no route violation, worst slack
+       0.32 ns (slow) and 0.11 ns (fast), both hold, with setup slack 0.41
+       and 0.94 ns against the 8.5 ns budget of ``comp``. Fault
+       ``sar_raw_reset`` caught in CI (20 wrong nets on a patched copy).
+       ``model`` at tt reads t0 2.417 ns and tau 0.392 ns, at slow_cold
+       2.877 ns and 0.520 ns (``signoff sim``, commit 6da1939).
+   * - 38
+     - medium
+     - The fault ``dac_msb_driver_tied`` was aimed at
+       ``trim_range_residual``, three 390 ns transients of the whole macro
+       that took 12.2 minutes of a CI run.
+     - Both DAC faults are aimed at ``dac_dnl_corners``, two static DAC
+       sweeps without mismatch. A hand run on a patched copy at tt (commit
+       ce166cb) gave ``trim_range_residual`` 14.3 mV and a worst offset
+       after trim of 4.04 mV in 20 samples, which ``offset_after_trim``
+       passes.
+     - On patched copies at slow_cold (``signoff sim``, commit bbf6aa5)
+       ``dac_bits_exchanged`` reads 32.0 LSB and ``dac_msb_driver_tied``
+       64 LSB. In the CI run of c68a142 the faults check caught both, and
+       all seven of the macro's faults took 136 s of wall time, against
+       11.6 minutes in the CI run of bf8013f.
+   * - 39
+     - medium
+     - ``dac_dnl`` ran without mismatch and read 0.001 to 0.008 LSB, while
+       10 seeds gave 0.156 LSB.
+     - ``dac_dnl`` runs 10 mismatch samples at tt, and ``dac_dnl_corners``
+       keeps slow_cold and fast_hot without mismatch.
+     - ``dac_dnl`` in the CI run of c68a142: 0.046 to 0.156 LSB over 10
+       samples at tt. ``dac_dnl_corners``: 0.008 LSB (slow_cold) and
+       0.003 LSB (fast_hot).
+   * - 40
+     - high
+     - CI had no room for the second cut: 31.8 minutes and 155.1
+       CPU-minutes on a fresh clone of 6d5ce68, with the 40 ``trim`` runs at
+       about 79 CPU-minutes.
+     - The DAC faults moved to static sweeps, ``rst_n``, ``enable`` and the
+       first clock edge moved to 0.1 and 0.5 ns (``done`` at 160.7 ns, both
+       windows kept), and ``trim`` and ``trim_range`` integrate with the
+       trapezoidal rule, which read the trimmed offset closer to a gear run
+       at reltol=1e-4 than gear at 1e-3 did. No sample, corner, row, window
+       or tolerance was cut. The attempts are in the design notes.
+     - ``.ci/run`` on a fresh clone of c68a142 with an empty HOME:
+       22.0 minutes on 8 cores, within 25. ``signoff run`` 21.3 minutes
+       and 152.5 CPU-minutes, which misses 140. With the gear rule in every
+       deck (``.ci/run`` on a fresh clone of e71c057, which failed on the
+       raw-reset fault's row and on the overlap not yet listed, both mended
+       after it) it took 163.0 CPU-minutes, ``trim`` 84.3
+       and ``trim_range`` 13.5 of them, now 72.5 and 10.4. ``ci_time``
+       stays in ``signoff/pending``.
