@@ -183,8 +183,8 @@ The SAR keeps a trial bit when ``comp`` is low, so it ends on the largest code
 whose output is still below zero, and the half-LSB move centres the residual.
 The edge that starts a search takes no decision, so the first decision
 reads an evaluation made with the start code 100000 in place. With ``rst_n``
-released and ``enable`` asserted at 2 ns and the first rising edge at 5 ns,
-``done`` rises at 165.2 ns (Trim logic below).
+released and ``enable`` asserted at 0.1 ns and the first rising edge at
+0.5 ns, ``done`` rises at 160.7 ns (Trim logic below).
 
 The preamp pair is 200/1.5 um with a 100 uA tail of five 4/0.5 um units, the
 same device as the ``npre`` reference. Its gain is 5 to 6 at 5 MHz, not the
@@ -335,8 +335,8 @@ runs an FSM pass or the step register is not three flops in the netlist.
 - The first decision reads the evaluation made on the falling edge after the
   start edge, with the start code 100000 in place, never the latch's
   power-up state. ``done`` rises on the ninth rising edge after the start
-  event, at 165.2 ns in the ``trim`` bench (``rst_n`` and ``enable`` at
-  2 ns, first edge at 5 ns), 40 ns later than without the synchronisers.
+  event, at 160.7 ns in the ``trim`` bench (``rst_n`` and ``enable`` at
+  0.1 ns, first edge at 0.5 ns), 40 ns later than without the synchronisers.
 
 The SAR samples ``comp`` on the rising edge, 10 ns after the falling edge on
 which the latch evaluates. At slow_cold the schematic preamp and StrongARM
@@ -687,7 +687,8 @@ offset has moved, and the run is 365.5 ns long. ``top`` starts its tone at
 165.5 ns and ends at 385.5 ns.
 
 Attempts on ``trim`` at tt, mismatch sample 1, each run alone with ngspice
-in a copy of the run folder (user time; the machine was shared, so times
+in a copy of the run folder, on the merged extraction before it carried its
+fringe (so the offsets differ from later runs) (user time; the machine was shared, so times
 move by a few percent). Offsets are magnitudes in mV.
 
 .. list-table::
@@ -798,3 +799,111 @@ three LO cases to four (about 19 to 25 s a run, 20 runs), and ``dac_dnl``
 adds 9 mismatch runs of about 9 s. The fault ``dac_msb_driver_tied`` no
 longer reruns three ``trim_range`` transients. These figures are estimates
 from single runs; the whole CI was not run.
+
+CI run of c68a142
+~~~~~~~~~~~~~~~~~
+
+The corrected figures made the benches dearer. A fresh-clone ``.ci/run`` of
+e71c057, with the sequence change above and both DAC faults aimed at
+``dac_dnl_corners`` (two static sweeps without mismatch, in place of three
+390 ns ``trim_range`` transients), took 23.6 minutes and 163.0 CPU-minutes in
+``signoff run``. By the run folders, the 40 ``trim`` runs took 84.3
+CPU-minutes and the 20 ``lo_pulse`` runs 9.7, against about 79 and 6 on
+6d5ce68. The merged netlists now carry the fringe of every finger (306 fF on
+balun and quad), and the pulse bench has a fourth LO case. That run also
+failed on two items mended after it: the planted raw-reset fault stopped the
+flow script, so its row gave no value instead of failing (now counted by
+``sar_reset_tree``), and the pulse overlap was not yet listed as missed.
+
+A trim run spends 88% of its time loading the device matrices (tt,
+sample 1: 42174 accepted and 11305 rejected time points, 175773 Newton
+iterations, 115.7 of 130.2 s in the load). The steps are set by the LO and
+pulse edges. ``trim`` and ``trim_range`` now integrate with the trapezoidal
+rule. It was compared with gear at the fixture's reltol and with gear at
+reltol = 1e-4 as the reference, on copies of the CI run folders (ngspice
+alone, four runs at a time, so the times are only relative):
+
+.. list-table:: ``trim``, tt sample 1, extracted core, offsets in mV
+   :header-rows: 1
+
+   * - Integration
+     - Newton iterations
+     - Offset before
+     - Offset after
+     - Code
+   * - gear, reltol 1e-4 (reference)
+     - 336585
+     - 1.9883
+     - 0.5684
+     - 33
+   * - gear, reltol 1e-3 (before)
+     - 175773
+     - 1.9816
+     - 0.5804
+     - 33
+   * - trapezoidal, reltol 1e-4
+     - 267431
+     - 1.9882
+     - 0.5690
+     - 33
+   * - trapezoidal, reltol 1e-3 (adopted)
+     - 132344
+     - 1.9930
+     - 0.5652
+     - 33
+
+At reltol 1e-3 the trapezoidal rule reads the trimmed offset 0.003 mV from
+the reference where gear was 0.012 mV off, in a quarter fewer iterations. At
+slow_cold and fast_hot (sample 1) the two rules read 0.876 against 0.870 mV
+and 0.406 against 0.412 mV, and ``trim_range`` at tt 0.466 against
+0.464 mV, with the same codes. Two other options were tried at tt on the
+same run and not adopted: vntol = 1e-5 and abstol = 1e-10 saved under 5% of
+the iterations. The rule was not taken for ``conv``, ``p1db`` or ``top``:
+``conv`` at tt read 14.823 dB with it, 0.062 dB above the gear reference
+(14.761 dB, which gear at 1e-3 matches to 0.001 dB), and ``p1db`` read
+-11.32 against -11.22 dBm.
+
+The fresh-clone ``.ci/run`` of c68a142 with an empty HOME took 22.0
+minutes on 8 cores. ``signoff run`` took 21.3 minutes and 152.5
+CPU-minutes, 148.8 of them in the macro's configuration, whose ``spec``
+check took 17.9 minutes and whose faults check 136 s. By the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+   * - ``trim``
+     - 40
+     - 72.5
+   * - ``p1db``
+     - 3
+     - 17.6
+   * - ``top``
+     - 3
+     - 13.9
+   * - ``trim_range``
+     - 3
+     - 10.4
+   * - ``lo_pulse``
+     - 20
+     - 10.3
+   * - ``conv``
+     - 3
+     - 5.3
+   * - ``headroom``
+     - 6
+     - 2.6
+   * - ``dac``, ``comparator``, ``model``, ``sar_bench``, ``sar_flow`` and the rest
+     - 46
+     - 9.6
+
+The wall time meets the aim of 25 minutes. The CPU time misses the 140
+CPU-minutes asked for the second cut, and the 150 of the single channel's
+budget, so ``ci_time`` stays in ``signoff/pending``. What is left is in the
+benches that the specification and the project rows fix: 40 trim runs of
+185.5 ns with the LO running, four 200 ns windows in ``p1db``, and a trim
+ahead of the 200 ns window in ``top``. No sample, corner, row, window or
+tolerance was cut.
+
