@@ -178,3 +178,29 @@ LO skew cases that could not narrow the overlap
   not move (20.968 against 20.977 ps at tt). The skew cases now move
   ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0``, which takes
   5 ps off the worst hand-off.
+
+Pulse overlap under 3 ps with a skewed complement
+  With the quad's fringe restored and each LO phase skewed 5 ps against its
+  own complement, the worst of 10 samples at tt and 1.32 V overlaps by
+  1.66 ps against the 3 ps of ``pulse_overlap`` (CI run of c68a142). The
+  same samples read 7.88 ps on the merged quad without its fringe and
+  6.89 ps with exact quadrature. Every hand-off still overlaps, so no drain
+  is left open, but the margin came from the weak falling edge and the
+  lighter load. Not mended yet: the second cut gives the pulses a falling
+  edge as steep as the rising one and sets the overlap by timing. Listed in
+  ``signoff/pending``.
+
+Planted reset fault voided its row
+  The flow script stopped with an error when ``rst_n`` reached a search
+  register, so under fault ``sar_raw_reset`` the row ``sar_route`` gave no
+  value, and a row with no value is not a row that fails. The script now
+  counts the wrong nets and prints ``reset_tree_faults``, judged by
+  ``sar_reset_tree`` (0 on the product, 20 on the patched copy); a netlist
+  that cannot be read still stops it.
+
+Trim runs too costly for the CI budget
+  The 40 ``trim`` runs took 84.3 CPU-minutes once the merged netlists
+  carried their fringe (CI run of e71c057). The trapezoidal rule, which reads
+  the trimmed offset closer to a gear run at reltol = 1e-4 than gear at
+  1e-3, took them to 72.5. ``signoff run`` still takes 152.5 CPU-minutes
+  against 140 (design notes, CI time), and ``ci_time`` stays pending.
