@@ -71,8 +71,7 @@ Vds - Vdsat of the copy. The old form (smallest Vds less the replica's Vdsat
 at rest) is still printed, as ``margin_cg_dip_rest_mv`` and
 ``margin_sink_rest_mv``.
 
-Both forms on the extracted core (``headroom``, ``signoff sim`` of the
-working tree after commit eaf535e):
+Both forms on the extracted core (``headroom`` in the CI run of c68a142):
 
 .. list-table::
    :header-rows: 1
@@ -83,37 +82,39 @@ working tree after commit eaf535e):
      - Sink, own current
      - Sink, replica at rest
    * - tt, 1.08 V
-     - 43.3 mV
-     - 56.1 mV
-     - -6.5 mV
-     - -7.0 mV
+     - 38.6 mV
+     - 50.5 mV
+     - -6.9 mV
+     - -7.7 mV
    * - tt, 1.32 V
-     - 236.0 mV
-     - 242.4 mV
-     - 11.0 mV
-     - 10.5 mV
+     - 229.4 mV
+     - 235.1 mV
+     - 10.4 mV
+     - 9.7 mV
    * - slow_cold, 1.08 V
-     - 15.7 mV
-     - 32.6 mV
-     - -1.9 mV
-     - -2.5 mV
+     - 10.4 mV
+     - 26.6 mV
+     - -2.3 mV
+     - -3.1 mV
    * - slow_cold, 1.32 V
-     - 207.6 mV
-     - 218.1 mV
-     - 15.9 mV
-     - 15.4 mV
+     - 201.3 mV
+     - 210.9 mV
+     - 15.3 mV
+     - 14.6 mV
    * - fast_hot, 1.08 V
-     - 66.6 mV
-     - 74.3 mV
-     - 2.7 mV
-     - 2.2 mV
+     - 62.5 mV
+     - 69.4 mV
+     - 2.4 mV
+     - 1.7 mV
    * - fast_hot, 1.32 V
-     - 260.5 mV
-     - 261.9 mV
-     - 20.2 mV
-     - 19.8 mV
+     - 255.6 mV
+     - 256.1 mV
+     - 19.7 mV
+     - 19.0 mV
 
-The CG keeps at least 15.7 mV (slow_cold, 1.08 V) against its 5 mV limit.
+The CG keeps at least 10.4 mV (slow_cold, 1.08 V) against its 5 mV limit.
+On the merged quad without its fringe the same bench read 15.7 mV there
+(``signoff sim`` after commit eaf535e).
 The sink's Vdsat hardly moves over the window (0.162 to 0.163 V at tt and
 1.08 V), so its figure moves by under 1 mV. It enters triode at the tone's
 peaks at 1.08 V, because its 21 to 37 mV at the operating point do not cover
@@ -125,10 +126,10 @@ The ``headroom`` bench also reads the switch current of each drain through
 (``benches/spire_mix_probed.sp``, held line for line to the macro by a
 test). Row ``switch_current_min`` (at least 0.4 mA) takes the mean over each
 LO cycle, which holds two RF cycles, so the tone averages out and the row
-judges an operating-point current. Its worst is 0.71 mA on db at slow_cold
-and 1.08 V. The smallest instantaneous current is printed beside it and is
-not judged. It is 0.23 mA on db at slow_cold and 1.08 V, and 0.28 to
-0.58 mA elsewhere.
+judges an operating-point current. Its worst is 0.70 mA at slow_cold and
+1.08 V. The smallest instantaneous current is printed beside it and is not
+judged. It is 0.19 mA on db at slow_cold and 1.08 V, and 0.23 to 0.49 mA
+elsewhere (CI run of c68a142).
 
 LO pulses
 ---------
@@ -166,7 +167,13 @@ quadrature. The 2 degree quadrature error (the pair 4.63 ps early) is kept
 for the pulse widths. The row takes the worst of the four cases. Over 10
 mismatch samples at tt on the extracted core the worst is 7.88 ps at 1.32 V
 (13.00 ps in the same sample with exact quadrature) and 13.57 ps at 1.08 V
-(``signoff sim``, build/sim_lo_samples, working tree after eaf535e). One
+(``signoff sim``, build/sim_lo_samples, working tree after eaf535e, merged
+quad without its fringe). With the fringe restored (CI run of c68a142) the
+worst is 1.66 ps at 1.32 V (sample 2, both phases late against their
+complements; 6.89 ps with exact quadrature) and 4 of the 20 samples fall
+under 3 ps, so ``pulse_overlap`` is missed and listed in
+``signoff/pending``. Each pulse line carries about 28 fF more gate
+capacitance, which the pulse drivers were never sized for. One
 run at tt and 1.08 V without mismatch takes 25.2 s of CPU, against 19.2 s
 with the three earlier cases.
 
