@@ -172,8 +172,7 @@ quad without its fringe). With the fringe restored (CI run of c68a142) the
 worst is 1.66 ps at 1.32 V (sample 2, both phases late against their
 complements; 6.89 ps with exact quadrature) and 4 of the 20 samples fall
 under 3 ps, so ``pulse_overlap`` is missed and listed in
-``signoff/pending``. Each pulse line carries about 28 fF more gate
-capacitance, which the pulse drivers were never sized for. One
+``signoff/pending``. The fringe adds about 28 fF to each pulse line. One
 run at tt and 1.08 V without mismatch takes 25.2 s of CPU, against 19.2 s
 with the three earlier cases.
 
