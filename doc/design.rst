@@ -298,7 +298,10 @@ CI run of the ``model`` bench leaves in its folders:
 
 The figures of this section come from the CI run of commit 7e6db5c and the
 records made from its ``model`` folders, except those of the latch's
-decision time below.
+decision time below. In the CI run of c68a142, on the extraction with its
+fringe restored, the model's gain is 15.13, 15.18 and 14.54 dB and its error
+0.73, 0.29 and 0.79 dB at tt, slow_cold and fast_hot. The records were not
+rerun on that extraction.
 
 The latch's decision time was a fixed 2.4 to 2.9 ns (the 5 mV decision) in
 the model. The ``model`` bench at commit 6da1939 reads t0 = 2.42 ns and
