@@ -171,7 +171,7 @@ held and the code at mid-scale.
        since both of its NAND2 inputs are on)
      - ``pins``, tt, slow_cold, fast_hot
    * - LO timing
-     - 50% duty, 30 ps edges through 50 ohm; the pulses keep at least 3 ps of overlap with ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0`` each 5 ps late or early (7.9 ps worst of 10 mismatch samples at tt) and with a 2 degree quadrature error; duty error was not run
+     - 50% duty, 30 ps edges through 50 ohm; the pulses still overlap with ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0`` each 5 ps late or early and with a 2 degree quadrature error, by 1.66 ps in the worst of 10 mismatch samples at tt and 1.32 V (CI run of c68a142), short of the project's 3 ps; duty error was not run
      - ``lo_pulse``
    * - ``iref``
      - 50 uA sourced into the pin; the pin sits at 0.40 V (fast_hot),
