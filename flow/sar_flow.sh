@@ -61,7 +61,7 @@ for stage in 1_2_yosys 6_final; do
   fi
   count=$(sed -nE 's/^reset_tree_faults = ([0-9]+)$/\1/p' "$log")
   [[ $count =~ ^[0-9]+$ ]] || { echo "sar_flow: no fault count in $log" >&2; exit 1; }
-  (( count == 0 )) || { echo "sar_flow: rst_n or a synchroniser is wired wrongly in $netlist" >&2; grep '^reset_tree.py:' "$log" >&2; }
+  (( count == 0 )) || { echo "sar_flow: rst_n or a synchroniser is wired wrongly in $netlist" >&2; grep '^reset_tree.py:' "$log" >&2 || true; }
   reset_faults=$(( reset_faults + count ))
 done
 sed -n 's/^rst_n_reset_pins = [0-9]*$/&/p' "$out/reset_tree_6_final.log"
