@@ -872,10 +872,13 @@ the iterations. The rule was not taken for ``conv``, ``p1db`` or ``top``:
 (14.761 dB, which gear at 1e-3 matches to 0.001 dB), and ``p1db`` read
 -11.32 against -11.22 dBm.
 
-The fresh-clone ``.ci/run`` of c68a142 with an empty HOME took 22.0
-minutes on 8 cores. ``signoff run`` took 21.3 minutes and 152.5
-CPU-minutes, 148.8 of them in the macro's configuration, whose ``spec``
-check took 17.9 minutes and whose faults check 136 s. By the run folders:
+The fresh-clone ``.ci/run`` of c68a142 with an empty HOME read 152.5
+CPU-minutes, while other bench runs shared the machine. A second one, of
+f2e7b3e (documents and one line of the flow script changed), read the same
+figures in every row and had the machine to itself. It took 20.6 minutes
+on 8 cores. ``signoff run`` took 19.9 minutes and 141.8 CPU-minutes, 137.6
+of them in the macro's configuration, whose ``spec`` check took 16.5
+minutes and whose faults check 126 s. By the run folders of f2e7b3e:
 
 .. list-table::
    :header-rows: 1
@@ -885,32 +888,32 @@ check took 17.9 minutes and whose faults check 136 s. By the run folders:
      - CPU-minutes
    * - ``trim``
      - 40
-     - 72.5
+     - 64.8
    * - ``p1db``
      - 3
-     - 17.6
+     - 17.3
    * - ``top``
      - 3
-     - 13.9
+     - 13.6
    * - ``trim_range``
      - 3
-     - 10.4
+     - 10.0
    * - ``lo_pulse``
      - 20
-     - 10.3
+     - 9.8
    * - ``conv``
      - 3
-     - 5.3
+     - 4.6
    * - ``headroom``
      - 6
-     - 2.6
+     - 2.2
    * - ``dac``, ``comparator``, ``model``, ``sar_bench``, ``sar_flow`` and the rest
      - 46
-     - 9.6
+     - 8.8
 
-The wall time meets the aim of 25 minutes. The CPU time misses the 140
-CPU-minutes asked for the second cut, and the 150 of the single channel's
-budget, so ``ci_time`` stays in ``signoff/pending``. What is left is in the
+The wall time meets the aim of 25 minutes and the CPU time the 150 of the
+single channel's budget, but it misses the 140 CPU-minutes asked for the
+second cut by 1.8, so ``ci_time`` stays in ``signoff/pending``. What is left is in the
 benches that the specification and the project rows fix: 40 trim runs of
 185.5 ns with the LO running, four 200 ns windows in ``p1db``, and a trim
 ahead of the 200 ns window in ``top``. No sample, corner, row, window or

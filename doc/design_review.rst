@@ -426,7 +426,7 @@ the row says otherwise.
      - On patched copies at slow_cold (``signoff sim``, commit bbf6aa5)
        ``dac_bits_exchanged`` reads 32.0 LSB and ``dac_msb_driver_tied``
        64 LSB. In the CI run of c68a142 the faults check caught both, and
-       all seven of the macro's faults took 136 s of wall time, against
+       all seven of the macro's faults took 126 s of wall time (CI run of f2e7b3e), against
        11.6 minutes in the CI run of bf8013f.
    * - 39
      - medium
@@ -448,11 +448,12 @@ the row says otherwise.
        trapezoidal rule, which read the trimmed offset closer to a gear run
        at reltol=1e-4 than gear at 1e-3 did. No sample, corner, row, window
        or tolerance was cut. The attempts are in the design notes.
-     - ``.ci/run`` on a fresh clone of c68a142 with an empty HOME:
-       22.0 minutes on 8 cores, within 25. ``signoff run`` 21.3 minutes
-       and 152.5 CPU-minutes, which misses 140. With the gear rule in every
+     - ``.ci/run`` on a fresh clone of f2e7b3e with an empty HOME
+       (the figures of c68a142 in every row): 20.6 minutes on 8 cores,
+       within 25. ``signoff run`` 19.9 minutes and 141.8 CPU-minutes, which
+       misses 140 by 1.8. With the gear rule in every
        deck (``.ci/run`` on a fresh clone of e71c057, which failed on the
        raw-reset fault's row and on the overlap not yet listed, both mended
        after it) it took 163.0 CPU-minutes, ``trim`` 84.3
-       and ``trim_range`` 13.5 of them, now 72.5 and 10.4. ``ci_time``
+       and ``trim_range`` 13.5 of them, now 64.8 and 10.0. ``ci_time``
        stays in ``signoff/pending``.

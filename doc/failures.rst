@@ -202,5 +202,5 @@ Trim runs too costly for the CI budget
   The 40 ``trim`` runs took 84.3 CPU-minutes once the merged netlists
   carried their fringe (CI run of e71c057). The trapezoidal rule, which reads
   the trimmed offset closer to a gear run at reltol = 1e-4 than gear at
-  1e-3, took them to 72.5. ``signoff run`` still takes 152.5 CPU-minutes
-  against 140 (design notes, CI time), and ``ci_time`` stays pending.
+  1e-3, took them to 64.8 (CI run of f2e7b3e). ``signoff run`` still takes
+  141.8 CPU-minutes against 140 (design notes, CI time), and ``ci_time`` stays pending.

@@ -117,14 +117,18 @@ finger, which model the drawn devices as the macro's merged netlists do
 against 14.772 dB and -10.598 dB per finger). Their benches differ from the
 macro's, so their figures differ slightly from the macro's `conv` figures.
 
-The run of `.ci/run` took 22.0 minutes of wall time on 8 cores, within the
-aim of 25. `signoff run` on the four configurations took 21.3 minutes and
-152.5 CPU-minutes (user and system time of its children, printed by `make
-signoff`): 148.8 in the macro's configuration, whose `spec` check took
-17.9 minutes, and 3.7 in the three block configurations. The CPU figure
-misses the 140 CPU-minutes asked for the second cut and the 150 of the
-single channel's budget, and stays in `signoff/pending` (design notes, CI
-time). A 2-core machine would need at least 76 minutes for the simulations
+The times come from a second fresh-clone run of `.ci/run`, on commit
+f2e7b3e, which changes only documents and one line of the flow script after
+c68a142 and read the same figures in every row quoted above. It took 20.6
+minutes of wall time on 8 cores, within the aim of 25. `signoff run` on the
+four configurations took 19.9 minutes and 141.8 CPU-minutes (user and
+system time of its children, printed by `make signoff`): 137.6 in the
+macro's configuration, whose `spec` check took 16.5 minutes, and 4.2 in the
+three block configurations. The run of c68a142 read 152.5 CPU-minutes, but
+bench runs outside it shared the machine. The CPU figure
+is within the 150 of the single channel's budget but misses the 140
+CPU-minutes asked for the second cut by 1.8, and stays in `signoff/pending`
+(design notes, CI time). A 2-core machine would need at least 71 minutes for the simulations
 alone; that run was not made.
 
 The crossed corners of the specification's ranges are recorded in the
