@@ -42,7 +42,7 @@ mix_pid=$!
 # BLOCK PARAMETERS
 simulate op
 "$python" "$root/benches/model_params.py" op . || fail "operating point not read"
-for block in balun quad dac comparator; do
+for block in balun law quad dac comparator; do
     simulate "$block"
 done
 

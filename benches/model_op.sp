@@ -36,6 +36,14 @@ echo "op_v_db = $&v_db"
 echo "op_v_if_p = $&v_if_p"
 echo "op_v_if_n = $&v_if_n"
 echo "op_idd = $&i_supply"
+let v_ncg = v(xdut.ncg)
+let v_nsink = v(xdut.nsink)
+let v_ncs = v(xdut.ncs)
+let v_pbleed = v(xdut.pbleed)
+echo "op_v_ncg = $&v_ncg"
+echo "op_v_nsink = $&v_nsink"
+echo "op_v_ncs = $&v_ncs"
+echo "op_v_pbleed = $&v_pbleed"
 
 alter iprobe_a ac = 1
 ac lin 1 2.425e9 2.425e9

@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
@@ -30,8 +32,29 @@ SMALL_DECISION_LEVEL_V = 50e-6
 
 PULSE_LEVELS = (10, 50, 80, 90, 95)
 
+# gate levels of the charge table, twelfths of vdd, and the terminals of the two
+# p0 switches that take the charge
+CHARGE_LEVELS = range(13)
+CHARGE_TERMINALS = ("da", "db", "if_p", "if_n")
+
+# drain levels of the balun laws in model_law.sp, steps of 50 mV about the
+# operating point, and the grid the model reads them on
+LAW_STEPS = (-2, -1, 0, 1, 2)
+LAW_DRAIN_STEP_V = 0.05
+LAW_GRID_STEP_V = 0.005
+LAW_SPAN_V = 0.2              # widest table each side of the operating point
+LAW_SPAN_MIN_V = 0.12         # narrowest: past the pin swing at P1dB
+LAW_CURRENT_TOLERANCE = 0.03  # the laws against the balun bench's path currents
+TABLE_FILE = "model_tables.txt"
+
+# drain levels of the switch table in model_quad.sp, above the source
+SWITCH_LEVELS = range(1, 13)
+SWITCH_DRAIN_STEP_V = 0.05
+SWITCH_CURRENT_TOLERANCE = 0.02   # the table against the switch's own operating point
+
 FIGURES = {
     "model_op.log": ["op_v_da", "op_v_db", "op_v_if_p", "op_v_if_n", "op_idd",
+                     "op_v_ncg", "op_v_nsink", "op_v_ncs", "op_v_pbleed",
                      "node_a_re", "node_a_im", "node_b_re", "node_b_im",
                      "if_z_diff_re", "if_z_diff_im", "if_z_common_re", "if_z_common_im"],
     "model_mix.log": ["idd_run"]
@@ -41,17 +64,18 @@ FIGURES = {
                         "balun_y_a_rf_re", "balun_y_a_rf_im", "balun_y_b_rf_re", "balun_y_b_rf_im",
                         "balun_y_a_a_re", "balun_y_a_a_im", "balun_y_b_b_re", "balun_y_b_b_im",
                         "balun_y_a_b_re", "balun_y_a_b_im", "balun_y_b_a_re", "balun_y_b_a_im"],
-    "model_quad.log": ["switch_i_a_full", "switch_i_b_full", "switch_i_a_lower", "switch_i_b_lower",
-                       "switch_i_a_lowest", "switch_i_b_lowest", "switch_i_a_raised", "switch_i_b_raised",
-                       "switch_g_source_a", "switch_g_source_b", "gate_c_on", "gate_c_off"],
+    "model_quad.log": ["switch_i_a_full", "switch_i_b_full", "switch_i_a_raised", "switch_i_b_raised",
+                       "switch_g_source_a", "switch_g_source_b"]
+                      + [f"charge_c_{terminal}_{level}" for terminal in CHARGE_TERMINALS
+                         for level in CHARGE_LEVELS],
+    "model_law.log": ["law_x_op"],
     "model_dac.log": ["dac_i_p_code0", "dac_i_n_code0", "dac_i_p_unsettled", "dac_i_n_unsettled"]
                      + [f"dac_i_{side}_bit{bit}" for bit in DAC_BITS for side in ("p", "n")],
     "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at", "small_low_at", "small_decision_at"],
 }
 
-GATE_STEP_V = 0.1             # gate steps of model_quad.sp
 SOURCE_STEP_V = 0.05          # source step of model_quad.sp
-SOURCE_G_TOLERANCE = 0.1      # fitted gm + gmb against the small-signal source conductance
+SOURCE_G_TOLERANCE = 0.1      # the switch table's gm + gmb against the small-signal source conductance
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -94,42 +118,6 @@ def read_all(folder):
 
 
 # PARAMETERS FROM THE BLOCK FIGURES
-def switch_law(full, lower, lowest, raised, gate_step, source_step):
-    """k, alpha, overdrive and gmb/gm of I = k (vgs - vth)^alpha.
-
-    full, lower and lowest are the currents with the gate at full and one and
-    two gate steps down, raised with the source one source step up at full gate.
-    """
-    if not 0 < lowest < lower < full or not 0 < raised < full:
-        raise ModelError(f"switch currents {full}, {lower}, {lowest} and {raised} A do not follow vgs")
-
-    # I^(1/alpha) is linear in vgs, so its second difference over the equal steps is zero
-    def curvature(power):
-        return full ** power - 2 * lower ** power + lowest ** power
-
-    low, high = 1 / 8, 1.0
-    if not curvature(low) < 0 < curvature(high):
-        raise ModelError(f"switch currents {full}, {lower} and {lowest} A fit no power law")
-    for _ in range(100):
-        middle = (low + high) / 2
-        if curvature(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    power = (low + high) / 2
-    slope = (full ** power - lower ** power) / gate_step
-    overdrive = full ** power / slope
-    body = (overdrive - raised ** power / slope) / source_step - 1
-    return slope ** (1 / power), 1 / power, overdrive, body
-
-
-def check_source_conductance(current, alpha, overdrive, body, measured, name):
-    fitted = alpha * current / overdrive * (1 + body)
-    if abs(fitted / measured - 1) > SOURCE_G_TOLERANCE:
-        raise ModelError(f"{name} switch law gives gm + gmb {fitted:.4e} S, "
-                         f"small-signal source conductance is {measured:.4e} S")
-
-
 def if_load(raw):
     """R and the per-side common and differential capacitance of the IF nodes.
 
@@ -201,17 +189,6 @@ def derive(raw, vdd):
     tau_cs = -cmath.phase(y_cs) / omega
     common = min(tau_cg, tau_cs)
 
-    laws = {}
-    for drain, side in (("da", "a"), ("db", "b")):
-        laws[drain] = switch_law(raw[f"switch_i_{side}_full"], raw[f"switch_i_{side}_lower"],
-                                 raw[f"switch_i_{side}_lowest"], raw[f"switch_i_{side}_raised"],
-                                 GATE_STEP_V, SOURCE_STEP_V)
-        _, alpha, overdrive, body = laws[drain]
-        check_source_conductance(raw[f"switch_i_{side}_full"], alpha, overdrive, body,
-                                 raw[f"switch_g_source_{side}"], drain)
-    k_da, alpha_da, overdrive_da, body_da = laws["da"]
-    k_db, alpha_db, overdrive_db, body_db = laws["db"]
-
     r_load, c_common, c_differential = if_load(raw)
     bits = dac_bits(raw)
     t_decision, tau_decision = decision_law(raw)
@@ -237,16 +214,6 @@ def derive(raw, vdd):
     params.update(pulse_timing(raw))
     params.update({
         "c_pulse_f": (raw["idd_run"] - raw["op_idd"]) / (4 * vdd * F_LO),
-        "k_switch_da": k_da,
-        "k_switch_db": k_db,
-        "alpha_switch_da": alpha_da,
-        "alpha_switch_db": alpha_db,
-        "v_th_switch_da_v": vdd - raw["op_v_da"] - overdrive_da,
-        "v_th_switch_db_v": vdd - raw["op_v_db"] - overdrive_db,
-        "gmb_per_gm_da": body_da,
-        "gmb_per_gm_db": body_db,
-        "c_gate_on_f": raw["gate_c_on"],
-        "c_gate_off_f": raw["gate_c_off"],
         "r_load_ohm": r_load,
         "c_if_common_f": c_common,
         "c_if_differential_f": c_differential,
@@ -261,9 +228,229 @@ def derive(raw, vdd):
     return params
 
 
+# LARGE-SIGNAL LAWS
+def sweep(path):
+    """Sweep value and the one vector of a two-vector wrdata file."""
+    data = list(measure.read_wrdata(path).values())
+    if len(data) != 3:
+        raise ModelError(f"{path}: expected a sweep and two vectors")
+    return data[1], data[2]
+
+
+def resample(level, current, grid, name):
+    """Current on a uniform grid of level; the sweep must cover the grid."""
+    order = np.argsort(level)
+    level, current = level[order], current[order]
+    if np.any(np.diff(level) <= 0):
+        raise ModelError(f"{name}: the swept level does not move monotonically")
+    if level[0] > grid[0] + 1e-9 or level[-1] < grid[-1] - 1e-9:
+        raise ModelError(f"{name}: sweep covers {level[0]:.3f} to {level[-1]:.3f} V, "
+                         f"the table needs {grid[0]:.3f} to {grid[-1]:.3f} V")
+    return np.interp(grid, level, current)
+
+
+def slope(grid, values, at):
+    """Central difference one grid step each side, as the model checks it."""
+    step = grid[1] - grid[0]
+    return (np.interp(at + step, grid, values) - np.interp(at - step, grid, values)) / (2 * step)
+
+
+def grid_about(centre, sweeps):
+    """Uniform grid through the operating point, LAW_SPAN_V each side or as far
+    as every sweep reaches, but never less than LAW_SPAN_MIN_V."""
+    low = max(float(np.min(level)) for level in sweeps)
+    high = min(float(np.max(level)) for level in sweeps)
+    below = min(LAW_SPAN_V, centre - low)
+    above = min(LAW_SPAN_V, high - centre)
+    if min(below, above) < LAW_SPAN_MIN_V:
+        raise ModelError(f"the sweeps reach {low:.3f} to {high:.3f} V about {centre:.3f} V, "
+                         f"less than {LAW_SPAN_MIN_V} V each side")
+    steps_below = int(np.floor(below / LAW_GRID_STEP_V + 1e-9))
+    steps_above = int(np.floor(above / LAW_GRID_STEP_V + 1e-9))
+    return centre + LAW_GRID_STEP_V * np.arange(-steps_below, steps_above + 1)
+
+
+def balun_laws(folder, raw):
+    """Tables of CG current against node x, CS current against its gate, both at
+    five drain levels, and each bleed's current against its drain.
+
+    The CG and CS tables add the bleed back, so they hold the device current
+    alone. The pin reaches x and the CS gate through the balun's input network;
+    the ratio of the RF transconductance to the table's slope at the operating
+    point gives that coupling, so the small-signal gain is the balun bench's.
+    """
+    drains = {"a": raw["op_v_da"], "b": raw["op_v_db"]}
+    bleed = {}
+    for side in ("a", "b"):
+        level, current = sweep(os.path.join(folder, f"law_bleed_{side}.dat"))
+        bleed[side] = (level, current)
+    bleed_grid = np.round(np.arange(0.1, raw["op_v_da"] + 0.4, 0.01), 6)
+
+    def bleed_at(side, drain):
+        return float(np.interp(drain, *bleed[side]))
+
+    tables = {}
+    grids = {}
+    for device, side, centre, name in (("cg", "a", raw["law_x_op"], "node x"),
+                                       ("cs", "b", raw["op_v_ncs"], "CS gate")):
+        sweeps = [sweep(os.path.join(folder, f"law_{device}_{step}.dat")) for step in LAW_STEPS]
+        grid = grid_about(centre, [level for level, _ in sweeps])
+        rows = []
+        for step, (level, path) in zip(LAW_STEPS, sweeps):
+            drain = drains[side] + step * LAW_DRAIN_STEP_V
+            rows.append(resample(level, path + bleed_at(side, drain), grid, f"{device} law, {name}"))
+        tables[device] = (grid, np.array(rows))
+        grids[device] = grid
+    x_grid, gate_grid = grids["cg"], grids["cs"]
+
+    centre = LAW_STEPS.index(0)
+    x_slope = slope(x_grid, tables["cg"][1][centre], raw["law_x_op"])
+    gate_slope = slope(gate_grid, tables["cs"][1][centre], raw["op_v_ncs"])
+    if not x_slope < 0 < gate_slope:
+        raise ModelError(f"CG current slope {x_slope:.4e} S against x, CS {gate_slope:.4e} S against its gate")
+
+    def drain_slope(device, grid, at):
+        values = [float(np.interp(at, grid, row)) for row in tables[device][1]]
+        return (values[centre + 1] - values[centre - 1]) / (2 * LAW_DRAIN_STEP_V)
+
+    for device, side, at, path in (("cg", "a", raw["law_x_op"], raw["balun_i_a"]),
+                                   ("cs", "b", raw["op_v_ncs"], raw["balun_i_b"])):
+        grid, rows = tables[device]
+        law = float(np.interp(at, grid, rows[centre])) - bleed_at(side, drains[side])
+        if abs(law / path - 1) > LAW_CURRENT_TOLERANCE:
+            raise ModelError(f"{device} law gives a path current of {law:.4e} A, the balun bench {path:.4e} A")
+
+    bleed_tables = {side: np.interp(bleed_grid, *bleed[side]) for side in ("a", "b")}
+
+    def bleed_slope(side):
+        return (bleed_at(side, drains[side] + 0.01) - bleed_at(side, drains[side] - 0.01)) / 0.02
+
+    y_cg = abs(complex(raw["balun_y_a_rf_re"], raw["balun_y_a_rf_im"]))
+    y_cs = abs(complex(raw["balun_y_b_rf_re"], raw["balun_y_b_rf_im"]))
+    params = {
+        "law_x_op_v": raw["law_x_op"],
+        "law_cs_gate_op_v": raw["op_v_ncs"],
+        "law_da_op_v": drains["a"],
+        "law_db_op_v": drains["b"],
+        "pin_to_x": y_cg / -x_slope,
+        "pin_to_cs_gate": y_cs / gate_slope,
+        "slope_cg_drain_s": drain_slope("cg", x_grid, raw["law_x_op"]),
+        "slope_cs_drain_s": drain_slope("cs", gate_grid, raw["op_v_ncs"]),
+        "slope_bleed_a_s": bleed_slope("a"),
+        "slope_bleed_b_s": bleed_slope("b"),
+    }
+    for name in ("pin_to_x", "pin_to_cs_gate"):
+        if not 0.3 < params[name] < 1.5:
+            raise ModelError(f"{name} of {params[name]:.3f} is not a coupling of the pin")
+    return tables, (bleed_grid, bleed_tables), params
+
+
+def switch_tables(folder, raw, vdd):
+    """Current of each p0 switch against its gate, source at the operating point,
+    at each drain level; and its body effect from the raised-source point.
+
+    Returns the gate-source grid and the table of each side, and the gmb/gm of each side.
+    """
+    tables = {"a": [], "b": []}
+    gate = None
+    for level in SWITCH_LEVELS:
+        data = list(measure.read_wrdata(os.path.join(folder, f"law_switch_{level}.dat")).values())
+        if len(data) != 3:
+            raise ModelError(f"law_switch_{level}.dat: expected a sweep and two currents")
+        if gate is None:
+            gate = data[0]
+        elif len(data[0]) != len(gate) or np.max(np.abs(data[0] - gate)) > 1e-9:
+            raise ModelError(f"law_switch_{level}.dat: another gate sweep")
+        tables["a"].append(data[1])
+        tables["b"].append(data[2])
+    step = gate[1] - gate[0]
+    if np.max(np.abs(np.diff(gate) - step)) > 1e-9 or abs(gate[0]) > 1e-9 or abs(gate[-1] - vdd) > 1e-6:
+        raise ModelError("the switch table's gate sweep is not uniform from 0 to vdd")
+
+    body = {}
+    for side, drain in (("a", "da"), ("b", "db")):
+        table = np.array(tables[side])
+        tables[side] = table
+        source = raw[f"op_v_{drain}"]
+        drain_op = raw["op_v_if_p"] if side == "a" else raw["op_v_if_n"]
+
+        def current(gate_source, drain_source):
+            row = np.array([np.interp(gate_source + source, gate, values) for values in table])
+            levels = SWITCH_DRAIN_STEP_V * np.array(SWITCH_LEVELS)
+            return float(np.interp(drain_source, levels, row))
+
+        full = current(vdd - source, drain_op - source)
+        if abs(full / raw[f"switch_i_{side}_full"] - 1) > SWITCH_CURRENT_TOLERANCE:
+            raise ModelError(f"switch table gives {full:.4e} A on {drain}, the operating point "
+                             f"{raw[f'switch_i_{side}_full']:.4e} A")
+        raised = raw[f"switch_i_{side}_raised"]
+        drain_source = drain_op - source - SOURCE_STEP_V
+        low, high = 0.0, vdd - source
+        if not current(low, drain_source) < raised < current(high, drain_source):
+            raise ModelError(f"raised-source current of {raised:.4e} A on {drain} is outside the switch table")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if current(middle, drain_source) < raised:
+                low = middle
+            else:
+                high = middle
+        effective = (low + high) / 2
+        body[side] = (vdd - source - SOURCE_STEP_V - effective) / SOURCE_STEP_V
+        if not 0 < body[side] < 1:
+            raise ModelError(f"body effect of {body[side]:.3f} on {drain} is not a gmb/gm")
+
+        # the gate sweep ends at vdd, so the slope is taken below it
+        gm = (current(vdd - source, drain_op - source) - current(vdd - source - step, drain_op - source)) / step
+        fitted = gm * (1 + body[side])
+        measured = raw[f"switch_g_source_{side}"]
+        if abs(fitted / measured - 1) > SOURCE_G_TOLERANCE:
+            raise ModelError(f"switch table gives gm + gmb {fitted:.4e} S on {drain}, "
+                             f"small-signal source conductance is {measured:.4e} S")
+    gate_source = {"a": gate - raw["op_v_da"], "b": gate - raw["op_v_db"]}
+    return gate_source, tables, body
+
+
+def gate_charge(raw, vdd):
+    """Capacitance from one pulse line into each terminal of its switches, by gate level."""
+    table = {}
+    for terminal in CHARGE_TERMINALS:
+        values = np.array([raw[f"charge_c_{terminal}_{level}"] for level in CHARGE_LEVELS])
+        if not np.all(values > 0):
+            raise ModelError(f"gate capacitance into {terminal} is not positive at every level")
+        table[terminal] = values
+    return vdd / (len(CHARGE_LEVELS) - 1), table
+
+
+def write_tables(path, laws, bleeds, charge, switches, corner):
+    """Tables the model reads at its start, one block a law, a header line each."""
+    with open(path, "w") as handle:
+        handle.write(f"# model tables of the {corner} corner, written by benches/model_params.py from the model bench\n")
+        for device in ("cg", "cs"):
+            grid, rows = laws[device]
+            handle.write(f"{device} {len(LAW_STEPS)} {len(grid)} {grid[0]:.9e} {grid[1] - grid[0]:.9e} "
+                         f"{LAW_STEPS[0] * LAW_DRAIN_STEP_V:.9e} {LAW_DRAIN_STEP_V:.9e}\n")
+            for row in rows:
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        grid, tables = bleeds
+        for side in ("a", "b"):
+            handle.write(f"bleed_{side} {len(grid)} {grid[0]:.9e} {grid[1] - grid[0]:.9e}\n")
+            handle.write(" ".join(f"{value:.9e}" for value in tables[side]) + "\n")
+        gate_source, tables, _ = switches
+        for side in ("a", "b"):
+            gate = gate_source[side]
+            handle.write(f"switch_{side} {len(SWITCH_LEVELS)} {len(gate)} {gate[0]:.9e} {gate[1] - gate[0]:.9e} "
+                         f"{SWITCH_LEVELS[0] * SWITCH_DRAIN_STEP_V:.9e} {SWITCH_DRAIN_STEP_V:.9e}\n")
+            for row in tables[side]:
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        step, table = charge
+        for terminal in CHARGE_TERMINALS:
+            handle.write(f"charge_{terminal} {len(table[terminal])} {step:.9e}\n")
+            handle.write(" ".join(f"{value:.9e}" for value in table[terminal]) + "\n")
+
+
 def check(params):
     positive = [name for name, value in params.items()
-                if not name.startswith(("tau_", "g_cross", "c_cross")) and not value > 0]
+                if not name.startswith(("tau_", "g_cross", "c_cross", "slope_")) and not value > 0]
     if positive:
         raise ModelError(f"not positive: {', '.join(positive)}")
     for pulse in PULSES:
@@ -297,17 +484,21 @@ def read_params(path):
     return params
 
 
-def write_defparams(params, path, instance="dut", extra=None):
+def write_defparams(params, path, instance="dut", extra=None, tables=None):
     values = dict(params)
     values.update(extra or {})
+    if tables is None or '"' in tables:
+        raise ModelError(f"no usable table file for the model: {tables}")
     with open(path, "w") as handle:
         for name, value in values.items():
             handle.write(f"defparam {instance}.{name} = {value:.9e};\n")
+        handle.write(f'defparam {instance}.table_file = "{tables}";\n')
 
 
 def write_op_include(raw, path):
     with open(path, "w") as handle:
-        for name in ("op_v_da", "op_v_db", "op_v_if_p", "op_v_if_n"):
+        for name in ("op_v_da", "op_v_db", "op_v_if_p", "op_v_if_n",
+                     "op_v_ncg", "op_v_nsink", "op_v_ncs", "op_v_pbleed"):
             handle.write(f".param {name}={raw[name]:.9g}\n")
 
 
@@ -330,10 +521,19 @@ def main(argv):
         write_op_include(raw, os.path.join(folder, "model_op.inc"))
     elif command == "params":
         vdd = float(os.environ["SIGNOFF_VDD"])
-        params = derive(read_all(folder), vdd)
+        raw = read_all(folder)
+        params = derive(raw, vdd)
+        laws, bleeds, law_params = balun_laws(folder, raw)
+        params.update(law_params)
+        switches = switch_tables(folder, raw, vdd)
+        params.update({"gmb_per_gm_da": switches[2]["a"], "gmb_per_gm_db": switches[2]["b"],
+                       "switch_source_da_v": raw["op_v_da"], "switch_source_db_v": raw["op_v_db"]})
+        tables = os.path.abspath(os.path.join(folder, TABLE_FILE))
+        write_tables(tables, laws, bleeds, gate_charge(raw, vdd), switches,
+                     os.environ.get("SIGNOFF_CORNER", "unnamed"))
         write_params(params, os.path.join(folder, "model_params.txt"))
         write_defparams(params, os.path.join(folder, "model_params.svh"),
-                        extra={"t_step_s": 1e-12})
+                        extra={"t_step_s": 1e-12}, tables=tables)
     elif command == "report":
         params = read_params(os.path.join(folder, "model_params.txt"))
         model = short_gain_db(os.path.join(folder, "model.dat"))

@@ -23,31 +23,19 @@ vifn if_n 0 {op_v_if_n}
 
 .control
 set num_threads=1
-* three gate levels 100 mV apart, over the top of a pulse where the hand-off
-* takes place; the switches deliver their current into da and db
+* full gate; the switches deliver their current into da and db
 op
 let v_da_op = v(da)
 let v_db_op = v(db)
 set v_da_op = "$&v_da_op"
 set v_db_op = "$&v_db_op"
+let supply = v(vdd)
+set supply = "$&supply"
+set record = ".dat"
 let on_a = i(vda)
 let on_b = i(vdb)
 echo "switch_i_a_full = $&on_a"
 echo "switch_i_b_full = $&on_b"
-let lower = v(vdd) - 0.1
-alter vp0 dc = $&lower
-op
-let on_a = i(vda)
-let on_b = i(vdb)
-echo "switch_i_a_lower = $&on_a"
-echo "switch_i_b_lower = $&on_b"
-let lowest = v(vdd) - 0.2
-alter vp0 dc = $&lowest
-op
-let on_a = i(vda)
-let on_b = i(vdb)
-echo "switch_i_a_lowest = $&on_a"
-echo "switch_i_b_lowest = $&on_b"
 
 * sources 50 mV up at full gate, for the body effect
 let full = v(vdd)
@@ -62,7 +50,7 @@ let on_b = i(vdb)
 echo "switch_i_a_raised = $&on_a"
 echo "switch_i_b_raised = $&on_b"
 
-* source conductance at full gate, gm + gmb + gds, to check the fitted law
+* source conductance at full gate, gm + gmb + gds, to check the switch table
 alter vda dc = $v_da_op
 alter vdb dc = $v_db_op
 op
@@ -76,16 +64,42 @@ echo "switch_g_source_b = $&source_b"
 alter vda ac = 0
 alter vdb ac = 0
 
-* gate coupling into da, from the on gate p0 and from the off gate p90, at the
-* operating point
+
+* GATE CHARGE
+* Capacitance from the p0 gate into each terminal of its two switches, at
+* thirteen gate levels from 0 to vdd with the sources and drains held at the
+* operating point. p0 drives the da switch to if_p and the db switch to if_n.
 alter vp0 ac = 1
-ac lin 1 2.425e9 2.425e9
-let coupling = imag(i(vda))/(2*pi*2.425e9)
-echo "gate_c_on = $&coupling"
+foreach level 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let gate = $level*$supply/12
+  alter vp0 dc = $&gate
+  op
+  ac lin 1 2.425e9 2.425e9
+  let to_da = imag(i(vda))/(2*pi*2.425e9)
+  let to_db = imag(i(vdb))/(2*pi*2.425e9)
+  let to_if_p = imag(i(vifp))/(2*pi*2.425e9)
+  let to_if_n = imag(i(vifn))/(2*pi*2.425e9)
+  echo "charge_c_da_$level = $&to_da"
+  echo "charge_c_db_$level = $&to_db"
+  echo "charge_c_if_p_$level = $&to_if_p"
+  echo "charge_c_if_n_$level = $&to_if_n"
+end
+
+* SWITCH TABLE
+* Both p0 switches with their sources at the operating point and their drains
+* at twelve levels 50 mV apart above the source, the gate swept from 0 to vdd.
 alter vp0 ac = 0
-alter vp90 ac = 1
-ac lin 1 2.425e9 2.425e9
-let coupling = imag(i(vda))/(2*pi*2.425e9)
-echo "gate_c_off = $&coupling"
+set wr_singlescale
+set wr_vecnames
+foreach level 1 2 3 4 5 6 7 8 9 10 11 12
+  let drain_a = $v_da_op + $level*0.05
+  let drain_b = $v_db_op + $level*0.05
+  alter vifp dc = $&drain_a
+  alter vifn dc = $&drain_b
+  dc vp0 0 $supply 5m
+  let switch_a = i(vda)
+  let switch_b = i(vdb)
+  wrdata law_switch_$level$record switch_a switch_b
+end
 .endc
 .end

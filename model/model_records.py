@@ -30,10 +30,10 @@ TRIM_STEP_S = 5e-12
 
 
 # MODEL BUILDS
-def build(folder, top, sources, params, step):
+def build(folder, top, sources, params, step, tables):
     os.makedirs(folder, exist_ok=True)
     model_params.write_defparams(params, os.path.join(folder, "model_params.svh"),
-                                 extra={"t_step_s": step})
+                                 extra={"t_step_s": step}, tables=os.path.abspath(tables))
     binary = os.path.join(folder, f"{top}.vvp")
     command = ["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", folder, "-s", top, "-o", binary]
     command += [os.path.join(ROOT, source) for source in sources]
@@ -52,6 +52,13 @@ def run(binary, arguments, log):
 
 def corner_params(runs, corner):
     return model_params.read_params(os.path.join(runs, corner, "model_params.txt"))
+
+
+def corner_tables(runs, corner):
+    path = os.path.join(runs, corner, model_params.TABLE_FILE)
+    if not os.path.isfile(path):
+        raise ModelError(f"no model tables {path}")
+    return path
 
 
 def emf_amplitude(power_dbm):

@@ -18,8 +18,9 @@ module spire_mix_rnm (
   parameter real c_in_f = 7.8e-13;
 
   // BALUN
-  // Transconductances from the pin voltage to each drain with the drain held,
-  // their delays, and the drain's own admittance.
+  // Small-signal transconductances from the pin voltage to each drain with the
+  // drain held, which the large-signal laws below must reproduce, their delays,
+  // and the drain's own admittance.
   parameter real gm_cg_s = 0.02194;
   parameter real gm_cs_s = 0.01881;
   parameter real tau_cg_s = 0;
@@ -30,6 +31,22 @@ module spire_mix_rnm (
   parameter real c_drain_db_f = 2.905e-13;
   parameter real i_switch_da_a = 0.0009692;         // DC current of the da switch path
   parameter real i_switch_db_a = 0.0009295;
+  // Large-signal laws, read from the table file: the CG current against node x
+  // and the CS current against its gate, each at five drain levels, and each
+  // bleed against its drain. The pin reaches x and the CS gate through the
+  // input network, at the coupling that gives the small-signal gm above. The
+  // tables' own slope against the drain is taken out, because the drain
+  // conductance below is the one read at RF.
+  parameter real law_x_op_v = 0.1872;
+  parameter real law_cs_gate_op_v = 0.5833;
+  parameter real law_da_op_v = 0.5253;
+  parameter real law_db_op_v = 0.5296;
+  parameter real pin_to_x = 0.95;
+  parameter real pin_to_cs_gate = 0.85;
+  parameter real slope_cg_drain_s = 1e-4;
+  parameter real slope_cs_drain_s = 1e-3;
+  parameter real slope_bleed_a_s = -1e-4;
+  parameter real slope_bleed_b_s = -1e-4;
   // each drain's pull on the other through node x
   parameter real g_cross_ab_s = -4.142e-05;            // da current per volt at db
   parameter real c_cross_ab_f = -2.218e-15;
@@ -83,23 +100,17 @@ module spire_mix_rnm (
   parameter real c_pulse_f = 2.428e-13;          // charge drawn from vdd on each pulse rise, over vdd
 
   // SWITCHES
-  // I = k (vgs - vth)^alpha in saturation, vth at each drain's body bias. The
-  // switches hand over in moderate inversion, where a square law fitted at the
-  // top of the pulse gives too little current, so alpha comes from the currents
-  // 0.1 and 0.2 V below the top.
-  parameter real k_switch_da = 0.03577;          // A/V^alpha
-  parameter real k_switch_db = 0.03588;
-  parameter real alpha_switch_da = 3.436;
-  parameter real alpha_switch_db = 3.449;
-  parameter real v_th_switch_da_v = 0.3121;
-  parameter real v_th_switch_db_v = 0.3109;
-  parameter real gmb_per_gm_da = 0.1686;           // vth rises with the source
+  // Current of each switch against its gate-source and drain-source voltage,
+  // read from the table file, with the source at its operating point. A source
+  // that moves takes the threshold with it by gmb/gm.
+  parameter real switch_source_da_v = 0.5380;
+  parameter real switch_source_db_v = 0.5424;
+  parameter real gmb_per_gm_da = 0.1686;
   parameter real gmb_per_gm_db = 0.1688;
-  // Each pulse edge couples into da and db through its switches' gate
-  // capacitance, more once the channel has formed. This lifts the drains at
-  // every hand-off and costs conversion gain, so it is kept.
-  parameter real c_gate_on_f = 2.568e-14;
-  parameter real c_gate_off_f = 1.923e-14;
+  // Each pulse line moves the charge of its switches' gates into their sources
+  // (da, db) and drains (if_p, if_n). The table holds the capacitance into each
+  // terminal against the gate level, and the model moves the integrated charge,
+  // so a whole pulse returns what it took.
 
   // IF LOAD
   // Everything on if_p and if_n, read at the IF from the whole macro: load
@@ -142,6 +153,10 @@ module spire_mix_rnm (
   // TIME STEP
   parameter real t_step_s = 2e-12;
 
+  // TABLES
+  // written by benches/model_params.py from the model bench
+  parameter table_file = "model/model_tables.txt";
+
   // RUN-TIME OFFSETS
   real if_offset_v = 0.0;                       // if_p - if_n from mismatch, added at the outputs
   real comp_offset_v = 0.0;                     // added to if_p - if_n before the decision
@@ -161,6 +176,28 @@ module spire_mix_rnm (
   integer newest = 0;
   real t_now;
   logic started = 1'b0;
+
+  // TABLE STORE
+  localparam integer LAW_DRAINS = 5;
+  localparam integer TABLE_POINTS = 256;
+  localparam integer CG = 0, CS = 1, BLEED_A = 0, BLEED_B = 1;
+  localparam integer CHARGE_DA = 0, CHARGE_DB = 1, CHARGE_IF_P = 2, CHARGE_IF_N = 3;
+
+  real    law_table [0:1][0:LAW_DRAINS-1][0:TABLE_POINTS-1];
+  integer law_points [0:1];
+  real    law_first [0:1], law_step [0:1], law_drain_first [0:1], law_drain_step [0:1];
+  real    bleed_table [0:1][0:TABLE_POINTS-1];
+  integer bleed_points [0:1];
+  real    bleed_first [0:1], bleed_step [0:1];
+  localparam integer SWITCH_DRAINS = 12;
+  localparam integer SWITCH_A = 0, SWITCH_B = 1;
+  real    switch_table [0:1][0:SWITCH_DRAINS-1][0:TABLE_POINTS-1];
+  integer switch_points [0:1];
+  real    switch_first [0:1], switch_step [0:1], switch_drain_first [0:1], switch_drain_step [0:1];
+  real    gate_c [0:3][0:TABLE_POINTS-1];
+  real    gate_q [0:3][0:TABLE_POINTS-1];        // charge at each table level
+  integer gate_points;
+  real    gate_step;
 
   // FUNCTIONS
   function real square(input real x);
@@ -190,24 +227,186 @@ module spire_mix_rnm (
     return (1.0 - share) * rf_history[younger] + share * rf_history[older];
   endfunction
 
-  // saturated and triode power law, no reverse conduction
-  // The triode parabola ends at 2 I / gm, which is the overdrive of a square law.
-  function real switch_current(input real k, input real alpha, input real v_th, input real v_gate,
-                               input real v_source, input real v_drain);
-    real overdrive, v_ds, v_saturation, i_saturation;
-    overdrive = v_gate - v_source - v_th;
-    v_ds = v_drain - v_source;
-    if (overdrive <= 0.0 || v_ds <= 0.0) return 0.0;
-    i_saturation = k * overdrive ** alpha;
-    v_saturation = 2.0 * overdrive / alpha;
-    if (v_ds >= v_saturation) return i_saturation;
-    return i_saturation * (2.0 * v_ds / v_saturation - square(v_ds / v_saturation));
+
+  // TABLE READING
+  task automatic fail_table(input string what);
+    $display("spire_mix_rnm: %s in %s", what, table_file);
+    $finish(1);
+  endtask
+
+  task automatic read_header(input integer file, input string name, output integer count);
+    string word;
+    if ($fscanf(file, " %s %d", word, count) != 2 || word != name) fail_table({"no ", name, " table"});
+    if (count < 2 || count > TABLE_POINTS) fail_table({"bad size of the ", name, " table"});
+  endtask
+
+  task automatic read_value(input integer file, output real value);
+    if ($fscanf(file, " %f", value) != 1) fail_table("a value that does not read");
+  endtask
+
+  task read_tables();
+    integer file, device, drain, point, terminal, drains, count;
+    real value;
+    string comment;
+    file = $fopen(table_file, "r");
+    if (file == 0) fail_table("no table file");
+    if ($fgets(comment, file) == 0 || comment.substr(0, 0) != "#") fail_table("no title line");
+    for (device = CG; device <= CS; device++) begin
+      read_header(file, device == CG ? "cg" : "cs", drains);
+      if (drains != LAW_DRAINS) fail_table("not five drain levels");
+      if ($fscanf(file, " %d", count) != 1 || count < 2 || count > TABLE_POINTS) fail_table("bad law size");
+      law_points[device] = count;
+      read_value(file, law_first[device]);
+      read_value(file, law_step[device]);
+      read_value(file, law_drain_first[device]);
+      read_value(file, law_drain_step[device]);
+      for (drain = 0; drain < LAW_DRAINS; drain++)
+        for (point = 0; point < count; point++) read_value(file, law_table[device][drain][point]);
+    end
+    for (device = BLEED_A; device <= BLEED_B; device++) begin
+      read_header(file, device == BLEED_A ? "bleed_a" : "bleed_b", count);
+      bleed_points[device] = count;
+      read_value(file, bleed_first[device]);
+      read_value(file, bleed_step[device]);
+      for (point = 0; point < count; point++) read_value(file, bleed_table[device][point]);
+    end
+    for (device = SWITCH_A; device <= SWITCH_B; device++) begin
+      read_header(file, device == SWITCH_A ? "switch_a" : "switch_b", drains);
+      if (drains != SWITCH_DRAINS) fail_table("not twelve switch drain levels");
+      if ($fscanf(file, " %d", count) != 1 || count < 2 || count > TABLE_POINTS) fail_table("bad switch size");
+      switch_points[device] = count;
+      read_value(file, switch_first[device]);
+      read_value(file, switch_step[device]);
+      read_value(file, switch_drain_first[device]);
+      read_value(file, switch_drain_step[device]);
+      for (drain = 0; drain < SWITCH_DRAINS; drain++)
+        for (point = 0; point < count; point++) read_value(file, switch_table[device][drain][point]);
+    end
+    for (terminal = 0; terminal < 4; terminal++) begin
+      read_header(file, terminal == CHARGE_DA ? "charge_da" : terminal == CHARGE_DB ? "charge_db"
+                      : terminal == CHARGE_IF_P ? "charge_if_p" : "charge_if_n", count);
+      if (terminal > 0 && count != gate_points) fail_table("charge tables of unequal size");
+      gate_points = count;
+      read_value(file, value);
+      if (terminal > 0 && value != gate_step) fail_table("charge tables on unequal steps");
+      gate_step = value;
+      for (point = 0; point < count; point++) read_value(file, gate_c[terminal][point]);
+      gate_q[terminal][0] = 0.0;
+      for (point = 1; point < count; point++)
+        gate_q[terminal][point] = gate_q[terminal][point - 1]
+                                + 0.5 * gate_step * (gate_c[terminal][point - 1] + gate_c[terminal][point]);
+    end
+    if ($fscanf(file, " %s", comment) == 1) fail_table("more than the tables");
+    $fclose(file);
+  endtask
+
+  // the tables and couplings must give the small-signal transconductance
+  task automatic check_coupling(input string device, input real from_table, input real small_signal);
+    if (from_table < 0.97 * small_signal || from_table > 1.03 * small_signal) begin
+      $display("spire_mix_rnm: %s law gives %.4e S against the small-signal %.4e S", device, from_table, small_signal);
+      $finish(1);
+    end
+  endtask
+
+  // device current at a level and a drain offset from the operating point;
+  // linear beyond the ends of the level, held at the outer drain levels
+  function real law(input integer device, input real level, input real drain_offset);
+    real where, share, drain_where, drain_share, low, high;
+    integer index, drain;
+    where = (level - law_first[device]) / law_step[device];
+    index = $floor(where);
+    if (index < 0) index = 0;
+    if (index > law_points[device] - 2) index = law_points[device] - 2;
+    share = where - index;
+    drain_where = (drain_offset - law_drain_first[device]) / law_drain_step[device];
+    if (drain_where < 0.0) drain_where = 0.0;
+    if (drain_where > LAW_DRAINS - 1) drain_where = LAW_DRAINS - 1;
+    drain = $floor(drain_where);
+    if (drain > LAW_DRAINS - 2) drain = LAW_DRAINS - 2;
+    drain_share = drain_where - drain;
+    low = law_table[device][drain][index]
+        + share * (law_table[device][drain][index + 1] - law_table[device][drain][index]);
+    high = law_table[device][drain + 1][index]
+         + share * (law_table[device][drain + 1][index + 1] - law_table[device][drain + 1][index]);
+    return low + drain_share * (high - low);
   endfunction
 
-  // drain level at which the on switch carries the path current
-  function real drain_level(input real k, input real alpha, input real v_th, input real current);
-    return vdd - v_th - (current / k) ** (1.0 / alpha);
+  // switch current, none in reverse; the source's body effect shifts the gate,
+  // and a drain below the first table level scales the current down to zero
+  function real switch_current(input integer side, input real v_gate, input real v_source, input real v_drain);
+    real v_gs, v_ds, scale, where, share, drain_where, drain_share, low, high, current;
+    integer index, drain;
+    v_gs = v_gate - v_source - (side == SWITCH_A ? gmb_per_gm_da * (v_source - switch_source_da_v)
+                                                 : gmb_per_gm_db * (v_source - switch_source_db_v));
+    v_ds = v_drain - v_source;
+    if (v_ds <= 0.0) return 0.0;
+    scale = 1.0;
+    if (v_ds < switch_drain_first[side]) begin
+      scale = v_ds / switch_drain_first[side];
+      v_ds = switch_drain_first[side];
+    end
+    where = (v_gs - switch_first[side]) / switch_step[side];
+    if (where <= 0.0) return 0.0;
+    index = $floor(where);
+    if (index > switch_points[side] - 2) index = switch_points[side] - 2;
+    share = where - index;
+    drain_where = (v_ds - switch_drain_first[side]) / switch_drain_step[side];
+    if (drain_where > SWITCH_DRAINS - 1) drain_where = SWITCH_DRAINS - 1;
+    drain = $floor(drain_where);
+    if (drain > SWITCH_DRAINS - 2) drain = SWITCH_DRAINS - 2;
+    drain_share = drain_where - drain;
+    low = switch_table[side][drain][index]
+        + share * (switch_table[side][drain][index + 1] - switch_table[side][drain][index]);
+    high = switch_table[side][drain + 1][index]
+         + share * (switch_table[side][drain + 1][index + 1] - switch_table[side][drain + 1][index]);
+    current = scale * (low + drain_share * (high - low));
+    return current > 0.0 ? current : 0.0;
   endfunction
+
+  // drain level at which the on switch carries the path current into the IF
+  // level of the operating point, by bisection
+  function real drain_level(input integer side, input real current);
+    real low, high, middle, v_if;
+    integer j;
+    v_if = vdd - r_load_ohm * (i_switch_da_a + i_switch_db_a) / 2.0;
+    low = 0.0;
+    high = v_if;
+    for (j = 0; j < 50; j++) begin
+      middle = (low + high) / 2.0;
+      if (switch_current(side, vdd, middle, v_if) > current) low = middle;
+      else high = middle;
+    end
+    return (low + high) / 2.0;
+  endfunction
+
+  function real bleed(input integer side, input real drain);
+    real where, share;
+    integer index;
+    where = (drain - bleed_first[side]) / bleed_step[side];
+    index = $floor(where);
+    if (index < 0) index = 0;
+    if (index > bleed_points[side] - 2) index = bleed_points[side] - 2;
+    share = where - index;
+    return bleed_table[side][index] + share * (bleed_table[side][index + 1] - bleed_table[side][index]);
+  endfunction
+
+  // charge moved into a terminal by a gate at this level, from 0 V
+  function real gate_charge(input integer terminal, input real level);
+    real where, share, c_low, c_high;
+    integer index;
+    if (level <= 0.0) return gate_c[terminal][0] * level;
+    where = level / gate_step;
+    if (where >= gate_points - 1)
+      return gate_q[terminal][gate_points - 1] + gate_c[terminal][gate_points - 1] * (level - (gate_points - 1) * gate_step);
+    index = $floor(where);
+    if (index > gate_points - 2) index = gate_points - 2;
+    share = where - index;
+    c_low = gate_c[terminal][index];
+    c_high = gate_c[terminal][index + 1];
+    return gate_q[terminal][index]
+         + gate_step * (c_low * share + 0.5 * (c_high - c_low) * share * share);
+  endfunction
+
 
   // LO PULSES
   // p0 = lo_0 AND lo_270, p90 = lo_90 AND lo_0, p180 = lo_180 AND lo_90,
@@ -307,9 +506,10 @@ module spire_mix_rnm (
   real i_node_p, i_node_n, dv_common, dv_differential;
   real v_da_rest, v_db_rest;
   real v_da_before, v_db_before;
-  real v_th_da, v_th_db;
+  real vdd_rest = -1.0;                        // supply of the last rest levels
   real i_pulses;
-  real i_gate_da, i_gate_db;
+  real i_gate_da, i_gate_db, i_gate_p, i_gate_n;
+  real i_cg, i_cs, i_cg_op, i_cs_op, i_bleed_a_op, i_bleed_b_op;
   integer k;
 
   initial begin
@@ -364,6 +564,15 @@ module spire_mix_rnm (
     edge_time[37] = t_fall_80_p270_s;
     edge_time[38] = t_fall_50_p270_s;
     edge_time[39] = t_fall_10_p270_s;
+    read_tables();
+    i_cg_op = law(CG, law_x_op_v, 0.0);
+    i_cs_op = law(CS, law_cs_gate_op_v, 0.0);
+    i_bleed_a_op = bleed(BLEED_A, law_da_op_v);
+    i_bleed_b_op = bleed(BLEED_B, law_db_op_v);
+    check_coupling("CG", -(law(CG, law_x_op_v + law_step[CG], 0.0) - law(CG, law_x_op_v - law_step[CG], 0.0))
+                         / (2.0 * law_step[CG]) * pin_to_x, gm_cg_s);
+    check_coupling("CS", (law(CS, law_cs_gate_op_v + law_step[CS], 0.0) - law(CS, law_cs_gate_op_v - law_step[CS], 0.0))
+                         / (2.0 * law_step[CS]) * pin_to_cs_gate, gm_cs_s);
     for (k = 0; k < HISTORY; k++) rf_history[k] = 0.0;
     for (k = 0; k < 4; k++) begin
       pulse_edge[k] = -1.0;
@@ -384,12 +593,17 @@ module spire_mix_rnm (
     rf_history[newest] = rf_in;
 
     // operating point, taken once the supply is up
-    v_da_rest = drain_level(k_switch_da, alpha_switch_da, v_th_switch_da_v, i_switch_da_a);
-    v_db_rest = drain_level(k_switch_db, alpha_switch_db, v_th_switch_db_v, i_switch_db_a);
+    if (vdd != vdd_rest) begin
+      v_da_rest = drain_level(SWITCH_A, i_switch_da_a);
+      v_db_rest = drain_level(SWITCH_B, i_switch_db_a);
+      vdd_rest = vdd;
+    end
     i_dac_p = dac_current_p();
     i_dac_n = dac_current_n();
     if (!started) begin
-      if (vdd <= v_th_switch_da_v || vdd <= v_th_switch_db_v) return;
+      // supply not up while no source level lets a switch carry its path current
+      if (switch_current(SWITCH_A, vdd, 0.0, vdd) < i_switch_da_a
+          || switch_current(SWITCH_B, vdd, 0.0, vdd) < i_switch_db_a) return;
       v_da = v_da_rest;
       v_db = v_db_rest;
       v_da_before = v_da;
@@ -402,38 +616,49 @@ module spire_mix_rnm (
 
     for (k = 0; k < 4; k++) pulse[k] = vdd * pulse_level(k);
 
-    // balun: the CG drain current falls and the CS drain current rises with the pin
-    i_da_signal = -gm_cg_s * rf_delayed(tau_cg_s)
+    // balun: the CG drain current falls and the CS drain current rises with the
+    // pin, neither below zero, and each bleed follows its drain
+    i_cg = law(CG, law_x_op_v + pin_to_x * rf_delayed(tau_cg_s), v_da - law_da_op_v)
+         - slope_cg_drain_s * (v_da - law_da_op_v);
+    if (i_cg < 0.0) i_cg = 0.0;
+    i_cs = law(CS, law_cs_gate_op_v + pin_to_cs_gate * rf_delayed(tau_cs_s), v_db - law_db_op_v)
+         - slope_cs_drain_s * (v_db - law_db_op_v);
+    if (i_cs < 0.0) i_cs = 0.0;
+    i_da_signal = (i_cg - i_cg_op)
+                - (bleed(BLEED_A, v_da) - i_bleed_a_op - slope_bleed_a_s * (v_da - law_da_op_v))
                 + g_cross_ab_s * (v_db - v_db_rest) + c_cross_ab_f * (v_db - v_db_before) / t_step_s;
-    i_db_signal = gm_cs_s * rf_delayed(tau_cs_s)
+    i_db_signal = (i_cs - i_cs_op)
+                - (bleed(BLEED_B, v_db) - i_bleed_b_op - slope_bleed_b_s * (v_db - law_db_op_v))
                 + g_cross_ba_s * (v_da - v_da_rest) + c_cross_ba_f * (v_da - v_da_before) / t_step_s;
     v_da_before = v_da;
     v_db_before = v_db;
 
     // quad: da to if_p on p0 and p180, to if_n on p90 and p270; db the other way
-    v_th_da = v_th_switch_da_v + gmb_per_gm_da * (v_da - v_da_rest);
-    v_th_db = v_th_switch_db_v + gmb_per_gm_db * (v_db - v_db_rest);
-    i_da_p = switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[0], v_da, v_p)
-           + switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[2], v_da, v_p);
-    i_da_n = switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[1], v_da, v_n)
-           + switch_current(k_switch_da, alpha_switch_da, v_th_da, pulse[3], v_da, v_n);
-    i_db_p = switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[1], v_db, v_p)
-           + switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[3], v_db, v_p);
-    i_db_n = switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[0], v_db, v_n)
-           + switch_current(k_switch_db, alpha_switch_db, v_th_db, pulse[2], v_db, v_n);
+    i_da_p = switch_current(SWITCH_A, pulse[0], v_da, v_p) + switch_current(SWITCH_A, pulse[2], v_da, v_p);
+    i_da_n = switch_current(SWITCH_A, pulse[1], v_da, v_n) + switch_current(SWITCH_A, pulse[3], v_da, v_n);
+    i_db_p = switch_current(SWITCH_B, pulse[1], v_db, v_p) + switch_current(SWITCH_B, pulse[3], v_db, v_p);
+    i_db_n = switch_current(SWITCH_B, pulse[0], v_db, v_n) + switch_current(SWITCH_B, pulse[2], v_db, v_n);
     i_to_p = i_da_p + i_db_p;
     i_to_n = i_da_n + i_db_n;
     i_from_da = i_da_p + i_da_n;
     i_from_db = i_db_p + i_db_n;
 
-    // gate edges into the drains
+    // gate charge into the switch terminals; even pulses put their da switch
+    // on if_p and their db switch on if_n, odd pulses the other way
     i_gate_da = 0.0;
     i_gate_db = 0.0;
+    i_gate_p = 0.0;
+    i_gate_n = 0.0;
     for (k = 0; k < 4; k++) begin
-      i_gate_da = i_gate_da + (pulse[k] - pulse_before[k]) / t_step_s
-                * (pulse[k] > v_da + v_th_da ? c_gate_on_f : c_gate_off_f);
-      i_gate_db = i_gate_db + (pulse[k] - pulse_before[k]) / t_step_s
-                * (pulse[k] > v_db + v_th_db ? c_gate_on_f : c_gate_off_f);
+      i_gate_da = i_gate_da + (gate_charge(CHARGE_DA, pulse[k]) - gate_charge(CHARGE_DA, pulse_before[k])) / t_step_s;
+      i_gate_db = i_gate_db + (gate_charge(CHARGE_DB, pulse[k]) - gate_charge(CHARGE_DB, pulse_before[k])) / t_step_s;
+      if (k % 2 == 0) begin
+        i_gate_p = i_gate_p + (gate_charge(CHARGE_IF_P, pulse[k]) - gate_charge(CHARGE_IF_P, pulse_before[k])) / t_step_s;
+        i_gate_n = i_gate_n + (gate_charge(CHARGE_IF_N, pulse[k]) - gate_charge(CHARGE_IF_N, pulse_before[k])) / t_step_s;
+      end else begin
+        i_gate_n = i_gate_n + (gate_charge(CHARGE_IF_P, pulse[k]) - gate_charge(CHARGE_IF_P, pulse_before[k])) / t_step_s;
+        i_gate_p = i_gate_p + (gate_charge(CHARGE_IF_N, pulse[k]) - gate_charge(CHARGE_IF_N, pulse_before[k])) / t_step_s;
+      end
     end
 
     // drains: the switches feed the node, the balun draws its path current
@@ -443,8 +668,8 @@ module spire_mix_rnm (
          * (i_from_db + i_gate_db - i_switch_db_a - i_db_signal - g_drain_db_s * (v_db - v_db_rest));
 
     // IF load: one capacitance a side for the common swing, one for the difference
-    i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p;
-    i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n;
+    i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p + i_gate_p;
+    i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n + i_gate_n;
     dv_common = t_step_s * (i_node_p + i_node_n) / (2.0 * c_if_common_f);
     dv_differential = t_step_s * (i_node_p - i_node_n) / c_if_differential_f;
     v_p = v_p + dv_common + dv_differential / 2.0;
