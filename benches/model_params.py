@@ -406,6 +406,18 @@ def switch_tables(folder, raw, vdd):
         if abs(fitted / measured - 1) > SOURCE_G_TOLERANCE:
             raise ModelError(f"switch table gives gm + gmb {fitted:.4e} S on {drain}, "
                              f"small-signal source conductance is {measured:.4e} S")
+    # The IF load read from the macro already holds the switches' output
+    # conductance at the operating point, so each table loses its own slope
+    # against the drain there and keeps only the bend towards triode.
+    levels = SWITCH_DRAIN_STEP_V * np.array(SWITCH_LEVELS)
+    for side, drain in (("a", "da"), ("b", "db")):
+        drain_op = (raw["op_v_if_p"] if side == "a" else raw["op_v_if_n"]) - raw[f"op_v_{drain}"]
+        table = tables[side]
+        above = np.array([np.interp(drain_op + SWITCH_DRAIN_STEP_V / 2, levels, column) for column in table.T])
+        below = np.array([np.interp(drain_op - SWITCH_DRAIN_STEP_V / 2, levels, column) for column in table.T])
+        output = (above - below) / SWITCH_DRAIN_STEP_V
+        tables[side] = table - np.outer(levels - drain_op, output)
+
     gate_source = {"a": gate - raw["op_v_da"], "b": gate - raw["op_v_db"]}
     return gate_source, tables, body
 

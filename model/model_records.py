@@ -72,7 +72,7 @@ def compression(runs, out, powers):
         params = corner_params(runs, corner)
         folder = os.path.join(out, f"compression_{corner}")
         binary = build(folder, "model_tb", ["model/spire_mix_rnm.sv", "model/quadrature_lo.sv", "model/model_tb.sv"],
-                       params, GAIN_STEP_S)
+                       params, GAIN_STEP_S, corner_tables(runs, corner))
 
         def level(power):
             record = os.path.join(folder, f"pin_{power:+.0f}.dat")
@@ -92,12 +92,12 @@ def compression(runs, out, powers):
 
 
 # TRIM RUNS
-def trim_runs(params, folder, cases, vdd):
+def trim_runs(params, tables, folder, cases, vdd):
     """Each case (if_offset_v, comp_offset_v) through the SAR search, JOBS at a time."""
     binary = build(folder, "model_trim_tb",
                    ["model/spire_mix_rnm.sv", "model/quadrature_lo.sv", "rtl/trim_sar.sv",
                     "model/model_trim_tb.sv"],
-                   params, TRIM_STEP_S)
+                   params, TRIM_STEP_S, tables)
     chunks = [cases[index::JOBS] for index in range(JOBS)]
 
     def chunk_run(index):
@@ -159,7 +159,7 @@ def trim_sweep(runs, out):
     offsets = np.round(np.arange(-80.0, 80.0 + 0.25, 0.5), 3) * 1e-3
     comparator_offsets = (0.0, 1e-3, -1e-3)
     cases = [(offset, comp) for comp in comparator_offsets for offset in offsets]
-    rows = trim_runs(params, os.path.join(out, "trim_sweep"), cases, CORNER_VDD["tt"])
+    rows = trim_runs(params, corner_tables(runs, "tt"), os.path.join(out, "trim_sweep"), cases, CORNER_VDD["tt"])
     with open(os.path.join(out, "trim_sweep.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["if_offset_mv", "comp_offset_mv", "offset_before_mv", "offset_after_mv", "code", "done"])
@@ -212,7 +212,7 @@ def histogram(runs, out, values_csv):
     if_offsets = rng.normal(0.0, sigma_if, SAMPLES)
     comp_offsets = rng.normal(0.0, sigma_comp, SAMPLES)
     cases = list(zip(if_offsets, comp_offsets))
-    rows = trim_runs(params, os.path.join(out, "histogram"), cases, CORNER_VDD["tt"])
+    rows = trim_runs(params, corner_tables(runs, "tt"), os.path.join(out, "histogram"), cases, CORNER_VDD["tt"])
     with open(os.path.join(out, "histogram.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["sample", "offset_before_mv", "offset_after_mv"])

@@ -39,14 +39,14 @@ module spire_mix_rnm (
   // conductance below is the one read at RF.
   parameter real law_x_op_v = 0.1872;
   parameter real law_cs_gate_op_v = 0.5833;
-  parameter real law_da_op_v = 0.5253;
-  parameter real law_db_op_v = 0.5296;
-  parameter real pin_to_x = 0.95;
-  parameter real pin_to_cs_gate = 0.85;
-  parameter real slope_cg_drain_s = 1e-4;
-  parameter real slope_cs_drain_s = 1e-3;
-  parameter real slope_bleed_a_s = -1e-4;
-  parameter real slope_bleed_b_s = -1e-4;
+  parameter real law_da_op_v = 0.5380;
+  parameter real law_db_op_v = 0.5424;
+  parameter real pin_to_x = 0.9030;
+  parameter real pin_to_cs_gate = 0.8738;
+  parameter real slope_cg_drain_s = 1.628e-3;
+  parameter real slope_cs_drain_s = 1.272e-3;
+  parameter real slope_bleed_a_s = -9.83e-5;
+  parameter real slope_bleed_b_s = -1.557e-4;
   // each drain's pull on the other through node x
   parameter real g_cross_ab_s = -4.142e-05;            // da current per volt at db
   parameter real c_cross_ab_f = -2.218e-15;
@@ -105,8 +105,8 @@ module spire_mix_rnm (
   // that moves takes the threshold with it by gmb/gm.
   parameter real switch_source_da_v = 0.5380;
   parameter real switch_source_db_v = 0.5424;
-  parameter real gmb_per_gm_da = 0.1686;
-  parameter real gmb_per_gm_db = 0.1688;
+  parameter real gmb_per_gm_da = 0.0908;
+  parameter real gmb_per_gm_db = 0.0903;
   // Each pulse line moves the charge of its switches' gates into their sources
   // (da, db) and drains (if_p, if_n). The table holds the capacitance into each
   // terminal against the gate level, and the model moves the integrated charge,
@@ -154,7 +154,9 @@ module spire_mix_rnm (
   parameter real t_step_s = 2e-12;
 
   // TABLES
-  // written by benches/model_params.py from the model bench
+  // Written by benches/model_params.py from the model bench. The default is the
+  // typical corner's, kept in model/ with the defaults above, and is read from
+  // the project's root.
   parameter table_file = "model/model_tables.txt";
 
   // RUN-TIME OFFSETS
@@ -191,9 +193,11 @@ module spire_mix_rnm (
   real    bleed_first [0:1], bleed_step [0:1];
   localparam integer SWITCH_DRAINS = 12;
   localparam integer SWITCH_A = 0, SWITCH_B = 1;
+  localparam real    SWITCH_OFF_A = 1e-9;
   real    switch_table [0:1][0:SWITCH_DRAINS-1][0:TABLE_POINTS-1];
   integer switch_points [0:1];
   real    switch_first [0:1], switch_step [0:1], switch_drain_first [0:1], switch_drain_step [0:1];
+  real    switch_off [0:1];                     // gate-source level below which no drain level carries 1 nA
   real    gate_c [0:3][0:TABLE_POINTS-1];
   real    gate_q [0:3][0:TABLE_POINTS-1];        // charge at each table level
   integer gate_points;
@@ -281,6 +285,13 @@ module spire_mix_rnm (
       read_value(file, switch_drain_step[device]);
       for (drain = 0; drain < SWITCH_DRAINS; drain++)
         for (point = 0; point < count; point++) read_value(file, switch_table[device][drain][point]);
+      switch_off[device] = switch_first[device];
+      for (point = 1; point < count; point++) begin
+        value = 0.0;
+        for (drain = 0; drain < SWITCH_DRAINS; drain++)
+          if (switch_table[device][drain][point] > value) value = switch_table[device][drain][point];
+        if (value < SWITCH_OFF_A) switch_off[device] = switch_first[device] + (point - 1) * switch_step[device];
+      end
     end
     for (terminal = 0; terminal < 4; terminal++) begin
       read_header(file, terminal == CHARGE_DA ? "charge_da" : terminal == CHARGE_DB ? "charge_db"
@@ -345,8 +356,8 @@ module spire_mix_rnm (
       scale = v_ds / switch_drain_first[side];
       v_ds = switch_drain_first[side];
     end
+    if (v_gs <= switch_off[side]) return 0.0;
     where = (v_gs - switch_first[side]) / switch_step[side];
-    if (where <= 0.0) return 0.0;
     index = $floor(where);
     if (index > switch_points[side] - 2) index = switch_points[side] - 2;
     share = where - index;
@@ -510,7 +521,9 @@ module spire_mix_rnm (
   real i_pulses;
   real i_gate_da, i_gate_db, i_gate_p, i_gate_n;
   real i_cg, i_cs, i_cg_op, i_cs_op, i_bleed_a_op, i_bleed_b_op;
-  integer k;
+  real charge_before [0:3][0:3];                // by pulse and terminal
+  real charge_now [0:3], moved [0:3];
+  integer k, terminal;
 
   initial begin
     // edge tables
@@ -577,6 +590,7 @@ module spire_mix_rnm (
     for (k = 0; k < 4; k++) begin
       pulse_edge[k] = -1.0;
       pulse_before[k] = 0.0;
+      for (terminal = 0; terminal < 4; terminal++) charge_before[k][terminal] = 0.0;
     end
     if_p = 0.0;
     if_n = 0.0;
@@ -650,14 +664,21 @@ module spire_mix_rnm (
     i_gate_p = 0.0;
     i_gate_n = 0.0;
     for (k = 0; k < 4; k++) begin
-      i_gate_da = i_gate_da + (gate_charge(CHARGE_DA, pulse[k]) - gate_charge(CHARGE_DA, pulse_before[k])) / t_step_s;
-      i_gate_db = i_gate_db + (gate_charge(CHARGE_DB, pulse[k]) - gate_charge(CHARGE_DB, pulse_before[k])) / t_step_s;
-      if (k % 2 == 0) begin
-        i_gate_p = i_gate_p + (gate_charge(CHARGE_IF_P, pulse[k]) - gate_charge(CHARGE_IF_P, pulse_before[k])) / t_step_s;
-        i_gate_n = i_gate_n + (gate_charge(CHARGE_IF_N, pulse[k]) - gate_charge(CHARGE_IF_N, pulse_before[k])) / t_step_s;
-      end else begin
-        i_gate_n = i_gate_n + (gate_charge(CHARGE_IF_P, pulse[k]) - gate_charge(CHARGE_IF_P, pulse_before[k])) / t_step_s;
-        i_gate_p = i_gate_p + (gate_charge(CHARGE_IF_N, pulse[k]) - gate_charge(CHARGE_IF_N, pulse_before[k])) / t_step_s;
+      if (pulse[k] != pulse_before[k]) begin
+        for (terminal = 0; terminal < 4; terminal++) begin
+          charge_now[terminal] = gate_charge(terminal, pulse[k]);
+          moved[terminal] = (charge_now[terminal] - charge_before[k][terminal]) / t_step_s;
+          charge_before[k][terminal] = charge_now[terminal];
+        end
+        i_gate_da = i_gate_da + moved[CHARGE_DA];
+        i_gate_db = i_gate_db + moved[CHARGE_DB];
+        if (k % 2 == 0) begin
+          i_gate_p = i_gate_p + moved[CHARGE_IF_P];
+          i_gate_n = i_gate_n + moved[CHARGE_IF_N];
+        end else begin
+          i_gate_n = i_gate_n + moved[CHARGE_IF_P];
+          i_gate_p = i_gate_p + moved[CHARGE_IF_N];
+        end
       end
     end
 

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(__file__)
@@ -53,42 +54,6 @@ def test_missing_log_fails(tmp_path):
 
 
 # PARAMETERS
-def power_law_currents(k, alpha, overdrive, body):
-    full = k * overdrive ** alpha
-    lower = k * (overdrive - 0.1) ** alpha
-    lowest = k * (overdrive - 0.2) ** alpha
-    raised = k * (overdrive - (1 + body) * 0.05) ** alpha
-    return full, lower, lowest, raised
-
-
-def test_switch_law_known_answer():
-    currents = power_law_currents(0.035, 3.4, 0.35, 0.15)
-    law = model_params.switch_law(*currents, 0.1, 0.05)
-    assert law == pytest.approx((0.035, 3.4, 0.35, 0.15), rel=1e-6)
-
-
-def test_switch_law_finds_a_square_law():
-    currents = power_law_currents(0.02, 2.0, 0.25, 0.1)
-    assert model_params.switch_law(*currents, 0.1, 0.05) == pytest.approx((0.02, 2.0, 0.25, 0.1), rel=1e-6)
-
-
-def test_switch_law_refuses_currents_out_of_order():
-    with pytest.raises(ModelError):
-        model_params.switch_law(0.9e-3, 0.3e-3, 0.5e-3, 0.4e-3, 0.1, 0.05)
-
-
-def test_switch_law_refuses_currents_that_saturate_in_vgs():
-    with pytest.raises(ModelError, match="no power law"):
-        model_params.switch_law(0.9e-3, 0.7e-3, 0.4e-3, 0.5e-3, 0.1, 0.05)
-
-
-def test_source_conductance_check():
-    # 3.4 x 1 mA / 0.35 V x 1.15 = 11.2 mS
-    model_params.check_source_conductance(1e-3, 3.4, 0.35, 0.15, 11.0e-3, "da")
-    with pytest.raises(ModelError, match="da switch"):
-        model_params.check_source_conductance(1e-3, 3.4, 0.35, 0.15, 5.6e-3, "da")
-
-
 def if_probe(r_diff, r_common, c_side, c_bridge):
     omega_if = 2 * math.pi * model_params.F_IF
     z_diff = 2 / complex(1 / r_diff, omega_if * (c_side + 2 * c_bridge))
@@ -122,14 +87,9 @@ def synthetic_raw():
         "balun_y_a_b_re": 0.0, "balun_y_a_b_im": 0.0, "balun_y_b_a_re": 0.0, "balun_y_b_a_im": 0.0,
         "dac_i_p_code0": 1e-6 + 1.5e-6, "dac_i_n_code0": 1e-6 + 63 * 3e-6,
         "dac_i_p_unsettled": 1e-6, "dac_i_n_unsettled": 1e-6 + 63.5 * 3e-6,
-        "preamp_pole": 1.8e8, "decision_at": 27e-9, "small_low_at": 48e-9, "small_decision_at": 71e-9, "gate_c_on": 25e-15, "gate_c_off": 19e-15,
+        "preamp_pole": 1.8e8, "decision_at": 27e-9, "small_low_at": 48e-9, "small_decision_at": 71e-9,
     }
     raw.update(if_probe(300, 300, 2.5e-12, 1e-12))
-    for side, overdrive in (("a", 0.35), ("b", 0.36)):
-        currents = power_law_currents(0.035, 3.4, overdrive, 0.1)
-        for name, current in zip(("full", "lower", "lowest", "raised"), currents):
-            raw[f"switch_i_{side}_{name}"] = current
-        raw[f"switch_g_source_{side}"] = 3.4 * currents[0] / overdrive * 1.1
     for bit in model_params.DAC_BITS:
         raw[f"dac_i_p_bit{bit}"] = raw["dac_i_p_code0"] + 2 ** bit * 3e-6
         raw[f"dac_i_n_bit{bit}"] = raw["dac_i_n_code0"] - 2 ** bit * 3e-6
@@ -155,10 +115,6 @@ def test_derived_parameters_known_answers():
     assert params["c_if_common_f"] == pytest.approx(2.5e-12)
     assert params["c_if_differential_f"] == pytest.approx(4.5e-12)
     assert params["dac_lsb_a"] == pytest.approx(3e-6)
-    assert params["v_th_switch_da_v"] == pytest.approx(1.2 - 0.54 - 0.35)
-    assert params["alpha_switch_db"] == pytest.approx(3.4)
-    assert params["k_switch_da"] == pytest.approx(0.035)
-    assert params["gmb_per_gm_db"] == pytest.approx(0.1)
     assert params["t_decision_s"] == pytest.approx(2e-9)
     assert params["tau_decision_s"] == pytest.approx(4e-9 / math.log(100))
     assert params["t_rise_10_p0_s"] == pytest.approx(30e-12)
@@ -166,6 +122,163 @@ def test_derived_parameters_known_answers():
     assert params["t_rise_10_p270_s"] == pytest.approx(36e-12)
     assert params["i_bit5_p_a"] == pytest.approx(96e-6)
     assert params["i_half_n_a"] == pytest.approx(1.5e-6)
+
+
+# LARGE-SIGNAL LAWS
+def write_sweep(path, names, columns):
+    lines = [" ".join(names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    return write(path, "\n".join(lines) + "\n")
+
+
+X_OP = 0.19
+NCS_OP = 0.58
+G_CG = 0.025           # CG current per volt of x
+G_CS = 0.02            # CS current per volt of gate
+DRAIN_CG = 1.5e-3      # CG current per volt of da
+DRAIN_CS = 1.2e-3
+BLEED = (0.7e-3, 1.1e-3)
+
+
+def cg_current(x, drain, raw):
+    return np.maximum(0.0, 1.6e-3 + G_CG * (X_OP - x) + DRAIN_CG * (drain - raw["op_v_da"]))
+
+
+def cs_current(gate, drain, raw):
+    return np.maximum(0.0, 2.0e-3 + G_CS * (gate - NCS_OP) + DRAIN_CS * (drain - raw["op_v_db"]))
+
+
+def law_folder(folder, raw, cs_scale=1.0):
+    nsink = np.linspace(0.0, 1.2, 601)
+    x = 0.55 - 0.45 * nsink           # x falls as the sink gate rises
+    for step in model_params.LAW_STEPS:
+        da = raw["op_v_da"] + step * model_params.LAW_DRAIN_STEP_V
+        db = raw["op_v_db"] + step * model_params.LAW_DRAIN_STEP_V
+        write_sweep(folder / f"law_cg_{step}.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
+                    [nsink, x, cg_current(x, da, raw) - BLEED[0]])
+        gate = np.linspace(NCS_OP - 0.3, NCS_OP + 0.3, 301)
+        write_sweep(folder / f"law_cs_{step}.dat", ["v-sweep", "v(ncs)", "balun_b"],
+                    [gate, gate, cs_scale * cs_current(gate, db, raw) - BLEED[1]])
+    for side, current in zip(("a", "b"), BLEED):
+        drain = np.linspace(0.1, 1.2, 221)
+        write_sweep(folder / f"law_bleed_{side}.dat", ["v-sweep", f"v(d{side})", f"bleed_{side}"],
+                    [drain, drain, np.full_like(drain, current)])
+
+
+def law_raw():
+    raw = synthetic_raw()
+    raw.update({"law_x_op": X_OP, "op_v_ncs": NCS_OP,
+                "balun_i_a": 1.6e-3 - BLEED[0], "balun_i_b": 2.0e-3 - BLEED[1]})
+    return raw
+
+
+def test_balun_laws_known_answers(tmp_path):
+    raw = law_raw()
+    law_folder(tmp_path, raw)
+    tables, bleeds, params = model_params.balun_laws(str(tmp_path), raw)
+    # 22 mS from the pin against 25 mS per volt of x, 18 mS against 20 mS per volt of gate
+    assert params["pin_to_x"] == pytest.approx(0.022 / G_CG, rel=1e-3)
+    assert params["pin_to_cs_gate"] == pytest.approx(0.018 / G_CS, rel=1e-3)
+    assert params["slope_cg_drain_s"] == pytest.approx(DRAIN_CG, rel=1e-3)
+    assert params["slope_cs_drain_s"] == pytest.approx(DRAIN_CS, rel=1e-3)
+    assert params["slope_bleed_a_s"] == pytest.approx(0.0, abs=1e-9)
+    grid, rows = tables["cg"]
+    centre = model_params.LAW_STEPS.index(0)
+    # the table holds the device current, the bleed added back
+    assert np.interp(X_OP, grid, rows[centre]) == pytest.approx(1.6e-3, rel=1e-6)
+    # as far down as the sweep reaches x, and the whole span up
+    assert grid[0] == pytest.approx(0.01) and grid[-1] == pytest.approx(X_OP + model_params.LAW_SPAN_V)
+
+
+def test_balun_law_against_another_path_current_fails(tmp_path):
+    raw = law_raw()
+    law_folder(tmp_path, raw, cs_scale=1.2)
+    with pytest.raises(ModelError, match="cs law gives a path current"):
+        model_params.balun_laws(str(tmp_path), raw)
+
+
+def test_balun_law_without_its_sweep_fails(tmp_path):
+    raw = law_raw()
+    law_folder(tmp_path, raw)
+    os.remove(tmp_path / "law_cg_1.dat")
+    with pytest.raises(Exception, match="no record"):
+        model_params.balun_laws(str(tmp_path), raw)
+
+
+def test_balun_law_on_a_short_sweep_fails(tmp_path):
+    raw = law_raw()
+    law_folder(tmp_path, raw)
+    nsink = np.linspace(0.4, 0.6, 101)
+    x = 0.55 - 0.45 * nsink
+    write_sweep(tmp_path / "law_cg_0.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
+                [nsink, x, cg_current(x, raw["op_v_da"], raw) - BLEED[0]])
+    with pytest.raises(ModelError, match="less than"):
+        model_params.balun_laws(str(tmp_path), raw)
+
+
+# SWITCH TABLE
+K_SWITCH = 0.02
+VT_SWITCH = 0.4
+BODY = 0.12
+
+
+def square_law(gate_source, drain_source):
+    return K_SWITCH * np.maximum(0.0, gate_source - VT_SWITCH) ** 2 * (1 + 0.2 * drain_source)
+
+
+def switch_raw(folder, vdd=1.2):
+    raw = synthetic_raw()
+    raw.update({"op_v_if_p": 0.95, "op_v_if_n": 0.95})
+    gate = np.linspace(0.0, vdd, 241)
+    for level in model_params.SWITCH_LEVELS:
+        drain_source = level * model_params.SWITCH_DRAIN_STEP_V
+        write_sweep(folder / f"law_switch_{level}.dat", ["v-sweep", "switch_a", "switch_b"],
+                    [gate, square_law(gate - raw["op_v_da"], drain_source),
+                     square_law(gate - raw["op_v_db"], drain_source)])
+    for side, drain in (("a", "da"), ("b", "db")):
+        source = raw[f"op_v_{drain}"]
+        overdrive = vdd - source - VT_SWITCH
+        raw[f"switch_i_{side}_full"] = float(square_law(vdd - source, 0.95 - source))
+        raw[f"switch_i_{side}_raised"] = float(square_law(vdd - source - 0.05 * (1 + BODY), 0.95 - source - 0.05))
+        raw[f"switch_g_source_{side}"] = 2 * K_SWITCH * overdrive * (1 + BODY)
+    return raw
+
+
+def test_switch_table_known_body_effect(tmp_path):
+    raw = switch_raw(tmp_path)
+    gate_source, tables, body = model_params.switch_tables(str(tmp_path), raw, 1.2)
+    assert body["a"] == pytest.approx(BODY, abs=0.01)
+    assert body["b"] == pytest.approx(BODY, abs=0.01)
+    assert gate_source["a"][0] == pytest.approx(-raw["op_v_da"])
+    assert tables["b"].shape == (len(model_params.SWITCH_LEVELS), 241)
+
+
+def test_switch_table_against_another_operating_point_fails(tmp_path):
+    raw = switch_raw(tmp_path)
+    raw["switch_i_a_full"] *= 1.1
+    with pytest.raises(ModelError, match="switch table gives"):
+        model_params.switch_tables(str(tmp_path), raw, 1.2)
+
+
+def test_switch_table_with_a_garbled_record_fails(tmp_path):
+    raw = switch_raw(tmp_path)
+    with open(tmp_path / "law_switch_3.dat", "a") as handle:
+        handle.write("0.5 garbled 1e-3\n")
+    with pytest.raises(Exception, match="not a number"):
+        model_params.switch_tables(str(tmp_path), raw, 1.2)
+
+
+# GATE CHARGE
+def test_gate_charge_table_and_a_negative_capacitance(tmp_path):
+    raw = {f"charge_c_{terminal}_{level}": 20e-15 + level * 1e-15
+           for terminal in model_params.CHARGE_TERMINALS for level in model_params.CHARGE_LEVELS}
+    step, table = model_params.gate_charge(raw, 1.2)
+    assert step == pytest.approx(0.1)
+    assert table["if_n"][12] == pytest.approx(32e-15)
+    raw["charge_c_db_4"] = -1e-15
+    with pytest.raises(ModelError, match="into db"):
+        model_params.gate_charge(raw, 1.2)
 
 
 # LATCH DECISION TIME
@@ -367,7 +480,7 @@ def model_run(tmp_path_factory):
     binary = str(folder / "check.vvp")
     subprocess.run(["iverilog", "-g2012", "-s", "check", "-o", binary,
                     os.path.join(ROOT, "model", "spire_mix_rnm.sv"), source], check=True)
-    output = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True).stdout
+    output = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True, cwd=ROOT).stdout
     return dict(line.rsplit(" = ", 1) for line in output.splitlines() if " = " in line)
 
 
