@@ -44,6 +44,7 @@ LAW_DRAIN_STEP_V = 0.05
 LAW_GRID_STEP_V = 0.005
 LAW_SPAN_V = 0.2              # widest table each side of the operating point
 LAW_SPAN_MIN_V = 0.12         # narrowest: past the pin swing at P1dB
+LAW_OFF_SHARE = 0.01          # a device this far below its operating current is off
 LAW_CURRENT_TOLERANCE = 0.03  # the laws against the balun bench's path currents
 TABLE_FILE = "model_tables.txt"
 
@@ -75,7 +76,7 @@ FIGURES = {
 }
 
 SOURCE_STEP_V = 0.05          # source step of model_quad.sp
-SOURCE_G_TOLERANCE = 0.1      # the switch table's gm + gmb against the small-signal source conductance
+SOURCE_G_TOLERANCE = 0.1      # the switch table's gm + gmb + gds against the small-signal source conductance
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -237,15 +238,19 @@ def sweep(path):
     return data[1], data[2]
 
 
-def resample(level, current, grid, name):
-    """Current on a uniform grid of level; the sweep must cover the grid."""
-    order = np.argsort(level)
+def resample(level, current, grid, current_op, name):
+    """Current on a uniform grid of level. A sweep that ends short of the grid
+    must end with the device off (under LAW_OFF_SHARE of its operating current),
+    and stays at that end beyond it: a CG whose source has reached its drain."""
+    order = np.argsort(level, kind="stable")
     level, current = level[order], current[order]
-    if np.any(np.diff(level) <= 0):
-        raise ModelError(f"{name}: the swept level does not move monotonically")
-    if level[0] > grid[0] + 1e-9 or level[-1] < grid[-1] - 1e-9:
-        raise ModelError(f"{name}: sweep covers {level[0]:.3f} to {level[-1]:.3f} V, "
-                         f"the table needs {grid[0]:.3f} to {grid[-1]:.3f} V")
+    # where the sink is off, x stands still to within a microvolt
+    keep = np.concatenate(([True], np.diff(level) > 1e-6))
+    level, current = level[keep], current[keep]
+    for end, inside in ((level[0], grid[0] < level[0] - 1e-6), (level[-1], grid[-1] > level[-1] + 1e-6)):
+        if inside and abs(float(np.interp(end, level, current))) >= LAW_OFF_SHARE * current_op:
+            raise ModelError(f"{name}: sweep covers {level[0]:.3f} to {level[-1]:.3f} V with the device "
+                             f"still on, the table needs {grid[0]:.3f} to {grid[-1]:.3f} V")
     return np.interp(grid, level, current)
 
 
@@ -255,18 +260,35 @@ def slope(grid, values, at):
     return (np.interp(at + step, grid, values) - np.interp(at - step, grid, values)) / (2 * step)
 
 
-def grid_about(centre, sweeps):
+def grid_about(centre, sweeps, current_op):
     """Uniform grid through the operating point, LAW_SPAN_V each side or as far
-    as every sweep reaches, but never less than LAW_SPAN_MIN_V."""
-    low = max(float(np.min(level)) for level in sweeps)
-    high = min(float(np.max(level)) for level in sweeps)
+    as the sweeps reach. At an end where every sweep finds the device off
+    (under LAW_OFF_SHARE of its operating current) the sweep at the operating
+    drain level sets the end and the others stay off beyond their own; at an
+    end where the device is on, the shortest sweep sets it, and it must lie at
+    least LAW_SPAN_MIN_V from the operating point."""
+    def current_at(sweep, end):
+        level, current = sweep
+        order = np.argsort(level)
+        return abs(float(np.interp(end, level[order], current[order])))
+
+    central = sweeps[LAW_STEPS.index(0)][0]
+    ends = {}
+    for side, pick, nearest in (("low", np.min, max), ("high", np.max, min)):
+        if all(current_at(sweep, pick(sweep[0])) < LAW_OFF_SHARE * current_op for sweep in sweeps):
+            ends[side] = (float(pick(central)), True)
+        else:
+            ends[side] = (nearest(float(pick(sweep[0])) for sweep in sweeps), False)
+    (low, low_off), (high, high_off) = ends["low"], ends["high"]
+    if not low < centre < high:
+        raise ModelError(f"the sweeps reach {low:.3f} to {high:.3f} V, not the operating point {centre:.3f} V")
     below = min(LAW_SPAN_V, centre - low)
     above = min(LAW_SPAN_V, high - centre)
-    if min(below, above) < LAW_SPAN_MIN_V:
+    if below < LAW_SPAN_MIN_V and not low_off or above < LAW_SPAN_MIN_V and not high_off:
         raise ModelError(f"the sweeps reach {low:.3f} to {high:.3f} V about {centre:.3f} V, "
-                         f"less than {LAW_SPAN_MIN_V} V each side")
-    steps_below = int(np.floor(below / LAW_GRID_STEP_V + 1e-9))
-    steps_above = int(np.floor(above / LAW_GRID_STEP_V + 1e-9))
+                         f"less than {LAW_SPAN_MIN_V} V each side with the device still on")
+    steps_below = int(np.floor(below / LAW_GRID_STEP_V + 1e-6))
+    steps_above = int(np.floor(above / LAW_GRID_STEP_V + 1e-6))
     return centre + LAW_GRID_STEP_V * np.arange(-steps_below, steps_above + 1)
 
 
@@ -293,12 +315,13 @@ def balun_laws(folder, raw):
     grids = {}
     for device, side, centre, name in (("cg", "a", raw["law_x_op"], "node x"),
                                        ("cs", "b", raw["op_v_ncs"], "CS gate")):
-        sweeps = [sweep(os.path.join(folder, f"law_{device}_{step}.dat")) for step in LAW_STEPS]
-        grid = grid_about(centre, [level for level, _ in sweeps])
-        rows = []
-        for step, (level, path) in zip(LAW_STEPS, sweeps):
-            drain = drains[side] + step * LAW_DRAIN_STEP_V
-            rows.append(resample(level, path + bleed_at(side, drain), grid, f"{device} law, {name}"))
+        sweeps = []
+        for step in LAW_STEPS:
+            level, path = sweep(os.path.join(folder, f"law_{device}_{step}.dat"))
+            sweeps.append((level, path + bleed_at(side, drains[side] + step * LAW_DRAIN_STEP_V)))
+        current_op = raw[f"balun_i_{side}"] + bleed_at(side, drains[side])
+        grid = grid_about(centre, sweeps, current_op)
+        rows = [resample(level, current, grid, current_op, f"{device} law, {name}") for level, current in sweeps]
         tables[device] = (grid, np.array(rows))
         grids[device] = grid
     x_grid, gate_grid = grids["cg"], grids["cs"]
@@ -401,10 +424,12 @@ def switch_tables(folder, raw, vdd):
 
         # the gate sweep ends at vdd, so the slope is taken below it
         gm = (current(vdd - source, drain_op - source) - current(vdd - source - step, drain_op - source)) / step
-        fitted = gm * (1 + body[side])
+        gds = (current(vdd - source, drain_op - source + SWITCH_DRAIN_STEP_V / 2)
+               - current(vdd - source, drain_op - source - SWITCH_DRAIN_STEP_V / 2)) / SWITCH_DRAIN_STEP_V
+        fitted = gm * (1 + body[side]) + gds
         measured = raw[f"switch_g_source_{side}"]
         if abs(fitted / measured - 1) > SOURCE_G_TOLERANCE:
-            raise ModelError(f"switch table gives gm + gmb {fitted:.4e} S on {drain}, "
+            raise ModelError(f"switch table gives gm + gmb + gds {fitted:.4e} S on {drain}, "
                              f"small-signal source conductance is {measured:.4e} S")
     # The IF load read from the macro already holds the switches' output
     # conductance at the operating point, so each table loses its own slope

@@ -181,7 +181,7 @@ module spire_mix_rnm (
 
   // TABLE STORE
   localparam integer LAW_DRAINS = 5;
-  localparam integer TABLE_POINTS = 256;
+  localparam integer TABLE_POINTS = 320;
   localparam integer CG = 0, CS = 1, BLEED_A = 0, BLEED_B = 1;
   localparam integer CHARGE_DA = 0, CHARGE_DB = 1, CHARGE_IF_P = 2, CHARGE_IF_N = 3;
 

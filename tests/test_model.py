@@ -209,12 +209,28 @@ def test_balun_law_without_its_sweep_fails(tmp_path):
 def test_balun_law_on_a_short_sweep_fails(tmp_path):
     raw = law_raw()
     law_folder(tmp_path, raw)
-    nsink = np.linspace(0.4, 0.6, 101)
+    # x from 0.235 to 0.145 V, the CG on at both ends
+    nsink = np.linspace(0.7, 0.9, 101)
     x = 0.55 - 0.45 * nsink
     write_sweep(tmp_path / "law_cg_0.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
                 [nsink, x, cg_current(x, raw["op_v_da"], raw) - BLEED[0]])
-    with pytest.raises(ModelError, match="less than"):
+    with pytest.raises(ModelError, match="still on"):
         model_params.balun_laws(str(tmp_path), raw)
+
+
+def test_balun_law_ending_where_the_cg_is_off_is_read(tmp_path):
+    # the CG is off from x = 0.254 V, and the sweep stops at 0.26 V
+    raw = law_raw()
+    law_folder(tmp_path, raw)
+    nsink = np.linspace(0.0, 1.2, 601)
+    x = 0.26 - 0.2 * nsink
+    for step in model_params.LAW_STEPS:
+        da = raw["op_v_da"] + step * model_params.LAW_DRAIN_STEP_V
+        write_sweep(tmp_path / f"law_cg_{step}.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
+                    [nsink, x, cg_current(x, da, raw) - BLEED[0]])
+    tables, _, params = model_params.balun_laws(str(tmp_path), raw)
+    assert tables["cg"][0][-1] == pytest.approx(0.26)
+    assert params["pin_to_x"] == pytest.approx(0.022 / G_CG, rel=1e-3)
 
 
 # SWITCH TABLE
