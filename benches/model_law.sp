@@ -39,8 +39,8 @@ set record = ".dat"
 
 * CG LAW
 * The sink gate walks node x over the swing a large pin signal gives it, so the
-* CG current is read against x at fixed ncg, at five drain levels.
-foreach step -2 -1 0 1 2
+* CG current is read against x at fixed ncg, at eleven drain levels 50 mV apart.
+foreach step -5 -4 -3 -2 -1 0 1 2 3 4 5
   let level = $da_op + $step*0.05
   alter vda dc = $&level
   dc vnsink 0 $supply 2m
@@ -50,8 +50,8 @@ end
 alter vda dc = $da_op
 
 * CS LAW
-* The CS gate follows ncs through its feed resistor, at five drain levels.
-foreach step -2 -1 0 1 2
+* The CS gate follows ncs through its feed resistor, at the same drain levels.
+foreach step -5 -4 -3 -2 -1 0 1 2 3 4 5
   let level = $db_op + $step*0.05
   alter vdb dc = $&level
   let low = $ncs_op - 0.3

@@ -37,9 +37,9 @@ PULSE_LEVELS = (10, 50, 80, 90, 95)
 CHARGE_LEVELS = range(13)
 CHARGE_TERMINALS = ("da", "db", "if_p", "if_n")
 
-# drain levels of the balun laws in model_law.sp, steps of 50 mV about the
+# drain levels of the balun laws in model_law.sp, five steps of 50 mV each side of the
 # operating point, and the grid the model reads them on
-LAW_STEPS = (-2, -1, 0, 1, 2)
+LAW_STEPS = tuple(range(-5, 6))
 LAW_DRAIN_STEP_V = 0.05
 LAW_GRID_STEP_V = 0.005
 LAW_SPAN_V = 0.2              # widest table each side of the operating point
@@ -294,7 +294,7 @@ def grid_about(centre, sweeps, current_op):
 
 def balun_laws(folder, raw):
     """Tables of CG current against node x, CS current against its gate, both at
-    five drain levels, and each bleed's current against its drain.
+    eleven drain levels, and each bleed's current against its drain.
 
     The CG and CS tables add the bleed back, so they hold the device current
     alone. The pin reaches x and the CS gate through the balun's input network;

@@ -25,6 +25,12 @@ SAMPLES = 200
 
 # The records run the model at 2 ps (gain) and 5 ps (trim) steps. The gain
 # moves by 0.03 dB between 1 and 2 ps.
+# The compression record takes the p1db bench's tone and IF (2.405 GHz, 5 MHz)
+# and its 200 ns window, because the transistors' compression at -11 dBm is
+# 0.6 dB at a 25 MHz IF and 1 dB at 5 MHz.
+COMPRESSION_STOP_S = 240e-9
+COMPRESSION_RECORD_FROM_S = 30e-9
+COMPRESSION_POWERS_DBM = (-40, -22, -16, -14, -13, -12, -11, -10, -9, -8, -6)
 GAIN_STEP_S = 2e-12
 TRIM_STEP_S = 5e-12
 
@@ -77,8 +83,11 @@ def compression(runs, out, powers):
         def level(power):
             record = os.path.join(folder, f"pin_{power:+.0f}.dat")
             run(binary, [f"+vdd={CORNER_VDD[corner]}", f"+emf={emf_amplitude(power):.6e}",
-                         f"+record={record}"], record + ".log")
-            return power, model_params.short_gain_db(record)
+                         f"+f_rf={measure.F_RF:.6e}", f"+stop={COMPRESSION_STOP_S * 1e9:.3f}",
+                         f"+record_from={COMPRESSION_RECORD_FROM_S * 1e9:.3f}", f"+record={record}"],
+                record + ".log")
+            data = measure.read_wrdata(record)
+            return power, measure.gain_db(data, data["time"][-1])
 
         with ThreadPoolExecutor(JOBS) as pool:
             levels = list(pool.map(level, powers))
@@ -236,7 +245,7 @@ def main(argv):
     parser.add_argument("--values", help="values.csv of a sign-off run")
     arguments = parser.parse_args(argv[1:])
     if arguments.record == "compression":
-        compression(arguments.runs, arguments.out, [float(power) for power in range(-40, -4)])
+        compression(arguments.runs, arguments.out, [float(power) for power in COMPRESSION_POWERS_DBM])
     elif arguments.record == "trim":
         trim_sweep(arguments.runs, arguments.out)
     else:

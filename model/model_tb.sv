@@ -13,7 +13,7 @@ module model_tb;
   logic       c5 = 1'b1, c4 = 1'b0, c3 = 1'b0, c2 = 1'b0, c1 = 1'b0, c0 = 1'b0;
   logic       settle = 1'b1;                    // mid-scale code, settled
   logic       comp;
-  real        if_p, if_n, idd;
+  real        if_p, if_n, idd, i_in_excess;
 
   spire_mix_rnm dut (.*);
 
@@ -42,7 +42,8 @@ module model_tb;
   quadrature_lo #(.PERIOD_NS(T_LO)) lo (.lo_0, .lo_90, .lo_180, .lo_270);
 
   // RF SOURCE
-  // 50 ohm into the model's input admittance, integrated at the model's step
+  // 50 ohm into the model's input admittance and its large-signal excess,
+  // integrated at the model's step
   real emf, t_s, tau_in, v_target, decay;
   real idd_sum = 0.0;
   integer idd_count = 0;
@@ -59,7 +60,7 @@ module model_tb;
       #(dut.t_step_s * 1e9);
       t_s = $realtime * 1e-9;
       emf = emf_amplitude * $sin(2.0 * PI * f_rf * t_s);
-      v_target = emf / (1.0 + 50.0 * dut.g_in_s);
+      v_target = (emf - 50.0 * i_in_excess) / (1.0 + 50.0 * dut.g_in_s);
       rf_in = v_target + (rf_in - v_target) * decay;
       if ($realtime >= t_record) begin
         $fwrite(file, "%.6e %.9e %.9e %.9e %.6e\n", t_s, rf_in, if_p, if_n, idd);

@@ -10,7 +10,8 @@ module spire_mix_rnm (
     input  logic settle,                    // half-LSB cell to if_p when high
     output logic comp,                      // 1 when if_p (plus comparator offset) is above if_n
     output real  if_p, if_n,                // IF outputs, V
-    output real  idd                        // supply current, A
+    output real  idd,                       // supply current, A
+    output real  i_in_excess                // pin current beyond the small-signal input admittance, A
 );
 
   // INPUT MATCH
@@ -32,7 +33,7 @@ module spire_mix_rnm (
   parameter real i_switch_da_a = 0.0009692;         // DC current of the da switch path
   parameter real i_switch_db_a = 0.0009295;
   // Large-signal laws, read from the table file: the CG current against node x
-  // and the CS current against its gate, each at five drain levels, and each
+  // and the CS current against its gate, each at eleven drain levels, and each
   // bleed against its drain. The pin reaches x and the CS gate through the
   // input network, at the coupling that gives the small-signal gm above. The
   // tables' own slope against the drain is taken out, because the drain
@@ -180,7 +181,7 @@ module spire_mix_rnm (
   logic started = 1'b0;
 
   // TABLE STORE
-  localparam integer LAW_DRAINS = 5;
+  localparam integer LAW_DRAINS = 11;
   localparam integer TABLE_POINTS = 320;
   localparam integer CG = 0, CS = 1, BLEED_A = 0, BLEED_B = 1;
   localparam integer CHARGE_DA = 0, CHARGE_DB = 1, CHARGE_IF_P = 2, CHARGE_IF_N = 3;
@@ -257,7 +258,7 @@ module spire_mix_rnm (
     if ($fgets(comment, file) == 0 || comment.substr(0, 0) != "#") fail_table("no title line");
     for (device = CG; device <= CS; device++) begin
       read_header(file, device == CG ? "cg" : "cs", drains);
-      if (drains != LAW_DRAINS) fail_table("not five drain levels");
+      if (drains != LAW_DRAINS) fail_table("not eleven drain levels");
       if ($fscanf(file, " %d", count) != 1 || count < 2 || count > TABLE_POINTS) fail_table("bad law size");
       law_points[device] = count;
       read_value(file, law_first[device]);
@@ -521,6 +522,7 @@ module spire_mix_rnm (
   real i_pulses;
   real i_gate_da, i_gate_db, i_gate_p, i_gate_n;
   real i_cg, i_cs, i_cg_op, i_cs_op, i_bleed_a_op, i_bleed_b_op;
+  real cg_slope_x;                              // CG current per volt of x at the operating point
   real charge_before [0:3][0:3];                // by pulse and terminal
   real charge_now [0:3], moved [0:3];
   integer k, terminal;
@@ -582,8 +584,9 @@ module spire_mix_rnm (
     i_cs_op = law(CS, law_cs_gate_op_v, 0.0);
     i_bleed_a_op = bleed(BLEED_A, law_da_op_v);
     i_bleed_b_op = bleed(BLEED_B, law_db_op_v);
-    check_coupling("CG", -(law(CG, law_x_op_v + law_step[CG], 0.0) - law(CG, law_x_op_v - law_step[CG], 0.0))
-                         / (2.0 * law_step[CG]) * pin_to_x, gm_cg_s);
+    cg_slope_x = (law(CG, law_x_op_v + law_step[CG], 0.0) - law(CG, law_x_op_v - law_step[CG], 0.0))
+               / (2.0 * law_step[CG]);
+    check_coupling("CG", -cg_slope_x * pin_to_x, gm_cg_s);
     check_coupling("CS", (law(CS, law_cs_gate_op_v + law_step[CS], 0.0) - law(CS, law_cs_gate_op_v - law_step[CS], 0.0))
                          / (2.0 * law_step[CS]) * pin_to_cs_gate, gm_cs_s);
     for (k = 0; k < HISTORY; k++) rf_history[k] = 0.0;
@@ -595,6 +598,7 @@ module spire_mix_rnm (
     if_p = 0.0;
     if_n = 0.0;
     idd = 0.0;
+    i_in_excess = 0.0;
     forever begin
       #(t_step_s * NS);
       step();
@@ -635,6 +639,9 @@ module spire_mix_rnm (
     i_cg = law(CG, law_x_op_v + pin_to_x * rf_delayed(tau_cg_s), v_da - law_da_op_v)
          - slope_cg_drain_s * (v_da - law_da_op_v);
     if (i_cg < 0.0) i_cg = 0.0;
+    // The sink holds its current, so the pin supplies what the CG does not.
+    // g_in_s carries the linear part.
+    i_in_excess = -(i_cg - i_cg_op - cg_slope_x * pin_to_x * rf_delayed(tau_cg_s));
     i_cs = law(CS, law_cs_gate_op_v + pin_to_cs_gate * rf_delayed(tau_cs_s), v_db - law_db_op_v)
          - slope_cs_drain_s * (v_db - law_db_op_v);
     if (i_cs < 0.0) i_cs = 0.0;

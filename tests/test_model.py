@@ -444,7 +444,7 @@ def test_trim_results_with_a_short_file_fail(tmp_path):
 MODEL_CHECK = r"""
 `timescale 1ns / 1fs
 module check;
-  real vdd = 1.2, rf_in = 0.0, if_p, if_n, idd;
+  real vdd = 1.2, rf_in = 0.0, if_p, if_n, idd, i_in_excess;
   logic lo_0 = 1'b1, lo_90 = 1'b0, lo_180 = 1'b0, lo_270 = 1'b1, trim_clk = 1'b1;
   logic c5 = 1'b0, c4 = 1'b0, c3 = 1'b0, c2 = 1'b0, c1 = 1'b0, c0 = 1'b0, settle = 1'b1;
   logic comp;
