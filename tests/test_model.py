@@ -219,17 +219,17 @@ def test_balun_law_on_a_short_sweep_fails(tmp_path):
 
 
 def test_balun_law_ending_where_the_cg_is_off_is_read(tmp_path):
-    # the CG is off from x = 0.254 V, and the sweep stops at 0.26 V
+    # the CG is off from x = 0.27 V at the highest drain level, and the sweep stops at 0.28 V
     raw = law_raw()
     law_folder(tmp_path, raw)
     nsink = np.linspace(0.0, 1.2, 601)
-    x = 0.26 - 0.2 * nsink
+    x = 0.28 - 0.2 * nsink
     for step in model_params.LAW_STEPS:
         da = raw["op_v_da"] + step * model_params.LAW_DRAIN_STEP_V
         write_sweep(tmp_path / f"law_cg_{step}.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
                     [nsink, x, cg_current(x, da, raw) - BLEED[0]])
     tables, _, params = model_params.balun_laws(str(tmp_path), raw)
-    assert tables["cg"][0][-1] == pytest.approx(0.26)
+    assert tables["cg"][0][-1] == pytest.approx(0.28)
     assert params["pin_to_x"] == pytest.approx(0.022 / G_CG, rel=1e-3)
 
 
