@@ -232,14 +232,29 @@ Real-number model
 ``model/spire_mix_rnm.sv`` describes the macro with the same state variables
 as the circuit, stepped at 2 ps (1 ps in the ``model`` bench):
 
-- The pin drives the two balun drain currents through gm_cg and gm_cs with
-  their relative delay. Each drain is a node with its own conductance and
-  capacitance, and the two drains pull on each other through node x.
+- The pin moves node x and the CS gate through the balun's input network.
+  The CG current follows a DC table against x and the CS current a table
+  against its gate, each at eleven drain levels 50 mV apart, and neither
+  falls below zero. The coupling from the pin to x (0.90 at tt) and to the CS
+  gate (0.87) is the ratio of the balun bench's RF transconductance to the
+  table's slope at the operating point, so the small-signal gain is the
+  balun bench's. Each bleed follows its own table against its drain. The
+  tables' slopes against the drain at the operating point are taken out,
+  because each drain keeps the conductance read at RF, and only the bend
+  towards triode is kept. The pin draws the current the CG does not carry
+  beyond the small-signal input admittance, because the sink holds its own.
 - The four pulses are made from the LO phases by the NAND logic, with edges
-  through the measured 10 to 95% crossing times of p0. Each switch follows
-  I = k (Vgs - Vth)^alpha with body effect and a triode region, so the
-  hand-offs, the drain dips and compression come out of the switch law and
-  the DC path currents, not out of a gain figure.
+  through the measured 10 to 95% crossing times of each pulse. Each switch
+  follows a DC table of its current against the gate (0 to vdd in 5 mV) at
+  twelve drain levels 50 mV apart, with the source at its operating point.
+  A source that moves shifts the gate by gmb/gm, read from the raised-source
+  point. The table loses its own output conductance at the operating point,
+  because the IF load read from the macro already holds it.
+- Each pulse line moves its switches' gate charge into their sources (da, db)
+  and drains (if_p, if_n). The quad bench reads the capacitance from the p0
+  line into each terminal at thirteen gate levels with the other terminals
+  held, and the model moves the integrated charge, so a whole pulse returns
+  what it took.
 - The IF nodes carry the load resistance and a per-side capacitance for a
   common and a differential swing, read at the IF from the whole macro, so
   they hold the preamp's input pair, the DAC and switch drains and the wiring
@@ -252,37 +267,82 @@ as the circuit, stepped at 2 ps (1 ps in the ``model`` bench):
   keeps the one before. ``if_offset_v`` adds a mismatch offset at the
   outputs.
 
+No parameter is fitted. The tables are written by ``benches/model_params.py``
+into ``model_tables.txt`` of each ``model`` run folder, and the model refuses
+to start on a table file that is missing, garbled or inconsistent with the
+small-signal transconductances (3%). ``model/model_tables.txt`` is the typical
+corner's table from the same generator, kept with the model's default
+parameters for the SAR testbench.
+
 The ``model`` bench reads every parameter at the corner from block runs on the
 extracted core: the macro's operating point with AC probes on da, db, if_p and
-if_n, the balun with its drains held (.ac at 2.425 GHz), the quad's switch at
-three gate levels and with its source raised, the DAC at codes 0 and 63, the
-comparator at the IF level of mid-scale, and the pulse crossings of p0 in the
-transistor run. The comparator deck takes decisions at +-5 mV and +-50 uV.
-t0 is the +5 mV decision and tau the growth to the +50 uV one over ln(100).
-Each small decision follows one of its own size, so the preamp's settling
-tail is far below 50 uV. It then runs the model and the transistors with the same
-2.425 GHz tone and 40 ns window, and both gains are measured by
-``measure.py``.
+if_n and its bias node levels, the balun with its drains held (.ac at
+2.425 GHz), the balun with its bias nodes held by sources for the DC laws
+(``model_law.sp``), the quad's switches over the gate and drain, the DAC at
+codes 0 and 63, the comparator at the IF level of mid-scale, and the pulse
+crossings in the transistor run. The comparator deck takes decisions at
++-5 mV and +-50 uV. t0 is the +5 mV decision and tau the growth to the +50 uV
+one over ln(100). Each small decision follows one of its own size, so the
+preamp's settling tail is far below 50 uV. It then runs the model and the
+transistors with the same 2.425 GHz tone and 40 ns window, and both gains are
+measured by ``measure.py``.
 
-A first model read 0.70 to 1.07 dB high. Its IF capacitance came from the load
-alone, and its square-law switch, fitted at the top of the gate swing, gave a
-tenth of the real current at a gate of 1.0 V. With the IF nodes read from the
-whole macro and the switch fitted over the hand-off range (alpha 3.4 at tt),
-the model reads 0.73 dB (tt), 0.30 dB (slow_cold) and 0.80 dB (fast_hot) above
-the transistors. A split of the error by block was made once with current
-sensors between the blocks, but that deck was not kept, so its figures are
-not quoted here. Each pulse now has its own crossings and each DAC bit its
-own current, read by the ``model`` bench, which moved the error by under
-0.005 dB at each corner. A finer table of the pulse
-top (98 and 99% crossings) changed the tt error by under 0.01 dB, so the
-cause lies elsewhere and is not yet found.
+Earlier models and what each change did to the gain error (model minus
+transistors, ``model`` bench at tt, slow_cold and fast_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - tt
+     - slow_cold
+     - fast_hot
+   * - linear balun, power-law switch, gate coupling as an on and an off capacitance (CI run of c68a142)
+     - 0.73 dB
+     - 0.29 dB
+     - 0.79 dB
+   * - balun tables and gate charge, power-law switch (``build/sim_model1``, tt only)
+     - 0.65 dB
+     -
+     -
+   * - switch table with its own output conductance
+     - -0.12 dB
+     -
+     -
+   * - switch table without it, the tables of five drain levels (``build/sim_model2``)
+     - 0.30 dB
+     - -0.13 dB
+     - 0.38 dB
+   * - eleven drain levels and the pin's large-signal current
+     - 0.32 dB
+     - -0.09 dB
+     - 0.40 dB
+
+The power law I = k (Vgs - Vth)^alpha, fitted over the top 0.2 V of the
+gate, gave too little current in the lower part of a hand-off. The switch
+table with its output conductance read the IF load twice (once in the IF
+conductance read from the macro and once in the switches), which lowered the
+gain by about 0.4 dB and made the error look small. The error left at tt and
+fast_hot comes with a drain ripple of 55 mV peak-to-peak in the model against
+93 mV in the transistors (tt, 40 to 45 ns): the transistors' drains rise
+further while both switches of a hand-off conduct.
 
 Records that are too long for CI use the model, with the parameters that a
 CI run of the ``model`` bench leaves in its folders:
 
-- ``make model-compression`` gives the model's gain from -40 to -5 dBm. The
-  model compresses 1.5 to 1.7 dB later than the transistors (input P1dB of
-  -9.57, -10.75 and -9.39 dBm against -11.26, -12.25 and -10.92 dBm).
+- ``make model-compression`` gives the model's gain from -40 to -6 dBm with
+  the ``p1db`` bench's tone (2.405 GHz), IF (5 MHz) and 200 ns window. On the
+  ``model`` runs of ``build/sim_model2`` it reads an input P1dB of -8.58,
+  -11.08 and -8.50 dBm at tt, slow_cold and fast_hot, against -11.22,
+  -12.25 and -10.94 dBm from the transistors (CI run of c68a142), so the
+  model compresses 1.2 to 2.6 dB later. Three changes were recorded: the
+  balun tables moved the model's P1dB from -9.57 to -7.81 dBm at tt (the
+  linear balun had clipped on the switches alone, and the CG law bends
+  upward on the falling half), the pin's large-signal current to -8.52 dBm,
+  and the p1db bench's tone and IF to -8.58 dBm. At -8 dBm the model's gain
+  is 1.17 dB down at tt against 1.68 dB in the transistors. The sink is held
+  ideal in the model, and node x falls to about 0.07 V at -8 dBm, where the
+  sink is in triode.
 - ``make model-trim`` runs the SAR RTL around the model for offsets from -80
   to +80 mV in 0.5 mV steps and comparator offsets of 0 and +-1 mV (963
   searches with the tt parameters, LSB 1.840 mV). Every search reaches
