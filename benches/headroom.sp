@@ -24,7 +24,7 @@ esense_cg_d sense_cg_d 0 xdut.da 0 1
 xsense_cg sense_cg_d sense_cg_g sense_cg_s 0 sg13_lv_nmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 esense_sink_g sense_sink_g 0 xdut.nsink 0 1
 esense_sink_d sense_sink_d 0 xdut.xbalun.x 0 1
-xsense_sink sense_sink_d sense_sink_g 0 0 sg13_lv_nmos w=192u l=0.13u ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u
+xsense_sink sense_sink_d sense_sink_g 0 0 sg13_lv_nmos w=192u l=0.13u ng=64 as=37.38p ad=36.48p ps=222.9u pd=216.3u
 
 .control
 set num_threads=1

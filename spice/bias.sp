@@ -15,38 +15,41 @@ xdacpullbot dac_mid iref vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p p
 xdacdiode pdac pdac vdd vdd sg13_lv_pmos w=80u l=1.25u ng=16 as=24p ad=12p ps=169.6u pd=84.8u
 
 * BLEED GATE
-* 2 legs, 50 uA
-xbleedpulltop pbleed iref bleed_mid vss sg13_lv_nmos w=32u l=1u ng=2 as=10.88p ad=10.88p ps=65.36u pd=65.36u
-xbleedpullbot bleed_mid iref vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* one bleed finger at 50 uA
-xbleedref pbleed pbleed vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 8 legs, 200 uA
+xbleedpulltop pbleed iref bleed_mid vss sg13_lv_nmos w=128u l=1u ng=8 as=43.52p ad=43.52p ps=261.4u pd=261.4u
+xbleedpullbot bleed_mid iref vss vss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u
+* four bleed fingers
+xbleedref pbleed pbleed vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 
 * CG GATE
-* 16 DAC units in 32 fingers, 50 uA, low Vdsat for ncg near vdd at slow_cold
-xsrccg ncg pdac vdd vdd sg13_lv_pmos w=160u l=1.25u ng=32 as=48p ad=24p ps=339.2u pd=169.6u
-* two CG fingers at CG density, 50 uA as 1.6 mA in 64 fingers
-xcgdiode ncg ncg drop vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
+* 32 DAC units in 64 fingers, 100 uA, low Vdsat for ncg near vdd at slow_cold
+xsrccg ncg pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4u pd=339.2u
+* four CG fingers
+xcgdiode ncg ncg drop vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
 * The drop puts the CG source about 0.2 V above vss. The triode NMOS part rises with
 * temperature and tracks the sink Vdsat, which rppd alone would not.
-* 7.8 um puts the sink 25 to 35 mV above its Vdsat at slow_cold, so it holds under mismatch, and leaves the rest of the stack to the CG
-xdroppoly drop drop_mid vss rppd w=1u l=7.8u
-xdroptr drop_mid ncg vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdroppoly drop drop_mid vss rppd w=2u l=7.8u
+xdroptr drop_mid ncg vss vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=7.52u
 
 * SINK GATE
-* 16 DAC units in 32 fingers, 50 uA
-xsrcsink nsink pdac vdd vdd sg13_lv_pmos w=160u l=1.25u ng=32 as=48p ad=24p ps=339.2u pd=169.6u
+* 32 DAC units in 64 fingers, 100 uA
+xsrcsink nsink pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4u pd=339.2u
 * The sink replica sits under a CG replica on ncg, so its Vds equals the sink Vds
-* and the 32:1 ratio holds near Vdsat.
-* two CG fingers, as xcgdiode
-xcgrep nsink ncg replica vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
-* one sink finger
-xsinkrep replica nsink vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* and the 16:1 ratio holds near Vdsat.
+* four CG fingers
+xcgrep nsink ncg replica vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
+* four sink fingers
+xsinkrep replica nsink vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=14.52u
 
 * CS GATE
-* 16 DAC units in 32 fingers, 50 uA
-xsrccs ncs pdac vdd vdd sg13_lv_pmos w=160u l=1.25u ng=32 as=48p ad=24p ps=339.2u pd=169.6u
-* one CS finger
-xcsdiode ncs ncs vss vss sg13_lv_nmos w=2.75u l=0.13u ng=1 as=0.935p ad=0.935p ps=6.18u pd=6.18u
+* 64 DAC units in 128 fingers, 200 uA
+xsrccs ncs pdac vdd vdd sg13_lv_pmos w=640u l=1.25u ng=128 as=192p ad=96p ps=1356.8u pd=678.4u
+* The CS replica sits under a switch replica with its gate at vdd, so its drain
+* follows db where the stack is short (slow_cold, 1.08 V).
+* two switch fingers, about the switch density
+xswrep ncs vdd cs_drain vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* four CS fingers; the benches read this device by its old name
+xcsdiode cs_drain ncs vss vss sg13_lv_nmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u
 
 * PREAMP TAIL
 * two bleed fingers, 100 uA
