@@ -112,7 +112,7 @@ def strap(sheet, strips, y1, y2, x_from, x_to):
 
 
 # IF LOAD
-RES_W, RES_L = 3.0, 1.46   # two series halves a side, 150 ohm each
+RES_W, RES_L = 3.0, 1.76   # two series halves a side, 175 ohm each
 RES_PITCH = 4.0
 
 

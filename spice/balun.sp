@@ -15,8 +15,8 @@ xsink x nsink vss vss sg13_lv_nmos w=192u l=0.13u ng=64 as=37.38p ad=36.48p ps=2
 xcouple cs_gate x cap_cmim w=36.5u l=36.5u
 * 21 kohm feed, 3 MHz high-pass with the coupling cap
 xfeed ncs cs_gate vss rppd w=0.5u l=40u
-* 34 fingers at the replica's density, 1.7 mA
-xcs db cs_gate vss vss sg13_lv_nmos w=93.5u l=0.13u ng=34 as=18.59p ad=17.77p ps=112.5u pd=106.4u
+* 64 fingers at the replica's density, 1.6 mA
+xcs db cs_gate vss vss sg13_lv_nmos w=88u l=0.13u ng=64 as=17.13p ad=16.72p ps=115.7u pd=112.3u
 
 * BLEED
 * 14 and 16 bleed fingers, 0.7 and 0.8 mA, so each switch path carries 0.9 mA. At 1.5 um

@@ -28,7 +28,8 @@ xsrccg ncg pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4
 xcgdiode ncg ncg drop vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
 * The drop puts the CG source about 0.2 V above vss. The triode NMOS part rises with
 * temperature and tracks the sink Vdsat, which rppd alone would not.
-xdroppoly drop drop_mid vss rppd w=2u l=7.8u
+xdroppoly drop drop_mid vss rppd w=2u l=3u
+xdropvdd vdd drop vss rppd w=0.5u l=30u
 xdroptr drop_mid ncg vss vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=7.52u
 
 * SINK GATE
@@ -42,18 +43,18 @@ xcgrep nsink ncg replica vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p p
 xsinkrep replica nsink vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=14.52u
 
 * CS GATE
-* 64 DAC units in 128 fingers, 200 uA
-xsrccs ncs pdac vdd vdd sg13_lv_pmos w=640u l=1.25u ng=128 as=192p ad=96p ps=1356.8u pd=678.4u
+* 32 DAC units in 64 fingers, 100 uA
+xsrccs ncs pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4u pd=339.2u
 * The CS replica sits under a switch replica with its gate at vdd, so its drain
 * follows db where the stack is short (slow_cold, 1.08 V).
-* two switch fingers, about the switch density
-xswrep ncs vdd cs_drain vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* one switch finger, about the switch density
+xswrep ncs vdd cs_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * four CS fingers; the benches read this device by its old name
-xcsdiode cs_drain ncs vss vss sg13_lv_nmos w=11u l=0.13u ng=4 as=2.915p ad=2.09p ps=18.62u pd=12.52u
+xcsdiode cs_drain ncs vss vss sg13_lv_nmos w=5.5u l=0.13u ng=4 as=1.458p ad=1.045p ps=10.37u pd=7.02u
 
 * PREAMP TAIL
 * two bleed fingers, 100 uA
-xsrcpre npre pbleed vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
+xsrcpre npre pbleed vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * 5 fingers of 20 uA, the same fingers as the preamp tail
 xpre npre npre vss vss sg13_lv_nmos w=20u l=0.5u ng=5 as=6p ad=6p ps=43u pd=43u
 .ends bias

@@ -1,12 +1,12 @@
 .subckt if_load vdd vss if_p if_n
 
 * LOAD RESISTORS
-* Each side is two series halves of 150 ohm, drawn about a common centre with
-* dummies at both ends. 300 ohm a side puts the IF at 0.79 V at slow_cold.
-xres_p1 vdd mid_p vss rppd w=3u l=1.46u b=0
-xres_p2 mid_p if_p vss rppd w=3u l=1.46u b=0
-xres_n1 vdd mid_n vss rppd w=3u l=1.46u b=0
-xres_n2 mid_n if_n vss rppd w=3u l=1.46u b=0
+* Each side is two series halves of 175 ohm, drawn about a common centre with
+* dummies at both ends. 350 ohm a side puts the IF at about 0.77 V at slow_cold.
+xres_p1 vdd mid_p vss rppd w=3u l=1.76u b=0
+xres_p2 mid_p if_p vss rppd w=3u l=1.76u b=0
+xres_n1 vdd mid_n vss rppd w=3u l=1.76u b=0
+xres_n2 mid_n if_n vss rppd w=3u l=1.76u b=0
 
 * RIPPLE FILTER
 * Bottom plates go to vdd, and the bridge cap is split in opposite halves so both outputs see the same plate.
