@@ -12,22 +12,46 @@ Signal path
 
 The RF pin drives node x through a 10 pF cap_cmim DC block. Node x is the
 source of the CG device (64 fingers of 2.25/0.13 um, 1.6 mA) and its NMOS sink
-(32 fingers of 6/0.13 um), and it drives the CS gate (40 fingers of
-2.75/0.13 um, 2.0 mA) through a 2 pF coupling capacitor. PMOS bleed sources of
-3/0.3 um fingers take 0.7 mA from da (14 fingers) and 1.1 mA from db
-(22 fingers), so each switch path carries about 0.9 mA.
+(64 fingers of 3/0.13 um), and it drives the CS gate (64 fingers of
+1.375/0.13 um, 1.6 mA) through a 2 pF coupling capacitor. PMOS bleed sources
+of 1.5/0.3 um fingers take 0.7 mA from da (14 fingers) and 0.8 mA from db
+(16 fingers), so each switch path carries about 0.9 mA.
 
-- The input admittance at slow_cold is about 22 mS in parallel with 0.78 pF
-  on the schematic, and the drawn balun adds about 0.09 pF of wiring to node x.
-  S11 is -10.6 dB at every corner on the extracted core (``conv``) and
-  -12.3 dB on the schematic at tt (``balun_match``).
-- The CS output resistance at L = 0.13 um is about 500 ohm, so the two switch
-  currents differ over corners (0.90 and 0.65 mA at slow_cold). The difference
-  is commutated at 2.4 GHz and shows as differential ripple at the IF nodes.
+- The input admittance at slow_cold is about 21 mS in parallel with 0.62 pF
+  on the schematic with p0 held, and the drawn balun adds about 0.09 pF of
+  wiring to node x. S11 is -10.8 to -11.0 dB on the extracted core with the
+  LO running (``conv``) and -11.2 dB with p0 held (``balun_match``, worst
+  corner of the balun's own configuration).
+- Every current of the balun is mirrored from a replica of four fingers of the
+  device's own finger width, so the replica has the device's current density
+  and its narrow-width Vth. Splitting one finger into four narrower ones moves
+  Vgs by 25 to 30 mV at equal density, so a replica cannot be made of narrower
+  fingers.
+- The CS replica sits under a one-finger switch replica whose gate is at vdd,
+  so its drain is held one switch Vgs below vdd, as db is. The sink replica
+  sits under a CG replica on ``ncg`` in the same way. At slow_cold the CS
+  replica drain is within 2 mV of db. At tt and above the CS gate is lower
+  than db, the switch replica enters triode and its drain falls 30 to 200 mV
+  below db, so the db current runs 4 to 13 % high there (0.92 and 1.13 mA at
+  tt and fast_hot, schematic operating point). A longer CS was not taken: at
+  2 mA, L = 0.16 um raises the CS output resistance by 7.5 % but lowers its gm
+  by 2.5 %, because Vth falls with length (reverse short-channel effect), and
+  the signal current that reaches db falls by 1.8 %.
+- The bleeds run at gm/Id 4 against 5.7 before, with Vdsat 0.32 V at
+  slow_cold, which uses the headroom above da and db (bleed margins 328 mV at
+  slow_cold and 172 mV at fast_hot, 1.08 V). The bleed noise current falls
+  with gm.
+- The CS current came down from 2.0 to 1.6 mA and the db bleed from 1.1 to
+  0.8 mA, so the db switch keeps 0.9 mA. The four-finger replicas draw
+  0.3 mA more than the one- and two-finger ones, and the lower CS current
+  pays for it (``idd`` below).
 
 Each of the eight quad switches is 40/0.13 um in 8 fingers, and the IF load is
-two series rppd halves of 150 ohm a side with 1.5 pF to vdd and a 1 pF bridge,
-which leaves the 5 MHz output flat and filters 2.4 and 4.8 GHz.
+two series rppd halves of 175 ohm a side (3 x 1.76 um) with 1.5 pF to vdd and
+a 1 pF bridge, which leaves the 5 MHz output flat and filters 2.4 and
+4.8 GHz. The load was 300 ohm a side. It is set by the IF common mode at
+slow_cold and 1.08 V, which must stay at or above 0.74 V for the preamp's NMOS
+pair and tail, and at or below vdd - 0.2 V for the DAC's PMOS cells.
 
 Headroom
 --------

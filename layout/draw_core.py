@@ -220,7 +220,7 @@ def draw_if_load(layout):
 
 # BALUN
 BLOCK_W, BLOCK_L = 81.6, 40.8   # 10 pF as two halves, because one MIM may not exceed 5625 um2
-COUPLE, BYPASS_CG, BYPASS = 36.5, 36.0, 26.0
+COUPLE, BYPASS_CG, BYPASS, BYPASS_SINK = 36.5, 36.0, 26.0, 36.0
 
 
 def draw_balun(layout):
@@ -228,7 +228,8 @@ def draw_balun(layout):
     left, top = 87.0, 50.0   # CG left edge, CS top edge
     cg_right = left + 0.3 + 64 * FINGER_PITCH
     axis, cs_left = cg_right + 1.0, cg_right + 2.0
-    cs_right = cs_left + 0.3 + 40 * FINGER_PITCH
+    cs_right = cs_left + 0.3 + 64 * FINGER_PITCH
+    sink_bypass_x = cs_right + 8.0   # clear of the CS gate's TopMetal1 riser
     stack = (BLOCK_W + 1.8, BLOCK_W + 3.8)  # x from Metal2 up to TopMetal1
 
     # DC BLOCK
@@ -243,15 +244,15 @@ def draw_balun(layout):
     # CG and CS sit either side of the axis with their centres on one line.
     # The sink hangs below the CG, and x is the Metal2 plate between them.
     cg, _, cg_gate = mos(sheet, "nmos", left, top - 2.5, 144, 0.13, 64)
-    sink, _, sink_gate = mos(sheet, "nmos", left, top - 9.6, 192, 0.13, 32)
-    cs, _, cs_gate = mos(sheet, "nmos", cs_left, top - 2.75, 110, 0.13, 40)
-    sink_right = left + 0.3 + 32 * FINGER_PITCH
+    sink, _, sink_gate = mos(sheet, "nmos", left, top - 6.6, 192, 0.13, 64)
+    cs, _, cs_gate = mos(sheet, "nmos", cs_left, top - 1.375, 88, 0.13, 64)
+    sink_right = left + 0.3 + 64 * FINGER_PITCH
     strap(sheet, cg[1::2], top - 0.95, top - 0.35, left, cg_right)
-    strap(sheet, cs[1::2], top - 0.7, top - 0.1, cs_left, cs_right)
+    strap(sheet, cs[1::2], top - 0.35, top, cs_left, cs_right)
     strap(sheet, cg[0::2], top - 2.4, top - 1.8, left, cg_right)
     strap(sheet, sink[1::2], top - 4.3, top - 3.7, left, sink_right)
-    strap(sheet, sink[0::2], top - 9.5, top - 8.9, left, sink_right)
-    strap(sheet, cs[0::2], top - 2.65, top - 2.05, cs_left, cs_right)
+    strap(sheet, sink[0::2], top - 6.5, top - 5.9, left, sink_right)
+    strap(sheet, cs[0::2], top - 1.325, top - 0.975, cs_left, cs_right)
     sheet.box("Metal2", stack[0], top - 4.3, sink_right, top - 1.8)
 
     # SUBSTRATE TIE
@@ -261,7 +262,8 @@ def draw_balun(layout):
         sheet.place(tap, x, top - 11.6)
         sheet.cuts("Via1", x + 0.15, top - 11.5, x + 13.25, top - 10.7, 0.19, 0.29)
     sheet.box("Metal2", left, top - 11.6, cs_right, top - 8.9)
-    sheet.box("Metal2", cs_left, top - 11.6, cs_right, top - 2.05)
+    sheet.box("Metal2", left, top - 8.9, sink_right, top - 5.9)
+    sheet.box("Metal2", cs_left, top - 11.6, cs_right, top - 0.975)
     sheet.port("vss", "Metal2", left + 1.0, top - 11.6, left + 3.0, top - 8.9)
 
     # BLEED
@@ -270,36 +272,38 @@ def draw_balun(layout):
     plate = 15.66
     da_plate, db_plate = (cg_right - plate, cg_right), (cs_left, cs_left + plate)
     bleed_y = top + 1.6
-    half_a, half_b = (0.3 + 14 * 0.68) / 2, (0.3 + 22 * 0.68) / 2
-    bleed_a, _, bleed_gate = mos(sheet, "pmos", sum(da_plate) / 2 - half_a, bleed_y, 42, 0.3, 14)
-    bleed_b, _, _ = mos(sheet, "pmos", sum(db_plate) / 2 - half_b, bleed_y, 66, 0.3, 22)
-    strap(sheet, bleed_a[1::2], bleed_y + 0.1, bleed_y + 0.7, *da_plate)
-    strap(sheet, bleed_b[1::2], bleed_y + 0.1, bleed_y + 0.7, *db_plate)
-    for net, (x1, x2) in (("da", da_plate), ("db", db_plate)):
-        sheet.box("Metal2", x1, top - 0.95, x2, bleed_y + 0.7)
+    half_a, half_b = (0.3 + 14 * 0.68) / 2, (0.3 + 16 * 0.68) / 2
+    bleed_a, _, bleed_gate = mos(sheet, "pmos", sum(da_plate) / 2 - half_a, bleed_y, 21, 0.3, 14)
+    bleed_b, _, _ = mos(sheet, "pmos", sum(db_plate) / 2 - half_b, bleed_y, 24, 0.3, 16)
+    strap(sheet, bleed_a[1::2], bleed_y + 0.1, bleed_y + 0.5, *da_plate)
+    strap(sheet, bleed_b[1::2], bleed_y + 0.1, bleed_y + 0.5, *db_plate)
+    # the CS sources are strapped just below the db plate
+    for net, (x1, x2), bottom in (("da", da_plate, top - 0.95), ("db", db_plate, top - 0.35)):
+        sheet.box("Metal2", x1, bottom, x2, bleed_y + 0.5)
         sheet.port(net, "Metal2", (x1 + x2) / 2 - 1.0, top, (x1 + x2) / 2 + 1.0, top + 1.0)
 
     # NWELL TIE
     tap_a, tap_b = axis - 18.54, axis + 17.54
     ntap = sheet.pcell("ntap1", w="1u", l="3u")
-    strap(sheet, bleed_a[0::2], bleed_y + 2.3, bleed_y + 2.9, tap_a, cg_right)
-    strap(sheet, bleed_b[0::2], bleed_y + 2.3, bleed_y + 2.9, cs_left, tap_b + 1.0)
+    source = (bleed_y + 0.95, bleed_y + 1.4)
+    strap(sheet, bleed_a[0::2], *source, tap_a, cg_right)
+    strap(sheet, bleed_b[0::2], *source, cs_left, tap_b + 1.0)
     for x in (tap_a, tap_b):
         sheet.place(ntap, x, bleed_y)
-        sheet.cuts("Via1", x + 0.15, bleed_y + 2.35, x + 0.85, bleed_y + 2.85, 0.19, 0.29)
+        sheet.cuts("Via1", x + 0.15, source[0] + 0.05, x + 0.85, source[1] - 0.05, 0.19, 0.29)
     sheet.box("NWell", tap_a - 0.5, top + 0.9, tap_b + 1.5, bleed_y + 4.0)
-    sheet.port("vdd", "Metal2", tap_a, bleed_y + 2.3, tap_a + 1.0, bleed_y + 2.9)
+    sheet.port("vdd", "Metal2", tap_a, *source[:1], tap_a + 1.0, source[1])
 
     # bleed gates joined across the axis and up to their bypass cap
     bypass = sheet.pcell("cmim", model="cap_cmim", w=f"{BYPASS}u", l=f"{BYPASS}u")
     sheet.place(bypass, axis - BYPASS / 2, top + 12.0)
-    sheet.box("Metal1", axis - 5.0, bleed_gate - 0.13, axis + 2.0, bleed_gate + 0.13)
+    sheet.box("Metal1", axis - 5.0, bleed_gate - 0.13, bleed_b[1] + 0.2, bleed_gate + 0.13)
     sheet.via("Metal1", "Metal5", axis - 1.0, bleed_gate - 0.13, axis + 1.0, bleed_gate + 1.87)
     sheet.top_via(axis - 1.0, bleed_gate - 0.13, axis + 1.0, bleed_gate + 1.87)
     sheet.box("TopMetal1", axis - 1.0, bleed_gate - 0.13, axis + 1.0, top + 13.0)
     sheet.port("pbleed", "Metal2", axis - 1.0, bleed_gate - 0.13, axis + 1.0, bleed_gate + 1.87)
     for x in (axis - 10.0, axis + 8.0):
-        sheet.box("Metal2", x, bleed_y + 2.3, x + 2.0, top + 11.6)
+        sheet.box("Metal2", x, source[0], x + 2.0, top + 11.6)
         sheet.via("Metal2", "Metal5", x, top + 9.0, x + 2.0, top + 11.6)
 
     # COUPLING CAP AND FEED
@@ -329,7 +333,8 @@ def draw_balun(layout):
     # ncg runs down beside the x stack and under the coupling cap. The CG and
     # sink bypass caps share one vss bottom plate.
     sheet.place(sheet.pcell("cmim", model="cap_cmim", w=f"{BYPASS_CG}u", l=f"{BYPASS_CG}u"), 125.1, 0)
-    sheet.place(bypass, 150.3, BYPASS_CG + 1.2)
+    sheet.place(sheet.pcell("cmim", model="cap_cmim", w=f"{BYPASS_SINK}u", l=f"{BYPASS_SINK}u"),
+                sink_bypass_x, BYPASS_CG + 1.2)
     sheet.box("Metal1", 85.9, cg_gate - 0.13, left + 0.4, cg_gate + 0.13)
     sheet.box("Metal1", 85.9, 19.0, 86.4, cg_gate + 0.13)
     sheet.via("Metal1", "Metal2", 85.9, 19.0, 87.4, 21.0)
@@ -341,16 +346,18 @@ def draw_balun(layout):
 
     sheet.box("Metal1", sink_right - 0.5, sink_gate - 0.13, cs_right + 1.4, sink_gate + 0.13)
     sheet.via("Metal1", "Metal2", cs_right + 0.4, sink_gate - 0.5, cs_right + 1.4, sink_gate + 0.5)
-    sheet.box("Metal2", cs_right + 0.4, sink_gate - 0.5, 149.0, sink_gate + 0.5)
-    sheet.via("Metal2", "Metal5", 147.4, sink_gate - 1.0, 149.0, sink_gate + 1.0)
-    sheet.top_via(147.4, sink_gate - 1.0, 149.0, sink_gate + 1.0)
-    sheet.box("TopMetal1", 147.4, sink_gate - 1.0, 151.2, sink_gate + 1.0)
+    tab = sink_bypass_x - 2.9
+    sheet.box("Metal2", cs_right + 0.4, sink_gate - 0.5, tab + 1.6, sink_gate + 0.5)
+    sheet.via("Metal2", "Metal5", tab, sink_gate - 1.0, tab + 1.6, sink_gate + 1.0)
+    sheet.top_via(tab, sink_gate - 1.0, tab + 1.6, sink_gate + 1.0)
+    sheet.box("TopMetal1", tab, sink_gate - 1.0, sink_bypass_x + 0.9, sink_gate + 1.0)
     sheet.port("nsink", "Metal2", cs_right + 0.4, sink_gate - 0.5, cs_right + 1.4, sink_gate + 0.5)
 
-    # vss up to the shared bottom plate
-    sheet.box("Metal2", cs_right, top - 11.6, 148.0, top - 8.9)
-    sheet.via("Metal2", "Metal5", 146.0, top - 11.6, 148.0, top - 8.9)
-    sheet.box("Metal5", 146.0, top - 11.6, 150.2, top - 8.9)
+    # vss up to the sink bypass bottom plate, and across to the CG bypass one
+    sheet.box("Metal2", cs_right, top - 11.6, tab + 1.6, top - 8.9)
+    sheet.via("Metal2", "Metal5", tab, top - 11.6, tab + 1.6, top - 8.9)
+    sheet.box("Metal5", tab, top - 11.6, sink_bypass_x + 1.0, top - 8.9)
+    sheet.box("Metal5", tab, BYPASS_CG - 1.0, tab + 1.6, top - 8.9)
     return sheet
 
 
