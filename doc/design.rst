@@ -20,7 +20,7 @@ of 1.5/0.3 um fingers take 0.7 mA from da (14 fingers) and 0.8 mA from db
 - The input admittance at slow_cold is about 21 mS in parallel with 0.62 pF
   on the schematic with p0 held, and the drawn balun adds about 0.09 pF of
   wiring to node x. S11 is -10.8 to -11.0 dB on the extracted core with the
-  LO running (``conv``) and -11.2 dB with p0 held (``balun_match``, worst
+  LO running (``conv``) and -11.15 dB with p0 held (``balun_match``, worst
   corner of the balun's own configuration).
 - Every current of the balun is mirrored from a replica of four fingers of the
   device's own finger width, so the replica has the device's current density
@@ -52,6 +52,97 @@ a 1 pF bridge, which leaves the 5 MHz output flat and filters 2.4 and
 4.8 GHz. The load was 300 ohm a side. It is set by the IF common mode at
 slow_cold and 1.08 V, which must stay at or above 0.74 V for the preamp's NMOS
 pair and tail, and at or below vdd - 0.2 V for the DAC's PMOS cells.
+
+Second cut figures
+~~~~~~~~~~~~~~~~~~
+
+Before is the CI run of c68a142 (the fast_hot gain and S11 were read again
+here on 065e309 and agree to 0.01 dB; the schematic ``nf`` was read again on
+065e309). After is the working tree of commit 38e74a9. ``conv``, ``p1db``,
+``idd``, ``nf``, ``headroom`` and ``trim`` simulate the extracted balun, quad
+and IF load (build/extracted_merged and Magic's IF load) with the other leaves
+as schematics. ``p1db`` at fast_hot ran on 38e74a9, and at tt and slow_cold
+on the same bias with the earlier drop resistors (3 um rppd, 15.6 kohm from
+vdd), which set the CG source 4 to 5 mV higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt before / after
+     - slow_cold before / after
+     - fast_hot before / after
+   * - Conversion gain (``conv``)
+     - 14.76 / 15.50 dB
+     - 15.35 / 16.41 dB
+     - 14.02 / 14.58 dB
+   * - S11, LO running (``conv``)
+     - -10.59 / -10.94 dB
+     - -10.58 / -10.98 dB
+     - -10.56 / -10.85 dB
+   * - Input P1dB (``p1db``)
+     - -11.2 / -12.1 dBm
+     - -12.3 / -12.7 dBm
+     - -10.9 / -12.1 dBm
+   * - Gain change at -22 dBm (``p1db``)
+     - 0.067 / 0.072 dB
+     - 0.079 / 0.070 dB
+     - 0.057 / 0.074 dB
+   * - NF estimate, 5 MHz IF (``nf``)
+     - 8.46 / 7.98 dB
+     - 8.45 / 7.90 dB
+     - 8.51 / 8.03 dB
+   * - NF estimate with flicker, 100 kHz (``nf``)
+     - 9.20 / 8.87 dB
+     - 9.18 / 8.84 dB
+     - 9.26 / 8.91 dB
+   * - Supply current (``idd``)
+     - 5.68 / 5.68 mA (5.675)
+     - tt only
+     - tt only
+   * - Switch current, worst LO cycle, 1.08 V (``headroom``)
+     - 0.82 / 0.91 mA
+     - 0.70 / 0.90 mA
+     - 0.99 / 0.98 mA
+   * - IF common mode, no mismatch (``conv``)
+     - not recorded / 0.900 V
+     - not recorded / 0.771 V
+     - not recorded / 1.001 V
+   * - IF common mode under mismatch, 1.08 V (``trim``)
+     - not run
+     - 0.80 to 0.89 V / 0.773 and 0.807 V (2 samples)
+     - not run
+   * - IF load a side (``if_load``)
+     - 300 / 350 ohm
+     - same
+     - same
+
+The CG and sink margins are in the Headroom section. The gain moved for
+three reasons, which the figures separate:
+
+- The load went from 300 to 350 ohm, which is +1.34 dB at every corner,
+  because the switches drive the load as current sources at 5 MHz.
+- The CS current came down from 2.0 to 1.6 mA at the same density, so its gm
+  fell by 21 % (21.4 to 16.8 mS at tt, 22.4 to 17.5 mS at slow_cold, 20.2 to
+  16.0 mS at fast_hot, single-device runs at the drain voltage of db). With
+  the CG's gm of about 21 mS that costs about 1.0 dB of the differential
+  signal current. The CS was cut to hold ``idd`` at 5.68 mA against the
+  0.3 mA that the four-finger replicas draw.
+- At slow_cold the db switch current rose from 0.67 to 0.87 mA, because the
+  CS replica now sees db's own Vds. A switch at 0.67 mA has a higher source
+  impedance, so more of the CS signal current was lost in the CS output
+  resistance and the db capacitance. This is why slow_cold gains 0.5 dB more
+  than tt (1.06 against 0.74 dB). fast_hot gains 0.56 dB.
+
+S11 improved by 0.3 to 0.4 dB because the CS gate, which is in series with
+the 2 pF coupling capacitor on node x, is 20 % narrower (0.68 to 0.62 pF at
+tt with p0 held, schematic). The input P1dB moved 0.4 to 1.2 dB lower because
+the output swing for a given input grew with the gain. The NF estimate fell
+by 0.4 to 0.6 dB because the bleeds carry the same current at lower gm and
+the CS carries less. The IF common mode at slow_cold and 1.08 V stays 31 mV
+above the 0.74 V that the preamp needs in the lower of two samples. At
+fast_hot and 1.32 V it is 1.00 V against the 1.12 V ceiling of the DAC cells.
+Only two mismatch samples were run, so the load was not raised further.
 
 Headroom
 --------
@@ -154,6 +245,87 @@ judges an operating-point current. Its worst is 0.70 mA at slow_cold and
 1.08 V. The smallest instantaneous current is printed beside it and is not
 judged. It is 0.19 mA on db at slow_cold and 1.08 V, and 0.23 to 0.49 mA
 elsewhere (CI run of c68a142).
+
+With the second cut's bias (four-finger replicas, the CS replica under a
+switch replica, the drop fed from vdd) the same bench reads as follows on the
+extracted core (``signoff sim signoff/spire_mix.toml headroom``, all three
+corners, build/sim_hr_x2, after commit 38e74a9; the column before is the CI
+run of c68a142):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - CG at the dip, before
+     - CG at the dip, now
+     - Sink, before
+     - Sink, now
+     - Switch current, now
+   * - tt, 1.08 V
+     - 38.6 mV
+     - 16.8 mV
+     - -6.9 mV
+     - 4.8 mV
+     - 0.91 mA
+   * - tt, 1.32 V
+     - 229.4 mV
+     - 201.1 mV
+     - 10.4 mV
+     - 31.4 mV
+     - 1.01 mA
+   * - slow_cold, 1.08 V
+     - 10.4 mV
+     - -7.0 mV
+     - -2.3 mV
+     - 3.4 mV
+     - 0.90 mA
+   * - slow_cold, 1.32 V
+     - 201.3 mV
+     - 179.8 mV
+     - 15.3 mV
+     - 29.2 mV
+     - 0.93 mA
+   * - fast_hot, 1.08 V
+     - 62.5 mV
+     - 34.1 mV
+     - 2.4 mV
+     - 22.1 mV
+     - 0.98 mA
+   * - fast_hot, 1.32 V
+     - 255.6 mV
+     - 217.5 mV
+     - 19.7 mV
+     - 50.4 mV
+     - 1.06 mA
+
+The rows are now ``cg_margin_at_dip`` at least 30 mV and ``sink_margin`` at
+least 20 mV. They are met at 1.32 V at every corner and at fast_hot and
+1.08 V, and missed at tt and slow_cold at 1.08 V.
+
+- The resistor from vdd into the drop (31 kohm, about 30 uA) makes the CG
+  source rise by 27 to 29 mV from 1.08 to 1.32 V against 19 mV with the drop
+  alone (schematic operating point), so the sink gains 14 to 31 mV at 1.32 V,
+  where the CG has 180 mV or more to give.
+- At 1.08 V the two margins share one stack. da sits one switch Vgs below
+  vdd, so the sum of the CG and sink margins is fixed by the switch current
+  and the two Vdsat. The sum with the tone is 21.6 mV at tt and -3.6 mV at
+  slow_cold now, against 31.7 and 8.1 mV before. The rows need 50 mV. Moving
+  the drop only moves margin from one row to the other.
+- The sum fell by about 10 mV because the da switch current rose from 0.90 to
+  0.94 mA at slow_cold (the new bleed reference gives 0.64 mA on da where the
+  old gave 0.68 mA), which lowers da by 4 mV, and the sink's 3 um fingers have
+  a Vdsat about 1 mV higher than the 6 um ones.
+- Widening lowers Vdsat slowly. On the schematic at slow_cold, 25 % more sink
+  width gives 5.8 mV of margin for 30 fF more on node x, and 12.5 % more CG
+  width 3 to 4 mV for 25 fF. The 50 mV that the rows need would cost about
+  0.25 pF at x, which S11 cannot carry.
+- The tone itself swings x by 25 to 27 mV (x_swing_mv), as a matched input
+  must, so the sink needs about 45 mV at the operating point.
+
+The bleed margins are 258 mV at tt, 331 mV at slow_cold and 175 mV at
+fast_hot, all at 1.08 V (same runs). The smallest switch current over every
+LO cycle is 0.90 mA at slow_cold and 1.08 V, against 0.70 mA before, because
+the CS replica now sees db's own Vds there.
 
 LO pulses
 ---------

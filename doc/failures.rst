@@ -204,3 +204,55 @@ Trim runs too costly for the CI budget
   the trimmed offset closer to a gear run at reltol = 1e-4 than gear at
   1e-3, took them to 64.8 (CI run of f2e7b3e). ``signoff run`` still takes
   141.8 CPU-minutes against 140 (design notes, CI time), and ``ci_time`` stays pending.
+
+Bleeds at a quarter of their current with a four-finger reference
+  The bleed reference went from one finger to four while its pull-down leg
+  stayed at 50 uA, so each bleed finger ran at 12.5 uA and the bleeds carried
+  0.18 and 0.28 mA (schematic operating point). The switches then took 1.3 to
+  1.5 mA and the IF common mode fell to 0.69 V at slow_cold. The pull-down now
+  carries 200 uA, four fingers at the bleed density.
+
+Preamp tail at twice its current
+  ``xsrcpre`` mirrors ``pbleed`` and was left on the old 3/0.3 um bleed finger
+  when the bleeds moved to 1.5/0.3 um. At the new ``pbleed`` it carried about
+  twice its 100 uA, and ``idd`` read 5.91 mA at tt on the schematic. It is now
+  two fingers of the new bleed finger (5.74 mA, then 5.68 mA with the other
+  changes, extracted core).
+
+CS replica out of step with db above slow_cold
+  The CS replica under a switch replica holds db's Vds only while the CS gate
+  is above db. At tt the switch replica enters triode and its drain sits
+  33 mV below db, at fast_hot and 1.32 V 200 mV below, so db carries 0.92 and
+  1.13 mA against 0.90 mA. A wider switch replica fixed tt but overshot at
+  slow_cold, where the IF common mode is set, so the one-finger replica was
+  kept and the error stands above slow_cold.
+
+Four-finger replicas over the current budget
+  Four fingers at the density of each balun device put 0.4 mA more into the
+  bias legs, and ``idd`` would have reached about 6.1 mA by estimate. The sink and CS were
+  redrawn in narrower fingers (3 and 1.375 um), so their replicas run at
+  100 uA, and the CS came down to 1.6 mA with the db bleed at 0.8 mA. This
+  costs about 1.0 dB of gain (design notes, Second cut figures).
+
+CG and sink margins short at 1.08 V
+  With the -22 dBm tone the rows need 30 mV on the CG and 20 mV on the sink.
+  At tt and slow_cold and 1.08 V the sum of both margins is 21.6 and -3.6 mV
+  on the extracted core, because da is one switch Vgs below vdd and the drop
+  only shares what is left. A resistor from vdd into the drop gives the sink
+  its margin at 1.32 V and at fast_hot. Not mended at 1.08 V at tt and
+  slow_cold: the 50 mV needed would take about 0.25 pF more on node x in
+  wider CG and sink devices. Listed in ``signoff/pending``.
+
+Gain and S11 goals missed
+  The gain reaches 16.41 dB at slow_cold but 15.50 dB at tt and 14.58 dB at
+  fast_hot against 16 dB, and S11 is -10.85 to -10.98 dB against -12 dB
+  (extracted core). The load can rise only as far as the IF common mode at
+  slow_cold allows, the CS lost current to the replicas, and S11 is set by
+  about 0.75 pF on node x. Listed in ``signoff/pending``.
+
+Layout of the narrower CS and bleeds
+  With 1.375 um CS fingers both straps sit inside the finger, and the wide vss
+  plate under the CS came 0.45 um from the drain strap, where M2.f asks
+  0.6 um beside a plate over 5 um wide. The bleed gate joint also stopped short
+  of the shorter bleed on db, which left its gates open (LVS). The straps now
+  keep 0.625 um, and the gate joint runs to the first db bleed gate.
