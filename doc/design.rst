@@ -61,9 +61,8 @@ here on 065e309 and agree to 0.01 dB; the schematic ``nf`` was read again on
 065e309). After is the working tree of commit 38e74a9. ``conv``, ``p1db``,
 ``idd``, ``nf``, ``headroom`` and ``trim`` simulate the extracted balun, quad
 and IF load (build/extracted_merged and Magic's IF load) with the other leaves
-as schematics. ``p1db`` at fast_hot ran on 38e74a9, and at tt and slow_cold
-on the same bias with the earlier drop resistors (3 um rppd, 15.6 kohm from
-vdd), which set the CG source 4 to 5 mV higher.
+as schematics (build/sim_conv_x2, sim_p1db_x2tt, sim_p1db_x2sc,
+sim_p1db_x2ff, sim_idd_x2, sim_nf_x2, sim_hr_x2, sim_trim_x2).
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +85,7 @@ vdd), which set the CG source 4 to 5 mV higher.
      - -10.9 / -12.1 dBm
    * - Gain change at -22 dBm (``p1db``)
      - 0.067 / 0.072 dB
-     - 0.079 / 0.070 dB
+     - 0.079 / 0.071 dB
      - 0.057 / 0.074 dB
    * - NF estimate, 5 MHz IF (``nf``)
      - 8.46 / 7.98 dB

@@ -7,7 +7,7 @@ xblock x rf_in cap_cmim w=81.6u l=81.6u
 * CG
 * 1.6 mA in 64 fingers keeps Vdsat near 0.14 V for headroom at the hand-off dip, gm + gmb about 22 mS
 xcg da ncg x vss sg13_lv_nmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
-* 64 fingers at the replica's density, 1.6 mA at Vdsat 0.15 V
+* 3 um fingers, so four replica fingers carry 100 uA; 1.6 mA at Vdsat 0.15 V
 xsink x nsink vss vss sg13_lv_nmos w=192u l=0.13u ng=64 as=37.38p ad=36.48p ps=222.9u pd=216.3u
 
 * CS
@@ -15,7 +15,7 @@ xsink x nsink vss vss sg13_lv_nmos w=192u l=0.13u ng=64 as=37.38p ad=36.48p ps=2
 xcouple cs_gate x cap_cmim w=36.5u l=36.5u
 * 21 kohm feed, 3 MHz high-pass with the coupling cap
 xfeed ncs cs_gate vss rppd w=0.5u l=40u
-* 64 fingers at the replica's density, 1.6 mA
+* 1.375 um fingers, so four replica fingers carry 100 uA; 1.6 mA holds the supply current
 xcs db cs_gate vss vss sg13_lv_nmos w=88u l=0.13u ng=64 as=17.13p ad=16.72p ps=115.7u pd=112.3u
 
 * BLEED
@@ -27,6 +27,7 @@ xbleedb db pbleed vdd vdd sg13_lv_pmos w=24u l=0.3u ng=16 as=5.01p ad=4.56p ps=3
 * BYPASS
 * 2 pF holds the CG gate at RF ground
 xbypcg ncg vss cap_cmim w=36u l=36u
+* 2 pF on nsink, because x swings 25 mV with a -22 dBm tone and couples through the sink's Cgd
 xbypsink nsink vss cap_cmim w=36u l=36u
 xbypbleed pbleed vdd cap_cmim w=26u l=26u
 .ends balun
