@@ -23,6 +23,14 @@ meas tran if_cm_v avg if_cm from=40n to=240n
 meas tran da_min_v min v(xdut.da) from=40n to=240n
 meas tran db_min_v min v(xdut.db) from=40n to=240n
 
+* hand-off ripple of the balun drains, settled, five LO cycles and more
+meas tran da_ripple_v pp v(xdut.da) from=40n to=45n
+meas tran db_ripple_v pp v(xdut.db) from=40n to=45n
+let da_ripple = da_ripple_v*1000
+let db_ripple = db_ripple_v*1000
+echo "ripple_da_mv = $&da_ripple"
+echo "ripple_db_mv = $&db_ripple"
+
 * CG and CS margins at the lowest drain voltage of the run, the hand-off dip
 let cg_dip_margin = (da_min_v - $cg_need)*1000
 let cs_dip_margin = (db_min_v - $cs_need)*1000
