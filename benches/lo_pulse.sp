@@ -24,17 +24,13 @@ if gate_threshold_b gt gate_threshold
 end
 
 * LO CASES
-* Each hand-off is set by one LO transition and its complement: p0 falls with
-* lo_270 and p90 rises with lo_90, p90 falls with lo_0 and p180 rises with
-* lo_180, and so on. A delay common to a phase and its complement therefore
-* moves both edges of a hand-off alike, and only skew between the two narrows
-* the overlap. lo_270 against lo_90 sets the hand-offs p0-p90 and p180-p270,
-* lo_180 against lo_0 the other two, so one case can skew both pairs at once.
-* At tt and 1.32 V the combined cases read each hand-off within 0.02 ps of
-* the four single-pair cases.
-* The cases are exact quadrature, lo_270 and lo_180 5 ps late, both 5 ps
-* early, and a 2 degree quadrature error (lo_90 and lo_270 4.63 ps early),
-* kept for the pulse widths. The row takes the worst case.
+* Each hand-off is set by one LO edge: p90 rises with lo_90 and p0 ends one
+* inverter after the same edge, and so on round the four phases. Skew between
+* a phase and its complement and quadrature error move only the pulse widths,
+* and the cases check that the overlap stays. lo_270 and lo_180 are skewed 5 ps
+* late and 5 ps early against their complements (lo_90 and lo_0), and the
+* quadrature case moves lo_90 and lo_270 4.63 ps early (2 degrees). The row
+* takes the worst case.
 * Results are kept in variables because every transient is a plot of its own.
 * A 5 ps step limit, where the other benches use 20 ps, keeps the overlap
 * within 0.5 ps of what a 1 ps limit gives.
