@@ -14,17 +14,17 @@ vclk trim_clk 0 {vdd}
 .control
 set num_threads=1
 save v(rf_in)
-tran 2p 12n 3n
+tran 2p 24n 4n
 
 * LO HARMONICS AT THE PIN
 * With no RF the circuit is periodic in the LO, so the in-phase and quadrature
 * integrals over whole LO cycles give each harmonic's amplitude. The window is
-* the last six cycles. Each harmonic has its own measure names, so a measure
+* the last twelve cycles, 14 to 24 ns. Each harmonic has its own measure names, so a measure
 * that fails leaves no figure behind. A 2 ps step keeps the integration error of the 4.8 GHz
 * term under a microvolt, below the smallest harmonic read here.
 let tlo = 1/1.2e9
-let t_stop = 12e-9
-let t_from = t_stop - 6*tlo
+let t_stop = 24e-9
+let t_from = t_stop - 12*tlo
 let span = t_stop - t_from
 set t_from = "$&t_from"
 set t_stop = "$&t_stop"
