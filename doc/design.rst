@@ -134,47 +134,195 @@ elsewhere (CI run of c68a142).
 LO pulses
 ---------
 
-Each phase is a NAND2 followed by one inverter that drives its two switch
-gates. A switch carrying 0.9 mA conducts only when its gate is above its
-source plus Vth, the gate-referred threshold (0.91 to 0.94 V at slow_cold,
-1.02 V at tt, 1.14 V at fast_hot, the higher of the da and db sides). A strong
-NAND pull-down gives an early rising edge, a weak driver NMOS and a slower NAND
-PMOS a late falling edge, so adjacent pulses cross 75 to 93 mV above that
-threshold on the schematic. The first rule that pulses must not overlap at
-mid-swing was dropped, because a switch is off at mid-swing anyway, and the
-pulses now overlap there by design. The ``lo_pulse`` bench
-prints the worst overlap of the four hand-offs at the threshold (row
-``pulse_overlap``, at least 3 ps, extracted core). With exact quadrature and
-without mismatch an earlier record read 13.4 to 22.9 ps at the sign-off and
-crossed corners, and 10 mismatch samples read 7.4 ps at tt and 6.4 ps at fs
-in their worst, both at 1.32 V. Those records were made before the skew cases
-below. With them, 10 mismatch samples at fs and 1.32 V now read 8.58 ps in
-their worst (13.68 ps in the same sample with exact quadrature;
-``make crossings`` configuration, build/sim_lo_fs). The other crossed
-corners were not rerun.
+Each phase is a NAND2 followed by one inverter that drives its pulse line
+(two switch gates, about 190 fF with the quad's wiring and fringe). Pulse k is
+``lo_k AND NOT lo_k+90``: the NAND takes ``lo_k`` on its upper NMOS and, on the
+other pair, the next phase through a small inverter (``end``). A hand-off is
+therefore set by one LO edge alone. ``lo_90`` rising starts p90 through its
+NAND and ends p0 one inverter later, and so on round the four phases. The
+overlap no longer comes from a weak device against a strong one but from the
+inverter delay and the NAND rise, and skew between a phase and its complement
+or a quadrature error moves only the pulse widths. In the ``lo_pulse`` bench
+the four LO cases read within 0.5 ps of each other in every sample.
 
-Each hand-off is set by one LO transition and its complement (p0 falls with
-``lo_270`` and p90 rises with ``lo_90``), so a delay common to a phase and its
-complement moves both edges alike. The earlier cases moved ``lo_90`` and
-``lo_270`` together, and the overlap at tt read 20.968, 20.977 and 20.976 ps
-(exact, 5 ps late, quadrature error) in an earlier run. The bench now skews a phase against its
-own complement. ``lo_270`` against ``lo_90`` sets the hand-offs p0-p90 and
-p180-p270, and ``lo_180`` against ``lo_0`` the other two, so one case skews
-both pairs by 5 ps late and one by 5 ps early. At tt and 1.32 V, without
-mismatch, the two combined cases read each hand-off within 0.02 ps of the
-four single-pair cases, and the worst is 12.36 ps against 17.47 ps with exact
-quadrature. The 2 degree quadrature error (the pair 4.63 ps early) is kept
-for the pulse widths. The row takes the worst of the four cases. Over 10
-mismatch samples at tt on the extracted core the worst is 7.88 ps at 1.32 V
-(13.00 ps in the same sample with exact quadrature) and 13.57 ps at 1.08 V
-(``signoff sim``, build/sim_lo_samples, working tree after eaf535e, merged
-quad without its fringe). With the fringe restored (CI run of c68a142) the
-worst is 1.66 ps at 1.32 V (sample 2, both phases late against their
-complements; 6.89 ps with exact quadrature) and 4 of the 20 samples fall
-under 3 ps, so ``pulse_overlap`` is missed and listed in
-``signoff/pending``. The fringe adds about 28 fF to each pulse line. One
-run at tt and 1.08 V without mismatch takes 25.2 s of CPU, against 19.2 s
-with the three earlier cases.
+A switch carrying 0.9 mA conducts only when its gate is above the drain level
+plus Vth, the gate-referred threshold (0.91 to 0.94 V at slow_cold, 1.02 V at
+tt, 1.14 V at fast_hot, the higher of the da and db sides). Adjacent pulses
+now cross between that threshold and vdd, at 1.05 V at slow_cold (vdd
+1.08 V), 1.15 V at tt and 1.24 V at fast_hot (vdd 1.32 V), where the first
+cut crossed at 1.00, 1.10 and 1.20 V (scratch deck below, no mismatch). The
+edges take 50 ps to rise and 74 ps to fall from 10 to 90 % at tt, against 47
+and 88 ps.
+
+.. list-table:: Pulse generator sizes
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Reason
+   * - ``end`` inverter NMOS
+     - 16 in 4 fingers
+     - its fall ends the pulse
+   * - ``end`` inverter PMOS
+     - 2
+     - only restores ``end`` within a quarter cycle, before the pulse starts
+   * - NAND NMOS, each of the stack
+     - 10 in 2 fingers
+     - NAND fall starts the pulse
+   * - NAND PMOS, each
+     - 4 in 2 fingers
+     - NAND rise ends the pulse, and sets most of the overlap
+   * - driver PMOS
+     - 18 in 4 fingers
+     - steep rise through the switch threshold
+   * - driver NMOS
+     - 6 in 2 fingers
+     - fall slower than the rise, see below
+
+The driver NMOS is smaller than a balanced one on purpose. The falling
+gate's charge pulls both balun drains down after each hand-off, and da's
+lowest level sets the CG's headroom. A 10 um NMOS (68 ps fall against a
+50 ps rise at tt) took da's minimum in ``conv`` at slow_cold from 0.3591 to
+0.3575 V. The NMOS is 6 um, with a 74 ps fall at tt (88 ps in the first
+cut), which holds da's minimum at slow_cold and costs 2.1 mV of it at
+fast_hot, where the CG keeps 281 mV.
+
+Before and after, second-cut pulse generator against the first cut's
+(commit 065e309) on the same benches. ``lo_pulse`` runs 10 mismatch samples
+at tt and each supply end. ``conv``, ``lo_leak_4lo`` and ``idd`` run without
+mismatch. All are on the extracted balun, quad and IF load with the other
+leaves as schematics (``signoff sim``). The first cut's figures come from a
+copy of the working tree with the first cut's ``spice/lo_pulse.sp``
+(build/before). Second-cut run folders at commit 566672d: build/sim_lo_X4,
+build/sim_lo_conv_e4, build/sim_lo_leak_e4 and build/sim_lo_idd_e4.
+
+.. list-table:: LO pulse hand-off, first cut against second cut
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - First cut
+     - Second cut
+   * - overlap at the threshold, worst of 10 samples and 4 LO cases
+     - ``lo_pulse``, tt, 1.32 V
+     - 1.66 ps
+     - 22.04 ps
+   * - same
+     - ``lo_pulse``, tt, 1.08 V
+     - 4.13 ps
+     - 34.20 ps
+   * - overlap at mid-swing, range over samples and hand-offs
+     - ``lo_pulse``, tt, 1.32 V
+     - 55 to 73 ps
+     - 73 to 84 ps
+   * - same
+     - ``lo_pulse``, tt, 1.08 V
+     - 80 to 101 ps
+     - 104 to 120 ps
+   * - overlap p0 to p90, threshold and mid-swing
+     - ``conv``, tt
+     - 16.5 and 74.5 ps
+     - 33.8 and 91.6 ps
+   * - same
+     - ``conv``, slow_cold
+     - 30.8 and 112.5 ps
+     - 56.3 and 139.2 ps
+   * - same
+     - ``conv``, fast_hot
+     - 9.2 and 54.8 ps
+     - 18.9 and 63.7 ps
+   * - ripple of da and db, peak to peak, 40 to 45 ns
+     - ``conv``, tt
+     - 93.2 and 81.6 mV
+     - 83.5 and 73.5 mV
+   * - same
+     - ``conv``, slow_cold
+     - 80.6 and 69.9 mV
+     - 71.2 and 62.2 mV
+   * - same
+     - ``conv``, fast_hot
+     - 96.8 and 86.2 mV
+     - 93.9 and 82.2 mV
+   * - lowest da and db, 40 to 240 ns
+     - ``conv``, tt
+     - 0.5093 and 0.5160 V
+     - 0.5111 and 0.5177 V
+   * - same
+     - ``conv``, slow_cold
+     - 0.3591 and 0.3850 V
+     - 0.3594 and 0.3850 V
+   * - same
+     - ``conv``, fast_hot
+     - 0.6726 and 0.6572 V
+     - 0.6705 and 0.6569 V
+   * - CG margin at the dip, -40 dBm tone
+     - ``conv``, slow_cold
+     - 28.5 mV
+     - 28.8 mV
+   * - conversion gain
+     - ``conv``, tt, slow_cold, fast_hot
+     - 14.76, 15.35, 14.02 dB
+     - 14.58, 15.10, 13.95 dB
+   * - 4.8 GHz leak (4LO)
+     - ``lo_leak_4lo``, tt, slow_cold, fast_hot
+     - -43.6, -42.6, -45.7 dBm
+     - -42.9, -43.6, -44.6 dBm
+   * - 1.2 GHz leak (LO)
+     - same
+     - -94.2, -84.4, -101.1 dBm
+     - -95.2, -84.3, -100.7 dBm
+   * - 2.4 GHz leak (2LO)
+     - same
+     - -97.6, -91.9, -99.3 dBm
+     - -98.8, -91.9, -101.0 dBm
+   * - supply current
+     - ``idd``, tt
+     - 5.680 mA
+     - 5.635 mA
+
+The ripple and the 4.8 GHz leak hardly follow the pulses. A scratch deck
+(the ``conv`` fixture from a ``signoff sim`` run folder, tt, no RF, 12 ns,
+pulse generator replaced, not a project bench) gave these figures:
+
+- Ideal pulse sources with linear edges (16 to 50 ps from 10 to 90 %) and
+  mid-swing overlaps of 0 to 60 ps: ripple on da 61 to 105 mV, 4.8 GHz leak
+  -46.2 to -53.1 dBm. Only the cases that leave a gap at the threshold or
+  overlap there by under 2 ps reach -52 dBm. With 40, 80 and 150 ohm in
+  series with each source, the case with 32 ps edges and a 30 ps mid-swing
+  overlap reads -51.6, -49.4 and -44.5 dBm (-52.3 dBm without).
+- Twenty sizings of the transistor generator (driver PMOS 18 to 36 um,
+  overlap at the threshold -19 to 50 ps): -42.7 to -44.6 dBm at tt.
+- Ideal sources that swing from 0.45 V to vdd, with 25 ps edges that
+  overlap by about 6 and 11 ps at the threshold: -59.2 and -56.7 dBm.
+
+Most of the ripple is gate charge. The rising gate couples into both drains
+through its off switches long before it conducts, the falling gate pulls
+them down after, and the on switch's gate, held only through the driver's
+on-resistance, follows the drain. The crossing level matters less than the
+swing and the line's impedance. A low pulse swing (driver NMOS sources on a
+rail near one Vth) is the next step. It would also cut the line's supply
+current by about 37 %, which pays for a stronger driver. The ``model``
+bench reads p0's crossings at 10 % of vdd and would have to follow the new
+low level. ``lo_leak_4lo`` (at most -52 dBm) is missed at every corner and
+stands in ``signoff/pending``.
+
+The ``lo_leak_4lo`` bench runs 24 ns with a 2 ps step and integrates
+v(rf_in) against the cosine and sine of each harmonic over the last twelve
+LO cycles with ngspice's own ``meas integ``, so no project code measures it.
+On the first cut at slow_cold it reads -84.41, -91.92 and -42.58 dBm at 1.2,
+2.4 and 4.8 GHz, against -84.4, -92.0 and -42.6 dBm from the datasheet's
+37 ns ``lo_leak`` deck (first release). Three corners took 91 s of CPU.
+
+With the second-cut pulses, ``headroom`` at slow_cold and 1.08 V reads
+``margin_cg_dip_mv`` 13.2 mV (10.4 mV in the CI run of c68a142),
+``switch_current_min_ma`` 0.71 mA and ``margin_sink_mv`` -1.7 mV, still
+missed (build/sim_lo_head). The other corners and supplies of ``headroom``
+were not rerun.
+
+The planted fault ``lo_pulse_driver_copied`` follows the new netlist (the
+p90 driver PMOS given the driver NMOS's 6 um). A copy patched by hand read
+``margin_cg_dip_mv`` -108.8 mV in ``headroom`` at slow_cold and 1.08 V
+(build/fault_tree); the other corners were not run.
 
 Offset trim
 -----------

@@ -188,7 +188,30 @@ Pulse overlap under 3 ps with a skewed complement
   is left open, but the margin came from the weak falling edge and the
   lighter load. Not mended yet: the second cut gives the pulses a falling
   edge as steep as the rising one and sets the overlap by timing. Listed in
-  ``signoff/pending``.
+  ``signoff/pending`` until the second cut's pulse generator, whose hand-off
+  is set by one LO edge and reads 22.04 ps in the worst of the bench's 20
+  samples (the mismatch draws change with the devices).
+
+Steep falling edge pulled the balun drains down
+  With a balanced driver (10 um NMOS, 68 ps fall against a 50 ps rise at tt)
+  the lowest level of da in ``conv`` at slow_cold fell from 0.3591 to
+  0.3575 V, and a 50 ps fall took about 14 mV off it at tt in the scratch
+  deck. The falling gate's charge pulls both drains down after each
+  hand-off, and the faster the fall, the deeper the dip. The driver NMOS is
+  6 um (74 ps fall), which holds da's minimum at slow_cold, where the CG
+  headroom is smallest, at 0.3594 V. At fast_hot it is 2.1 mV lower than in
+  the first cut, with 281 mV of CG margin left.
+
+Pulse crossing did not flatten the drains
+  The plan was that pulses crossing between the switch threshold and vdd
+  would hold the total switch conductance, and with it da and db, through a
+  hand-off. They do cross there now, but the ripple only fell from 93 to
+  83.5 mV at tt and the 4.8 GHz leak did not move, because most of the
+  ripple is gate charge. The rising gate couples into both drains through
+  the off switch before it conducts, and the on switch's gate, held through
+  the driver's on-resistance, follows. Ideal pulse sources read -46 to
+  -53 dBm, and -44.5 dBm with 150 ohm in series (design notes, LO pulses).
+  Not mended: ``lo_leak_4lo`` is listed in ``signoff/pending``.
 
 Planted reset fault voided its row
   The flow script stopped with an error when ``rst_n`` reached a search
