@@ -109,7 +109,7 @@ foreach case 0 1 2 3
   * A meas that finds no edge leaves its element at zero, and a miscounted edge
   * lands a whole cycle away, so no figure is printed unless every edge lies
   * within half a cycle of its own hand-off. The latest edge seen, a mid-swing
-  * fall at slow_cold and 1.08 V, came 183 ps after it.
+  * fall at tt and 1.08 V under mismatch, came 194 ps after it.
   let tlo = 1/1.2e9
   let edge_nominal = 11*tlo + vector(4)*tlo/4 + tlo/8
   let edge_limit = tlo/2
