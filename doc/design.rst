@@ -194,7 +194,10 @@ mismatch. All are on the extracted balun, quad and IF load with the other
 leaves as schematics (``signoff sim``). The first cut's figures come from a
 copy of the working tree with the first cut's ``spice/lo_pulse.sp``
 (build/before). Second-cut run folders at commit 566672d: build/sim_lo_X4,
-build/sim_lo_conv_e4, build/sim_lo_leak_e4 and build/sim_lo_idd_e4.
+build/sim_lo_conv_e4, build/sim_lo_leak_e4, build/sim_lo_idd_e4, and
+build/sim_lo_model with build/sim_lo_model2 for the ``model`` bench, whose
+gain error compares the real-number model with that bench's own transistor
+run.
 
 .. list-table:: LO pulse hand-off, first cut against second cut
    :header-rows: 1
@@ -279,6 +282,10 @@ build/sim_lo_conv_e4, build/sim_lo_leak_e4 and build/sim_lo_idd_e4.
      - ``idd``, tt
      - 5.680 mA
      - 5.635 mA
+   * - model's gain minus the transistors'
+     - ``model``, tt, slow_cold, fast_hot
+     - 0.73, 0.29, 0.79 dB
+     - 0.77, 0.28, 0.81 dB
 
 The ripple and the 4.8 GHz leak hardly follow the pulses. A scratch deck
 (the ``conv`` fixture from a ``signoff sim`` run folder, tt, no RF, 12 ns,
