@@ -68,8 +68,10 @@ while $step < 65
 end
 let lsb_mv = lsb*1000
 let range_mv = lsb*63000
+let half_range_mv = lsb*31500
 echo "lsb_mv = $&lsb_mv"
 echo "range_mv = $&range_mv"
+echo "half_range_mv = $&half_range_mv"
 echo "dnl_max_lsb = $&worst"
 
 * Vds - Vdsat of a bit-5 cell at code 0, where it feeds if_n, and at code 63, where it feeds if_p

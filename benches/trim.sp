@@ -16,7 +16,7 @@ rrf rf_in 0 50
 .control
 set num_threads=1
 save v(vdd) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_clk)
-+ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.pre_p) v(xdut.pre_n)
 * d_cosim cannot be run twice, so there is no separate operating point
 tran 20p 185.5n
 let vmid = v(vdd)[0]/2
@@ -39,6 +39,61 @@ echo "offset_after_abs_mv = $&after_mv"
 echo "trim_done_ns = $&done_at_ns"
 echo "trim_code = $&code_final"
 echo "trim_held_code = $&held_final"
+
+* LO RIPPLE AT THE LATCH
+* The six evaluations that the search uses fall at 50.55 ns and every 20 ns
+* after (sar_sequence.inc), each 48 LO cycles after the last. The ripple is
+* the preamp output at the edge less its mean over the LO cycle before it,
+* referred to the input by the DC gain between the last evaluation (5 ns, six
+* LO cycles, before it) and the held result, which differ by at least the
+* half-LSB move, with both inputs within a few LSB of zero.
+let pre_diff = v(xdut.pre_p)-v(xdut.pre_n)
+meas tran pre_last avg pre_diff from=145.55n to=150.55n
+meas tran if_last avg if_diff from=145.55n to=150.55n
+meas tran pre_held avg pre_diff from=165.5n to=185.5n
+let preamp_gain = (pre_last - pre_held)/(if_last - offset_after)
+echo "preamp_gain_dc = $&preamp_gain"
+meas tran pre_edge_1 find pre_diff at=50.55n
+meas tran pre_mean_1 avg pre_diff from=49.7167n to=50.55n
+meas tran pre_edge_2 find pre_diff at=70.55n
+meas tran pre_mean_2 avg pre_diff from=69.7167n to=70.55n
+meas tran pre_edge_3 find pre_diff at=90.55n
+meas tran pre_mean_3 avg pre_diff from=89.7167n to=90.55n
+meas tran pre_edge_4 find pre_diff at=110.55n
+meas tran pre_mean_4 avg pre_diff from=109.7167n to=110.55n
+meas tran pre_edge_5 find pre_diff at=130.55n
+meas tran pre_mean_5 avg pre_diff from=129.7167n to=130.55n
+meas tran pre_edge_6 find pre_diff at=150.55n
+meas tran pre_mean_6 avg pre_diff from=149.7167n to=150.55n
+let ripple_1 = abs(pre_edge_1 - pre_mean_1)/preamp_gain*1000
+let ripple_2 = abs(pre_edge_2 - pre_mean_2)/preamp_gain*1000
+let ripple_3 = abs(pre_edge_3 - pre_mean_3)/preamp_gain*1000
+let ripple_4 = abs(pre_edge_4 - pre_mean_4)/preamp_gain*1000
+let ripple_5 = abs(pre_edge_5 - pre_mean_5)/preamp_gain*1000
+let ripple_6 = abs(pre_edge_6 - pre_mean_6)/preamp_gain*1000
+echo "ripple_at_latch_1_mv = $&ripple_1"
+echo "ripple_at_latch_2_mv = $&ripple_2"
+echo "ripple_at_latch_3_mv = $&ripple_3"
+echo "ripple_at_latch_4_mv = $&ripple_4"
+echo "ripple_at_latch_5_mv = $&ripple_5"
+echo "ripple_at_latch_6_mv = $&ripple_6"
+let ripple_worst = ripple_1
+if ripple_2 > ripple_worst
+  let ripple_worst = ripple_2
+end
+if ripple_3 > ripple_worst
+  let ripple_worst = ripple_3
+end
+if ripple_4 > ripple_worst
+  let ripple_worst = ripple_4
+end
+if ripple_5 > ripple_worst
+  let ripple_worst = ripple_5
+end
+if ripple_6 > ripple_worst
+  let ripple_worst = ripple_6
+end
+echo "ripple_at_latch_worst_mv = $&ripple_worst"
 
 * IF common mode and the margins that bound it, at the end of the run
 let if_cm = (v(if_p)+v(if_n))/2

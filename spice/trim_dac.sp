@@ -49,18 +49,57 @@ xn5 if_n cd5 s5 vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6p ad=4.8p ps=43u pd=34.4
 xph if_p cbh sh vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xnh if_n cdh sh vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
+* UNIT REFERENCE
+* The unit is Vref/Rref, with Vref the Vgs of a long NMOS at one pdac unit,
+* so the LSB follows Rload/Rref and holds over the res corners. At 1/16 um
+* and 3.1 uA this Vgs moves by 2 % from slow_cold to fast_hot, where a
+* shorter device moves 5 to 10 %.
+xrefsrc vref pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
+xrefdiode vref vref vss vss sg13_lv_nmos w=1u l=16u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* REFERENCE AMPLIFIER
+* one pdac unit for the tail, diode on the vsense side so the loop is negative
+xtailsrc ntail pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
+xtaildiode ntail ntail vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xtail atail ntail vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xamp1 pu vref atail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xamp2 pm vsense atail vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xload2 pm pm vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xload1 pu pm vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Miller compensation, 0.6 pF and 21 kohm for a phase margin of 79 to 87
+* degrees at 6 MHz over the corners (loop broken at xamp2, .ac)
+xcomp pu comp_mid cap_cmim w=20u l=20u
+xnull comp_mid vsense vss rppd w=0.5u l=40u b=0
+
+* UNIT RESISTOR
+* The one size that sets the LSB: LSB = 2 Rload Vref / (8 Rref), 8 units in
+* the master. 4 x 40 um at 0.5 um is 84 kohm for 0.67 mV with 300 ohm loads.
+xrref1 vsense rref_1 vss rppd w=0.5u l=40u b=0
+xrref2 rref_1 rref_2 vss rppd w=0.5u l=40u b=0
+xrref3 rref_2 rref_3 vss rppd w=0.5u l=40u b=0
+xrref4 rref_3 vss vss rppd w=0.5u l=40u b=0
+
+* MASTER AND COPY
+* eight units each, the copy diode at the density of xrefdiode so both drains sit at Vref
+xmaster vsense pu vdd vdd sg13_lv_pmos w=24u l=2u ng=8 as=4.5p ad=3.6p ps=33u pd=26.4u
+xcopy ncopy pu vdd vdd sg13_lv_pmos w=24u l=2u ng=8 as=4.5p ad=3.6p ps=33u pd=26.4u
+xcopydiode ncopy ncopy vss vss sg13_lv_nmos w=3u l=16u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xsink punit ncopy vss vss sg13_lv_nmos w=3u l=16u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+* eight units, the gate of every DAC cell
+xunitdiode punit punit vdd vdd sg13_lv_pmos w=48u l=2u ng=16 as=8.1p ad=7.2p ps=59.4u pd=52.8u
+
 * CURRENT SOURCES
-* unit 3.3 uA from pdac in two fingers, sigma I 1.3 % at 12.5 um2
-* W/L 8 keeps Vdsat near 0.13 V for outputs up to vdd - 0.2 V
+* unit 6/2 um in two fingers at 1.15 uA, W/L 3 keeps the Vdsat and the
+* 12 um2 area of the old 3.1 uA unit, so the DNL in LSB is unchanged.
 * Each bit is one device of 2^bit units, so its mismatch is drawn for its own area.
-xu0_0 s0 pdac vdd vdd sg13_lv_pmos w=10u l=1.25u ng=2 as=3p ad=1.5p ps=21.2u pd=10.6u
-xu1_0 s1 pdac vdd vdd sg13_lv_pmos w=20u l=1.25u ng=4 as=6p ad=3p ps=42.4u pd=21.2u
-xu2_0 s2 pdac vdd vdd sg13_lv_pmos w=40u l=1.25u ng=8 as=12p ad=6p ps=84.8u pd=42.4u
-xu3_0 s3 pdac vdd vdd sg13_lv_pmos w=80u l=1.25u ng=16 as=24p ad=12p ps=169.6u pd=84.8u
-xu4_0 s4 pdac vdd vdd sg13_lv_pmos w=160u l=1.25u ng=32 as=48p ad=24p ps=339.2u pd=169.6u
-xu5_0 s5 pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4u pd=339.2u
+xu0_0 s0 punit vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=1.8p ad=0.9p ps=13.2u pd=6.6u
+xu1_0 s1 punit vdd vdd sg13_lv_pmos w=12u l=2u ng=4 as=2.7p ad=1.8p ps=19.8u pd=13.2u
+xu2_0 s2 punit vdd vdd sg13_lv_pmos w=24u l=2u ng=8 as=4.5p ad=3.6p ps=33u pd=26.4u
+xu3_0 s3 punit vdd vdd sg13_lv_pmos w=48u l=2u ng=16 as=8.1p ad=7.2p ps=59.4u pd=52.8u
+xu4_0 s4 punit vdd vdd sg13_lv_pmos w=96u l=2u ng=32 as=15.3p ad=14.4p ps=112.2u pd=105.6u
+xu5_0 s5 punit vdd vdd sg13_lv_pmos w=192u l=2u ng=64 as=29.7p ad=28.8p ps=217.8u pd=211.2u
 
 * HALF CELL
 * half width for half the unit current
-xuh sh pdac vdd vdd sg13_lv_pmos w=5u l=1.25u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xuh sh punit vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
 .ends
