@@ -174,51 +174,62 @@ def trim_sweep(runs, out):
 
 
 # HISTOGRAM
-def mismatch_sigmas(values_csv):
-    """IF offset sigma (RMS of the tt offset_before_trim magnitudes) and comparator sigma, V."""
-    if not os.path.isfile(values_csv):
-        raise ModelError(f"no {values_csv}: run the macro's sign-off first")
+def mismatch_sigmas(values_paths):
+    """IF offset sigma (RMS of the tt offset_before_trim magnitudes) and comparator sigma by corner, V."""
     before = []
-    comparator = None
-    with open(values_csv, newline="") as handle:
-        for row in csv.DictReader(handle):
-            try:
-                if row["row"] == "offset_before_trim" and row["where"].startswith("tt sample"):
-                    before.append(float(row["value"]))
-                elif row["row"] == "comparator_offset_sigma" and row["where"].startswith("tt"):
-                    comparator = float(row["value"])
-            except (KeyError, ValueError):
-                raise ModelError(f"{values_csv}: unreadable row {row}") from None
+    comparator = {}
+    for values_csv in values_paths:
+        if not os.path.isfile(values_csv):
+            raise ModelError(f"no {values_csv}: run the macro's sign-off first")
+        with open(values_csv, newline="") as handle:
+            for row in csv.DictReader(handle):
+                try:
+                    if row["row"] == "offset_before_trim" and row["where"].startswith("tt sample"):
+                        before.append(float(row["value"]))
+                    elif row["row"] == "comparator_offset_sigma":
+                        corner = row["where"].split(",")[0].strip()
+                        if corner not in CORNERS:
+                            raise ValueError(corner)
+                        comparator[corner] = float(row["value"])
+                except (KeyError, ValueError):
+                    raise ModelError(f"{values_csv}: unreadable row {row}") from None
     if len(before) < 2:
-        raise ModelError(f"{values_csv}: fewer than two offset_before_trim samples at tt")
-    if comparator is None:
-        raise ModelError(f"{values_csv}: no comparator_offset_sigma at tt")
-    if any(unit_value < 0 for unit_value in before) or comparator <= 0:
-        raise ModelError(f"{values_csv}: negative magnitude or sigma")
-    return math.sqrt(np.mean(np.square(before))) * 1e-3, comparator * 1e-3
+        raise ModelError("fewer than two offset_before_trim samples at tt")
+    missing = [corner for corner in CORNERS if corner not in comparator]
+    if missing:
+        raise ModelError(f"no comparator_offset_sigma at {', '.join(missing)}")
+    if any(value < 0 for value in before) or any(value <= 0 for value in comparator.values()):
+        raise ModelError("negative magnitude or sigma")
+    sigmas = {corner: value * 1e-3 for corner, value in comparator.items()}
+    return math.sqrt(np.mean(np.square(before))) * 1e-3, sigmas
 
 
-def histogram(runs, out, values_csv):
-    sigma_if, sigma_comp = mismatch_sigmas(values_csv)
-    params = corner_params(runs, "tt")
-    rng = np.random.default_rng(SEED)
-    if_offsets = rng.normal(0.0, sigma_if, SAMPLES)
-    comp_offsets = rng.normal(0.0, sigma_comp, SAMPLES)
-    cases = list(zip(if_offsets, comp_offsets))
-    rows = trim_runs(params, os.path.join(out, "histogram"), cases, CORNER_VDD["tt"])
-    with open(os.path.join(out, "histogram.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["sample", "offset_before_mv", "offset_after_mv"])
-        for sample, row in enumerate(rows, start=1):
-            writer.writerow([sample, f"{row[2] * 1e3:.4f}", f"{row[3] * 1e3:.4f}"])
-    worst = max(abs(row[3]) for row in rows)
-    over = sum(1 for row in rows if abs(row[3]) > 5e-3)
-    not_done = sum(1 for row in rows if row[5] != 1)
-    print(f"IF offset sigma {sigma_if * 1e3:.3f} mV, comparator sigma {sigma_comp * 1e3:.3f} mV, "
-          f"{SAMPLES} samples")
-    print(f"worst offset after trim {worst * 1e3:.3f} mV, {over} samples over 5 mV")
-    if not_done:
-        raise ModelError(f"{not_done} searches did not reach done")
+def histogram(runs, out, values_paths):
+    """SAMPLES searches at each corner, IF offsets drawn from the tt sigma, the comparator from its corner's."""
+    sigma_if, sigma_comp = mismatch_sigmas(values_paths)
+    worst_all = 0.0
+    for corner in CORNERS:
+        params = corner_params(runs, corner)
+        rng = np.random.default_rng(SEED)
+        if_offsets = rng.normal(0.0, sigma_if, SAMPLES)
+        comp_offsets = rng.normal(0.0, sigma_comp[corner], SAMPLES)
+        cases = list(zip(if_offsets, comp_offsets))
+        rows = trim_runs(params, os.path.join(out, f"histogram_{corner}"), cases, CORNER_VDD[corner])
+        with open(os.path.join(out, f"histogram_{corner}.csv"), "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["sample", "offset_before_mv", "offset_after_mv"])
+            for sample, row in enumerate(rows, start=1):
+                writer.writerow([sample, f"{row[2] * 1e3:.4f}", f"{row[3] * 1e3:.4f}"])
+        worst = max(abs(row[3]) for row in rows)
+        worst_all = max(worst_all, worst)
+        over = sum(1 for row in rows if abs(row[3]) > 1.3e-3)
+        not_done = sum(1 for row in rows if row[5] != 1)
+        print(f"{corner}: LSB {lsb_volts(params) * 1e3:.3f} mV, IF offset sigma {sigma_if * 1e3:.3f} mV, "
+              f"comparator sigma {sigma_comp[corner] * 1e3:.3f} mV, {SAMPLES} samples, "
+              f"worst offset after trim {worst * 1e3:.3f} mV, {over} over 1.3 mV")
+        if not_done:
+            raise ModelError(f"{corner}: {not_done} searches did not reach done")
+    print(f"worst offset after trim over the corners {worst_all * 1e3:.3f} mV")
 
 
 def main(argv):
@@ -226,7 +237,7 @@ def main(argv):
     parser.add_argument("record", choices=["compression", "trim", "histogram"])
     parser.add_argument("--runs", required=True, help="folder with one model bench run folder a corner")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--values", help="values.csv of a sign-off run")
+    parser.add_argument("--values", nargs="+", help="values.csv of a sign-off run, or several that hold the rows between them")
     arguments = parser.parse_args(argv[1:])
     if arguments.record == "compression":
         compression(arguments.runs, arguments.out, [float(power) for power in range(-40, -4)])

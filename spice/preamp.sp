@@ -1,22 +1,37 @@
 .subckt preamp vdd vss in_p in_n out_p out_n npre
 
-* LOADS
-* 5.7 kohm, 88 um2 keeps load mismatch near 0.1 mV input referred
-xrp vdd out_p vss rppd w=2u l=44u b=0
-xrn vdd out_n vss rppd w=2u l=44u b=0
+* INPUT RESISTORS
+* 250 ohm into the pair's gate capacitance, a pole near 60 MHz that takes the
+* 2.4 GHz ripple of the IF nodes down about 20 times more than the DC gain
+xrip in_p gate_p vss rppd w=2u l=1.75u b=0
+xrin in_n gate_n vss rppd w=2u l=1.75u b=0
 
-* BANDWIDTH CAPS
-* 54 fF, pole 150 to 220 MHz, settles in 8 ns
-xcp out_p vss cap_cmim w=6u l=6u
-xcn out_n vss cap_cmim w=6u l=6u
+* FIRST STAGE LOADS
+* 2.85 kohm, 176 um2 keeps load mismatch near 0.07 mV input referred
+xr1p vdd mid_p vss rppd w=4u l=44u b=0
+xr1n vdd mid_n vss rppd w=4u l=44u b=0
 
-* INPUT PAIR
-* W/L 133 for weak inversion, 300 um2 for sigma Vth 0.23 mV
-* out_p is the drain of the in_n device, so out_p - out_n follows in_p - in_n
-xm1 out_n in_p tail vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u pd=206u
-xm2 out_p in_n tail vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u pd=206u
+* FIRST STAGE PAIR
+* 1200 um2 a device for the input pair's share of the offset, W/L 133 in weak inversion
+* mid_p is the drain of the in_n device, so mid_p - mid_n follows in_p - in_n
+xm1 mid_n gate_p tail1 vss sg13_lv_nmos w=400u l=3u ng=40 as=63p ad=60p ps=432.6u pd=412u
+xm2 mid_p gate_n tail1 vss sg13_lv_nmos w=400u l=3u ng=40 as=63p ad=60p ps=432.6u pd=412u
 
-* TAIL
-* the npre reference in 5 fingers, 100 uA at 20 uA a finger
-xt1 tail npre vss vss sg13_lv_nmos w=20u l=0.5u ng=5 as=6p ad=6p ps=43u pd=43u
+* FIRST STAGE TAIL
+* ten npre units, 200 uA, so the wide pair keeps its bandwidth
+xt1 tail1 npre vss vss sg13_lv_nmos w=40u l=0.5u ng=10 as=7.2p ad=6p ps=51.6u pd=43u
+
+* SECOND STAGE LOADS
+* 14.3 kohm at 20 uA a side, the same 0.29 V drop as the first stage
+xr2p vdd out_p vss rppd w=1u l=55u b=0
+xr2n vdd out_n vss rppd w=1u l=55u b=0
+
+* SECOND STAGE PAIR
+* 300 um2, its offset is divided by the first stage's gain
+xm3 out_n mid_p tail2 vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u pd=206u
+xm4 out_p mid_n tail2 vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u pd=206u
+
+* SECOND STAGE TAIL
+* two npre units, 40 uA
+xt2 tail2 npre vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
 .ends

@@ -274,22 +274,32 @@ def test_mismatch_sigmas_from_values(tmp_path):
     path = values_csv(tmp_path / "values.csv", [
         "offset_before_trim,tt sample 1,3.0,mV,extracted",
         "offset_before_trim,tt sample 2,4.0,mV,extracted",
-        'comparator_offset_sigma,"tt, sigma of 20 samples",0.56,mV,schematic',
+        'comparator_offset_sigma,"tt, sigma of 20 samples",0.18,mV,schematic',
+        'comparator_offset_sigma,"fast_hot, sigma of 20 samples",0.22,mV,schematic',
     ])
-    sigma_if, sigma_comp = model_records.mismatch_sigmas(path)
+    other = values_csv(tmp_path / "other.csv", [
+        'comparator_offset_sigma,"slow_cold, sigma of 20 samples",0.2,mV,schematic',
+    ])
+    sigma_if, sigma_comp = model_records.mismatch_sigmas([path, other])
     assert sigma_if == pytest.approx(math.sqrt(12.5) * 1e-3)
-    assert sigma_comp == pytest.approx(0.56e-3)
+    assert sigma_comp == pytest.approx({"tt": 0.18e-3, "slow_cold": 0.2e-3, "fast_hot": 0.22e-3})
 
 
-def test_mismatch_sigmas_need_the_file_and_both_rows(tmp_path):
+def test_mismatch_sigmas_need_the_files_and_every_corner(tmp_path):
     with pytest.raises(ModelError, match="no "):
-        model_records.mismatch_sigmas(str(tmp_path / "values.csv"))
+        model_records.mismatch_sigmas([str(tmp_path / "values.csv")])
     path = values_csv(tmp_path / "values.csv", [
         "offset_before_trim,tt sample 1,3.0,mV,extracted",
         "offset_before_trim,tt sample 2,4.0,mV,extracted",
+        'comparator_offset_sigma,"tt, sigma of 20 samples",0.18,mV,schematic',
     ])
-    with pytest.raises(ModelError, match="comparator"):
-        model_records.mismatch_sigmas(path)
+    with pytest.raises(ModelError, match="slow_cold, fast_hot"):
+        model_records.mismatch_sigmas([path])
+    garbled = values_csv(tmp_path / "garbled.csv", [
+        'comparator_offset_sigma,"nokit, sigma of 20 samples",0.18,mV,schematic',
+    ])
+    with pytest.raises(ModelError, match="unreadable"):
+        model_records.mismatch_sigmas([garbled])
 
 
 def test_trimmed_range_and_gaps():
