@@ -7,9 +7,17 @@ xrip in_p gate_p vss rppd w=2u l=1.75u b=0
 xrin in_n gate_n vss rppd w=2u l=1.75u b=0
 
 * FIRST STAGE LOADS
-* 2.85 kohm, 176 um2 keeps load mismatch near 0.07 mV input referred
-xr1p vdd mid_p vss rppd w=4u l=44u b=0
-xr1n vdd mid_n vss rppd w=4u l=44u b=0
+* 2.9 kohm a side in four 8 um wide segments. The kit draws rppd width
+* mismatch as 10 nm whatever the length, and one 4 um wide resistor read
+* 0.2 mV at the input at fast_hot, where the pair runs at gm/Id 16.
+xr1p1 vdd mid_p1 vss rppd w=8u l=22u b=0
+xr1p2 mid_p1 mid_p2 vss rppd w=8u l=22u b=0
+xr1p3 mid_p2 mid_p3 vss rppd w=8u l=22u b=0
+xr1p4 mid_p3 mid_p vss rppd w=8u l=22u b=0
+xr1n1 vdd mid_n1 vss rppd w=8u l=22u b=0
+xr1n2 mid_n1 mid_n2 vss rppd w=8u l=22u b=0
+xr1n3 mid_n2 mid_n3 vss rppd w=8u l=22u b=0
+xr1n4 mid_n3 mid_n vss rppd w=8u l=22u b=0
 
 * FIRST STAGE PAIR
 * 1200 um2 a device for the input pair's share of the offset, W/L 133 in weak inversion
@@ -22,9 +30,16 @@ xm2 mid_p gate_n tail1 vss sg13_lv_nmos w=400u l=3u ng=40 as=63p ad=60p ps=432.6
 xt1 tail1 npre vss vss sg13_lv_nmos w=40u l=0.5u ng=10 as=7.2p ad=6p ps=51.6u pd=43u
 
 * SECOND STAGE LOADS
-* 14.3 kohm at 20 uA a side, the same 0.29 V drop as the first stage
-xr2p vdd out_p vss rppd w=1u l=55u b=0
-xr2n vdd out_n vss rppd w=1u l=55u b=0
+* 14.4 kohm at 20 uA a side, the same 0.29 V drop as the first stage, in four
+* 2 um segments for the same reason
+xr2p1 vdd out_p1 vss rppd w=2u l=27.5u b=0
+xr2p2 out_p1 out_p2 vss rppd w=2u l=27.5u b=0
+xr2p3 out_p2 out_p3 vss rppd w=2u l=27.5u b=0
+xr2p4 out_p3 out_p vss rppd w=2u l=27.5u b=0
+xr2n1 vdd out_n1 vss rppd w=2u l=27.5u b=0
+xr2n2 out_n1 out_n2 vss rppd w=2u l=27.5u b=0
+xr2n3 out_n2 out_n3 vss rppd w=2u l=27.5u b=0
+xr2n4 out_n3 out_n vss rppd w=2u l=27.5u b=0
 
 * SECOND STAGE PAIR
 * 300 um2, its offset is divided by the first stage's gain
