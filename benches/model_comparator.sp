@@ -8,20 +8,21 @@ vss vss 0 0
 iiref vdd iref 50u
 
 * INPUTS
-* Decisions on the falling edges at 5, 25, 45 and 65 ns: -5 mV, +5 mV, -50 uV
+* Decisions on the falling edges at 5, 45, 85 and 125 ns: -5 mV, +5 mV, -50 uV
 * and +50 uV, with the common mode about the IF level at mid-scale as the
 * comparator bench sets it, so the block is read at its design point whatever
-* the IF load does. The input steps while the latch is in reset, 10 ns before
-* each decision, and the small decisions follow one of their own size so that
-* the preamp's settling tail is far below 50 uV.
+* the IF load does. The input steps as the latch enters reset, 30 ns before
+* each decision, and the small decisions follow one of their own size, so that
+* the settling tail of the two-stage preamp is far below 50 uV. The trim bench
+* gives it 10 ns, and its settling there is judged by the trim rows.
 .param vcm={vdd-0.26}
 vinp in_p 0 dc {vcm} ac 0.5 pwl(0 {vcm-2.5m} 15n {vcm-2.5m} 15.1n {vcm+2.5m}
-+ 35n {vcm+2.5m} 35.1n {vcm-25u} 55n {vcm-25u} 55.1n {vcm+25u})
++ 55n {vcm+2.5m} 55.1n {vcm-25u} 95n {vcm-25u} 95.1n {vcm+25u})
 vinn in_n 0 dc {vcm} ac -0.5 pwl(0 {vcm+2.5m} 15n {vcm+2.5m} 15.1n {vcm-2.5m}
-+ 35n {vcm-2.5m} 35.1n {vcm+25u} 55n {vcm+25u} 55.1n {vcm-25u})
++ 55n {vcm-2.5m} 55.1n {vcm+25u} 95n {vcm+25u} 95.1n {vcm-25u})
 
 * CLOCK
-vclk clk_emf 0 pulse({vdd} 0 4.95n 100p 100p 9.9n 20n)
+vclk clk_emf 0 pulse({vdd} 0 4.95n 100p 100p 9.9n 40n)
 rclk clk_emf trim_clk 50
 
 * COMPARATOR
@@ -43,11 +44,11 @@ meas ac preamp_pole when gain=$corner_gain fall=1
 let dc_gain = gain[0]
 echo "preamp_gain = $&dc_gain"
 
-tran 10p 75n
+tran 10p 135n
 let half = v(vdd)[0]/2
 set half = "$&half"
-meas tran decision_at when v(comp)=$half rise=1 td=25n
-meas tran small_low_at when v(comp)=$half fall=1 td=45n
-meas tran small_decision_at when v(comp)=$half rise=1 td=65n
+meas tran decision_at when v(comp)=$half rise=1 td=45n
+meas tran small_low_at when v(comp)=$half fall=1 td=85n
+meas tran small_decision_at when v(comp)=$half rise=1 td=125n
 .endc
 .end

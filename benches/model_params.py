@@ -22,9 +22,10 @@ PULSES = (0, 90, 180, 270)
 DAC_BITS = range(6)
 
 # falling clock edges of model_comparator.sp that decide on +5 mV and +50 uV,
-# and their input levels; the -50 uV decision comes 20 ns before the second
-DECISION_EDGE_S = 25e-9
-SMALL_DECISION_EDGE_S = 65e-9
+# and their input levels; the -50 uV decision comes one period before the second
+DECISION_EDGE_S = 45e-9
+SMALL_DECISION_EDGE_S = 125e-9
+DECISION_PERIOD_S = 40e-9
 DECISION_LEVEL_V = 5e-3
 SMALL_DECISION_LEVEL_V = 50e-6
 
@@ -180,7 +181,7 @@ def dac_bits(raw):
 
 def decision_law(raw):
     """Latch decision time at 5 mV and its growth per factor of e below it."""
-    if not SMALL_DECISION_EDGE_S - 20e-9 < raw["small_low_at"] < SMALL_DECISION_EDGE_S:
+    if not SMALL_DECISION_EDGE_S - DECISION_PERIOD_S < raw["small_low_at"] < SMALL_DECISION_EDGE_S:
         raise ModelError(f"comp fell at {raw['small_low_at']:.4e} s, not on the -50 uV decision before "
                          f"{SMALL_DECISION_EDGE_S:.0e} s")
     large = raw["decision_at"] - DECISION_EDGE_S

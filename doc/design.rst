@@ -179,11 +179,36 @@ with the three earlier cases.
 Offset trim
 -----------
 
-The DAC unit is a 10/1.25 um PMOS in two fingers at 3.1 uA, the same device as
-the eight-unit ``pdac`` reference in ``bias``, so the LSB tracks the reference.
-A differential LSB is 1.8 to 2.1 mV over corners. The half-unit cell is steered
-to ``if_n`` while ``settle`` is low and to ``if_p`` once it is high, which moves
-the held result up by half an LSB.
+The DAC unit is no longer a copy of the ``pdac`` reference. Its current is
+Vref/Rref, built inside ``trim_dac``, so the differential LSB is
+
+    LSB = 2 Rload Vref / (8 Rref)
+
+where Vref is the Vgs of a 1/16 um NMOS diode fed by one ``pdac`` unit
+(0.735 V at tt), Rref is four 0.5/40 um rppd segments in series (84 kohm),
+and 8 is the size of the master in units. A two-stage amplifier (NMOS pair,
+PMOS mirror, the master PMOS as second stage) forces Vref across Rref, a
+copy of the master feeds an NMOS mirror, and that mirror loads an eight-unit
+PMOS diode (``punit``) which is the gate of every DAC cell. The unit is a
+6/2 um PMOS in two fingers at 1.15 uA (W/L 3), which keeps the area and Vdsat
+of the old 3.1 uA unit, so the DNL in LSB is unchanged. Rref is the one size
+to retune when Rload moves. With 400 ohm loads it scales by 4/3 to about
+112 kohm.
+
+Because Rload and Rref are both rppd, the sheet-resistance corner cancels,
+and what is left is Vref (2 % from slow_cold to fast_hot at this density,
+where a shorter NMOS moves 5 to 10 %) and the contact share of the short
+load resistors, which Rref does not have. The old unit followed the ideal
+``iref``, so the LSB followed Rload alone.
+
+The reference loop is the only feedback amplifier in the macro. A 0.6 pF
+Miller capacitor with a 21 kohm nulling resistor gives a phase margin of 79
+to 87 degrees at a crossover of about 6 MHz at the three corners. This was
+read once from an ``.ac`` run of ``bias`` and ``trim_dac`` with the loop
+broken at the gate of ``xamp2`` (1 GH in series, 1 F to the AC source). That
+deck is not kept as a bench. The loop has no zero-current state, because its
+tail and Vref come from ``pdac``. The ``startup`` bench reads 0.050 mV at
+slow_cold (build/sim_startup_a_sc).
 
 The SAR keeps a trial bit when ``comp`` is low, so it ends on the largest code
 whose output is still below zero, and the half-LSB move centres the residual.
@@ -192,25 +217,51 @@ reads an evaluation made with the start code 100000 in place. With ``rst_n``
 released and ``enable`` asserted at 0.1 ns and the first rising edge at
 0.5 ns, ``done`` rises at 160.7 ns (Trim logic below).
 
-The preamp pair is 200/1.5 um with a 100 uA tail of five 4/0.5 um units, the
-same device as the ``npre`` reference. Its gain is 5 to 6 at 5 MHz, not the
-estimated 10, because the pair has little Vds at the fast_hot common mode. The
-preamp passes 2.4 GHz with a gain of about 2.3, so IF ripple reaches the latch.
+The preamp has two resistor-loaded NMOS stages. The first is a 400/3 um pair
+(1200 um2 a device, W/L 133) on a 200 uA tail of ten ``npre`` units with
+2.9 kohm loads. The second is a 200/1.5 um pair on 40 uA with 14.4 kohm
+loads, so both stages drop about 0.29 V. The DC gain is 34, 39 and 26 at tt,
+slow_cold and fast_hot and the bandwidth 30, 27 and 33 MHz (``.ac`` of
+``bias`` and ``preamp`` at an input common mode of vdd - 0.26 V, 30 fF on
+each output). 250 ohm in series with each gate of the first pair forms a
+low-pass with its gate capacitance, so the 2.4 GHz transfer is 0.14 (tt),
+0.004 of the DC gain, against 2.0 and 0.35 for the single stage. The first
+pair works from an IF common mode of 0.70 V at slow_cold, where its tail
+keeps 0.18 V, up to vdd - 0.15 V, where the pair keeps about 0.2 V of Vds in
+weak inversion. The IF nodes see about 3.0 pF of preamp input at 25 MHz
+against 0.86 pF for the single stage.
 
-The comparator's input-referred offset sigma must stay under the 0.83 mV that
-the offset budget allows. The ``comparator`` bench finds the offset of preamp
-and StrongARM by bisection on the differential input, fed through 300 ohm and
-2 pF like an IF node, and row ``comparator_offset_sigma`` holds 20 mismatch
-samples at tt. ``make comparator`` runs 20 samples at each corner.
+The input-referred offset is the first pair's Vth mismatch (0.16 mV for
+the pair at the kit's 3.9 mV um), the load resistors' mismatch times the
+pair's Id/gm, and the second stage and latch divided by the gains before them.
+The kit draws rppd width mismatch as 10 nm whatever the length, so each load
+is four wide segments in series (8 um in the first stage, 2 um in the
+second). One 4 um wide load read 0.2 mV at fast_hot, where the first pair
+runs at gm/Id 16.
 
-The ``dac`` bench steps the held code through all 64 values as static operating
-points with the signal path biased. It prints the LSB (1.82 mV at tt), the
-worst DNL and the margin of a bit-5 cell at codes 0 and 63. Without mismatch
-the DNL is 0.001 to 0.008 LSB, so it is set by the unit cells' mismatch. Row
-``dac_dnl`` runs 10 mismatch samples at tt and row ``dac_dnl_corners`` the
-extreme corners without mismatch. The samples read 0.046 to 0.156 LSB, the
-worst in sample 2, and the 12 runs took 110 s of CPU (``signoff sim``,
-extracted core, build/sim_dac, working tree after 925a4e9).
+Row ``comparator_offset_sigma`` now holds 20 mismatch samples at every
+corner. The ``comparator`` bench feeds each input through 300 ohm and 2 pF
+like an IF node and finds the offset by bisection.
+
+The ``dac`` bench steps the held code through all 64 values as static
+operating points with the signal path biased. It prints the LSB, the span
+(``range_mv``) and half of it (``half_range_mv``, row ``dac_range``, at
+least 20 mV), the worst DNL and the margin of a bit-5 cell at codes 0 and 63.
+Row ``dac_lsb`` holds the LSB under 0.7 mV at every corner. A half range of
+20 mV needs 31.5 LSB, so the LSB must lie between 0.635 and 0.70 mV at every
+corner. Row ``dac_dnl`` runs 10 mismatch samples at tt and row
+``dac_dnl_corners`` the extreme corners without mismatch.
+
+The ``trim`` bench prints, at each of the six falling edges of ``trim_clk``
+that the search uses, the LO ripple on the preamp output referred to the
+input (``ripple_at_latch_1_mv`` to ``_6_mv``) and the worst of them
+(``ripple_at_latch_worst_mv``, row ``lo_ripple_at_latch``, at most 0.1 mV).
+The ripple is the output at the edge less the level that the means over the
+two LO cycles before the edge extrapolate to, so a settling slope is not read
+as ripple. The gain that refers it to the input is read in the same run from
+the last evaluation and the held result. The row runs 10 samples at each
+corner, which are runs that ``trim_residual`` and ``offset_after_trim_goal``
+make anyway.
 
 The planted fault ``dac_msb_driver_tied`` (the bit-5 driver's input tied to
 vss) is aimed at ``dac_dnl``. A copy patched by hand at tt (commit ce166cb,
@@ -219,9 +270,9 @@ schematic DAC, extracted balun, quad and IF load, not rerun since) gave
 a worst offset after trim of 4.04 mV in 20 ``trim`` samples, which
 ``offset_after_trim`` (5 mV) passes.
 
-Every current comes from ``iref`` through mirrors, and no block has a
-feedback amplifier or a self-biased loop, so there is no stability case to
-show. The ``startup`` bench ramps the supply and iref from zero in 100 ns and
+Every current comes from ``iref`` through mirrors. The DAC's reference loop
+is the only feedback amplifier (its stability is shown above). The
+``startup`` bench ramps the supply and iref from zero in 100 ns and
 compares every bias and signal-path node 600 ns later with the operating point
 at full supply (row ``startup_settled``, within 1 mV). The CS gate feed
 (21 kohm into 2 pF) is the slowest node.

@@ -204,3 +204,29 @@ Trim runs too costly for the CI budget
   the trimmed offset closer to a gear run at reltol = 1e-4 than gear at
   1e-3, took them to 64.8 (CI run of f2e7b3e). ``signoff run`` still takes
   141.8 CPU-minutes against 140 (design notes, CI time), and ``ci_time`` stays pending.
+
+LSB spread wider than the trim budget allows
+  The DAC unit followed the ideal ``iref`` while the load is rppd, so the LSB
+  moved with the load resistor: 1.82, 1.92 and 1.71 mV at tt, slow_cold and
+  fast_hot (``dac``, build/sim_dac_before_*). A 0.7 mV LSB with a half range
+  of 20 mV leaves a window of 0.635 to 0.70 mV, narrower than that spread.
+  The unit is now Vref/Rref with Rref in rppd, and the LSB reads 0.664,
+  0.654 and 0.684 mV.
+
+Comparator offset set by the load resistors' width
+  The first two-stage preamp read a comparator sigma of 0.249 mV at fast_hot
+  (20 samples, build/sim_comp_c_fh), one sample at -0.71 mV. An operating
+  point of that sample put 0.50 mV of it in the first stage and 0.03 mV in
+  the second, more than the pair's Vth mismatch explains. The kit draws rppd
+  width mismatch as an absolute 10 nm, so a 4 um wide load carries 0.25 %
+  whatever its length, and at fast_hot the pair runs at gm/Id 16. Each load
+  is now four wide segments in series, and the sigma reads 0.191 mV at
+  fast_hot (build/sim_comp_d_fast_hot).
+
+LO ripple at the latch
+  The single-stage preamp passed 2.4 GHz at 0.35 of its DC gain, and the IF
+  nodes carry about 3 mV peak to peak of LO ripple, so the latch saw 0.4 to
+  1.4 mV referred to the input at the moment of decision (``trim``, tt,
+  2 samples, build/sim_trim_a_tt). A second stage alone brought it to 0.16
+  to 0.30 mV (build/sim_trim_b_tt). The 250 ohm gate resistors of the first
+  pair take it to 0.006 mV (build/sim_trim_d_tt).

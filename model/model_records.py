@@ -19,7 +19,7 @@ from model_params import ModelError  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORNER_VDD = {"tt": 1.2, "slow_cold": 1.08, "fast_hot": 1.32}
 Z0 = 50.0
-JOBS = 3
+JOBS = 2
 SEED = 20240611
 SAMPLES = 200
 

@@ -122,7 +122,7 @@ def synthetic_raw():
         "balun_y_a_b_re": 0.0, "balun_y_a_b_im": 0.0, "balun_y_b_a_re": 0.0, "balun_y_b_a_im": 0.0,
         "dac_i_p_code0": 1e-6 + 1.5e-6, "dac_i_n_code0": 1e-6 + 63 * 3e-6,
         "dac_i_p_unsettled": 1e-6, "dac_i_n_unsettled": 1e-6 + 63.5 * 3e-6,
-        "preamp_pole": 1.8e8, "decision_at": 27e-9, "small_low_at": 48e-9, "small_decision_at": 71e-9, "gate_c_on": 25e-15, "gate_c_off": 19e-15,
+        "preamp_pole": 1.8e8, "decision_at": 47e-9, "small_low_at": 88e-9, "small_decision_at": 131e-9, "gate_c_on": 25e-15, "gate_c_off": 19e-15,
     }
     raw.update(if_probe(300, 300, 2.5e-12, 1e-12))
     for side, overdrive in (("a", 0.35), ("b", 0.36)):
@@ -169,7 +169,7 @@ def test_derived_parameters_known_answers():
 
 
 # LATCH DECISION TIME
-def decisions(large, small, low=48e-9):
+def decisions(large, small, low=88e-9):
     return {"decision_at": model_params.DECISION_EDGE_S + large, "small_low_at": low,
             "small_decision_at": model_params.SMALL_DECISION_EDGE_S + small}
 
@@ -187,7 +187,7 @@ def test_decision_law_refuses_a_small_input_deciding_first():
 def test_decision_law_refuses_a_missing_low_decision():
     # comp stayed high through the -50 uV evaluation and fell only later
     with pytest.raises(ModelError, match="-50 uV"):
-        model_params.decision_law(decisions(2.88e-9, 5.27e-9, low=66e-9))
+        model_params.decision_law(decisions(2.88e-9, 5.27e-9, low=126e-9))
 
 
 def test_missing_if_probe_fails():
