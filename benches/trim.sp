@@ -46,11 +46,14 @@ echo "trim_held_code = $&held_final"
 * the preamp output at the edge less the level that the means over the two
 * LO cycles before it extrapolate to the edge, so a settling slope is not
 * read as ripple. It is referred to the input by the DC gain between the
-* last evaluation (5 ns, six LO cycles, before it) and the held result, which
-* differ by at least the half-LSB move, with both inputs within a few LSB of zero.
+* code of the last evaluation and the held result, which differ by at least
+* the half-LSB move, with both inputs within a few LSB of zero. The first
+* window is the six LO cycles before done, 15 to 20 ns after that code was
+* set and clear of the latch's kick, because the two-stage preamp is still
+* settling 10 ns after a step.
 let pre_diff = v(xdut.pre_p)-v(xdut.pre_n)
-meas tran pre_last avg pre_diff from=145.55n to=150.55n
-meas tran if_last avg if_diff from=145.55n to=150.55n
+meas tran pre_last avg pre_diff from=155.5n to=160.5n
+meas tran if_last avg if_diff from=155.5n to=160.5n
 meas tran pre_held avg pre_diff from=165.5n to=185.5n
 let preamp_gain = (pre_last - pre_held)/(if_last - offset_after)
 echo "preamp_gain_dc = $&preamp_gain"

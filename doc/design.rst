@@ -263,6 +263,84 @@ the last evaluation and the held result. The row runs 10 samples at each
 corner, which are runs that ``trim_residual`` and ``offset_after_trim_goal``
 make anyway.
 
+The table sets the first release beside this design. Every figure is
+from ``signoff sim`` on the schematic DAC, preamp and StrongARM with the
+extracted balun, quad and IF load. The before figures come from the
+working tree at 065e309 and the after figures from the working tree of
+commit 411f26a or later. The trim runs used 2 samples at tt while the design
+was in progress, and a final run of 10 samples at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - Before
+     - After
+     - Run folders (before, after)
+   * - LSB, differential
+     - ``dac``, tt / slow_cold / fast_hot
+     - 1.825 / 1.916 / 1.715 mV
+     - 0.664 / 0.654 / 0.684 mV
+     - build/sim_dac_before_*, build/sim_dac_b_*
+   * - half range
+     - ``dac``, tt / slow_cold / fast_hot
+     - 57.5 / 60.4 / 54.0 mV
+     - 20.9 / 20.6 / 21.5 mV
+     - as above
+   * - LSB under mismatch
+     - ``dac``, tt, 10 samples
+     - 1.802 to 1.927 mV
+     - 0.656 to 0.688 mV
+     - as above
+   * - worst DNL under mismatch
+     - ``dac``, tt, 10 samples
+     - 0.156 LSB
+     - 0.155 LSB
+     - as above
+   * - comparator offset sigma, 20 samples
+     - ``comparator``, tt / slow_cold / fast_hot
+     - not rerun / not rerun / 0.801 mV
+     - 0.178 / 0.173 / 0.191 mV
+     - build/sim_comp_before_fast_hot, build/sim_comp_d_*
+   * - LO ripple at the latch, worst of 6 edges
+     - ``trim``, tt, 2 samples
+     - 0.41 and 1.38 mV
+     - 0.0060 and 0.0064 mV
+     - build/sim_trim_a_tt, build/sim_trim_d_tt
+   * - offset after trim
+     - ``trim``, tt, 2 samples
+     - 0.18 and 0.57 mV
+     - 0.10 and 0.49 mV
+     - build/sim_trim_before_tt, build/sim_trim_d_tt
+   * - residual of the +-15 mV searches
+     - ``trim_range``, slow_cold
+     - not rerun
+     - 0.29 mV (codes 7 and 56)
+     - build/sim_trim_range_d_sc
+   * - CPU of one trim run
+     - ``trim``, tt sample 1, rerun by hand
+     - 120.6 s
+     - 126.0 s
+     - both decks run at the same time on the same machine
+
+The before ripple was read with the single-stage preamp and the new DAC
+(build/sim_trim_a_tt, edge value less the mean of the cycle before it), the
+first release's runs never printed it. The trim run is 4.5 % dearer, mostly
+in device evaluation (ngspice's matrix load is 113 of 127 s). The
+``comparator`` rows now run 60 samples in place of 20, about 3.7
+CPU-minutes more in CI.
+
+The two-stage preamp settles slowly. With 10 ns between a step from +5 mV to
+-50 uV and the decision, the output still stands at +47 mV (1.4 mV at the
+input), so the model's latch deck now gives the preamp 30 ns. The bandwidth
+of 30 MHz is set by the gate capacitance of the 1200 um2 pair (about 10 pF)
+and by the second stage's input on the first stage's 2.9 kohm. In the trim
+search a decision that follows a large step can therefore be wrong when the
+new input is within about 1 mV of the threshold. The trim rows judge the
+result, and the runs listed here met them, but a faster preamp (or an offset
+store in place of area) is still to be done.
+
 The planted fault ``dac_msb_driver_tied`` (the bit-5 driver's input tied to
 vss) is aimed at ``dac_dnl``. A copy patched by hand at tt (commit ce166cb,
 schematic DAC, extracted balun, quad and IF load, not rerun since) gave
@@ -342,10 +420,16 @@ CI run of the ``model`` bench leaves in its folders:
   all end on code 0 or 63, beyond the DAC's range. Where the code is not on a
   rail the residual is at most 1.06 mV, and at most 2.06 mV with the
   comparator offset.
-- ``make model-histogram`` draws 200 offsets with a fixed seed from the
-  sigmas of the CI run's ``trim`` and ``comparator`` samples (1.70 mV, the RMS
-  of the tt offset magnitudes before trim, and 0.56 mV) and trims each. The
-  worst offset after trim is 1.96 mV, and no sample exceeds 5 mV.
+- ``make model-histogram`` draws 200 offsets at each corner with a fixed
+  seed and trims each with that corner's parameters. The IF offsets come
+  from the sigma of the tt ``trim`` samples (the RMS of the offset magnitudes
+  before trim), because ``offset_before_trim`` runs at tt only, and the
+  comparator offsets from that corner's ``comparator_offset_sigma``. It
+  prints the worst offset after trim at each corner and over all three, and
+  counts the samples over 1.3 mV. ``MODEL_VALUES`` may name several
+  ``values.csv`` files that hold these rows between them. In the first
+  release, at tt alone, the sigmas of the CI run's samples (1.70 and
+  0.56 mV) gave a worst offset after trim of 1.96 mV.
 
 The figures of this section come from the CI run of commit 7e6db5c and the
 records made from its ``model`` folders, except those of the latch's
