@@ -313,6 +313,16 @@ was in progress, and a final run of 10 samples at fast_hot.
      - 0.18 and 0.57 mV
      - 0.10 and 0.49 mV
      - build/sim_trim_before_tt, build/sim_trim_d_tt
+   * - offset after trim, worst of 10 samples
+     - ``trim``, fast_hot, 10 samples
+     - 1.99 mV in the CI run of c68a142 (not rerun here)
+     - 1.29 mV (sample 1), the other nine 0.03 to 0.61 mV
+     - build/sim_trim_final_fh
+   * - LO ripple at the latch, worst of 10 samples
+     - ``trim``, fast_hot, 10 samples
+     - not printed
+     - 0.033 mV (gain read from the windows before 4f79ab7)
+     - build/sim_trim_final_fh
    * - residual of the +-15 mV searches
      - ``trim_range``, slow_cold
      - not rerun
@@ -339,7 +349,14 @@ and by the second stage's input on the first stage's 2.9 kohm. In the trim
 search a decision that follows a large step can therefore be wrong when the
 new input is within about 1 mV of the threshold. The trim rows judge the
 result, and the runs listed here met them, but a faster preamp (or an offset
-store in place of area) is still to be done.
+store in place of area) is still to be done. Sample 1 at fast_hot ends on
+code 33 with 1.29 mV left, about two LSB, against 0.03 to 0.61 mV in the
+other nine. That looks like such a wrong decision, but it was not traced,
+and the aim of 1 mV is not met there.
+
+In the fast_hot run the ripple's gain was still read 5 to 10 ns after the
+last trial code was set, where the preamp had not settled, and three samples
+gave a negative gain. The gain is now read 15 to 20 ns after that step.
 
 The planted fault ``dac_msb_driver_tied`` (the bit-5 driver's input tied to
 vss) is aimed at ``dac_dnl``. A copy patched by hand at tt (commit ce166cb,

@@ -230,3 +230,11 @@ LO ripple at the latch
   2 samples, build/sim_trim_a_tt). A second stage alone brought it to 0.16
   to 0.30 mV (build/sim_trim_b_tt). The 250 ohm gate resistors of the first
   pair take it to 0.006 mV (build/sim_trim_d_tt).
+
+Two-stage preamp too slow for the model's latch deck
+  With the two-stage preamp the model bench stopped: its latch deck stepped
+  the input from +5 mV to -50 uV 10 ns before a decision, and the preamp
+  output still stood at +47 mV then (``model``, tt, build/sim_model_d_tt).
+  The deck now steps 30 ns ahead of each decision, as it reads the latch's
+  decision time, not the preamp's settling. The settling in the trim search
+  is not mended (design notes, Offset trim).
