@@ -16,7 +16,7 @@ rrf rf_in 0 50
 .control
 set num_threads=1
 save v(vdd) v(if_p) v(if_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(trim_clk)
-+ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.pre_p) v(xdut.pre_n)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xpre.gate_p) v(xdut.xpre.gate_n)
 * d_cosim cannot be run twice, so there is no separate operating point
 tran 20p 185.5n
 let vmid = v(vdd)[0]/2
@@ -43,44 +43,36 @@ echo "trim_held_code = $&held_final"
 * LO RIPPLE AT THE LATCH
 * The six evaluations that the search uses fall at 50.55 ns and every 20 ns
 * after (sar_sequence.inc), each 24 LO cycles after the last. The ripple is
-* the preamp output at the edge less the level that the means over the two
-* LO cycles before it extrapolate to the edge, so a settling slope is not
-* read as ripple. It is referred to the input by the DC gain between the
-* code of the last evaluation and the held result, which differ by at least
-* the half-LSB move, with both inputs within a few LSB of zero. The first
-* window is the six LO cycles before done, 15 to 20 ns after that code was
-* set and clear of the latch's kick, because the two-stage preamp is still
-* settling 10 ns after a step.
-let pre_diff = v(xdut.pre_p)-v(xdut.pre_n)
-meas tran pre_last avg pre_diff from=155.5n to=160.5n
-meas tran if_last avg if_diff from=155.5n to=160.5n
-meas tran pre_held avg pre_diff from=165.5n to=185.5n
-let preamp_gain = (pre_last - pre_held)/(if_last - offset_after)
-echo "preamp_gain_dc = $&preamp_gain"
-meas tran pre_edge_1 find pre_diff at=50.55n
-meas tran pre_mean_1 avg pre_diff from=49.71667n to=50.55n
-meas tran pre_before_1 avg pre_diff from=48.88333n to=49.71667n
-meas tran pre_edge_2 find pre_diff at=70.55n
-meas tran pre_mean_2 avg pre_diff from=69.71667n to=70.55n
-meas tran pre_before_2 avg pre_diff from=68.88333n to=69.71667n
-meas tran pre_edge_3 find pre_diff at=90.55n
-meas tran pre_mean_3 avg pre_diff from=89.71667n to=90.55n
-meas tran pre_before_3 avg pre_diff from=88.88333n to=89.71667n
-meas tran pre_edge_4 find pre_diff at=110.55n
-meas tran pre_mean_4 avg pre_diff from=109.71667n to=110.55n
-meas tran pre_before_4 avg pre_diff from=108.88333n to=109.71667n
-meas tran pre_edge_5 find pre_diff at=130.55n
-meas tran pre_mean_5 avg pre_diff from=129.71667n to=130.55n
-meas tran pre_before_5 avg pre_diff from=128.88333n to=129.71667n
-meas tran pre_edge_6 find pre_diff at=150.55n
-meas tran pre_mean_6 avg pre_diff from=149.71667n to=150.55n
-meas tran pre_before_6 avg pre_diff from=148.88333n to=149.71667n
-let ripple_1 = abs(pre_edge_1 - 1.5*pre_mean_1 + 0.5*pre_before_1)/preamp_gain*1000
-let ripple_2 = abs(pre_edge_2 - 1.5*pre_mean_2 + 0.5*pre_before_2)/preamp_gain*1000
-let ripple_3 = abs(pre_edge_3 - 1.5*pre_mean_3 + 0.5*pre_before_3)/preamp_gain*1000
-let ripple_4 = abs(pre_edge_4 - 1.5*pre_mean_4 + 0.5*pre_before_4)/preamp_gain*1000
-let ripple_5 = abs(pre_edge_5 - 1.5*pre_mean_5 + 0.5*pre_before_5)/preamp_gain*1000
-let ripple_6 = abs(pre_edge_6 - 1.5*pre_mean_6 + 0.5*pre_before_6)/preamp_gain*1000
+* read on the gates of the preamp's first pair, behind its input resistors,
+* so it is referred to the input without a gain, and the two stages after
+* it only take it down further. It is the gate difference at the edge less
+* the level that the means over the two LO cycles before it extrapolate to
+* the edge, so a settling slope is not read as ripple.
+let gate_diff = v(xdut.xpre.gate_p)-v(xdut.xpre.gate_n)
+meas tran gate_edge_1 find gate_diff at=50.55n
+meas tran gate_mean_1 avg gate_diff from=49.71667n to=50.55n
+meas tran gate_before_1 avg gate_diff from=48.88333n to=49.71667n
+meas tran gate_edge_2 find gate_diff at=70.55n
+meas tran gate_mean_2 avg gate_diff from=69.71667n to=70.55n
+meas tran gate_before_2 avg gate_diff from=68.88333n to=69.71667n
+meas tran gate_edge_3 find gate_diff at=90.55n
+meas tran gate_mean_3 avg gate_diff from=89.71667n to=90.55n
+meas tran gate_before_3 avg gate_diff from=88.88333n to=89.71667n
+meas tran gate_edge_4 find gate_diff at=110.55n
+meas tran gate_mean_4 avg gate_diff from=109.71667n to=110.55n
+meas tran gate_before_4 avg gate_diff from=108.88333n to=109.71667n
+meas tran gate_edge_5 find gate_diff at=130.55n
+meas tran gate_mean_5 avg gate_diff from=129.71667n to=130.55n
+meas tran gate_before_5 avg gate_diff from=128.88333n to=129.71667n
+meas tran gate_edge_6 find gate_diff at=150.55n
+meas tran gate_mean_6 avg gate_diff from=149.71667n to=150.55n
+meas tran gate_before_6 avg gate_diff from=148.88333n to=149.71667n
+let ripple_1 = abs(gate_edge_1 - 1.5*gate_mean_1 + 0.5*gate_before_1)*1000
+let ripple_2 = abs(gate_edge_2 - 1.5*gate_mean_2 + 0.5*gate_before_2)*1000
+let ripple_3 = abs(gate_edge_3 - 1.5*gate_mean_3 + 0.5*gate_before_3)*1000
+let ripple_4 = abs(gate_edge_4 - 1.5*gate_mean_4 + 0.5*gate_before_4)*1000
+let ripple_5 = abs(gate_edge_5 - 1.5*gate_mean_5 + 0.5*gate_before_5)*1000
+let ripple_6 = abs(gate_edge_6 - 1.5*gate_mean_6 + 0.5*gate_before_6)*1000
 echo "ripple_at_latch_1_mv = $&ripple_1"
 echo "ripple_at_latch_2_mv = $&ripple_2"
 echo "ripple_at_latch_3_mv = $&ripple_3"

@@ -253,15 +253,29 @@ corner. Row ``dac_dnl`` runs 10 mismatch samples at tt and row
 ``dac_dnl_corners`` the extreme corners without mismatch.
 
 The ``trim`` bench prints, at each of the six falling edges of ``trim_clk``
-that the search uses, the LO ripple on the preamp output referred to the
-input (``ripple_at_latch_1_mv`` to ``_6_mv``) and the worst of them
+that the search uses, the LO ripple referred to the preamp input
+(``ripple_at_latch_1_mv`` to ``_6_mv``) and the worst of them
 (``ripple_at_latch_worst_mv``, row ``lo_ripple_at_latch``, at most 0.1 mV).
-The ripple is the output at the edge less the level that the means over the
-two LO cycles before the edge extrapolate to, so a settling slope is not read
-as ripple. The gain that refers it to the input is read in the same run from
-the last evaluation and the held result. The row runs 10 samples at each
-corner, which are runs that ``trim_residual`` and ``offset_after_trim_goal``
-make anyway.
+It is read on the gates of the first pair, behind the input resistors, so no
+gain is needed to refer it to the input, and the two stages after the gates
+only attenuate 2.4 GHz further. The figure is therefore an upper bound of the
+ripple that the latch sees. The ripple is the gate difference at the edge
+less the level that the means over the two LO cycles before the edge
+extrapolate to, so a settling slope is not read as ripple. The row runs 10
+samples at each corner, which are runs that ``trim_residual`` and
+``offset_after_trim_goal`` make anyway (the first 10 of the 20 at tt).
+
+On the gates, sample 2 at tt reads 0.149 mV against 0.1 mV, so
+``lo_ripple_at_latch`` is missed by this bound and is listed in
+``signoff/pending``. The gates sit behind a single 63 MHz pole of the input
+resistors, and a larger resistor or a differential capacitor across the
+gates would take the bound down at the cost of settling, which is already
+short. Which of the two is the better trade was not run.
+
+A first version divided the ripple on the preamp output by a DC gain read
+in the same run from the last trial code and the held result. With the
+slowly settling two-stage preamp that gain came out at 12 to 66 and, in
+three fast_hot samples, negative, so it was dropped.
 
 The table sets the first release beside this design. Every figure is
 from ``signoff sim`` on the schematic DAC, preamp and StrongARM with the
@@ -305,9 +319,9 @@ was in progress, and a final run of 10 samples at fast_hot.
      - build/sim_comp_before_fast_hot, build/sim_comp_d_*
    * - LO ripple at the latch, worst of 6 edges
      - ``trim``, tt, 2 samples
-     - 0.41 and 1.38 mV
-     - 0.0060 and 0.0064 mV
-     - build/sim_trim_a_tt, build/sim_trim_d_tt
+     - 0.41 and 1.38 mV (preamp output over its gain)
+     - 0.047 and 0.149 mV on the first pair's gates (0.0060 and 0.0064 mV on the preamp output over the dropped gain)
+     - build/sim_trim_a_tt, build/sim_trim_f_tt (build/sim_trim_d_tt)
    * - offset after trim
      - ``trim``, tt, 2 samples
      - 0.18 and 0.57 mV
@@ -321,7 +335,7 @@ was in progress, and a final run of 10 samples at fast_hot.
    * - LO ripple at the latch, worst of 10 samples
      - ``trim``, fast_hot, 10 samples
      - not printed
-     - 0.033 mV (gain read from the windows before 4f79ab7)
+     - 0.033 mV, read on the preamp output with the dropped gain
      - build/sim_trim_final_fh
    * - residual of the +-15 mV searches
      - ``trim_range``, slow_cold
@@ -354,9 +368,8 @@ code 33 with 1.29 mV left, about two LSB, against 0.03 to 0.61 mV in the
 other nine. That looks like such a wrong decision, but it was not traced,
 and the aim of 1 mV is not met there.
 
-In the fast_hot run the ripple's gain was still read 5 to 10 ns after the
-last trial code was set, where the preamp had not settled, and three samples
-gave a negative gain. The gain is now read 15 to 20 ns after that step.
+The fast_hot run read the ripple on the preamp output with the dropped gain.
+The ripple on the gates was not run at fast_hot.
 
 The planted fault ``dac_msb_driver_tied`` (the bit-5 driver's input tied to
 vss) is aimed at ``dac_dnl``. A copy patched by hand at tt (commit ce166cb,

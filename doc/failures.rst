@@ -228,8 +228,10 @@ LO ripple at the latch
   nodes carry about 3 mV peak to peak of LO ripple, so the latch saw 0.4 to
   1.4 mV referred to the input at the moment of decision (``trim``, tt,
   2 samples, build/sim_trim_a_tt). A second stage alone brought it to 0.16
-  to 0.30 mV (build/sim_trim_b_tt). The 250 ohm gate resistors of the first
-  pair take it to 0.006 mV (build/sim_trim_d_tt).
+  to 0.30 mV (build/sim_trim_b_tt, read without the slope correction). The
+  250 ohm gate resistors of the first pair take it to 0.047 and 0.149 mV on
+  the gates, an upper bound that still misses 0.1 mV in one of two tt
+  samples (build/sim_trim_f_tt). Not mended yet, listed in ``signoff/pending``.
 
 Two-stage preamp too slow for the model's latch deck
   With the two-stage preamp the model bench stopped: its latch deck stepped
