@@ -267,7 +267,7 @@ samples at each corner, which are runs that ``trim_residual`` and
 
 On the gates, sample 2 at tt reads 0.149 mV against 0.1 mV, so
 ``lo_ripple_at_latch`` is missed by this bound and is listed in
-``signoff/pending``. The gates sit behind a single 63 MHz pole of the input
+``signoff/pending``. The gates sit behind a single low-pass pole of the input
 resistors, and a larger resistor or a differential capacitor across the
 gates would take the bound down at the cost of settling, which is already
 short. Which of the two is the better trade was not run.
@@ -354,6 +354,12 @@ first release's runs never printed it. The trim run is 4.5 % dearer, mostly
 in device evaluation (ngspice's matrix load is 113 of 127 s). The
 ``comparator`` rows now run 60 samples in place of 20, about 3.7
 CPU-minutes more in CI.
+
+The preamp's input capacitance costs gain. The ``model`` bench at tt
+(build/sim_model_e_tt, schematic preamp) reads a transistor gain of
+13.34 dB and a model gain of 13.97 dB (error 0.63 dB), against 14.40 and
+15.13 dB in the CI run of c68a142. The first pair adds about 2 pF to each
+IF node at 25 MHz, which lowers the IF pole. ``conv`` was not rerun.
 
 The two-stage preamp settles slowly. With 10 ns between a step from +5 mV to
 -50 uV and the decision, the output still stands at +47 mV (1.4 mV at the
