@@ -529,11 +529,36 @@ p90 driver PMOS given the driver NMOS's 6 um). A copy patched by hand read
 Offset trim
 -----------
 
-The DAC unit is a 10/1.25 um PMOS in two fingers at 3.1 uA, the same device as
-the eight-unit ``pdac`` reference in ``bias``, so the LSB tracks the reference.
-A differential LSB is 1.8 to 2.1 mV over corners. The half-unit cell is steered
-to ``if_n`` while ``settle`` is low and to ``if_p`` once it is high, which moves
-the held result up by half an LSB.
+The DAC unit is no longer a copy of the ``pdac`` reference. Its current is
+Vref/Rref, built inside ``trim_dac``, so the differential LSB is
+
+    LSB = 2 Rload Vref / (8 Rref)
+
+where Vref is the Vgs of a 1/16 um NMOS diode fed by one ``pdac`` unit
+(0.735 V at tt), Rref is four 0.5/40 um rppd segments in series (84 kohm),
+and 8 is the size of the master in units. A two-stage amplifier (NMOS pair,
+PMOS mirror, the master PMOS as second stage) forces Vref across Rref, a
+copy of the master feeds an NMOS mirror, and that mirror loads an eight-unit
+PMOS diode (``punit``) which is the gate of every DAC cell. The unit is a
+6/2 um PMOS in two fingers at 1.15 uA (W/L 3), which keeps the area and Vdsat
+of the old 3.1 uA unit, so the DNL in LSB is unchanged. Rref is the one size
+to retune when Rload moves. With 400 ohm loads it scales by 4/3 to about
+112 kohm.
+
+Because Rload and Rref are both rppd, the sheet-resistance corner cancels,
+and what is left is Vref (2 % from slow_cold to fast_hot at this density,
+where a shorter NMOS moves 5 to 10 %) and the contact share of the short
+load resistors, which Rref does not have. The old unit followed the ideal
+``iref``, so the LSB followed Rload alone.
+
+The reference loop is the only feedback amplifier in the macro. A 0.6 pF
+Miller capacitor with a 21 kohm nulling resistor gives a phase margin of 79
+to 87 degrees at a crossover of about 6 MHz at the three corners. This was
+read once from an ``.ac`` run of ``bias`` and ``trim_dac`` with the loop
+broken at the gate of ``xamp2`` (1 GH in series, 1 F to the AC source). That
+deck is not kept as a bench. The loop has no zero-current state, because its
+tail and Vref come from ``pdac``. The ``startup`` bench reads 0.050 mV at
+slow_cold (build/sim_startup_a_sc).
 
 The SAR keeps a trial bit when ``comp`` is low, so it ends on the largest code
 whose output is still below zero, and the half-LSB move centres the residual.
@@ -542,25 +567,165 @@ reads an evaluation made with the start code 100000 in place. With ``rst_n``
 released and ``enable`` asserted at 0.1 ns and the first rising edge at
 0.5 ns, ``done`` rises at 160.7 ns (Trim logic below).
 
-The preamp pair is 200/1.5 um with a 100 uA tail of five 4/0.5 um units, the
-same device as the ``npre`` reference. Its gain is 5 to 6 at 5 MHz, not the
-estimated 10, because the pair has little Vds at the fast_hot common mode. The
-preamp passes 2.4 GHz with a gain of about 2.3, so IF ripple reaches the latch.
+The preamp has two resistor-loaded NMOS stages. The first is a 400/3 um pair
+(1200 um2 a device, W/L 133) on a 200 uA tail of ten ``npre`` units with
+2.9 kohm loads. The second is a 200/1.5 um pair on 40 uA with 14.4 kohm
+loads, so both stages drop about 0.29 V. The DC gain is 34, 39 and 26 at tt,
+slow_cold and fast_hot and the bandwidth 30, 27 and 33 MHz (``.ac`` of
+``bias`` and ``preamp`` at an input common mode of vdd - 0.26 V, 30 fF on
+each output). 250 ohm in series with each gate of the first pair forms a
+low-pass with its gate capacitance, so the 2.4 GHz transfer is 0.14 (tt),
+0.004 of the DC gain, against 2.0 and 0.35 for the single stage. The first
+pair works from an IF common mode of 0.70 V at slow_cold, where its tail
+keeps 0.18 V, up to vdd - 0.15 V, where the pair keeps about 0.2 V of Vds in
+weak inversion. The IF nodes see about 3.0 pF of preamp input at 25 MHz
+against 0.86 pF for the single stage.
 
-The comparator's input-referred offset sigma must stay under the 0.83 mV that
-the offset budget allows. The ``comparator`` bench finds the offset of preamp
-and StrongARM by bisection on the differential input, fed through 300 ohm and
-2 pF like an IF node, and row ``comparator_offset_sigma`` holds 20 mismatch
-samples at tt. ``make comparator`` runs 20 samples at each corner.
+The input-referred offset is the first pair's Vth mismatch (0.16 mV for
+the pair at the kit's 3.9 mV um), the load resistors' mismatch times the
+pair's Id/gm, and the second stage and latch divided by the gains before them.
+The kit draws rppd width mismatch as 10 nm whatever the length, so each load
+is four wide segments in series (8 um in the first stage, 2 um in the
+second). One 4 um wide load read 0.2 mV at fast_hot, where the first pair
+runs at gm/Id 16.
 
-The ``dac`` bench steps the held code through all 64 values as static operating
-points with the signal path biased. It prints the LSB (1.82 mV at tt), the
-worst DNL and the margin of a bit-5 cell at codes 0 and 63. Without mismatch
-the DNL is 0.001 to 0.008 LSB, so it is set by the unit cells' mismatch. Row
-``dac_dnl`` runs 10 mismatch samples at tt and row ``dac_dnl_corners`` the
-extreme corners without mismatch. The samples read 0.046 to 0.156 LSB, the
-worst in sample 2, and the 12 runs took 110 s of CPU (``signoff sim``,
-extracted core, build/sim_dac, working tree after 925a4e9).
+Row ``comparator_offset_sigma`` now holds 20 mismatch samples at every
+corner. The ``comparator`` bench feeds each input through 300 ohm and 2 pF
+like an IF node and finds the offset by bisection.
+
+The ``dac`` bench steps the held code through all 64 values as static
+operating points with the signal path biased. It prints the LSB, the span
+(``range_mv``) and half of it (``half_range_mv``, row ``dac_range``, at
+least 20 mV), the worst DNL and the margin of a bit-5 cell at codes 0 and 63.
+Row ``dac_lsb`` holds the LSB under 0.7 mV at every corner. A half range of
+20 mV needs 31.5 LSB, so the LSB must lie between 0.635 and 0.70 mV at every
+corner. Row ``dac_dnl`` runs 10 mismatch samples at tt and row
+``dac_dnl_corners`` the extreme corners without mismatch.
+
+The ``trim`` bench prints, at each of the six falling edges of ``trim_clk``
+that the search uses, the LO ripple referred to the preamp input
+(``ripple_at_latch_1_mv`` to ``_6_mv``) and the worst of them
+(``ripple_at_latch_worst_mv``, row ``lo_ripple_at_latch``, at most 0.1 mV).
+It is read on the gates of the first pair, behind the input resistors, so no
+gain is needed to refer it to the input, and the two stages after the gates
+only attenuate 2.4 GHz further. The figure is therefore an upper bound of the
+ripple that the latch sees. The ripple is the gate difference at the edge
+less the level that the means over the two LO cycles before the edge
+extrapolate to, so a settling slope is not read as ripple. The row runs 10
+samples at each corner, which are runs that ``trim_residual`` and
+``offset_after_trim_goal`` make anyway (the first 10 of the 20 at tt).
+
+On the gates, sample 2 at tt reads 0.149 mV against 0.1 mV, so
+``lo_ripple_at_latch`` is missed by this bound and is listed in
+``signoff/pending``. The gates sit behind a single low-pass pole of the input
+resistors, and a larger resistor or a differential capacitor across the
+gates would take the bound down at the cost of settling, which is already
+short. Which of the two is the better trade was not run.
+
+A first version divided the ripple on the preamp output by a DC gain read
+in the same run from the last trial code and the held result. With the
+slowly settling two-stage preamp that gain came out at 12 to 66 and, in
+three fast_hot samples, negative, so it was dropped.
+
+The table sets the first release beside this design. Every figure is
+from ``signoff sim`` on the schematic DAC, preamp and StrongARM with the
+extracted balun, quad and IF load. The before figures come from the
+working tree at 065e309 and the after figures from the working tree of
+commit 411f26a or later. The trim runs used 2 samples at tt while the design
+was in progress, and a final run of 10 samples at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - Before
+     - After
+     - Run folders (before, after)
+   * - LSB, differential
+     - ``dac``, tt / slow_cold / fast_hot
+     - 1.825 / 1.916 / 1.715 mV
+     - 0.664 / 0.654 / 0.684 mV
+     - build/sim_dac_before_*, build/sim_dac_b_*
+   * - half range
+     - ``dac``, tt / slow_cold / fast_hot
+     - 57.5 / 60.4 / 54.0 mV
+     - 20.9 / 20.6 / 21.5 mV
+     - as above
+   * - LSB under mismatch
+     - ``dac``, tt, 10 samples
+     - 1.802 to 1.927 mV
+     - 0.656 to 0.688 mV
+     - as above
+   * - worst DNL under mismatch
+     - ``dac``, tt, 10 samples
+     - 0.156 LSB
+     - 0.155 LSB
+     - as above
+   * - comparator offset sigma, 20 samples
+     - ``comparator``, tt / slow_cold / fast_hot
+     - not rerun / not rerun / 0.801 mV
+     - 0.178 / 0.173 / 0.191 mV
+     - build/sim_comp_before_fast_hot, build/sim_comp_d_*
+   * - LO ripple at the latch, worst of 6 edges
+     - ``trim``, tt, 2 samples
+     - 0.41 and 1.38 mV (preamp output over its gain)
+     - 0.047 and 0.149 mV on the first pair's gates (0.0060 and 0.0064 mV on the preamp output over the dropped gain)
+     - build/sim_trim_a_tt, build/sim_trim_f_tt (build/sim_trim_d_tt)
+   * - offset after trim
+     - ``trim``, tt, 2 samples
+     - 0.18 and 0.57 mV
+     - 0.10 and 0.49 mV
+     - build/sim_trim_before_tt, build/sim_trim_d_tt
+   * - offset after trim, worst of 10 samples
+     - ``trim``, fast_hot, 10 samples
+     - 1.99 mV in the CI run of c68a142 (not rerun here)
+     - 1.29 mV (sample 1), the other nine 0.03 to 0.61 mV
+     - build/sim_trim_final_fh
+   * - LO ripple at the latch, worst of 10 samples
+     - ``trim``, fast_hot, 10 samples
+     - not printed
+     - 0.033 mV, read on the preamp output with the dropped gain
+     - build/sim_trim_final_fh
+   * - residual of the +-15 mV searches
+     - ``trim_range``, slow_cold
+     - not rerun
+     - 0.29 mV (codes 7 and 56)
+     - build/sim_trim_range_d_sc
+   * - CPU of one trim run
+     - ``trim``, tt sample 1, rerun by hand
+     - 120.6 s
+     - 126.0 s
+     - both decks run at the same time on the same machine
+
+The before ripple was read with the single-stage preamp and the new DAC
+(build/sim_trim_a_tt, edge value less the mean of the cycle before it), the
+first release's runs never printed it. The trim run is 4.5 % dearer, mostly
+in device evaluation (ngspice's matrix load is 113 of 127 s). The
+``comparator`` rows now run 60 samples in place of 20, about 3.7
+CPU-minutes more in CI.
+
+The preamp's input capacitance costs gain. The ``model`` bench at tt
+(build/sim_model_e_tt, schematic preamp) reads a transistor gain of
+13.34 dB and a model gain of 13.97 dB (error 0.63 dB), against 14.40 and
+15.13 dB in the CI run of c68a142. The first pair adds about 2 pF to each
+IF node at 25 MHz, which lowers the IF pole. ``conv`` was not rerun.
+
+The two-stage preamp settles slowly. With 10 ns between a step from +5 mV to
+-50 uV and the decision, the output still stands at +47 mV (1.4 mV at the
+input), so the model's latch deck now gives the preamp 30 ns. The bandwidth
+of 30 MHz is set by the gate capacitance of the 1200 um2 pair (about 10 pF)
+and by the second stage's input on the first stage's 2.9 kohm. In the trim
+search a decision that follows a large step can therefore be wrong when the
+new input is within about 1 mV of the threshold. The trim rows judge the
+result, and the runs listed here met them, but a faster preamp (or an offset
+store in place of area) is still to be done. Sample 1 at fast_hot ends on
+code 33 with 1.29 mV left, about two LSB, against 0.03 to 0.61 mV in the
+other nine. That looks like such a wrong decision, but it was not traced,
+and the aim of 1 mV is not met there.
+
+The fast_hot run read the ripple on the preamp output with the dropped gain.
+The ripple on the gates was not run at fast_hot.
 
 The planted fault ``dac_msb_driver_tied`` (the bit-5 driver's input tied to
 vss) is aimed at ``dac_dnl``. A copy patched by hand at tt (commit ce166cb,
@@ -569,9 +734,9 @@ schematic DAC, extracted balun, quad and IF load, not rerun since) gave
 a worst offset after trim of 4.04 mV in 20 ``trim`` samples, which
 ``offset_after_trim`` (5 mV) passes.
 
-Every current comes from ``iref`` through mirrors, and no block has a
-feedback amplifier or a self-biased loop, so there is no stability case to
-show. The ``startup`` bench ramps the supply and iref from zero in 100 ns and
+Every current comes from ``iref`` through mirrors. The DAC's reference loop
+is the only feedback amplifier (its stability is shown above). The
+``startup`` bench ramps the supply and iref from zero in 100 ns and
 compares every bias and signal-path node 600 ns later with the operating point
 at full supply (row ``startup_settled``, within 1 mV). The CS gate feed
 (21 kohm into 2 pF) is the slowest node.
@@ -701,10 +866,16 @@ CI run of the ``model`` bench leaves in its folders:
   all end on code 0 or 63, beyond the DAC's range. Where the code is not on a
   rail the residual is at most 1.06 mV, and at most 2.06 mV with the
   comparator offset.
-- ``make model-histogram`` draws 200 offsets with a fixed seed from the
-  sigmas of the CI run's ``trim`` and ``comparator`` samples (1.70 mV, the RMS
-  of the tt offset magnitudes before trim, and 0.56 mV) and trims each. The
-  worst offset after trim is 1.96 mV, and no sample exceeds 5 mV.
+- ``make model-histogram`` draws 200 offsets at each corner with a fixed
+  seed and trims each with that corner's parameters. The IF offsets come
+  from the sigma of the tt ``trim`` samples (the RMS of the offset magnitudes
+  before trim), because ``offset_before_trim`` runs at tt only, and the
+  comparator offsets from that corner's ``comparator_offset_sigma``. It
+  prints the worst offset after trim at each corner and over all three, and
+  counts the samples over 1.3 mV. ``MODEL_VALUES`` may name several
+  ``values.csv`` files that hold these rows between them. In the first
+  release, at tt alone, the sigmas of the CI run's samples (1.70 and
+  0.56 mV) gave a worst offset after trim of 1.96 mV.
 
 The figures of this section come from the CI run of commit 7e6db5c and the
 records made from its ``model`` folders, except those of the latch's

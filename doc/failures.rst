@@ -279,3 +279,38 @@ Layout of the narrower CS and bleeds
   0.6 um beside a plate over 5 um wide. The bleed gate joint also stopped short
   of the shorter bleed on db, which left its gates open (LVS). The straps now
   keep 0.625 um, and the gate joint runs to the first db bleed gate.
+LSB spread wider than the trim budget allows
+  The DAC unit followed the ideal ``iref`` while the load is rppd, so the LSB
+  moved with the load resistor: 1.82, 1.92 and 1.71 mV at tt, slow_cold and
+  fast_hot (``dac``, build/sim_dac_before_*). A 0.7 mV LSB with a half range
+  of 20 mV leaves a window of 0.635 to 0.70 mV, narrower than that spread.
+  The unit is now Vref/Rref with Rref in rppd, and the LSB reads 0.664,
+  0.654 and 0.684 mV.
+
+Comparator offset set by the load resistors' width
+  The first two-stage preamp read a comparator sigma of 0.249 mV at fast_hot
+  (20 samples, build/sim_comp_c_fh), one sample at -0.71 mV. An operating
+  point of that sample put 0.50 mV of it in the first stage and 0.03 mV in
+  the second, more than the pair's Vth mismatch explains. The kit draws rppd
+  width mismatch as an absolute 10 nm, so a 4 um wide load carries 0.25 %
+  whatever its length, and at fast_hot the pair runs at gm/Id 16. Each load
+  is now four wide segments in series, and the sigma reads 0.191 mV at
+  fast_hot (build/sim_comp_d_fast_hot).
+
+LO ripple at the latch
+  The single-stage preamp passed 2.4 GHz at 0.35 of its DC gain, and the IF
+  nodes carry about 3 mV peak to peak of LO ripple, so the latch saw 0.4 to
+  1.4 mV referred to the input at the moment of decision (``trim``, tt,
+  2 samples, build/sim_trim_a_tt). A second stage alone brought it to 0.16
+  to 0.30 mV (build/sim_trim_b_tt, read without the slope correction). The
+  250 ohm gate resistors of the first pair take it to 0.047 and 0.149 mV on
+  the gates, an upper bound that still misses 0.1 mV in one of two tt
+  samples (build/sim_trim_f_tt). Not mended yet, listed in ``signoff/pending``.
+
+Two-stage preamp too slow for the model's latch deck
+  With the two-stage preamp the model bench stopped: its latch deck stepped
+  the input from +5 mV to -50 uV 10 ns before a decision, and the preamp
+  output still stood at +47 mV then (``model``, tt, build/sim_model_d_tt).
+  The deck now steps 30 ns ahead of each decision, as it reads the latch's
+  decision time, not the preamp's settling. The settling in the trim search
+  is not mended (design notes, Offset trim).

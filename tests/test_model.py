@@ -87,7 +87,7 @@ def synthetic_raw():
         "balun_y_a_b_re": 0.0, "balun_y_a_b_im": 0.0, "balun_y_b_a_re": 0.0, "balun_y_b_a_im": 0.0,
         "dac_i_p_code0": 1e-6 + 1.5e-6, "dac_i_n_code0": 1e-6 + 63 * 3e-6,
         "dac_i_p_unsettled": 1e-6, "dac_i_n_unsettled": 1e-6 + 63.5 * 3e-6,
-        "preamp_pole": 1.8e8, "decision_at": 27e-9, "small_low_at": 48e-9, "small_decision_at": 71e-9,
+        "preamp_pole": 1.8e8, "decision_at": 47e-9, "small_low_at": 88e-9, "small_decision_at": 131e-9,
     }
     raw.update(if_probe(300, 300, 2.5e-12, 1e-12))
     for bit in model_params.DAC_BITS:
@@ -298,7 +298,7 @@ def test_gate_charge_table_and_a_negative_capacitance(tmp_path):
 
 
 # LATCH DECISION TIME
-def decisions(large, small, low=48e-9):
+def decisions(large, small, low=88e-9):
     return {"decision_at": model_params.DECISION_EDGE_S + large, "small_low_at": low,
             "small_decision_at": model_params.SMALL_DECISION_EDGE_S + small}
 
@@ -316,7 +316,7 @@ def test_decision_law_refuses_a_small_input_deciding_first():
 def test_decision_law_refuses_a_missing_low_decision():
     # comp stayed high through the -50 uV evaluation and fell only later
     with pytest.raises(ModelError, match="-50 uV"):
-        model_params.decision_law(decisions(2.88e-9, 5.27e-9, low=66e-9))
+        model_params.decision_law(decisions(2.88e-9, 5.27e-9, low=126e-9))
 
 
 def test_missing_if_probe_fails():
@@ -403,22 +403,32 @@ def test_mismatch_sigmas_from_values(tmp_path):
     path = values_csv(tmp_path / "values.csv", [
         "offset_before_trim,tt sample 1,3.0,mV,extracted",
         "offset_before_trim,tt sample 2,4.0,mV,extracted",
-        'comparator_offset_sigma,"tt, sigma of 20 samples",0.56,mV,schematic',
+        'comparator_offset_sigma,"tt, sigma of 20 samples",0.18,mV,schematic',
+        'comparator_offset_sigma,"fast_hot, sigma of 20 samples",0.22,mV,schematic',
     ])
-    sigma_if, sigma_comp = model_records.mismatch_sigmas(path)
+    other = values_csv(tmp_path / "other.csv", [
+        'comparator_offset_sigma,"slow_cold, sigma of 20 samples",0.2,mV,schematic',
+    ])
+    sigma_if, sigma_comp = model_records.mismatch_sigmas([path, other])
     assert sigma_if == pytest.approx(math.sqrt(12.5) * 1e-3)
-    assert sigma_comp == pytest.approx(0.56e-3)
+    assert sigma_comp == pytest.approx({"tt": 0.18e-3, "slow_cold": 0.2e-3, "fast_hot": 0.22e-3})
 
 
-def test_mismatch_sigmas_need_the_file_and_both_rows(tmp_path):
+def test_mismatch_sigmas_need_the_files_and_every_corner(tmp_path):
     with pytest.raises(ModelError, match="no "):
-        model_records.mismatch_sigmas(str(tmp_path / "values.csv"))
+        model_records.mismatch_sigmas([str(tmp_path / "values.csv")])
     path = values_csv(tmp_path / "values.csv", [
         "offset_before_trim,tt sample 1,3.0,mV,extracted",
         "offset_before_trim,tt sample 2,4.0,mV,extracted",
+        'comparator_offset_sigma,"tt, sigma of 20 samples",0.18,mV,schematic',
     ])
-    with pytest.raises(ModelError, match="comparator"):
-        model_records.mismatch_sigmas(path)
+    with pytest.raises(ModelError, match="slow_cold, fast_hot"):
+        model_records.mismatch_sigmas([path])
+    garbled = values_csv(tmp_path / "garbled.csv", [
+        'comparator_offset_sigma,"nokit, sigma of 20 samples",0.18,mV,schematic',
+    ])
+    with pytest.raises(ModelError, match="unreadable"):
+        model_records.mismatch_sigmas([garbled])
 
 
 def test_trimmed_range_and_gaps():
