@@ -73,11 +73,11 @@ xnull comp_mid vsense vss rppd w=0.5u l=40u b=0
 
 * UNIT RESISTOR
 * The one size that sets the LSB: LSB = 2 Rload Vref / (8 Rref), 8 units in
-* the master. 4 x 40 um at 0.5 um is 84 kohm for 0.67 mV with 300 ohm loads.
-xrref1 vsense rref_1 vss rppd w=0.5u l=40u b=0
-xrref2 rref_1 rref_2 vss rppd w=0.5u l=40u b=0
-xrref3 rref_2 rref_3 vss rppd w=0.5u l=40u b=0
-xrref4 rref_3 vss vss rppd w=0.5u l=40u b=0
+* the master. 4 x 48 um at 0.5 um is 100 kohm for 0.66 mV with 350 ohm loads.
+xrref1 vsense rref_1 vss rppd w=0.5u l=48u b=0
+xrref2 rref_1 rref_2 vss rppd w=0.5u l=48u b=0
+xrref3 rref_2 rref_3 vss rppd w=0.5u l=48u b=0
+xrref4 rref_3 vss vss rppd w=0.5u l=48u b=0
 
 * MASTER AND COPY
 * eight units each, the copy diode at the density of xrefdiode so both drains sit at Vref
