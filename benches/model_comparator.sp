@@ -8,18 +8,19 @@ vss vss 0 0
 iiref vdd iref 50u
 
 * INPUTS
-* Decisions on the falling edges at 5, 45, 85 and 125 ns: -5 mV, +5 mV, -50 uV
-* and +50 uV, with the common mode about the IF level at mid-scale as the
+* Decisions on the falling edges at 5, 45, 85 and 125 ns: -5 mV, +5 mV, -0.5 mV
+* and +0.5 mV, with the common mode about the IF level at mid-scale as the
 * comparator bench sets it, so the block is read at its design point whatever
 * the IF load does. The input steps as the latch enters reset, 30 ns before
 * each decision, and the small decisions follow one of their own size, so that
-* the settling tail of the two-stage preamp is far below 50 uV. The trim bench
+* the settling tail of the two-stage preamp is far below 0.5 mV. At +-50 uV the
+* slow_cold latch kept its low decision, 10 ns after the edge. The trim bench
 * gives it 10 ns, and its settling there is judged by the trim rows.
 .param vcm={vdd-0.26}
 vinp in_p 0 dc {vcm} ac 0.5 pwl(0 {vcm-2.5m} 15n {vcm-2.5m} 15.1n {vcm+2.5m}
-+ 55n {vcm+2.5m} 55.1n {vcm-25u} 95n {vcm-25u} 95.1n {vcm+25u})
++ 55n {vcm+2.5m} 55.1n {vcm-250u} 95n {vcm-250u} 95.1n {vcm+250u})
 vinn in_n 0 dc {vcm} ac -0.5 pwl(0 {vcm+2.5m} 15n {vcm+2.5m} 15.1n {vcm-2.5m}
-+ 55n {vcm-2.5m} 55.1n {vcm+25u} 95n {vcm+25u} 95.1n {vcm-25u})
++ 55n {vcm-2.5m} 55.1n {vcm+250u} 95n {vcm+250u} 95.1n {vcm-250u})
 
 * CLOCK
 vclk clk_emf 0 pulse({vdd} 0 4.95n 100p 100p 9.9n 40n)

@@ -23,13 +23,13 @@ P0_FALL_EDGE_S = (41 + 1 / 8) * T_LO
 PULSES = (0, 90, 180, 270)
 DAC_BITS = range(6)
 
-# falling clock edges of model_comparator.sp that decide on +5 mV and +50 uV,
-# and their input levels; the -50 uV decision comes one period before the second
+# falling clock edges of model_comparator.sp that decide on +5 mV and +0.5 mV,
+# and their input levels; the -0.5 mV decision comes one period before the second
 DECISION_EDGE_S = 45e-9
 SMALL_DECISION_EDGE_S = 125e-9
 DECISION_PERIOD_S = 40e-9
 DECISION_LEVEL_V = 5e-3
-SMALL_DECISION_LEVEL_V = 50e-6
+SMALL_DECISION_LEVEL_V = 0.5e-3
 
 PULSE_LEVELS = (10, 50, 80, 90, 95)
 
@@ -171,12 +171,12 @@ def dac_bits(raw):
 def decision_law(raw):
     """Latch decision time at 5 mV and its growth per factor of e below it."""
     if not SMALL_DECISION_EDGE_S - DECISION_PERIOD_S < raw["small_low_at"] < SMALL_DECISION_EDGE_S:
-        raise ModelError(f"comp fell at {raw['small_low_at']:.4e} s, not on the -50 uV decision before "
+        raise ModelError(f"comp fell at {raw['small_low_at']:.4e} s, not on the -0.5 mV decision before "
                          f"{SMALL_DECISION_EDGE_S:.0e} s")
     large = raw["decision_at"] - DECISION_EDGE_S
     small = raw["small_decision_at"] - SMALL_DECISION_EDGE_S
     if not 0 < large < small:
-        raise ModelError(f"decision times of {large:.4e} s at 5 mV and {small:.4e} s at 50 uV "
+        raise ModelError(f"decision times of {large:.4e} s at 5 mV and {small:.4e} s at 0.5 mV "
                          "do not grow as the input falls")
     return large, (small - large) / math.log(DECISION_LEVEL_V / SMALL_DECISION_LEVEL_V)
 

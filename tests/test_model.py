@@ -116,7 +116,7 @@ def test_derived_parameters_known_answers():
     assert params["c_if_differential_f"] == pytest.approx(4.5e-12)
     assert params["dac_lsb_a"] == pytest.approx(3e-6)
     assert params["t_decision_s"] == pytest.approx(2e-9)
-    assert params["tau_decision_s"] == pytest.approx(4e-9 / math.log(100))
+    assert params["tau_decision_s"] == pytest.approx(4e-9 / math.log(10))
     assert params["t_rise_10_p0_s"] == pytest.approx(30e-12)
     assert params["t_fall_95_p0_s"] == pytest.approx(50e-12)
     assert params["t_rise_10_p270_s"] == pytest.approx(36e-12)
@@ -304,8 +304,8 @@ def decisions(large, small, low=88e-9):
 
 
 def test_decision_law_known_answer():
-    # 2.88 ns at 5 mV and 5.27 ns at 50 uV: 2.39 ns over a factor of 100
-    assert model_params.decision_law(decisions(2.88e-9, 5.27e-9)) == pytest.approx((2.88e-9, 0.519e-9), rel=1e-3)
+    # 2.88 ns at 5 mV and 4.08 ns at 0.5 mV: 1.20 ns over a factor of 10
+    assert model_params.decision_law(decisions(2.88e-9, 4.08e-9)) == pytest.approx((2.88e-9, 0.521e-9), rel=1e-3)
 
 
 def test_decision_law_refuses_a_small_input_deciding_first():
@@ -314,8 +314,8 @@ def test_decision_law_refuses_a_small_input_deciding_first():
 
 
 def test_decision_law_refuses_a_missing_low_decision():
-    # comp stayed high through the -50 uV evaluation and fell only later
-    with pytest.raises(ModelError, match="-50 uV"):
+    # comp stayed high through the -0.5 mV evaluation and fell only later
+    with pytest.raises(ModelError, match="-0.5 mV"):
         model_params.decision_law(decisions(2.88e-9, 5.27e-9, low=126e-9))
 
 
