@@ -314,3 +314,13 @@ Two-stage preamp too slow for the model's latch deck
   The deck now steps 30 ns ahead of each decision, as it reads the latch's
   decision time, not the preamp's settling. The settling in the trim search
   is not mended (design notes, Offset trim).
+
+Second preamp stage held the first stage to 36 MHz
+  After the merge with the 350 ohm loads, ``trim_range`` at tt read 1.27 and
+  1.60 mV on its two searches (codes 3 and 60) against 1.3 mV. The second
+  stage's 200/1.5 um pair put about 1.5 pF on the 2.9 kohm first-stage loads,
+  a pole near 36 MHz, and a decision 10 ns after a large code step still
+  carried the step's tail. The pair is now 50/0.75 um. ``trim_range`` at tt
+  reads 0.61 and 0.27 mV, and the comparator sigma 0.191 and 0.193 mV at tt
+  and slow_cold against 0.178 and 0.173 mV before (``signoff sim``,
+  build/sim_tr2 and build/sim_c4 of the merged tree).

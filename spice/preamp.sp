@@ -42,9 +42,11 @@ xr2n3 out_n2 out_n3 vss rppd w=2u l=27.5u b=0
 xr2n4 out_n3 out_n vss rppd w=2u l=27.5u b=0
 
 * SECOND STAGE PAIR
-* 300 um2, its offset is divided by the first stage's gain
-xm3 out_n mid_p tail2 vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u pd=206u
-xm4 out_p mid_n tail2 vss sg13_lv_nmos w=200u l=1.5u ng=20 as=33p ad=30p ps=226.6u pd=206u
+* 37.5 um2, its offset is divided by the first stage's gain. Its gate load on
+* the 2.9 kohm first stage sets that stage's pole, and 300 um2 held it near
+* 36 MHz, too slow for a decision 10 ns after a code change.
+xm3 out_n mid_p tail2 vss sg13_lv_nmos w=50u l=0.75u ng=5 as=8.7p ad=7.5p ps=58.2u pd=51.5u
+xm4 out_p mid_n tail2 vss sg13_lv_nmos w=50u l=0.75u ng=5 as=8.7p ad=7.5p ps=58.2u pd=51.5u
 
 * SECOND STAGE TAIL
 * two npre units, 40 uA
