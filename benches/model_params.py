@@ -50,7 +50,7 @@ LAW_CURRENT_TOLERANCE = 0.03  # the laws against the balun bench's path currents
 TABLE_FILE = "model_tables.txt"
 
 # drain levels of the switch table in model_quad.sp, above the source
-SWITCH_LEVELS = range(1, 13)
+SWITCH_LEVELS = range(1, 17)
 SWITCH_DRAIN_STEP_V = 0.05
 SWITCH_CURRENT_TOLERANCE = 0.02   # the table against the switch's own operating point
 

@@ -87,11 +87,11 @@ end
 
 * SWITCH TABLE
 * Both p0 switches with their sources at the operating point and their drains
-* at twelve levels 50 mV apart above the source, the gate swept from 0 to vdd.
+* at sixteen levels 50 mV apart above the source, the gate swept from 0 to vdd.
 alter vp0 ac = 0
 set wr_singlescale
 set wr_vecnames
-foreach level 1 2 3 4 5 6 7 8 9 10 11 12
+foreach level 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let drain_a = $v_da_op + $level*0.05
   let drain_b = $v_db_op + $level*0.05
   alter vifp dc = $&drain_a

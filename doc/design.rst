@@ -761,7 +761,7 @@ as the circuit, stepped at 2 ps (1 ps in the ``model`` bench):
 - The four pulses are made from the LO phases by the NAND logic, with edges
   through the measured 10 to 95% crossing times of each pulse. Each switch
   follows a DC table of its current against the gate (0 to vdd in 5 mV) at
-  twelve drain levels 50 mV apart, with the source at its operating point.
+  sixteen drain levels 50 mV apart, with the source at its operating point.
   A source that moves shifts the gate by gmb/gm, read from the raised-source
   point. The table loses its own output conductance at the operating point,
   because the IF load read from the macro already holds it.

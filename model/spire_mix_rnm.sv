@@ -22,8 +22,8 @@ module spire_mix_rnm (
   // Small-signal transconductances from the pin voltage to each drain with the
   // drain held, which the large-signal laws below must reproduce, their delays,
   // and the drain's own admittance.
-  parameter real gm_cg_s = 0.02194;
-  parameter real gm_cs_s = 0.01881;
+  parameter real gm_cg_s = 0.02204;
+  parameter real gm_cs_s = 0.01543;
   parameter real tau_cg_s = 0;
   parameter real tau_cs_s = 3.47e-12;
   parameter real g_drain_da_s = 0.002332;
@@ -38,16 +38,16 @@ module spire_mix_rnm (
   // input network, at the coupling that gives the small-signal gm above. The
   // tables' own slope against the drain is taken out, because the drain
   // conductance below is the one read at RF.
-  parameter real law_x_op_v = 0.1872;
-  parameter real law_cs_gate_op_v = 0.5833;
-  parameter real law_da_op_v = 0.5380;
-  parameter real law_db_op_v = 0.5424;
-  parameter real pin_to_x = 0.9030;
-  parameter real pin_to_cs_gate = 0.8738;
-  parameter real slope_cg_drain_s = 1.628e-3;
-  parameter real slope_cs_drain_s = 1.272e-3;
-  parameter real slope_bleed_a_s = -9.83e-5;
-  parameter real slope_bleed_b_s = -1.557e-4;
+  parameter real law_x_op_v = 0.2047;
+  parameter real law_cs_gate_op_v = 0.6018;
+  parameter real law_da_op_v = 0.5316;
+  parameter real law_db_op_v = 0.5390;
+  parameter real pin_to_x = 0.9065;
+  parameter real pin_to_cs_gate = 0.8844;
+  parameter real slope_cg_drain_s = 1.689e-3;
+  parameter real slope_cs_drain_s = 1.046e-3;
+  parameter real slope_bleed_a_s = -1.038e-4;
+  parameter real slope_bleed_b_s = -1.213e-4;
   // each drain's pull on the other through node x
   parameter real g_cross_ab_s = -4.142e-05;            // da current per volt at db
   parameter real c_cross_ab_f = -2.218e-15;
@@ -104,10 +104,10 @@ module spire_mix_rnm (
   // Current of each switch against its gate-source and drain-source voltage,
   // read from the table file, with the source at its operating point. A source
   // that moves takes the threshold with it by gmb/gm.
-  parameter real switch_source_da_v = 0.5380;
-  parameter real switch_source_db_v = 0.5424;
-  parameter real gmb_per_gm_da = 0.0908;
-  parameter real gmb_per_gm_db = 0.0903;
+  parameter real switch_source_da_v = 0.5316;
+  parameter real switch_source_db_v = 0.5390;
+  parameter real gmb_per_gm_da = 0.0919;
+  parameter real gmb_per_gm_db = 0.0917;
   // Each pulse line moves the charge of its switches' gates into their sources
   // (da, db) and drains (if_p, if_n). The table holds the capacitance into each
   // terminal against the gate level, and the model moves the integrated charge,
@@ -192,7 +192,7 @@ module spire_mix_rnm (
   real    bleed_table [0:1][0:TABLE_POINTS-1];
   integer bleed_points [0:1];
   real    bleed_first [0:1], bleed_step [0:1];
-  localparam integer SWITCH_DRAINS = 12;
+  localparam integer SWITCH_DRAINS = 16;
   localparam integer SWITCH_A = 0, SWITCH_B = 1;
   localparam real    SWITCH_OFF_A = 1e-9;
   real    switch_table [0:1][0:SWITCH_DRAINS-1][0:TABLE_POINTS-1];
@@ -277,7 +277,7 @@ module spire_mix_rnm (
     end
     for (device = SWITCH_A; device <= SWITCH_B; device++) begin
       read_header(file, device == SWITCH_A ? "switch_a" : "switch_b", drains);
-      if (drains != SWITCH_DRAINS) fail_table("not twelve switch drain levels");
+      if (drains != SWITCH_DRAINS) fail_table("not sixteen switch drain levels");
       if ($fscanf(file, " %d", count) != 1 || count < 2 || count > TABLE_POINTS) fail_table("bad switch size");
       switch_points[device] = count;
       read_value(file, switch_first[device]);
