@@ -157,7 +157,10 @@ What the chip must provide, and what it can expect at the pins. The pin
 figures come from ``make pins`` (the ``pins`` bench of the datasheet's
 configuration: balun, quad and IF load extracted, the other blocks
 schematic, commit 6b2d360) at the operating point with the switch state p0
-held and the code at mid-scale.
+held and the code at mid-scale. They belong to the first release (300 ohm
+loads, one-stage preamp) and were not rerun on the second cut, whose 350 ohm
+loads and larger preamp raise the IF output impedance and lower the IF
+bandwidth.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +174,7 @@ held and the code at mid-scale.
        since both of its NAND2 inputs are on)
      - ``pins``, tt, slow_cold, fast_hot
    * - LO timing
-     - 50% duty, 30 ps edges through 50 ohm; the pulses still overlap with ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0`` each 5 ps late or early and with a 2 degree quadrature error, by 1.66 ps in the worst of 10 mismatch samples at tt and 1.32 V (CI run of c68a142), short of the project's 3 ps; duty error was not run
+     - 50% duty, 30 ps edges through 50 ohm; the pulses still overlap with ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0`` each 5 ps late or early and with a 2 degree quadrature error, by 21.5 ps in the worst of 10 mismatch samples at tt and 1.32 V and 1.32 V (CI run of c68a142), short of the project's 3 ps; duty error was not run
      - ``lo_pulse``
    * - ``iref``
      - 50 uA sourced into the pin; the pin sits at 0.40 V (fast_hot),
@@ -193,11 +196,11 @@ held and the code at mid-scale.
      - none: ``rst_n``, ``enable`` and ``override_en`` are synchronised, so each level must last at least two ``trim_clk`` periods to be seen; ``override_code`` passes straight to the DAC while the override is on
      - ``sar_bench``
    * - Trim range
-     - 63 LSB of 1.64 to 2.01 mV (about +-58 mV) over the sign-off and crossed corners; a +-15 mV offset put on the pins by a bench trims to within 0.92 mV (``trim_range``, CI run of c68a142)
+     - 63 LSB of 0.652 to 0.676 mV (half range 20.5 to 21.3 mV) over the sign-off corners; a +-15 mV offset put on the pins by a bench trims to within 1.02 mV (``trim_range``); the crossed corners were not rerun on the second cut
      - ``dac``, ``trim_range``
    * - Area and outline
-     - no outline yet; the drawn balun, quad and IF load cover 16,740,
-       1,040 and 6,473 um2
+     - no outline yet; the drawn balun, quad and IF load cover 18,834,
+       1,040 and 6,499 um2
      - the blocks' own configurations
    * - Two-tone linearity
      - see Two tones below
@@ -334,93 +337,93 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
      - Source
    * - Conversion gain, RF pin to differential IF, 2.405 GHz, -40 dBm
      - spec, at least 6 dB
-     - 14.76 dB
-     - 15.35 dB
-     - 14.02 dB
+     - 15.24 dB
+     - 16.04 dB
+     - 14.41 dB
      - ``conv``
    * - S11 at 2.405 GHz, LO running
      - spec, at most -7 dB
-     - -10.59 dB
-     - -10.58 dB
-     - -10.56 dB
+     - -10.99 dB
+     - -11.05 dB
+     - -10.87 dB
      - ``conv``
    * - Input 1 dB compression, available power, interpolated between the -14 and -8 dBm levels
      - spec, at least -22 dBm
-     - -11.2 dBm
-     - -12.3 dBm
-     - -10.9 dBm
+     - -12.69 dBm
+     - -12.95 dBm
+     - -12.65 dBm
      - ``p1db``
    * - Gain change at -22 dBm
      - project, at most 0.5 dB
-     - 0.067 dB
-     - 0.079 dB
-     - 0.057 dB
+     - 0.092 dB
+     - 0.062 dB
+     - 0.113 dB
      - ``p1db``
    * - Supply current, LO running, ``iref`` included
      - spec, at most 7 mA
-     - 5.68 mA
+     - 5.81 mA
      - tt only (spec)
      - tt only (spec)
      - ``idd``
    * - IF offset after trim, worst mismatch sample
      - spec, at most 5 mV
-     - 1.40 mV (20)
+     - 3.34 mV (20)
      - samples at tt only
      - samples at tt only
      - ``trim``
    * - IF offset after trim, worst mismatch sample
-     - project, at most 2 mV
-     - held by the spec row
-     - 1.23 mV (10)
-     - 1.33 mV (10)
+     - project, at most 1.3 mV
+     - 3.34 mV (20), 19 under 1.3 mV
+     - 1.48 mV (10), 9 under 1.3 mV
+     - 0.78 mV (10)
      - ``trim``
    * - IF offset before trim, mismatch samples
      - spec, reported
-     - 0.22 to 3.03 mV (20)
+     - 0.29 to 6.85 mV (20)
      - samples at tt only
      - samples at tt only
      - ``trim``
    * - Trim of +15 then -15 mV put on the IF pins, worse residual
-     - project, at most 2 mV
-     - 0.47 mV
-     - 0.92 mV
-     - 0.88 mV
+     - project, at most 1.3 mV
+     - 0.61 mV
+     - 0.25 mV
+     - 1.02 mV
      - ``trim_range``
+   * - Trim DAC LSB, differential, and half range
+     - project, at most 0.7 mV and at least 20 mV
+     - 0.658 mV, 20.7 mV
+     - 0.652 mV, 20.5 mV
+     - 0.676 mV, 21.3 mV
+     - ``dac``
    * - Conversion gain after the macro's own trim
      - spec, at least 6 dB
-     - 14.76 dB
-     - 15.24 dB
-     - 14.05 dB
+     - 15.20 dB
+     - 15.85 dB
+     - 14.43 dB
      - ``top``, with the SAR RTL
    * - DSB noise figure, estimate from ``.noise``
      - spec, stretch, at most 15 dB
-     - 8.46 dB
-     - 8.45 dB
-     - 8.51 dB
-     - ``nf``
-   * - Same, IF side at 100 kHz with flicker
-     - printed
-     - 9.20 dB
-     - 9.18 dB
-     - 9.26 dB
+     - 7.68 dB
+     - 7.58 dB
+     - 7.76 dB
      - ``nf``
    * - Comparator input offset sigma
-     - project, at most 0.83 mV
-     - 0.62 mV (20)
-     - samples at tt only
-     - samples at tt only
+     - project, at most 0.25 mV
+     - 0.193 mV (20)
+     - COMPSC
+     - COMPFH
      - ``comparator``, schematic
    * - Trim DAC worst DNL
      - project, at most 0.5 LSB
-     - 0.156 LSB (10)
-     - 0.008 LSB
-     - 0.003 LSB
+     - 0.099 LSB (10)
+     - 0.0001 LSB
+     - 0.0007 LSB
      - ``dac``
    * - Model gain minus transistor gain, magnitude
      - spec, at most 1 dB
-     - 0.73 dB
-     - 0.29 dB
-     - 0.79 dB
+     - 0.37 dB
+     - 0.24 dB
+     - 0.54 dB
      - ``model``, model and extracted core
    * - Trim logic: route violations, worst slack at the slow and fast Liberty corners with a 5% derate
      - spec, 0 and at least 0 ns
@@ -431,19 +434,19 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
 
 The numbers in brackets are mismatch samples. The trim logic's own testbench
 around the real-number model (``sar_bench``) and its reset test
-(``sar_reset``) report no failure. Two project rows are missed, and the
-second cut of the core takes them up:
-
-- The sink margin with a -22 dBm tone, read at the sink's own current, is
-  -6.9 mV at tt and 1.08 V against 10 mV. The sink enters triode at the
-  tone's peaks.
-- The overlap of adjacent LO pulses at the switch threshold is 1.66 ps in
-  the worst of 10 samples at tt and 1.32 V against 3 ps, with a phase 5 ps
-  late against its own complement (6.89 ps with exact quadrature). No
-  hand-off opens a gap in those runs.
+(``sar_reset``) report no failure. Every row of the specification is met.
+The project rows of the second cut that are missed are listed, with their
+figures, in the README and in ``signoff/pending``: the gain and S11 goals,
+the CG and sink margins with the tone at 1.08 V, the 4.8 GHz LO leak
+(-42.9 to -44.5 dBm against -52 dBm), the supply current (5.81 against
+5.68 mA), the 1.3 mV trim budget in one sample of 20 at tt and one of 10 at
+slow_cold, the LO ripple at the latch and the model's gain error goal. The
+overlap of adjacent LO pulses at the switch threshold is 21.5 ps in the
+worst of 10 samples at tt and 1.32 V, in every LO case.
 
 Over the crossed corners of the specification's ranges (``make crossings``,
-schematic of the unextracted blocks, first release's core) the short-bench
+schematic of the unextracted blocks, first release's core, not rerun on the
+second cut) the short-bench
 gain falls to 13.13 dB at ff, 1.08 V and 70 C, and the DAC LSB spans 1.64
 to 2.01 mV; every carried row was met there.
 
@@ -508,9 +511,12 @@ synchronisers), not from the run of the table above, and carry no limit
 lines. The points are the four levels of the ``p1db`` bench at 2.405 GHz
 (transistors, extracted core). The lines are the real-number model with the parameters
 that the ``model`` bench read in the same run, at its own 2.425 GHz tone with
-a 25 MHz IF (``make model-compression``). The model compresses 1.5 to 1.7 dB
-later than the transistors (input P1dB of -9.57, -10.75 and -9.39 dBm), so the
-1 dB points of the datasheet are the transistors'.
+a 25 MHz IF (``make model-compression`` of that release). The model
+compressed 1.5 to 1.7 dB later than the transistors (input P1dB of -9.57,
+-10.75 and -9.39 dBm), so the 1 dB points of the datasheet are the
+transistors'. The second cut's model (design notes, Real-number model) still
+compresses 1.2 to 2.6 dB later on the first cut's core, and the plots were
+not redrawn.
 
 Offset and trim
 ---------------

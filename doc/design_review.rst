@@ -5,7 +5,8 @@ The architecture (Spire-Mix architecture) was reviewed against the
 specification by hand calculation before any design work, and a second
 reading added two cases. A review of the first
 landed circuit added cases 11 to 14, and reviews of later landings cases 15
-to 23 and 34 to 40. Each row below is a fault
+to 23 and 34 to 40, and the second cut of the analog core cases 24 to 27.
+Each row below is a fault
 that was shown with a concrete failing case. The architecture was fixed, and the last
 column names the test or run that covers the case, with its figure once the run
 exists. Figures come from one run of ``.ci/run`` with the balun, quad and IF
@@ -310,7 +311,8 @@ the row says otherwise.
        slip was shown to move the model.
      - Planted fault ``lo_pulse_driver_copied``: the p90 driver PMOS keeps
        the size of the NMOS line it was copied from (4 um in 2 fingers in
-       place of 18 um in 4).
+       place of 18 um in 4). Since the second cut it is 6 um in 2 fingers in
+       place of 18 um in 4.
      - On a patched copy at tt the model's gain falls from 15.14 to
        14.84 dB, the overlap reads -129.7 ps and ``cg_margin_at_dip``
        -118 mV at 1.08 V; the fault entry is aimed at
@@ -457,3 +459,88 @@ the row says otherwise.
        after it) it took 163.0 CPU-minutes, ``trim`` 84.3
        and ``trim_range`` 13.5 of them, now 64.8 and 10.0. ``ci_time``
        stays in ``signoff/pending``.
+   * - 24
+     - high
+     - Adjacent LO pulses overlapped only through a slow falling edge (a
+       4 um driver NMOS against an 18 um PMOS), and each hand-off was set by
+       a phase and its complement. With the fringe restored and a phase 5 ps
+       late against its complement, the worst of 10 samples at tt and
+       1.32 V overlapped by 1.66 ps against 3 ps. da and db rippled 80 to
+       97 mV peak-to-peak at 4.8 GHz, the 4LO leak at the pin read -42.6 to
+       -45.7 dBm, and with the tone the sink left saturation at 1.08 V.
+     - Pulse k is lo_k AND NOT lo_k+90, the NAND's second input being the
+       next phase through an inverter, so one LO edge starts a pulse and
+       ends the one before it. The crossing sits between the switch
+       threshold and vdd. ``conv`` prints the drain ripple, and the new
+       ``lo_leak_4lo`` bench and row (at most -52 dBm) read the 4.8 GHz leak.
+       ``cg_margin_at_dip`` was raised to 30 mV and ``sink_margin`` to
+       20 mV.
+     - CI run of c114fa9 (figures below from the run of d0deafa, which
+       read the same rows): ``pulse_overlap`` 21.5 ps worst of 20 (met).
+       Ripple on da 72 to 96 mV, so the aim of about 22 mV is missed.
+       ``lo_leak_4lo`` -42.9, -43.4 and -44.5 dBm, missed and pending.
+       Ideal pulse sources with full swing reach only -46 to -53 dBm and
+       sources swinging from 0.45 V to vdd -57 to -59 dBm (design notes, LO
+       pulses), so a lower pulse rail is the next step. With the tone at
+       1.08 V the CG keeps 19.5 and -4.0 mV and the sink 5.3 and 3.8 mV at
+       tt and slow_cold, both pending.
+   * - 25
+     - high
+     - The CS bias replica sat at Vds = Vgs while the CS drain sits 0.41 to
+       0.68 V, and the replicas were one or two fingers, so db carried
+       0.67 mA against 0.90 mA on da at slow_cold and the IF common mode
+       spread 0.80 to 0.89 V over mismatch, which held the load at 300 ohm.
+       The bleeds ran at gm/Id 5 with about 0.3 V unused.
+     - The CS replica sits under a switch replica with its gate at vdd,
+       every replica has four fingers at its device's finger width, the
+       bleeds run at gm/Id 4, the sink bypass is 2 pF, the drop is fed from
+       vdd through 31 kohm so the CG source follows the supply, and the
+       load is 350 ohm a side. The CS is at 1.6 mA to hold the supply
+       current. Project rows ``conversion_gain_goal`` (16 dB) and
+       ``s11_goal`` (-12 dB).
+     - Gain 15.24, 16.04 and 14.41 dB and S11 -10.99, -11.05 and
+       -10.87 dB at tt, slow_cold and fast_hot, both goals missed and
+       pending. ``switch_current_min`` 0.91 mA worst (met). ``p1db`` -12.69,
+       -12.95 and -12.65 dBm, gain change at -22 dBm at most 0.113 dB. NF
+       estimate 7.68, 7.58 and 7.76 dB (8.46 to 8.51 before). Supply current
+       5.81 mA against 5.68, pending (the two-stage preamp of case 26).
+   * - 26
+     - high
+     - The LSB (1.82, 1.92 and 1.71 mV at tt, slow_cold and fast_hot)
+       followed the ideal iref while the load is rppd, and the comparator
+       offset sigma was 0.56 to 0.80 mV, so the residual after trim was a
+       matter of the seed (1.99 mV against 2 mV at fast_hot).
+     - The DAC unit is Vref/Rref with Rref in rppd (LSB = 2 Rload Vref /
+       (8 Rref)), the preamp has two stages with a 1200 um2 input pair,
+       input resistors against the LO ripple and segmented loads, and
+       ``trim`` prints the ripple at each decision on the first pair's
+       gates. New rows ``dac_lsb``, ``dac_range``,
+       ``offset_after_trim_goal`` and ``lo_ripple_at_latch``. The residual
+       rows are at 1.3 mV.
+     - LSB 0.658, 0.652 and 0.676 mV, half range 20.7, 20.5 and 21.3 mV
+       (met). Comparator sigma 0.193 mV at tt (20 samples, met; every
+       corner in the run of c114fa9). ``trim_range_residual`` 0.61, 0.25 and
+       1.02 mV (met). ``trim_residual`` 1.48 mV in 1 of 20 samples at
+       slow_cold and ``offset_after_trim_goal`` 3.34 mV in 1 of 20 at tt,
+       both pending. ``lo_ripple_at_latch`` up to 0.21 mV at tt, pending.
+       The specification's offset after trim (5 mV) holds.
+   * - 27
+     - medium-high
+     - The model's switch law followed the hand-off least, the balun was
+       linear, and the gate coupling was an on and an off capacitance, so
+       the gain error was 0.29 to 0.79 dB and the model compressed 1.5 to
+       1.7 dB later than the transistors.
+     - The CG, CS and bleed currents come from DC tables against node x,
+       the CS gate and each drain, clipped at zero, and the pin draws the
+       current the CG does not carry. The switches follow a table over gate
+       and drain, and each pulse line moves its gate charge into the
+       switch terminals from a table over the gate level, charge-conserving.
+       No parameter is fitted. Project row ``model_gain_error_goal``
+       (0.3 dB). The compression record runs at the ``p1db`` bench's tone,
+       IF and window.
+     - Gain error 0.37, 0.24 and 0.54 dB, the goal missed at tt and
+       fast_hot and pending after the three attempts in the design notes.
+       On the first cut's core the model compressed 1.2 to 2.6 dB later
+       than the transistors (-8.58, -11.08 and -8.50 against -11.22,
+       -12.25 and -10.94 dBm), so the 0.5 dB aim is missed. The sink is
+       ideal in the model.

@@ -324,3 +324,26 @@ Second preamp stage held the first stage to 36 MHz
   reads 0.61 and 0.27 mV, and the comparator sigma 0.191 and 0.193 mV at tt
   and slow_cold against 0.178 and 0.173 mV before (``signoff sim``,
   build/sim_tr2 and build/sim_c4 of the merged tree).
+
+Switch table too short for a load near vdd
+  Under the planted fault ``if_load_wrong_resistor`` (the IF load drawn in
+  rsil) the IF nodes sit at 1.19 V, 0.65 V above da, past the switch
+  table's last drain level of 0.6 V. The table then read 2.1 % below the
+  switch's own operating point, ``model_params.py`` refused it, and the
+  fault's row had no value instead of a failing one (fresh-clone CI run of
+  d0deafa). The table now reaches 0.8 V above the source in sixteen levels;
+  on the same fault folder the model reads -11.98 dB against the
+  transistors' -11.91 dB, which fails ``model_conversion_gain`` as meant.
+
+Second cut slower in every macro bench
+  The fresh-clone CI run of d0deafa took 192.6 CPU-minutes in the macro's
+  configuration against 137.6 before the second cut. Per bench (run-folder
+  times): ``trim`` 92.5 CPU-minutes against 64.8 (2.3 a run against 1.6),
+  ``p1db`` 22.2 against 17.3, ``top`` 19.6 against 13.6, ``trim_range``
+  12.6 against 10.0, ``sar_bench`` 3.8 against 1.8 (the model's tables),
+  and ``lo_leak_4lo`` 1.8 new. The transistor benches grew by 30 to 45 %
+  together, so the cause is common to the macro (the two-stage preamp with
+  its 1200 um2 pair, the DAC's reference loop and the larger balun
+  fingers are the candidates), but it was not split per block. A one-run
+  estimate of 4.5 % for the preamp came from a trim run timed beside
+  another. ``ci_time`` stays pending.

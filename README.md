@@ -32,7 +32,7 @@ curves, the trim sequence and the override pins) is in the datasheet,
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-c68a142 with an empty HOME, which runs `signoff run` on every configuration in
+CIHASH with an empty HOME, which runs `signoff run` on every configuration in
 `signoff/`. The three block configurations ended in `SIGNOFF PASS` and the
 macro's in `SIGNOFF OPEN`, with only the rows of `signoff/pending` open. In
 the macro's configuration the balun and quad are simulated from Magic's
@@ -46,60 +46,70 @@ datasheet keeps the same figures for an integrator.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| conversion gain, RF pin to differential baseband | spec, at least 6 dB | 14.76 dB | 15.35 dB | 14.02 dB | `conv`, extracted core |
-| S11 at 2.405 GHz | spec, at most -7 dB | -10.59 dB | -10.58 dB | -10.56 dB | `conv`, extracted core |
-| input 1 dB compression, interpolated between the -14 and -8 dBm levels | spec, at least -22 dBm | -11.2 dBm | -12.3 dBm | -10.9 dBm | `p1db`, extracted core |
-| gain change at -22 dBm | project, at most 0.5 dB | 0.067 dB | 0.079 dB | 0.057 dB | `p1db`, extracted core |
-| supply current, iref included | spec, at most 7 mA | 5.68 mA | tt only (spec) | tt only (spec) | `idd`, extracted core |
-| offset after trim, worst of 20 samples | spec, at most 5 mV | 1.40 mV | samples at tt only | samples at tt only | `trim`, extracted core |
-| offset after trim, worst of 10 samples | project, at most 2 mV | held by the spec row | 1.23 mV | 1.33 mV | `trim`, extracted core |
-| offset before trim, same samples as at tt | spec, reported | 0.22 to 3.03 mV | samples at tt only | samples at tt only | `trim`, extracted core |
-| trim of +15 mV then -15 mV put on the IF pins, worse residual | project, at most 2 mV | 0.47 mV | 0.92 mV | 0.88 mV | `trim_range`, extracted core |
-| whole macro after its own trim | spec, at least 6 dB | 14.76 dB | 15.24 dB | 14.05 dB | `top`, extracted core |
-| model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.73 dB | 0.29 dB | 0.79 dB | `model`, model and extracted core |
-| model's own conversion gain | project, at least 6 dB | 15.13 dB | 15.18 dB | 14.54 dB | `model`, model |
-| DSB noise figure, estimate from `.noise` | spec, stretch, at most 15 dB | 8.46 dB | 8.45 dB | 8.51 dB | `nf`, extracted core |
-| same with flicker, IF side at 100 kHz | printed | 9.20 dB | 9.18 dB | 9.26 dB | `nf`, extracted core |
-| pulse overlap at the switch threshold, worst of four LO cases (exact, each phase 5 ps late and early against its complement, quadrature error), 10 samples at 1.08 and 1.32 V | project, at least 3 ps | **1.66 ps, missed** | samples at tt only | samples at tt only | `lo_pulse`, extracted core |
-| CG margin at the hand-off dip, own Vdsat at its own current, -22 dBm tone, 1.08 and 1.32 V | project, at least 5 mV | 38.6 mV | 10.4 mV | 62.5 mV | `headroom`, extracted core |
-| sink margin, same form | project, at least 10 mV | **-6.9 mV, missed** | **-2.3 mV, missed** | **2.4 mV, missed** | `headroom`, extracted core |
-| switch current of each drain, mean over each LO cycle, -22 dBm tone, 1.08 and 1.32 V | project, at least 0.4 mA | 0.82 mA | 0.70 mA | 0.99 mA | `headroom`, extracted core |
-| trim DAC worst DNL | project, at most 0.5 LSB | 0.156 LSB (10 samples) | 0.008 LSB | 0.003 LSB | `dac`, extracted core |
-| comparator offset sigma, 20 samples | project, at most 0.83 mV | 0.62 mV | samples at tt only | samples at tt only | `comparator`, schematic |
-| start-up settling error | project, at most 1 mV | 0.006 mV | 0.104 mV | 0.002 mV | `startup`, extracted core |
+| conversion gain, RF pin to differential baseband | spec, at least 6 dB | 15.24 dB | 16.04 dB | 14.41 dB | `conv`, extracted core |
+| same, second-cut goal | project, at least 16 dB | **15.24 dB, missed** | 16.04 dB | **14.41 dB, missed** | `conv`, extracted core |
+| S11 at 2.405 GHz | spec, at most -7 dB | -10.99 dB | -11.05 dB | -10.87 dB | `conv`, extracted core |
+| same, second-cut goal | project, at most -12 dB | **missed** | **missed** | **missed** | `conv`, extracted core |
+| input 1 dB compression, interpolated between the -14 and -8 dBm levels | spec, at least -22 dBm | -12.69 dBm | -12.95 dBm | -12.65 dBm | `p1db`, extracted core |
+| gain change at -22 dBm | project, at most 0.5 dB | 0.092 dB | 0.062 dB | 0.113 dB | `p1db`, extracted core |
+| supply current, iref included | spec, at most 7 mA | 5.81 mA | tt only (spec) | tt only (spec) | `idd`, extracted core |
+| same, no higher than the first release | project, at most 5.68 mA | **5.81 mA, missed** | tt only | tt only | `idd`, extracted core |
+| offset after trim, worst of 20 samples | spec, at most 5 mV | 3.34 mV | samples at tt only | samples at tt only | `trim`, extracted core |
+| same, second-cut budget | project, at most 1.3 mV | **3.34 mV, missed** (19 of 20 under 1.3) | held by the row below | held by the row below | `trim`, extracted core |
+| offset after trim, worst of 10 samples | project, at most 1.3 mV | held by the rows above | **1.48 mV, missed** (9 of 10 under 1.3) | 0.78 mV | `trim`, extracted core |
+| offset before trim, same samples as at tt | spec, reported | 0.29 to 6.85 mV | samples at tt only | samples at tt only | `trim`, extracted core |
+| trim of +15 mV then -15 mV put on the IF pins, worse residual | project, at most 1.3 mV | 0.61 mV | 0.25 mV | 1.02 mV | `trim_range`, extracted core |
+| LO ripple at the latch input at each decision, 10 samples | project, at most 0.1 mV | **0.21 mV, missed** | see the pending list | see the pending list | `trim`, extracted core |
+| trim DAC LSB, differential | project, at most 0.7 mV | 0.658 mV | 0.652 mV | 0.676 mV | `dac`, extracted core |
+| trim DAC half range | project, at least 20 mV | 20.7 mV | 20.5 mV | 21.3 mV | `dac`, extracted core |
+| trim DAC worst DNL | project, at most 0.5 LSB | 0.099 LSB (10 samples) | 0.0001 LSB | 0.0007 LSB | `dac`, extracted core |
+| comparator offset sigma, 20 samples | project, at most 0.25 mV | 0.193 mV | COMPSC | COMPFH | `comparator`, schematic |
+| whole macro after its own trim | spec, at least 6 dB | 15.20 dB | 15.85 dB | 14.43 dB | `top`, extracted core |
+| model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.37 dB | 0.24 dB | 0.54 dB | `model`, model and extracted core |
+| same, goal | project, at most 0.3 dB | **0.37 dB, missed** | 0.24 dB | **0.54 dB, missed** | `model`, model and extracted core |
+| model's own conversion gain | project, at least 6 dB | 14.01 dB | 14.57 dB | 13.49 dB | `model`, model |
+| DSB noise figure, estimate from `.noise` | spec, stretch, at most 15 dB | 7.68 dB | 7.58 dB | 7.76 dB | `nf`, extracted core |
+| pulse overlap at the switch threshold, worst of four LO cases, 10 samples at 1.08 and 1.32 V | project, at least 3 ps | 21.5 ps | samples at tt only | samples at tt only | `lo_pulse`, extracted core |
+| 4LO leak at the RF pin, no mismatch | project, at most -52 dBm | **-42.9 dBm, missed** | **-43.4 dBm, missed** | **-44.5 dBm, missed** | `lo_leak_4lo`, extracted core |
+| CG margin at the hand-off dip, -22 dBm tone, worse of 1.08 and 1.32 V | project, at least 30 mV | **19.5 mV, missed** | **-4.0 mV, missed** | 34.1 mV | `headroom`, schematic |
+| sink margin, same form | project, at least 20 mV | **5.3 mV, missed** | **3.8 mV, missed** | 22.4 mV | `headroom`, schematic |
+| switch current of each drain, mean over each LO cycle, -22 dBm tone | project, at least 0.4 mA | 0.92 mA | 0.91 mA | 0.98 mA | `headroom`, schematic |
+| start-up settling error | project, at most 1 mV | 0.004 mV | 0.066 mV | 0.0004 mV | `startup`, extracted core |
 | SAR testbench failures around the model | spec, 0 | 0 | no corner | no corner | `sar_bench`, RTL and model in Icarus |
 | SAR reset test, unknown or wrong values | spec, 0 | 0 | no corner | no corner | `sar_reset`, RTL in Icarus |
 | SAR route violations | spec, 0 | 0 | no corner | no corner | `sar_flow`, OpenROAD |
 | SAR worst slack, slow and fast Liberty, 5% derate | spec, at least 0 ns | 0.32 ns (slow), 0.11 ns (fast) | no corner | no corner | `sar_flow`, OpenROAD |
 | wrong reset or synchroniser nets in the SAR's netlists | project, 0 | 0 | no corner | no corner | `sar_flow`, OpenROAD |
 
-Two project rows are missed and stay in `signoff/pending` for the second cut
-of the analog core:
+Every row of the specification is met. The project rows of the second cut
+that are missed stay in `signoff/pending` with their figures:
 
-- The sink margin with the tone is missed at 1.08 V at every corner. Node x
-  swings about 25 mV at -22 dBm and the sink enters triode at the tone's
-  peaks.
-- The pulse overlap is missed with a phase skewed 5 ps against its own
-  complement: 1.66 ps in the worst sample at tt and 1.32 V, where exact
-  quadrature gives 6.89 ps. The merged quad without its fringe read 7.88 ps
-  with the same skew, so the restored gate capacitance on the pulse lines
-  takes about 6 ps off.
+- The 4LO leak and the drain ripple hardly follow the pulses. Ideal pulse
+  sources with full swing reach only -46 to -53 dBm, and sources swinging
+  from 0.45 V to vdd -57 to -59 dBm, so a lower pulse rail is the next step.
+- The CG and sink margins at 1.08 V share one stack below da, whose level
+  is one switch Vgs below vdd. Their sum is about 25 mV at tt and about 0 at
+  slow_cold against the 50 mV the two rows need. Wider switches would raise
+  da but their gate load would cost supply current.
+- Gain and S11 goals: the load is held at 350 ohm by the IF common mode at
+  slow_cold, and the CS at 1.6 mA by the supply current.
+- The supply current is 0.13 mA over the first release's, the cost of the
+  two-stage preamp that brings the comparator sigma under 0.25 mV.
+- One trim sample of 20 at tt ends 3.34 mV off (five LSB) and one of 10 at
+  slow_cold 1.48 mV, and the LO ripple on the preamp's input gates reaches
+  0.21 mV at a decision. The specification's 5 mV holds.
+- The model's gain error is 0.37 and 0.54 dB at tt and fast_hot against the
+  0.3 dB goal, after the three attempts in the design notes.
 
-The headroom rows read the device's own Vdsat at its own current through
-sensed copies. In the earlier form, against the bias replica's Vdsat at
-rest, the same run reads 26.6 mV for the CG at slow_cold and 1.08 V (10.4 mV
-now). The smallest instantaneous switch current is 0.19 mA (db, slow_cold,
-1.08 V); `switch_current_min` judges the mean over each LO cycle.
-
-The planted faults are each caught by their row: `sar_trial_not_reset` and
-`sar_step_not_reset` (`sar_reset`), `sar_raw_reset` (`sar_reset_tree`; the
-search registers cleared by raw `rst_n`), `dac_bits_exchanged` and
-`dac_msb_driver_tied` (`dac_dnl_corners`; a hand run of the second on a copy
-read 14.3 mV in `trim_range_residual`, which `offset_after_trim` did not
-catch), `lo_pulse_driver_copied` (`cg_margin_at_dip`; it also moves the
-model's gain by 0.3 dB), `if_load_wrong_resistor` (the IF load drawn from
-rsil, so `model_conversion_gain` fails), and, in the quad's own
-configuration, `quad_gate_wrong_pulse` (LVS).
+The planted faults: `sar_trial_not_reset` and `sar_step_not_reset`
+(`sar_reset`), `sar_raw_reset` (`sar_reset_tree`), `dac_bits_exchanged` and
+`dac_msb_driver_tied` (`dac_dnl_corners`), `if_load_wrong_resistor` (the IF
+load drawn from rsil, so `model_conversion_gain` fails) and, in the quad's
+own configuration, `quad_gate_wrong_pulse` (LVS) are caught by their rows.
+`lo_pulse_driver_copied` is aimed at `cg_margin_at_dip`, which fails on the
+product at 1.08 V, so signoff cannot show it caught, and it is listed as
+pending. A hand run of the patched copy read -108.8 mV at slow_cold against
+the product's -3.3 mV.
 
 The drawn blocks each pass their own configuration (`signoff/balun.toml`,
 `quad.toml`, `if_load.toml`) with zero DRC errors, an LVS match and one row at
@@ -107,13 +117,13 @@ every corner on the extracted block, the other leaves as schematics:
 
 | block | row | limit | tt | slow_cold | fast_hot | area | wiring |
 |---|---|---|---|---|---|---|---|
-| balun | `balun_s11` (`balun_match`) | at most -7 dB | -10.83 dB | -10.78 dB | -10.82 dB | 16,740 um2 | 278 fF |
-| quad | `quad_gain` (`mix_short`) | at least 6 dB | 14.68 dB | 15.18 dB | 14.06 dB | 1,040 um2 | 115 fF |
-| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.86 dB | 15.36 dB | 14.24 dB | 6,473 um2 | 113 fF |
+| balun | `balun_s11` (`balun_match`) | at most -7 dB | -11.22 dB | -11.22 dB | -11.15 dB | 18,834 um2 | 285 fF |
+| quad | `quad_gain` (`mix_short`) | at least 6 dB | 13.98 dB | 14.61 dB | 13.27 dB | 1,040 um2 | 115 fF |
+| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.06 dB | 14.61 dB | 13.43 dB | 6,499 um2 | 114 fF |
 
 The blocks' own configurations simulate Magic's netlists with one device a
 finger, which model the drawn devices as the macro's merged netlists do
-(`make fringe-check` reads `conv` at tt 14.762 dB and -10.591 dB merged
+(`make fringe-check` on the first cut read `conv` at tt 14.762 dB and -10.591 dB merged
 against 14.772 dB and -10.598 dB per finger). Their benches differ from the
 macro's, so their figures differ slightly from the macro's `conv` figures.
 
