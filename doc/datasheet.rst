@@ -314,7 +314,7 @@ Performance
 -----------
 
 Every figure in the table comes from one run of ``.ci/run`` in a fresh clone
-of commit c68a142. "Extracted core" means the balun and quad simulated from
+of commit c114fa9. "Extracted core" means the balun and quad simulated from
 Magic's extracted netlists with their parallel fingers of equal width merged
 and the outer gate fringe that the merge removes added back as capacitors,
 the IF load
@@ -410,8 +410,8 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
    * - Comparator input offset sigma
      - project, at most 0.25 mV
      - 0.193 mV (20)
-     - COMPSC
-     - COMPFH
+     - 0.191 mV (20)
+     - 0.208 mV (20)
      - ``comparator``, schematic
    * - Trim DAC worst DNL
      - project, at most 0.5 LSB
@@ -627,7 +627,10 @@ Real-number model
 ``model/spire_mix_rnm.sv`` has the macro's ports, with ``rf_in``, ``if_p`` and
 ``if_n`` as real voltages and the supply current as a real output. Its
 parameters are read from block simulations at each corner by the ``model``
-bench, and its gain agrees with the transistors within 0.29 to 0.79 dB at the
-three corners of the CI run of c68a142 (limit 1 dB). Two run-time variables set the
+bench, and its gain agrees with the transistors within 0.24 to 0.54 dB at the
+three corners of the CI run of c114fa9 (limit 1 dB). The balun and switch
+currents and the switch gate charge follow tables that the bench reads, and
+the table file must be present (``model/model_tables.txt`` holds the typical
+corner's for chip simulations). Two run-time variables set the
 mismatch offsets for chip simulations: ``if_offset_v`` (the IF offset before
 trim) and ``comp_offset_v`` (the comparator's input offset).

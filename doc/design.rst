@@ -1065,6 +1065,19 @@ The specification aims CI at 30 minutes. The budget is 150 CPU-minutes for
 within CI's 120 minutes. The first release took 59 minutes on 8 cores and
 about 400 CPU-minutes, 271 of them in the 40 ``trim`` runs.
 
+The second cut costs more than the budget. The fresh-clone CI run of
+c114fa9 took 31.1 minutes for ``.ci/run`` and 216.7 CPU-minutes for
+``signoff run`` (212.2 in the macro's configuration), against 20.6 minutes
+and 141.8 CPU-minutes for the first release (f2e7b3e). By bench, from the
+run folders: ``trim`` 100 CPU-minutes for 40 runs (64.8), ``p1db`` 22
+(17.3), ``top`` 18.5 (13.6), ``trim_range`` 14.9 (10.0), ``lo_pulse`` 13.7
+(9.8), ``comparator`` 7.0 for 60 runs (about 1.8 for 20), ``sar_bench`` 3.8
+(1.8, the model's tables) and ``lo_leak_4lo`` 1.8 (new). The transistor
+benches of the whole macro grew together by 30 to 45 %, which points at
+what every macro deck shares (the two-stage preamp with its 1200 um2 input
+pair, the DAC's reference loop, the larger balun), but the cost has not
+been split per block. ``ci_time`` stays pending.
+
 Earlier attempts, on one extracted run:
 
 - A larger time step (``tran 50p`` and ``100p`` in place of ``20p``) changed

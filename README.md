@@ -32,7 +32,7 @@ curves, the trim sequence and the override pins) is in the datasheet,
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-CIHASH with an empty HOME, which runs `signoff run` on every configuration in
+c114fa9 with an empty HOME, which runs `signoff run` on every configuration in
 `signoff/`. The three block configurations ended in `SIGNOFF PASS` and the
 macro's in `SIGNOFF OPEN`, with only the rows of `signoff/pending` open. In
 the macro's configuration the balun and quad are simulated from Magic's
@@ -63,7 +63,7 @@ datasheet keeps the same figures for an integrator.
 | trim DAC LSB, differential | project, at most 0.7 mV | 0.658 mV | 0.652 mV | 0.676 mV | `dac`, extracted core |
 | trim DAC half range | project, at least 20 mV | 20.7 mV | 20.5 mV | 21.3 mV | `dac`, extracted core |
 | trim DAC worst DNL | project, at most 0.5 LSB | 0.099 LSB (10 samples) | 0.0001 LSB | 0.0007 LSB | `dac`, extracted core |
-| comparator offset sigma, 20 samples | project, at most 0.25 mV | 0.193 mV | COMPSC | COMPFH | `comparator`, schematic |
+| comparator offset sigma, 20 samples | project, at most 0.25 mV | 0.193 mV | 0.191 mV | 0.208 mV | `comparator`, schematic |
 | whole macro after its own trim | spec, at least 6 dB | 15.20 dB | 15.85 dB | 14.43 dB | `top`, extracted core |
 | model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.37 dB | 0.24 dB | 0.54 dB | `model`, model and extracted core |
 | same, goal | project, at most 0.3 dB | **0.37 dB, missed** | 0.24 dB | **0.54 dB, missed** | `model`, model and extracted core |
@@ -127,19 +127,19 @@ finger, which model the drawn devices as the macro's merged netlists do
 against 14.772 dB and -10.598 dB per finger). Their benches differ from the
 macro's, so their figures differ slightly from the macro's `conv` figures.
 
-The times come from a second fresh-clone run of `.ci/run`, on commit
-f2e7b3e, which changes only documents and one line of the flow script after
-c68a142 and read the same figures in every row quoted above. It took 20.6
-minutes of wall time on 8 cores, within the aim of 25. `signoff run` on the
-four configurations took 19.9 minutes and 141.8 CPU-minutes (user and
-system time of its children, printed by `make signoff`): 137.6 in the
-macro's configuration, whose `spec` check took 16.5 minutes, and 4.2 in the
-three block configurations. The run of c68a142 read 152.5 CPU-minutes, but
-bench runs outside it shared the machine. The CPU figure
-is within the 150 of the single channel's budget but misses the 140
-CPU-minutes asked for the second cut by 1.8, and stays in `signoff/pending`
-(design notes, CI time). A 2-core machine would need at least 71 minutes for the simulations
-alone; that run was not made.
+`.ci/run` took 31.1 minutes of wall time on 8 cores in the fresh-clone run
+of c114fa9, and `signoff run` on the four configurations 30.4 minutes and
+216.7 CPU-minutes (user and system time of its children, printed by
+`make signoff`): 212.2 in the macro's configuration and 4.5 in the three
+block configurations. That misses both the aim of 25 minutes and the single
+channel's budget of 150 CPU-minutes, and `ci_time` stays in
+`signoff/pending`. The second cut made every transistor bench of the macro
+30 to 45 % slower (the 40 `trim` runs 100 CPU-minutes against 64.8 in the
+first release), which has not yet been split per block (failure notes). A
+2-core machine would need about 110 minutes for the simulations alone; that
+run was not made. The first fresh-clone run of the second cut, on d0deafa,
+read the same figures in every row quoted above except the comparator at
+slow_cold and fast_hot, which it did not sample.
 
 The crossed corners of the specification's ranges are recorded in the
 crossed-corner notes (`make crossings`, outside CI). The drawn cells are shown
