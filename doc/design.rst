@@ -803,7 +803,8 @@ transistors with the same 2.425 GHz tone and 40 ns window, and both gains are
 measured by ``measure.py``.
 
 Earlier models and what each change did to the gain error (model minus
-transistors, ``model`` bench at tt, slow_cold and fast_hot):
+transistors, ``model`` bench at tt, slow_cold and fast_hot, on the first
+cut's core unless the row says otherwise):
 
 .. list-table::
    :header-rows: 1
@@ -832,6 +833,10 @@ transistors, ``model`` bench at tt, slow_cold and fast_hot):
      - 0.32 dB
      - -0.09 dB
      - 0.40 dB
+   * - the same model on the second cut (CI run of c114fa9, magnitudes)
+     - 0.37 dB
+     - 0.24 dB
+     - 0.54 dB
 
 The power law I = k (Vgs - Vth)^alpha, fitted over the top 0.2 V of the
 gate, gave too little current in the lower part of a hand-off. The switch

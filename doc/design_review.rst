@@ -518,8 +518,8 @@ the row says otherwise.
        ``offset_after_trim_goal`` and ``lo_ripple_at_latch``. The residual
        rows are at 1.3 mV.
      - LSB 0.658, 0.652 and 0.676 mV, half range 20.7, 20.5 and 21.3 mV
-       (met). Comparator sigma 0.193 mV at tt (20 samples, met; every
-       corner in the run of c114fa9). ``trim_range_residual`` 0.61, 0.25 and
+       (met). Comparator sigma 0.193, 0.191 and 0.208 mV (20 samples a
+       corner in the run of c114fa9, met). ``trim_range_residual`` 0.61, 0.25 and
        1.02 mV (met). ``trim_residual`` 1.48 mV in 1 of 20 samples at
        slow_cold and ``offset_after_trim_goal`` 3.34 mV in 1 of 20 at tt,
        both pending. ``lo_ripple_at_latch`` up to 0.21 mV at tt, pending.
@@ -538,7 +538,7 @@ the row says otherwise.
        No parameter is fitted. Project row ``model_gain_error_goal``
        (0.3 dB). The compression record runs at the ``p1db`` bench's tone,
        IF and window.
-     - Gain error 0.37, 0.24 and 0.54 dB, the goal missed at tt and
+     - Gain error 0.37, 0.24 and 0.54 dB (run of c114fa9), the goal missed at tt and
        fast_hot and pending after the three attempts in the design notes.
        On the first cut's core the model compressed 1.2 to 2.6 dB later
        than the transistors (-8.58, -11.08 and -8.50 against -11.22,
