@@ -564,8 +564,7 @@ def main(argv):
         laws, bleeds, law_params = balun_laws(folder, raw)
         params.update(law_params)
         switches = switch_tables(folder, raw, vdd)
-        params.update({"gmb_per_gm_da": switches[2]["a"], "gmb_per_gm_db": switches[2]["b"],
-                       "switch_source_da_v": raw["op_v_da"], "switch_source_db_v": raw["op_v_db"]})
+        params.update({"gmb_per_gm_da": switches[2]["a"], "gmb_per_gm_db": switches[2]["b"]})
         tables = os.path.abspath(os.path.join(folder, TABLE_FILE))
         write_tables(tables, laws, bleeds, gate_charge(raw, vdd), switches,
                      os.environ.get("SIGNOFF_CORNER", "unnamed"))

@@ -102,10 +102,9 @@ module spire_mix_rnm (
 
   // SWITCHES
   // Current of each switch against its gate-source and drain-source voltage,
-  // read from the table file, with the source at its operating point. A source
-  // that moves takes the threshold with it by gmb/gm.
-  parameter real switch_source_da_v = 0.5316;
-  parameter real switch_source_db_v = 0.5390;
+  // read from the table file, with the source at its operating point (the
+  // drain levels of the balun laws above). A source that moves takes the
+  // threshold with it by gmb/gm.
   parameter real gmb_per_gm_da = 0.0919;
   parameter real gmb_per_gm_db = 0.0917;
   // Each pulse line moves the charge of its switches' gates into their sources
@@ -186,19 +185,17 @@ module spire_mix_rnm (
   localparam integer CG = 0, CS = 1, BLEED_A = 0, BLEED_B = 1;
   localparam integer CHARGE_DA = 0, CHARGE_DB = 1, CHARGE_IF_P = 2, CHARGE_IF_N = 3;
 
-  real    law_table [0:1][0:LAW_DRAINS-1][0:TABLE_POINTS-1];
-  integer law_points [0:1];
-  real    law_first [0:1], law_step [0:1], law_drain_first [0:1], law_drain_step [0:1];
+  localparam integer SWITCH_DRAINS = 16;
+  localparam integer SWITCH_A = 2, SWITCH_B = 3;  // grids after CG and CS
+  localparam real    SWITCH_OFF_A = 1e-9;
+  // current against a level at several drain levels: CG, CS, switch a, switch b
+  real    grid_table [0:3][0:SWITCH_DRAINS-1][0:TABLE_POINTS-1];
+  integer grid_points [0:3], grid_drains [0:3];
+  real    grid_first [0:3], grid_step [0:3], grid_drain_first [0:3], grid_drain_step [0:3];
   real    bleed_table [0:1][0:TABLE_POINTS-1];
   integer bleed_points [0:1];
   real    bleed_first [0:1], bleed_step [0:1];
-  localparam integer SWITCH_DRAINS = 16;
-  localparam integer SWITCH_A = 0, SWITCH_B = 1;
-  localparam real    SWITCH_OFF_A = 1e-9;
-  real    switch_table [0:1][0:SWITCH_DRAINS-1][0:TABLE_POINTS-1];
-  integer switch_points [0:1];
-  real    switch_first [0:1], switch_step [0:1], switch_drain_first [0:1], switch_drain_step [0:1];
-  real    switch_off [0:1];                     // gate-source level below which no drain level carries 1 nA
+  real    switch_off [2:3];                     // gate-source level below which no drain level carries 1 nA
   real    gate_c [0:3][0:TABLE_POINTS-1];
   real    gate_q [0:3][0:TABLE_POINTS-1];        // charge at each table level
   integer gate_points;
@@ -249,25 +246,31 @@ module spire_mix_rnm (
     if ($fscanf(file, " %f", value) != 1) fail_table("a value that does not read");
   endtask
 
+  // one table of current against a level at the given number of drain levels
+  task read_grid(input integer file, input integer grid, input string name, input integer drains);
+    integer count, drain, point;
+    read_header(file, name, count);
+    if (count != drains) fail_table({"another number of drain levels in the ", name, " table"});
+    if ($fscanf(file, " %d", count) != 1 || count < 2 || count > TABLE_POINTS) fail_table({"bad size of the ", name, " table"});
+    grid_points[grid] = count;
+    grid_drains[grid] = drains;
+    read_value(file, grid_first[grid]);
+    read_value(file, grid_step[grid]);
+    read_value(file, grid_drain_first[grid]);
+    read_value(file, grid_drain_step[grid]);
+    for (drain = 0; drain < drains; drain++)
+      for (point = 0; point < count; point++) read_value(file, grid_table[grid][drain][point]);
+  endtask
+
   task read_tables();
-    integer file, device, drain, point, terminal, drains, count;
+    integer file, device, drain, point, terminal, count;
     real value;
     string comment;
     file = $fopen(table_file, "r");
     if (file == 0) fail_table("no table file");
     if ($fgets(comment, file) == 0 || comment.substr(0, 0) != "#") fail_table("no title line");
-    for (device = CG; device <= CS; device++) begin
-      read_header(file, device == CG ? "cg" : "cs", drains);
-      if (drains != LAW_DRAINS) fail_table("not eleven drain levels");
-      if ($fscanf(file, " %d", count) != 1 || count < 2 || count > TABLE_POINTS) fail_table("bad law size");
-      law_points[device] = count;
-      read_value(file, law_first[device]);
-      read_value(file, law_step[device]);
-      read_value(file, law_drain_first[device]);
-      read_value(file, law_drain_step[device]);
-      for (drain = 0; drain < LAW_DRAINS; drain++)
-        for (point = 0; point < count; point++) read_value(file, law_table[device][drain][point]);
-    end
+    read_grid(file, CG, "cg", LAW_DRAINS);
+    read_grid(file, CS, "cs", LAW_DRAINS);
     for (device = BLEED_A; device <= BLEED_B; device++) begin
       read_header(file, device == BLEED_A ? "bleed_a" : "bleed_b", count);
       bleed_points[device] = count;
@@ -276,22 +279,13 @@ module spire_mix_rnm (
       for (point = 0; point < count; point++) read_value(file, bleed_table[device][point]);
     end
     for (device = SWITCH_A; device <= SWITCH_B; device++) begin
-      read_header(file, device == SWITCH_A ? "switch_a" : "switch_b", drains);
-      if (drains != SWITCH_DRAINS) fail_table("not sixteen switch drain levels");
-      if ($fscanf(file, " %d", count) != 1 || count < 2 || count > TABLE_POINTS) fail_table("bad switch size");
-      switch_points[device] = count;
-      read_value(file, switch_first[device]);
-      read_value(file, switch_step[device]);
-      read_value(file, switch_drain_first[device]);
-      read_value(file, switch_drain_step[device]);
-      for (drain = 0; drain < SWITCH_DRAINS; drain++)
-        for (point = 0; point < count; point++) read_value(file, switch_table[device][drain][point]);
-      switch_off[device] = switch_first[device];
-      for (point = 1; point < count; point++) begin
+      read_grid(file, device, device == SWITCH_A ? "switch_a" : "switch_b", SWITCH_DRAINS);
+      switch_off[device] = grid_first[device];
+      for (point = 1; point < grid_points[device]; point++) begin
         value = 0.0;
         for (drain = 0; drain < SWITCH_DRAINS; drain++)
-          if (switch_table[device][drain][point] > value) value = switch_table[device][drain][point];
-        if (value < SWITCH_OFF_A) switch_off[device] = switch_first[device] + (point - 1) * switch_step[device];
+          if (grid_table[device][drain][point] > value) value = grid_table[device][drain][point];
+        if (value < SWITCH_OFF_A) switch_off[device] = grid_first[device] + (point - 1) * grid_step[device];
       end
     end
     for (terminal = 0; terminal < 4; terminal++) begin
@@ -320,58 +314,49 @@ module spire_mix_rnm (
     end
   endtask
 
-  // device current at a level and a drain offset from the operating point;
-  // linear beyond the ends of the level, held at the outer drain levels
-  function real law(input integer device, input real level, input real drain_offset);
+  // current of a grid at a level and a drain level; linear beyond the ends of
+  // the level, held at the outer drain levels
+  function real grid_current(input integer grid, input real level, input real drain_level);
     real where, share, drain_where, drain_share, low, high;
     integer index, drain;
-    where = (level - law_first[device]) / law_step[device];
+    where = (level - grid_first[grid]) / grid_step[grid];
     index = $floor(where);
     if (index < 0) index = 0;
-    if (index > law_points[device] - 2) index = law_points[device] - 2;
+    if (index > grid_points[grid] - 2) index = grid_points[grid] - 2;
     share = where - index;
-    drain_where = (drain_offset - law_drain_first[device]) / law_drain_step[device];
+    drain_where = (drain_level - grid_drain_first[grid]) / grid_drain_step[grid];
     if (drain_where < 0.0) drain_where = 0.0;
-    if (drain_where > LAW_DRAINS - 1) drain_where = LAW_DRAINS - 1;
+    if (drain_where > grid_drains[grid] - 1) drain_where = grid_drains[grid] - 1;
     drain = $floor(drain_where);
-    if (drain > LAW_DRAINS - 2) drain = LAW_DRAINS - 2;
+    if (drain > grid_drains[grid] - 2) drain = grid_drains[grid] - 2;
     drain_share = drain_where - drain;
-    low = law_table[device][drain][index]
-        + share * (law_table[device][drain][index + 1] - law_table[device][drain][index]);
-    high = law_table[device][drain + 1][index]
-         + share * (law_table[device][drain + 1][index + 1] - law_table[device][drain + 1][index]);
+    low = grid_table[grid][drain][index]
+        + share * (grid_table[grid][drain][index + 1] - grid_table[grid][drain][index]);
+    high = grid_table[grid][drain + 1][index]
+         + share * (grid_table[grid][drain + 1][index + 1] - grid_table[grid][drain + 1][index]);
     return low + drain_share * (high - low);
+  endfunction
+
+  // CG or CS current at a level and a drain offset from the operating point
+  function real law(input integer device, input real level, input real drain_offset);
+    return grid_current(device, level, drain_offset);
   endfunction
 
   // switch current, none in reverse; the source's body effect shifts the gate,
   // and a drain below the first table level scales the current down to zero
   function real switch_current(input integer side, input real v_gate, input real v_source, input real v_drain);
-    real v_gs, v_ds, scale, where, share, drain_where, drain_share, low, high, current;
-    integer index, drain;
-    v_gs = v_gate - v_source - (side == SWITCH_A ? gmb_per_gm_da * (v_source - switch_source_da_v)
-                                                 : gmb_per_gm_db * (v_source - switch_source_db_v));
+    real v_gs, v_ds, scale, current;
+    v_gs = v_gate - v_source - (side == SWITCH_A ? gmb_per_gm_da * (v_source - law_da_op_v)
+                                                 : gmb_per_gm_db * (v_source - law_db_op_v));
     v_ds = v_drain - v_source;
     if (v_ds <= 0.0) return 0.0;
     scale = 1.0;
-    if (v_ds < switch_drain_first[side]) begin
-      scale = v_ds / switch_drain_first[side];
-      v_ds = switch_drain_first[side];
+    if (v_ds < grid_drain_first[side]) begin
+      scale = v_ds / grid_drain_first[side];
+      v_ds = grid_drain_first[side];
     end
     if (v_gs <= switch_off[side]) return 0.0;
-    where = (v_gs - switch_first[side]) / switch_step[side];
-    index = $floor(where);
-    if (index > switch_points[side] - 2) index = switch_points[side] - 2;
-    share = where - index;
-    drain_where = (v_ds - switch_drain_first[side]) / switch_drain_step[side];
-    if (drain_where > SWITCH_DRAINS - 1) drain_where = SWITCH_DRAINS - 1;
-    drain = $floor(drain_where);
-    if (drain > SWITCH_DRAINS - 2) drain = SWITCH_DRAINS - 2;
-    drain_share = drain_where - drain;
-    low = switch_table[side][drain][index]
-        + share * (switch_table[side][drain][index + 1] - switch_table[side][drain][index]);
-    high = switch_table[side][drain + 1][index]
-         + share * (switch_table[side][drain + 1][index + 1] - switch_table[side][drain + 1][index]);
-    current = scale * (low + drain_share * (high - low));
+    current = scale * grid_current(side, v_gs, v_ds);
     return current > 0.0 ? current : 0.0;
   endfunction
 
@@ -523,6 +508,7 @@ module spire_mix_rnm (
   real i_gate_da, i_gate_db, i_gate_p, i_gate_n;
   real i_cg, i_cs, i_cg_op, i_cs_op, i_bleed_a_op, i_bleed_b_op;
   real cg_slope_x;                              // CG current per volt of x at the operating point
+  real rf_cg;                                   // pin voltage as the CG sees it
   real charge_before [0:3][0:3];                // by pulse and terminal
   real charge_now [0:3], moved [0:3];
   integer k, terminal;
@@ -584,11 +570,11 @@ module spire_mix_rnm (
     i_cs_op = law(CS, law_cs_gate_op_v, 0.0);
     i_bleed_a_op = bleed(BLEED_A, law_da_op_v);
     i_bleed_b_op = bleed(BLEED_B, law_db_op_v);
-    cg_slope_x = (law(CG, law_x_op_v + law_step[CG], 0.0) - law(CG, law_x_op_v - law_step[CG], 0.0))
-               / (2.0 * law_step[CG]);
+    cg_slope_x = (law(CG, law_x_op_v + grid_step[CG], 0.0) - law(CG, law_x_op_v - grid_step[CG], 0.0))
+               / (2.0 * grid_step[CG]);
     check_coupling("CG", -cg_slope_x * pin_to_x, gm_cg_s);
-    check_coupling("CS", (law(CS, law_cs_gate_op_v + law_step[CS], 0.0) - law(CS, law_cs_gate_op_v - law_step[CS], 0.0))
-                         / (2.0 * law_step[CS]) * pin_to_cs_gate, gm_cs_s);
+    check_coupling("CS", (law(CS, law_cs_gate_op_v + grid_step[CS], 0.0) - law(CS, law_cs_gate_op_v - grid_step[CS], 0.0))
+                         / (2.0 * grid_step[CS]) * pin_to_cs_gate, gm_cs_s);
     for (k = 0; k < HISTORY; k++) rf_history[k] = 0.0;
     for (k = 0; k < 4; k++) begin
       pulse_edge[k] = -1.0;
@@ -636,12 +622,13 @@ module spire_mix_rnm (
 
     // balun: the CG drain current falls and the CS drain current rises with the
     // pin, neither below zero, and each bleed follows its drain
-    i_cg = law(CG, law_x_op_v + pin_to_x * rf_delayed(tau_cg_s), v_da - law_da_op_v)
+    rf_cg = rf_delayed(tau_cg_s);
+    i_cg = law(CG, law_x_op_v + pin_to_x * rf_cg, v_da - law_da_op_v)
          - slope_cg_drain_s * (v_da - law_da_op_v);
     if (i_cg < 0.0) i_cg = 0.0;
     // The sink holds its current, so the pin supplies what the CG does not.
     // g_in_s carries the linear part.
-    i_in_excess = -(i_cg - i_cg_op - cg_slope_x * pin_to_x * rf_delayed(tau_cg_s));
+    i_in_excess = -(i_cg - i_cg_op - cg_slope_x * pin_to_x * rf_cg);
     i_cs = law(CS, law_cs_gate_op_v + pin_to_cs_gate * rf_delayed(tau_cs_s), v_db - law_db_op_v)
          - slope_cs_drain_s * (v_db - law_db_op_v);
     if (i_cs < 0.0) i_cs = 0.0;
