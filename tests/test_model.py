@@ -149,14 +149,18 @@ def cs_current(gate, drain, raw):
     return np.maximum(0.0, 2.0e-3 + G_CS * (gate - NCS_OP) + DRAIN_CS * (drain - raw["op_v_db"]))
 
 
+def write_cg_sweep(folder, raw, step, nsink, x):
+    da = raw["op_v_da"] + step * model_params.LAW_DRAIN_STEP_V
+    write_sweep(folder / f"law_cg_{step}.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
+                [nsink, x, cg_current(x, da, raw) - BLEED[0]])
+
+
 def law_folder(folder, raw, cs_scale=1.0):
     nsink = np.linspace(0.0, 1.2, 601)
     x = 0.55 - 0.45 * nsink           # x falls as the sink gate rises
     for step in model_params.LAW_STEPS:
-        da = raw["op_v_da"] + step * model_params.LAW_DRAIN_STEP_V
         db = raw["op_v_db"] + step * model_params.LAW_DRAIN_STEP_V
-        write_sweep(folder / f"law_cg_{step}.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
-                    [nsink, x, cg_current(x, da, raw) - BLEED[0]])
+        write_cg_sweep(folder, raw, step, nsink, x)
         gate = np.linspace(NCS_OP - 0.3, NCS_OP + 0.3, 301)
         write_sweep(folder / f"law_cs_{step}.dat", ["v-sweep", "v(ncs)", "balun_b"],
                     [gate, gate, cs_scale * cs_current(gate, db, raw) - BLEED[1]])
@@ -211,9 +215,7 @@ def test_balun_law_on_a_short_sweep_fails(tmp_path):
     law_folder(tmp_path, raw)
     # x from 0.235 to 0.145 V, the CG on at both ends
     nsink = np.linspace(0.7, 0.9, 101)
-    x = 0.55 - 0.45 * nsink
-    write_sweep(tmp_path / "law_cg_0.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
-                [nsink, x, cg_current(x, raw["op_v_da"], raw) - BLEED[0]])
+    write_cg_sweep(tmp_path, raw, 0, nsink, 0.55 - 0.45 * nsink)
     with pytest.raises(ModelError, match="still on"):
         model_params.balun_laws(str(tmp_path), raw)
 
@@ -223,11 +225,8 @@ def test_balun_law_ending_where_the_cg_is_off_is_read(tmp_path):
     raw = law_raw()
     law_folder(tmp_path, raw)
     nsink = np.linspace(0.0, 1.2, 601)
-    x = 0.28 - 0.2 * nsink
     for step in model_params.LAW_STEPS:
-        da = raw["op_v_da"] + step * model_params.LAW_DRAIN_STEP_V
-        write_sweep(tmp_path / f"law_cg_{step}.dat", ["v-sweep", "v(xbalun.x)", "balun_a"],
-                    [nsink, x, cg_current(x, da, raw) - BLEED[0]])
+        write_cg_sweep(tmp_path, raw, step, nsink, 0.28 - 0.2 * nsink)
     tables, _, params = model_params.balun_laws(str(tmp_path), raw)
     assert tables["cg"][0][-1] == pytest.approx(0.28)
     assert params["pin_to_x"] == pytest.approx(0.022 / G_CG, rel=1e-3)
