@@ -275,9 +275,10 @@ the falling edge:
    * - 0.5 uV
      - 8.47 ns
 
-The 5 mV and 50 uV figures are read by the ``model`` bench at slow_cold, and
-all four come from one run of the same deck with the smaller inputs added
-(commit 6da1939). The trim logic is timed with ``comp`` arriving 8.5 ns after
+All four come from one run of the ``model`` bench's comparator deck with the
+smaller inputs added (commit 6da1939), on the first release's one-stage
+preamp; they were not read again on the second cut's two-stage preamp, and
+the ``model`` bench now reads its decision law at 5 mV and 0.5 mV. The trim logic is timed with ``comp`` arriving 8.5 ns after
 the falling edge.
 
 Below about 0.05 uV the latch has not decided when the SAR samples (the

@@ -796,9 +796,15 @@ if_n and its bias node levels, the balun with its drains held (.ac at
 (``model_law.sp``), the quad's switches over the gate and drain, the DAC at
 codes 0 and 63, the comparator at the IF level of mid-scale, and the pulse
 crossings in the transistor run. The comparator deck takes decisions at
-+-5 mV and +-50 uV. t0 is the +5 mV decision and tau the growth to the +50 uV
-one over ln(100). Each small decision follows one of its own size, so the
-preamp's settling tail is far below 50 uV. It then runs the model and the
++-5 mV and +-0.5 mV. t0 is the +5 mV decision and tau the growth to the
++0.5 mV one over ln(10). Each small decision follows one of its own size, so
+the preamp's settling tail is far below 0.5 mV. The first release read tau
+from +-50 uV over ln(100). With the two-stage preamp the slow_cold latch kept
+its low decision at +50 uV 10 ns after the edge, with the preamp's output
+at +0.28 mV before the -50 uV decision and +1.78 mV before the +50 uV one,
+and the deck failed there. The cause was not traced. The decision law of
+the first release at slow_cold (2.88 ns at 5 mV, 5.27 ns at 50 uV) and the
+second cut's have not been read side by side on one deck. It then runs the model and the
 transistors with the same 2.425 GHz tone and 40 ns window, and both gains are
 measured by ``measure.py``.
 
