@@ -41,6 +41,10 @@ esense_b_s sense_b_s 0 xdut.db 0 1
 esense_b_d sense_b_d 0 if_n 0 1
 xsense_b sense_b_d sense_b_g sense_b_s 0 sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
-* Against reltol=1e-4 this moved the gain by 0.02 dB and the trimmed offset by
-* 0.002 mV, and it halves the run time.
-.options method=gear reltol=1e-3
+* INTEGRATION
+* Trapezoidal at reltol=1e-3 with a charge tolerance of 0.1 pC. The default
+* 0.01 pC let the small gate charges of the PSP devices reject one step in
+* four at every LO edge. Against gear at reltol=1e-4, the IF amplitude in
+* conv moved by 0.02 dB and the trimmed offsets of two samples by under
+* 0.03 mV, in half the Newton iterations of gear at reltol=1e-3.
+.options method=trap reltol=1e-3 chgtol=1e-13

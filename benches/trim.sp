@@ -2,11 +2,6 @@ Spire-Mix offset trim under mismatch, RF port terminated
 .include $ROOT/spice/spire_mix.sp
 .include $ROOT/benches/fixture.inc
 
-* INTEGRATION
-* Trapezoidal in place of the fixture's gear. Against gear at reltol=1e-4 it
-* read the trimmed offset within 0.004 mV where gear at 1e-3 was 0.012 mV off,
-* in a quarter fewer Newton iterations.
-.options method=trap
 .include $ROOT/benches/sar.inc
 .include $ROOT/benches/sar_sequence.inc
 

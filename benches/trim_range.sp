@@ -2,11 +2,6 @@ Spire-Mix trim range, +15 mV then -15 mV put on the IF pins by the bench
 .include $ROOT/spice/spire_mix.sp
 .include $ROOT/benches/fixture.inc
 
-* INTEGRATION
-* Trapezoidal in place of the fixture's gear. Against gear at reltol=1e-4 it
-* read the trimmed offset within 0.004 mV where gear at 1e-3 was 0.012 mV off,
-* in a quarter fewer Newton iterations.
-.options method=trap
 .include $ROOT/benches/sar.inc
 
 * RF PORT
