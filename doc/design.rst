@@ -1043,10 +1043,127 @@ reaches and the script exits with an error.
 Simulation settings
 -------------------
 
-Every bench uses gear integration at reltol = 1e-3 with a 20 ps step limit.
-Against reltol = 1e-4 and a 5 ps limit, the conversion gain at tt moved by
-0.02 dB and the trimmed offsets of two mismatch samples by 0.002 mV, and the
-run time halved.
+The benches that include the fixture use trapezoidal integration at
+reltol = 1e-3 with a charge tolerance (chgtol) of 1e-13 C and a 20 ps step
+limit. The comparator, start-up and model-law decks keep gear at their own
+tolerances.
+
+Until the second cut was measured, the fixture used gear at reltol = 1e-3
+and the default chgtol of 1e-14 C (the trim benches already used
+trapezoidal integration). A ``trim`` run then took 43,370 time points, 10,007
+of them rejected, and 149,074 Newton iterations, against 39,882 points and
+135,322 iterations for the same deck on the first cut's netlist (commit
+065e309). Each iteration cost 0.80 ms against 0.64 ms, because the second cut
+has 169 MOS devices in the run against 143, and a PSP device costs about
+4.4 us a load against 0.8 us for an rppd (a scratch deck of 100 of each).
+The time points sit at the LO edges, and one in four was rejected by the
+truncation-error test on the small gate charges, which a 0.01 pC tolerance
+holds to a tenth of a femtocoulomb. With chgtol = 1e-13 C the same run
+takes 68,406 iterations and 9 rejected points in 40 ns.
+
+The two settings against a reference at reltol = 1e-4 (gear for ``conv``,
+trapezoidal for ``trim``), on ngspice run in copies of ``signoff sim`` run
+folders (extracted balun, quad and IF load, other leaves schematic, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (gear, chgtol 1e-14)
+     - After (trapezoidal, chgtol 1e-13)
+     - Reference (reltol 1e-4)
+   * - ``conv`` IF amplitude at 5 MHz
+     - 17.321 mV
+     - 17.353 mV
+     - 17.322 mV
+   * - ``conv`` conversion gain
+     - 15.238 dB
+     - 15.277 dB
+     - 15.201 dB
+   * - ``conv`` S11
+     - -10.992 dB
+     - -11.064 dB
+     - -11.029 dB
+   * - ``conv`` Newton iterations
+     - 127,778
+     - 75,804
+     - 285,350
+   * - ``trim`` sample 1, offset before and after trim
+     - 1.217 and 0.323 mV (code 33)
+     - 1.238 and 0.338 mV (code 33)
+     - 1.256 and 0.362 mV (code 33)
+   * - ``trim`` sample 2, offset before and after trim
+     - 3.038 and 0.947 mV (code 35)
+     - 3.021 and 0.927 mV (code 35)
+     - 3.022 and 0.932 mV (code 35)
+   * - ``trim`` Newton iterations, sample 1
+     - 150,912
+     - 68,406
+     - 276,814
+
+Gear with chgtol = 1e-13 C was also run, and moved the ``conv`` IF
+amplitude by 0.10 dB (3e-14 C) and 0.12 dB (1e-13 C), so the looser charge
+tolerance is kept only with trapezoidal integration. A tolerance of
+1e-12 C saved a further 16 % of iterations and moved the trimmed offset of
+sample 1 by 0.04 mV against the reference, and was not taken.
+
+The conversion gain moves more than the IF amplitude because the RF phasor
+is read from v(rf_in) by linear interpolation, which reads a 2.4 GHz sine
+low by about (omega h)^2/12 for a step h. The source's phasor, whose
+amplitude is known (6.325 mV), reads 6.302 mV before and 6.289 mV after, so
+the gain reads about 0.02 dB high on the before run and 0.04 dB high on the
+after run. The same holds for every bench that reads a gain this way.
+
+All benches at tt without mismatch (``signoff sim`` of conv, p1db, idd, trim,
+trim_range, top, nf, lo_pulse, lo_leak_4lo, headroom, dac and startup,
+build/cmp_tt in the working trees of commit 7339532 and of the commit that
+made the change) took 1,421 CPU-seconds before and 773 after. The figures
+that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, tt
+     - Before
+     - After
+   * - conversion_gain (``conv``)
+     - 15.238 dB
+     - 15.277 dB
+   * - s11 (``conv``)
+     - -10.992 dB
+     - -11.064 dB
+   * - input_p1db (``p1db``)
+     - -12.69 dBm
+     - -12.83 dBm
+   * - gain_change_at_22dbm (``p1db``)
+     - 0.092 dB
+     - 0.117 dB
+   * - whole_circuit (``top``)
+     - 15.198 dB
+     - 15.273 dB
+   * - cg_margin_at_dip, 1.08 and 1.32 V (``headroom``)
+     - 19.54 and 201.56 mV
+     - 19.28 and 200.10 mV
+   * - sink_margin, 1.08 and 1.32 V (``headroom``)
+     - 5.31 and 31.78 mV
+     - 5.27 and 31.63 mV
+   * - trim_range_residual (``trim_range``)
+     - 0.608 mV
+     - 0.616 mV
+   * - lo_leak_4lo (``lo_leak_4lo``)
+     - -42.916 dBm
+     - -42.917 dBm
+   * - pulse_overlap, worst of 2 samples and 4 LO cases (``lo_pulse``)
+     - 24.31 ps
+     - 24.80 ps
+   * - supply_current (``idd``)
+     - 5.808 mA
+     - 5.811 mA
+
+The NF, DAC and start-up figures did not move. The small-signal level of
+``p1db`` reads 0.04 dB higher, like ``conv``, and the large levels within
+0.014 dB, so the 1 dB point moves by 0.14 dB. ``p1db`` was not run against
+a tighter reference: at reltol = 1e-4 it would take about two hours.
 
 The noise figure is an estimate. ``nf`` holds the switch state p0 and runs
 ``.noise`` at 2.405 GHz, 5 MHz and 100 kHz. Devices on the RF side (source,
