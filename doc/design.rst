@@ -1116,8 +1116,7 @@ after run. The same holds for every bench that reads a gain this way.
 
 All benches at tt without mismatch (``signoff sim`` of conv, p1db, idd, trim,
 trim_range, top, nf, lo_pulse, lo_leak_4lo, headroom, dac and startup,
-build/cmp_tt in the working trees of commit 7339532 and of the commit that
-made the change) took 1,421 CPU-seconds before and 773 after. The figures
+build/cmp_tt in the working trees of commits 7339532 and fb522e1) took 1,421 CPU-seconds before and 773 after. The figures
 that moved:
 
 .. list-table::
