@@ -502,10 +502,8 @@ through its off switches long before it conducts, the falling gate pulls
 them down after, and the on switch's gate, held only through the driver's
 on-resistance, follows the drain. The crossing level matters less than the
 swing and the line's impedance. A low pulse swing (driver NMOS sources on a
-rail near one Vth) is the next step. It would also cut the line's supply
-current by about 37 %, which pays for a stronger driver. The ``model``
-bench reads p0's crossings at 10 % of vdd and would have to follow the new
-low level. ``lo_leak_4lo`` (at most -52 dBm) is missed at every corner and
+rail near one Vth) was tried next and is recorded under Low pulse rail
+below. ``lo_leak_4lo`` (at most -52 dBm) is missed at every corner and
 stands in ``signoff/pending``.
 
 The ``lo_leak_4lo`` bench runs 24 ns with a 2 ps step and integrates
@@ -525,6 +523,193 @@ The planted fault ``lo_pulse_driver_copied`` follows the new netlist (the
 p90 driver PMOS given the driver NMOS's 6 um). A copy patched by hand read
 ``margin_cg_dip_mv`` -108.8 mV in ``headroom`` at slow_cold and 1.08 V
 (build/fault_tree); the other corners were not run.
+
+Low pulse rail
+~~~~~~~~~~~~~~
+
+We moved the low level of the pulse lines from vss to a rail near one Vth,
+with the driver NMOS sources on that rail, in five generators built in
+``spice/lo_pulse.sp``. None is adopted. Each one either stops the pulses at
+slow_cold, loses conversion gain to a stretched overlap, or leaves the
+4.8 GHz leak where it was. ``spice/lo_pulse.sp`` keeps the second-cut
+generator, and the ``model`` bench, which would have had to follow a new
+low level, is unchanged.
+
+.. list-table:: Low-rail generators
+   :header-rows: 1
+
+   * - Attempt
+     - Rail and drivers
+     - Run folder
+   * - 1
+     - diode-connected 80 um NMOS from the rail to vss, 5 pF cap_cmim
+       (58 x 58 um) and a 21 kohm rppd from vdd; driver NMOS 12 um on the
+       rail, driver PMOS 18 um
+     - build/h1_a1
+   * - 2
+     - rail of attempt 1; driver PMOS 36 um, driver NMOS 6 um
+     - build/h1_a2
+   * - 3
+     - rail set by a replica of the driver NMOS: a 1.5 um NMOS with its gate
+       at vdd and its source on the rail carries the current of an 8 kohm
+       rppd from vdd, and its drain drives the gate of a 10 um NMOS from the
+       rail to vss; 5 pF cap_cmim; driver NMOS 24 um, driver PMOS 18 um,
+       NAND PMOS on ``end`` 12 um
+     - build/h1_a3
+   * - 4
+     - no shared rail: each line falls through a diode-connected 12 um NMOS
+       in series with the 12 um driver NMOS to vss, which stops it near one
+       Vth; driver PMOS 36 um
+     - build/h1_a4
+   * - 5
+     - attempt 3 with a 37 fF cap_cmim (5 x 5 um) from ``end`` to each line
+       and a 6 um ``end`` PMOS
+     - build/h1_a5
+
+The figures come from ``lo_leak_4lo`` and ``conv`` without mismatch and from
+``idd`` at tt, all with ``signoff sim`` on the extracted balun, quad and IF
+load and the other leaves as schematics. The second-cut generator was run
+the same way at commit fb522e1 (build/h1_base_leak, build/h1_base_conv_tt,
+build/h1_base_conv_sf, build/h1_base_idd). Each cell gives tt, slow_cold and
+fast_hot. The rail levels are averages over the last twelve LO cycles of
+the ``lo_leak_4lo`` deck, read in a scratch copy of its run folder.
+
+.. list-table:: Low-rail generators against the second cut
+   :header-rows: 1
+
+   * - Figure
+     - Second cut
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - 4.8 GHz leak (dBm)
+     - -42.9, -43.4, -44.5
+     - -44.7, stopped, -42.2
+     - -58.5, stopped, -42.6
+     - -41.1, -39.5, -45.3
+     - -44.1, -45.5, -44.6
+     - -52.7, -43.0, -59.9
+   * - 1.2 GHz leak (dBm)
+     - -95.0, -84.0, -100.1
+     - -84.1, stopped, -98.6
+     - -90.3, stopped, -98.4
+     - -93.8, -85.6, -108.4
+     - -100.6, -94.7, -99.6
+     - -93.8, -84.9, -105.3
+   * - 2.4 GHz leak (dBm)
+     - -95.1, -90.1, -99.6
+     - -94.7, stopped, -103.9
+     - -100.2, stopped, -114.6
+     - -96.8, -92.1, -103.9
+     - -104.2, -103.5, -103.7
+     - -97.3, -91.8, -104.1
+   * - conversion gain (dB)
+     - 15.28, 15.88, 14.49
+     - 8.49, stopped, 13.57
+     - -3.15, stopped, 10.48
+     - 15.48, 16.11, 14.62
+     - 13.62, 10.71, 13.85
+     - 15.20, 14.74, 14.56
+   * - ripple of da, 40 to 45 ns (mV)
+     - 87.6, 73.4, 98.2
+     - 77.4, stopped, 88.2
+     - 30.9, stopped, 82.7
+     - 117.0, 120.5, 105.7
+     - 67.9, 63.3, 75.6
+     - 92.1, 100.2, 74.8
+   * - ripple of db (mV)
+     - 82.4, 67.6, 93.6
+     - 72.8, stopped, 82.3
+     - 29.5, stopped, 79.5
+     - 110.3, 113.8, 106.4
+     - 63.5, 59.7, 72.3
+     - 89.7, 97.1, 78.5
+   * - overlap p0 to p90 at the threshold (ps)
+     - 35.1, 63.4, 17.1
+     - 188.5, stopped, 60.8
+     - 313.8, stopped, 114.9
+     - 26.5, 38.8, 8.6
+     - 85.4, 151.1, 49.0
+     - 32.0, 63.0, 12.0
+   * - lowest da (V)
+     - 0.502, 0.349, 0.662
+     - 0.537, stopped, 0.678
+     - 0.582, stopped, 0.683
+     - 0.512, 0.349, 0.670
+     - 0.518, 0.372, 0.680
+     - 0.461, 0.283, 0.642
+   * - CG margin at the dip, -40 dBm tone (mV)
+     - 127.8, 9.1, 240.3
+     - 162.6, stopped, 256.9
+     - 208.0, stopped, 261.7
+     - 137.3, 9.2, 249.0
+     - 144.1, 32.1, 258.3
+     - 87.1, -56.3, 220.8
+   * - supply current, ``idd`` at tt (mA)
+     - 5.811
+     - 5.692
+     - 5.770
+     - 5.946
+     - 5.893
+     - 6.269
+   * - rail (V)
+     - none
+     - 0.49, 0.49, 0.43
+     - 0.49, 0.48, 0.43
+     - 0.44, 0.35, 0.51
+     - none
+     - 0.46, 0.37, 0.54
+
+"Stopped" marks the runs in which the lines never fell. The diode rail of
+attempts 1 and 2 sits at its own threshold, which rises at slow_cold as
+much as the driver's. With vdd at 1.08 V the driver NMOS then has 0.59 V of
+gate drive against a threshold raised by 0.49 V of source-bulk bias, and
+passes under 30 uA per 12 um (DC check with the source at 0.5 V). The lines
+stay between 0.93 and 1.16 V, ``conv`` finds no hand-off to measure, and
+``lo_leak_4lo`` prints -62.6 and -71.7 dBm from a mixer that no longer
+switches.
+
+The good tt figures of attempts 1, 2 and 4 come from slow falls. A weak
+pull-down stretches the fall over 300 to 400 ps, the gate charge leaves the
+drains spread over that time, and the pulses overlap by 85 to 314 ps at the
+threshold, which costs up to 18 dB of conversion gain. A 4.8 GHz figure
+therefore has to be read beside the gain and the overlap.
+
+The replica rail of attempt 3 places the rail where the driver NMOS
+conducts a fixed current density with its gate at vdd, so it falls to
+0.35 V at slow_cold and rises to 0.51 V at fast_hot, and the drivers pull
+the lines down at every corner. The rail ripples by 3 to 16 mV peak to peak. With a
+24 um driver NMOS and a 12 um NAND PMOS the hand-off keeps its timing and
+the gain rises by 0.1 to 0.2 dB, but the leak grows at tt and slow_cold.
+On the rail the driver NMOS conducts only once the NAND output has passed
+the rail plus the NMOS threshold, about 0.95 V at tt. Until then the ending
+pulse floats, and the rising NAND output lifts it through the gate-drain
+capacitance of both drivers, to 0.14 V above vdd at tt, while the next
+pulse rises. Both gates move up together, and the ripple on da grows from
+88 to 117 mV.
+
+Attempt 5 cancels that lift with a capacitor from ``end``, which falls just
+before the NAND output rises. At tt and fast_hot it reaches -52.7 and
+-59.9 dBm with the gain kept. At slow_cold the cancellation does not hold:
+the lowest da falls by 66 mV, the CG margin in ``conv`` goes to -56.3 mV
+and the leak stays at -43.0 dBm. The caps swing at full vdd, and attempt 5
+draws 0.46 mA more than the second cut and 0.32 mA more than attempt 3. The
+same caps and ``end`` PMOS on the second-cut generator (full swing, scratch
+deck, no bench) gave -48.0 dBm at tt and -39.7 dBm at slow_cold, so the
+lift, and not the swing alone, sets much of the leak.
+
+The swing saves little supply current. The 37 % expected from the line's
+190 fF did not appear, because most of that capacitance is the switches'
+channel charge above their threshold, which a rail at 0.45 V does not
+remove. Attempt 1 draws 0.12 mA less than the second cut, and any driver
+strong enough to keep the hand-off draws more.
+
+A generator that meets the row would have to cancel the lift at every
+corner without the full-swing caps, for instance with a pull-down that
+turns on early in the NAND's rise and hands the line to the rail below the
+switch threshold.
 
 Offset trim
 -----------

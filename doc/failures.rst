@@ -347,3 +347,37 @@ Second cut slower in every macro bench
   fingers are the candidates), but it was not split per block. A one-run
   estimate of 4.5 % for the preamp came from a trim run timed beside
   another. ``ci_time`` stays pending.
+
+Diode rail above the drivers' reach at slow_cold
+  A diode-connected NMOS from the pulse rail to vss holds the rail at its own
+  threshold, 0.49 V at tt and still 0.49 V at slow_cold. With vdd at 1.08 V
+  the driver NMOS on that rail has 0.59 V of gate drive against a threshold
+  raised by the rail's source-bulk bias, and passes under 30 uA per 12 um.
+  The lines stayed between 0.93 and 1.16 V and the pulses stopped
+  (``lo_leak_4lo`` and ``conv`` at slow_cold, build/h1_a1). A rail set by a
+  replica of the driver NMOS, gate at vdd, falls to 0.35 V at slow_cold and
+  keeps the pulses running (build/h1_a3). Neither is adopted (design notes,
+  Low pulse rail).
+
+Weak falls on the low rail traded gain for leak
+  A 6 um driver NMOS on the rail stretched the fall over several hundred ps.
+  At tt the 4.8 GHz leak read -58.5 dBm, but the pulses overlapped by 314 ps
+  at the switch threshold and conversion gain fell to -3.1 dB
+  (build/h1_a2). A leak figure is now read beside the gain and the overlap
+  of the same generator. Not mended.
+
+Driver gate-drain capacitance lifts the ending pulse
+  On the rail the driver NMOS conducts only once the NAND output has passed
+  the rail plus the NMOS threshold, about 0.95 V at tt, so the ending pulse
+  floats through most of the NAND's rise and is lifted through both
+  drivers' gate-drain capacitance, 0.14 V above vdd with a 24 um NMOS, while
+  the next pulse rises. The ripple on da grew from 88 to 117 mV at tt and the
+  leak to -41.1 dBm (build/h1_a3). A 37 fF cap from ``end`` to each line
+  cancels the lift at tt and fast_hot but not at slow_cold, where the CG
+  margin in ``conv`` falls to -56.3 mV (build/h1_a5). Not mended.
+
+Cancelling caps held ``end`` low at slow_cold
+  With the 37 fF caps on ``end``, its 2 um PMOS no longer restored it before
+  the pulse started at slow_cold. The NAND never fell, every line stayed
+  low and da fell to 0.04 V (scratch deck, no bench). A 6 um ``end`` PMOS
+  restores it in time (build/h1_a5).
