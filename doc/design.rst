@@ -667,7 +667,7 @@ attempts 1 and 2 sits at its own threshold, which rises at slow_cold as
 much as the driver's. With vdd at 1.08 V the driver NMOS then has 0.59 V of
 gate drive against a threshold raised by 0.49 V of source-bulk bias, and
 passes under 30 uA per 12 um (DC check with the source at 0.5 V). The lines
-stay between 0.93 and 1.16 V, ``conv`` finds no hand-off to measure, and
+stay between 0.93 and 1.17 V, ``conv`` finds no hand-off to measure, and
 ``lo_leak_4lo`` prints -62.6 and -71.7 dBm from a mixer that no longer
 switches.
 
@@ -707,9 +707,14 @@ remove. Attempt 1 draws 0.12 mA less than the second cut, and any driver
 strong enough to keep the hand-off draws more.
 
 A generator that meets the row would have to cancel the lift at every
-corner without the full-swing caps, for instance with a pull-down that
-turns on early in the NAND's rise and hands the line to the rail below the
-switch threshold.
+corner without the full-swing caps. One such generator was tried only in a
+scratch copy of the ``lo_leak_4lo`` run folders: a 12 um pull-down to vss
+through a diode-connected 12 um NMOS, which turns on early in the NAND's
+rise and stops near one Vth, beside a 6 um driver NMOS that holds the line
+on the rail of attempt 3 (NAND PMOS on ``end`` 8 um). The lift fell to
+0.06 V at tt, and the leak read -46.1 dBm at tt and -48.1 dBm at fast_hot,
+where the pulses no longer overlapped at the threshold (-1.0 ps). It was
+not run on the benches.
 
 Offset trim
 -----------
