@@ -716,6 +716,21 @@ on the rail of attempt 3 (NAND PMOS on ``end`` 8 um). The lift fell to
 where the pulses no longer overlapped at the threshold (-1.0 ps). It was
 not run on the benches.
 
+The 1.2 and 2.4 GHz leaks that ``lo_leak_4lo`` prints beside the row have
+risen at slow_cold since the first release. The bench read -84.41 and
+-91.92 dBm there on the first cut and reads -83.95 and -90.08 dBm on the
+second cut (build/h1_base_leak at fb522e1), against the release's -84.6 and
+-92 dBm. The rise does not come from the integration settings. The same
+slow_cold run folder read -83.95 and -90.08 dBm with the fixture's
+trapezoidal settings, -83.95 and -90.07 dBm with gear and the default
+charge tolerance, and -83.96 and -90.08 dBm with gear at reltol = 1e-4
+(copies of the run folder run by hand). At tt and fast_hot the leaks read
+-95.0 and -95.1 dBm and -100.1 and -99.6 dBm. Without mismatch these terms
+come from what is not symmetric between the phases, and the quad's layout
+places p0 at the row's end slots and p180 at the other end, so that is the
+first suspect. The two figures stay in ``signoff/pending`` under
+``lo_leak_lo_2lo``, a project key with no row.
+
 Offset trim
 -----------
 
