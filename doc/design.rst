@@ -726,9 +726,10 @@ trapezoidal settings, -83.95 and -90.07 dBm with gear and the default
 charge tolerance, and -83.96 and -90.08 dBm with gear at reltol = 1e-4
 (copies of the run folder run by hand). At tt and fast_hot the leaks read
 -95.0 and -95.1 dBm and -100.1 and -99.6 dBm. Without mismatch these terms
-come from what is not symmetric between the phases, and the quad's layout
-places p0 at the row's end slots and p180 at the other end, so that is the
-first suspect. The two figures stay in ``signoff/pending`` under
+come from what is not symmetric between the phases. The drawn quad puts
+p0 in slots 0 and 2 and p180 in slots 5 and 7 of its row, so the phases do
+not share a centroid, and that is the first suspect. It was not run
+separately. The two figures stay in ``signoff/pending`` under
 ``lo_leak_lo_2lo``, a project key with no row.
 
 Offset trim
