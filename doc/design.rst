@@ -522,7 +522,10 @@ were not rerun.
 The planted fault ``lo_pulse_driver_copied`` follows the new netlist (the
 p90 driver PMOS given the driver NMOS's 6 um). A copy patched by hand read
 ``margin_cg_dip_mv`` -108.8 mV in ``headroom`` at slow_cold and 1.08 V
-(build/fault_tree); the other corners were not run.
+(build/fault_tree); the other corners were not run. Because the product
+itself misses ``cg_margin_at_dip`` at 1.08 V, the fault entry is aimed at
+``pulse_overlap``, which a patched copy misses by a gap of 49.8 to 57.4 ps
+at the p0 to p90 hand-off (tt, two samples, build/fault_lp).
 
 Low pulse rail
 ~~~~~~~~~~~~~~

@@ -317,6 +317,10 @@ the row says otherwise.
        14.84 dB, the overlap reads -129.7 ps and ``cg_margin_at_dip``
        -118 mV at 1.08 V; the fault entry is aimed at
        ``cg_margin_at_dip``, the shorter bench. In the CI run of c68a142 the faults check shows all seven of the macro's faults caught.
+       The second cut's product misses ``cg_margin_at_dip`` at 1.08 V, so
+       the entry is now aimed at ``pulse_overlap``: a patched copy at tt
+       read -49.8 to -57.4 ps in two samples against 24.8 ps on the
+       product (``signoff sim``, build/fault_lp, commit be30cfb).
    * - 34
      - high
      - The merged extraction dropped the fingers' outer fringe. The kit's
