@@ -2,7 +2,10 @@
 
 * INPUT DRIVERS
 * cb* gates the if_p switch and cd* the if_n switch, so bit high steers to if_p
-* small inverters, the largest load is the 32u bit 5 switch
+* Bits 3 to 5 drive their pre-emphasis capacitors as well as the switch
+* gates, so their inverters scale with the bit. With one size for all, bit 5
+* broke before make for about 0.3 ns and its source node dumped extra charge
+* into the IF on every falling bit.
 xi0p cb0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xi0n cb0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xj0p cd0 cb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -15,18 +18,18 @@ xi2p cb2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 xi2n cb2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xj2p cd2 cb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xj2n cd2 cb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xi3p cb3 c3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xi3n cb3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xj3p cd3 cb3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xj3n cd3 cb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xi4p cb4 c4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xi4n cb4 c4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xj4p cd4 cb4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xj4n cd4 cb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xi5p cb5 c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xi5n cb5 c5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xj5p cd5 cb5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xj5n cd5 cb5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xi3p cb3 c3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.6p ad=0.3p ps=5.2u pd=2.6u
+xi3n cb3 c3 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.3p ad=0.15p ps=3.2u pd=1.6u
+xj3p cd3 cb3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.6p ad=0.3p ps=5.2u pd=2.6u
+xj3n cd3 cb3 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.3p ad=0.15p ps=3.2u pd=1.6u
+xi4p cb4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=0.9p ad=0.6p ps=7.8u pd=5.2u
+xi4n cb4 c4 vss vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.45p ad=0.3p ps=4.8u pd=3.2u
+xj4p cd4 cb4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=0.9p ad=0.6p ps=7.8u pd=5.2u
+xj4n cd4 cb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.45p ad=0.3p ps=4.8u pd=3.2u
+xi5p cb5 c5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.5p ad=1.2p ps=13u pd=10.4u
+xi5n cb5 c5 vss vss sg13_lv_nmos w=4u l=0.13u ng=8 as=0.75p ad=0.6p ps=8u pd=6.4u
+xj5p cd5 cb5 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.5p ad=1.2p ps=13u pd=10.4u
+xj5n cd5 cb5 vss vss sg13_lv_nmos w=4u l=0.13u ng=8 as=0.75p ad=0.6p ps=8u pd=6.4u
 xihp cbh settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xihn cbh settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xjhp cdh cbh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -98,6 +101,25 @@ xu2_0 s2 punit vdd vdd sg13_lv_pmos w=24u l=2u ng=8 as=4.5p ad=3.6p ps=33u pd=26
 xu3_0 s3 punit vdd vdd sg13_lv_pmos w=48u l=2u ng=16 as=8.1p ad=7.2p ps=59.4u pd=52.8u
 xu4_0 s4 punit vdd vdd sg13_lv_pmos w=96u l=2u ng=32 as=15.3p ad=14.4p ps=112.2u pd=105.6u
 xu5_0 s5 punit vdd vdd sg13_lv_pmos w=192u l=2u ng=64 as=29.7p ad=28.8p ps=217.8u pd=211.2u
+
+* PRE-EMPHASIS
+* A code step moves the IF through 350 ohm into about 15 pF a side, most of it
+* the preamp's first pair, so 10 ns after a 16-LSB step the preamp still saw
+* 4.4 mV of the old value. Each bit's driver puts about 4.9 fF a unit of charge
+* on the pin that its current moves to (unit current times the 5 ns IF time
+* constant, over vdd), so the IF steps at once and the current holds it.
+xep0p cd0 if_p cap_cmim w=1.81u l=1.81u
+xep0n cb0 if_n cap_cmim w=1.81u l=1.81u
+xep1p cd1 if_p cap_cmim w=2.56u l=2.56u
+xep1n cb1 if_n cap_cmim w=2.56u l=2.56u
+xep2p cd2 if_p cap_cmim w=3.61u l=3.61u
+xep2n cb2 if_n cap_cmim w=3.61u l=3.61u
+xep3p cd3 if_p cap_cmim w=5.11u l=5.11u
+xep3n cb3 if_n cap_cmim w=5.11u l=5.11u
+xep4p cd4 if_p cap_cmim w=7.23u l=7.23u
+xep4n cb4 if_n cap_cmim w=7.23u l=7.23u
+xep5p cd5 if_p cap_cmim w=10.22u l=10.22u
+xep5n cb5 if_n cap_cmim w=10.22u l=10.22u
 
 * HALF CELL
 * half width for half the unit current
