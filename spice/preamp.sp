@@ -1,10 +1,11 @@
 .subckt preamp vdd vss in_p in_n out_p out_n npre
 
 * INPUT RESISTORS
-* 250 ohm into the pair's gate capacitance, a pole near 60 MHz that takes the
-* 2.4 GHz ripple of the IF nodes down about 20 times more than the DC gain
-xrip in_p gate_p vss rppd w=2u l=1.75u b=0
-xrin in_n gate_n vss rppd w=2u l=1.75u b=0
+* 750 ohm into the pair's gate capacitance takes the 2.4 GHz ripple of the IF
+* nodes down about 55 times. 250 ohm left 0.21 mV on the gates at the latch's
+* edge. The slower gates are brought on time by the DAC's pre-emphasis.
+xrip in_p gate_p vss rppd w=2u l=5.25u b=0
+xrin in_n gate_n vss rppd w=2u l=5.25u b=0
 
 * FIRST STAGE LOADS
 * 2.9 kohm a side in four 8 um wide segments. The kit draws rppd width

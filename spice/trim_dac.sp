@@ -104,22 +104,24 @@ xu5_0 s5 punit vdd vdd sg13_lv_pmos w=192u l=2u ng=64 as=29.7p ad=28.8p ps=217.8
 
 * PRE-EMPHASIS
 * A code step moves the IF through 350 ohm into about 15 pF a side, most of it
-* the preamp's first pair, so 10 ns after a 16-LSB step the preamp still saw
-* 4.4 mV of the old value. Each bit's driver puts about 4.9 fF a unit of charge
-* on the pin that its current moves to (unit current times the 5 ns IF time
-* constant, over vdd), so the IF steps at once and the current holds it.
-xep0p cd0 if_p cap_cmim w=1.81u l=1.81u
-xep0n cb0 if_n cap_cmim w=1.81u l=1.81u
-xep1p cd1 if_p cap_cmim w=2.56u l=2.56u
-xep1n cb1 if_n cap_cmim w=2.56u l=2.56u
-xep2p cd2 if_p cap_cmim w=3.61u l=3.61u
-xep2n cb2 if_n cap_cmim w=3.61u l=3.61u
-xep3p cd3 if_p cap_cmim w=5.11u l=5.11u
-xep3n cb3 if_n cap_cmim w=5.11u l=5.11u
-xep4p cd4 if_p cap_cmim w=7.23u l=7.23u
-xep4n cb4 if_n cap_cmim w=7.23u l=7.23u
-xep5p cd5 if_p cap_cmim w=10.22u l=10.22u
-xep5n cb5 if_n cap_cmim w=10.22u l=10.22u
+* the preamp's first pair, so 10 ns after a 16-LSB step the latch still saw
+* 4.4 mV of the old value. Each bit's driver puts about 7.5 fF a unit on the
+* pin that its current moves to, so the IF steps at once and the current then
+* holds it. The unit current times the 5 ns IF time constant, over vdd, is
+* 4.9 fF; the rest brings the preamp gates on time behind their 750 ohm, and
+* the value balances fast_hot against slow_cold.
+xep0p cd0 if_p cap_cmim w=2.24u l=2.24u
+xep0n cb0 if_n cap_cmim w=2.24u l=2.24u
+xep1p cd1 if_p cap_cmim w=3.16u l=3.16u
+xep1n cb1 if_n cap_cmim w=3.16u l=3.16u
+xep2p cd2 if_p cap_cmim w=4.47u l=4.47u
+xep2n cb2 if_n cap_cmim w=4.47u l=4.47u
+xep3p cd3 if_p cap_cmim w=6.32u l=6.32u
+xep3n cb3 if_n cap_cmim w=6.32u l=6.32u
+xep4p cd4 if_p cap_cmim w=8.94u l=8.94u
+xep4n cb4 if_n cap_cmim w=8.94u l=8.94u
+xep5p cd5 if_p cap_cmim w=12.65u l=12.65u
+xep5n cb5 if_n cap_cmim w=12.65u l=12.65u
 
 * HALF CELL
 * half width for half the unit current
