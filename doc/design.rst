@@ -543,7 +543,8 @@ PMOS diode (``punit``) which is the gate of every DAC cell. The unit is a
 6/2 um PMOS in two fingers at 1.15 uA (W/L 3), which keeps the area and Vdsat
 of the old 3.1 uA unit, so the DNL in LSB is unchanged. Rref is the one size
 to retune when Rload moves. With 400 ohm loads it scales by 4/3 to about
-112 kohm.
+112 kohm. The pre-emphasis capacitors on the bit drivers follow the IF time
+constant, so they must be retuned with Rload or the IF capacitance as well.
 
 Because Rload and Rref are both rppd, the sheet-resistance corner cancels,
 and what is left is Vref (2 % from slow_cold to fast_hot at this density,
@@ -573,9 +574,10 @@ The preamp has two resistor-loaded NMOS stages. The first is a 400/3 um pair
 loads, so both stages drop about 0.29 V. The DC gain is 34, 39 and 26 at tt,
 slow_cold and fast_hot and the bandwidth 30, 27 and 33 MHz (``.ac`` of
 ``bias`` and ``preamp`` at an input common mode of vdd - 0.26 V, 30 fF on
-each output). 250 ohm in series with each gate of the first pair forms a
-low-pass with its gate capacitance, so the 2.4 GHz transfer is 0.14 (tt),
-0.004 of the DC gain, against 2.0 and 0.35 for the single stage. The first
+each output). 750 ohm in series with each gate of the first pair forms a
+low-pass with its gate capacitance. From the IF pins to the gates the
+2.4 GHz transfer is 0.018 at tt, against 0.050 with the 250 ohm of the first
+two-stage version (Decision settling and LO ripple, below). The first
 pair works from an IF common mode of 0.70 V at slow_cold, where its tail
 keeps 0.18 V, up to vdd - 0.15 V, where the pair keeps about 0.2 V of Vds in
 weak inversion. The IF nodes see about 3.0 pF of preamp input at 25 MHz
@@ -615,12 +617,9 @@ extrapolate to, so a settling slope is not read as ripple. The row runs 10
 samples at each corner, which are runs that ``trim_residual`` and
 ``offset_after_trim_goal`` make anyway (the first 10 of the 20 at tt).
 
-On the gates, sample 2 at tt reads 0.149 mV against 0.1 mV, so
-``lo_ripple_at_latch`` is missed by this bound and is listed in
-``signoff/pending``. The gates sit behind a single low-pass pole of the input
-resistors, and a larger resistor or a differential capacitor across the
-gates would take the bound down at the cost of settling, which is already
-short. Which of the two is the better trade was not run.
+With 250 ohm gate resistors this bound missed 0.1 mV (0.21 mV at tt in the
+CI run of c114fa9). The resistors are now 750 ohm, and the attempts are
+recorded below (Decision settling and LO ripple).
 
 A first version divided the ripple on the preamp output by a DC gain read
 in the same run from the last trial code and the held result. With the
@@ -716,13 +715,10 @@ The two-stage preamp settles slowly. With 10 ns between a step from +5 mV to
 input), so the model's latch deck now gives the preamp 30 ns. The bandwidth
 of 30 MHz is set by the gate capacitance of the 1200 um2 pair (about 10 pF)
 and by the second stage's input on the first stage's 2.9 kohm. In the trim
-search a decision that follows a large step can therefore be wrong when the
-new input is within about 1 mV of the threshold. The trim rows judge the
-result, and the runs listed here met them, but a faster preamp (or an offset
-store in place of area) is still to be done. Sample 1 at fast_hot ends on
-code 33 with 1.29 mV left, about two LSB, against 0.03 to 0.61 mV in the
-other nine. That looks like such a wrong decision, but it was not traced,
-and the aim of 1 mV is not met there.
+search a decision that follows a large step could therefore be wrong. Sample 1
+at fast_hot ended on code 33 with 1.29 mV left, about two LSB, against 0.03
+to 0.61 mV in the other nine. Two such wrong decisions were later traced and
+mended by pre-emphasis in the DAC (Decision settling and LO ripple, below).
 
 The fast_hot run read the ripple on the preamp output with the dropped gain.
 The ripple on the gates was not run at fast_hot.
@@ -740,6 +736,297 @@ is the only feedback amplifier (its stability is shown above). The
 compares every bias and signal-path node 600 ns later with the operating point
 at full supply (row ``startup_settled``, within 1 mV). The CS gate feed
 (21 kohm into 2 pF) is the slowest node.
+
+Decision settling and LO ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two searches of the CI run of c114fa9 ended several LSB from zero:
+slow_cold sample 8 at 1.48 mV and tt sample 17 at 3.34 mV. We reran each
+alone on fb522e1, in a copy of a one-sample run folder with the
+sample's seed (build/h2_sc8 and build/h2_tt17, schematic DAC, preamp and
+StrongARM, extracted balun, quad and IF load), saving the preamp nodes, the
+latch and the DAC reference. The reruns read 1.59 and 3.38 mV; the fixture's
+charge tolerance changed after c114fa9 (fb522e1). The tables give, at
+each evaluation, the code under test, the gate difference of the first pair
+averaged over the two LO cycles before the edge, the preamp output at the
+edge and the decision. The settled level is the same code's gate difference
+in the rerun after the fix (build/h2_final_tt17, build/h2_sc8_a3).
+
+tt sample 17:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Code
+     - Gates
+     - Preamp output
+     - Decision
+   * - 50.55 ns
+     - 32
+     - +6.84 mV
+     - +191.4 mV
+     - high, bit 5 cleared
+   * - 70.55 ns
+     - 16
+     - -0.84 mV (settled -3.33 mV)
+     - +23.7 mV
+     - high, bit 4 cleared (wrong)
+   * - 90.55 ns
+     - 8
+     - -6.78 mV
+     - -163.8 mV
+     - low
+   * - 110.55 ns
+     - 12
+     - -5.93 mV
+     - -172.7 mV
+     - low
+   * - 130.55 ns
+     - 14
+     - -4.50 mV
+     - -129.6 mV
+     - low
+   * - 150.55 ns
+     - 15
+     - -3.78 mV
+     - -106.9 mV
+     - low, ends on 15, 3.38 mV
+
+slow_cold sample 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Code
+     - Gates
+     - Preamp output
+     - Decision
+   * - 50.55 ns
+     - 32
+     - -3.69 mV
+     - -105.5 mV
+     - low
+   * - 70.55 ns
+     - 48
+     - +3.87 mV
+     - +79.7 mV
+     - high
+   * - 90.55 ns
+     - 40
+     - +2.28 mV
+     - +106.6 mV
+     - high
+   * - 110.55 ns
+     - 36
+     - -0.64 mV (settled -1.46 mV)
+     - +5.1 mV
+     - high, bit 2 cleared (wrong)
+   * - 130.55 ns
+     - 34
+     - -2.14 mV
+     - -49.5 mV
+     - low
+   * - 150.55 ns
+     - 35
+     - -1.98 mV
+     - -54.7 mV
+     - low, ends on 35, 1.59 mV
+
+At both wrong decisions the gates had already crossed zero, but the preamp
+output still had the sign of the code before the step. The other suspects
+were ruled out on the same runs:
+
+- The latch had 5 to 24 mV at its input, which it decides in under 3 ns,
+  so it was not metastable.
+- The LO ripple at the gates was 0.10 to 0.22 mV, far below the errors.
+- The first decision of each search was right, so the start code and the
+  half-LSB cell play no part.
+- The DAC's unit gate ``punit`` moved by 1.6 mV at a code step and was back
+  within 1 ns, and it drifted by 0.2 mV over 50 ns, under 0.05 LSB at
+  code 16. The reference loop did not kick the code.
+- The code followed each decision on the next rising edge, so the SAR
+  sequence was right.
+
+The cause is the settling within the half cycle. We traced it in a reduced
+deck (build/h2_settle/settle.sp, not kept as a bench): bias, IF load
+(schematic), DAC, preamp and StrongARM at the nominal process, the quad
+replaced by a 1.04 mA sink on each IF pin (0.85 mA at slow_cold), and the
+codes driven by sources as a search would (32, then 16, 0, 16, 48 and 16,
+20 ns apart), with a bench current that puts zero at code 16. At tt, 10 ns
+after the step from 32 to 16 (10.7 mV), the IF pins still held 1.50 mV of
+the old value, the gates 2.27 mV and the preamp output 4.36 mV referred to
+its input. Without the preamp the IF held 0.02 mV. The IF time constant is
+about 5 ns, set by the preamp's first pair (1200 um2 a device) on the
+350 ohm loads. The gate resistors, the two preamp stages and the latch's
+kickback then double the residue. At each reset edge the StrongARM's input
+pair lifts both preamp outputs by about 0.6 V, to 1.6 V at tt, and the part
+of that kick that follows the previous decision decays through the
+14.4 kohm loads. A decision that follows a 16-LSB step was therefore wrong
+whenever the new input lay within about 4 mV of zero on the side away from
+the old code.
+
+The fix is pre-emphasis in the DAC. Each bit's two drivers (``cd`` rises
+and ``cb`` falls when a bit is set) drive a ``cap_cmim`` onto the pin that
+the bit's current moves to and off the other, so the IF steps at once and
+the current then holds the new level. The charge that a 5 ns time constant
+needs is the unit current times 5 ns, 4.9 fF a unit at 1.2 V. With one
+driver size for every bit, bit 5 broke before make for about 0.3 ns on a
+falling bit and its source node dumped extra charge into the IF, so the
+drivers of bits 3, 4 and 5 now scale with their load (2, 4 and 8 times the
+1/0.5 um inverter). Residue of the old value at the preamp input, 10 ns
+after a 16-LSB step down (32 to 16) and up (0 to 16), in the reduced deck;
+a negative figure is an overshoot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC, gate resistors
+     - tt
+     - slow_cold
+     - fast_hot
+     - Adopted
+   * - no pre-emphasis, 250 ohm
+     - 4.36, 3.77 mV
+     - 4.58, 4.19 mV
+     - 4.23, 3.46 mV
+     - (before)
+   * - 4.9 fF a unit, drivers as before, 250 ohm
+     - -0.47, 0.01 mV
+     - -1.01, 0.02 mV
+     - 0.35, 0.21 mV
+     - no, bit 5 overshoots at slow_cold
+   * - 4.9 fF a unit, drivers scaled, 250 ohm
+     - 0.39, 0.00 mV
+     - 0.12, -0.05 mV
+     - 0.80, 0.20 mV
+     - commit c629617
+   * - 5.4 fF a unit, drivers scaled, 250 ohm
+     - -0.01, -0.38 mV
+     - -0.34, -0.48 mV
+     - 0.46, -0.13 mV
+     - not committed (see LO ripple)
+   * - 7.5 fF a unit, drivers scaled, 750 ohm
+     - 0.02, -0.31 mV
+     - -0.38, -0.38 mV
+     - 0.70, 0.04 mV
+     - yes, commit 3ada259
+
+What stays is about 0.7 mV in the worst case, against 4.4 mV, and it comes
+mostly from the preamp stages and the kickback, which differ by corner. An
+8/1 um latch input pair in place of the 32/1 um one cut the part that
+follows the previous decision at tt from about 0.2 to 0.05 mV but not at
+fast_hot (0.3 to 0.2 mV). It was not adopted, because it would double the
+latch's share of the comparator offset.
+
+The ``lo_ripple_at_latch`` row read 0.21 mV at tt in the CI run of c114fa9
+and 0.22 mV on slow_cold sample 8 (build/h2_sc8). The IF pins carry about
+2.7 mV of differential ripple at 2.4 GHz (tt sample 17), and the 250 ohm
+gate resistors passed 1/20 of it. With the IF settled by the pre-emphasis,
+the settling margin went to the filter. The reduced deck, with its IF pins
+driven by an AC current and the latch in reset, gives the gate-to-IF ratio
+at 2.425 GHz and the IF transimpedance at 25 MHz (the conversion gain
+follows it) for each attempt, all at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gates / IF at 2.425 GHz
+     - IF at 25 MHz
+     - Residue after 16 LSB
+     - Adopted
+   * - 250 ohm, no pre-emphasis (before)
+     - 0.050
+     - 0 dB
+     - 4.36 mV
+     - (before)
+   * - 250 ohm, pre-emphasis 4.9 fF
+     - 0.050
+     - -0.06 dB
+     - 0.39 mV
+     - (reference)
+   * - 1: 500 ohm
+     - 0.027
+     - -0.19 dB
+     - 1.24 mV at 4.9 fF
+     - no, ripple only 1.85 times lower
+   * - 2: 250 ohm and 1 pF across the gates
+     - 0.036
+     - -0.65 dB
+     - not run
+     - no, costs gain
+   * - 3: 375 ohm, 0.25 pF across, 375 ohm
+     - 0.0098
+     - -0.28 dB
+     - not run
+     - no, twice the gain cost of 4
+   * - 4: 750 ohm
+     - 0.018
+     - -0.18 dB at 4.9 fF, -0.20 dB at 7.5 fF
+     - 0.02 mV at 7.5 fF
+     - yes
+
+A capacitor anywhere before or across the gates loads the IF at 25 MHz as
+well, while a larger resistor isolates more of the pair, so attempt 4 gets
+2.7 times less ripple for the least gain. Its slower gates would have left
+2.13 mV after a 16-LSB step at 4.9 fF, and the pre-emphasis raised to
+7.5 fF a unit brings them on time (table above).
+
+Figures of the trim rows before and after, from ``signoff sim`` on the
+schematic DAC, preamp and StrongARM with the extracted balun, quad and IF
+load. Before is the CI run of c114fa9, with the reruns on fb522e1 in
+brackets. After is commit 3ada259 (build/h2_final_tt, build/h2_final_sc,
+build/h2_final_fh, 10 samples each, and tt sample 17 rerun alone from a
+copy of sample 1 in build/h2_final_tt17).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - Before
+     - After
+   * - ``trim_residual``, slow_cold, 10 samples
+     - 1.48 mV, sample 8 (1.59 mV, build/h2_sc8)
+     - 0.42 mV, sample 6 (sample 8 0.39 mV)
+   * - ``trim_residual``, fast_hot, 10 samples
+     - 0.78 mV
+     - 0.35 mV, sample 9
+   * - ``offset_after_trim_goal``, tt, samples 1 to 10
+     - under 1.3 mV
+     - 0.35 mV, sample 1
+   * - ``offset_after_trim_goal``, tt, sample 17
+     - 3.34 mV, code 15 (3.38 mV, build/h2_tt17)
+     - 0.32 mV, code 20
+   * - ``lo_ripple_at_latch``, tt, 10 samples
+     - 0.21 mV, 6 of 10 over (0.165 mV in samples 1 and 2, build/h2_base_tt)
+     - 0.072 mV, sample 8
+   * - ``lo_ripple_at_latch``, slow_cold, 10 samples
+     - met (0.183 mV in samples 1 and 2, build/h2_base_sc; 0.222 mV on sample 8)
+     - 0.078 mV, sample 8
+   * - ``lo_ripple_at_latch``, fast_hot, 10 samples
+     - met
+     - 0.047 mV, sample 4
+   * - ``conversion_gain``, tt
+     - 15.28 dB (fb522e1, build/h2_before_conv_tt)
+     - 15.22 dB, build/h2_final_conv_tt
+   * - ``trim_range_residual``, tt / slow_cold / fast_hot
+     - 0.61 / 0.25 / 1.02 mV
+     - 0.27 / 0.20 / 0.35 mV (codes 5 and 57, 3 and 60, 8 and 54), build/h2_final_tr_*
+
+On fb522e1 the ripple at slow_cold read over 0.1 mV where the CI run of
+c114fa9 met it. The only change to the ``trim`` bench between the two is the
+fixture's charge tolerance of 0.1 pC (fb522e1), and we did not rerun at the
+old tolerance. The ``dac`` rows do not move, because the
+capacitors carry no DC: LSB 0.658, 0.652 and 0.676 mV at tt, slow_cold and
+fast_hot, half range 20.54 mV at slow_cold, worst DNL of 10 samples at tt
+0.099 LSB (build/h2_final_dac_tt, build/h2_final_dac_x). Nor does the
+``comparator`` bench, which settles each input from an operating point
+before its one evaluation, so the gate resistors carry no current there.
+The conversion gain fell by 0.06 dB at tt, against 0.20 dB that the reduced
+deck's IF transimpedance at 25 MHz predicted. The ``conv`` run before the
+change is a copy of the after run with the DAC and preamp of fb522e1.
 
 Real-number model
 -----------------

@@ -305,7 +305,25 @@ LO ripple at the latch
   to 0.30 mV (build/sim_trim_b_tt, read without the slope correction). The
   250 ohm gate resistors of the first pair take it to 0.047 and 0.149 mV on
   the gates, an upper bound that still misses 0.1 mV in one of two tt
-  samples (build/sim_trim_f_tt). Not mended yet, listed in ``signoff/pending``.
+  samples (build/sim_trim_f_tt), and 0.21 mV in the CI run of c114fa9. The
+  resistors are now 750 ohm, which passes 1/55 of the IF ripple in place of
+  1/20, and the worst of 10 samples reads 0.072 mV at tt and 0.078 mV at
+  slow_cold (build/h2_final_tt, build/h2_final_sc). The slower gates are
+  brought on time by the DAC's pre-emphasis (next note).
+
+Trim decisions read before the IF had settled
+  slow_cold sample 8 ended on code 35 with 1.48 mV and tt sample 17 on
+  code 15 with 3.34 mV (CI run of c114fa9). Rerun alone (build/h2_sc8,
+  build/h2_tt17), each had one wrong decision: at code 36 and code 16 the
+  gates had crossed zero, but the preamp output still carried the previous
+  code (+5.1 and +23.7 mV). The preamp's first pair loads the 350 ohm IF
+  nodes with a time constant of about 5 ns, so 10 ns after a 16-LSB step the
+  latch still saw 4.4 mV of the old value (reduced deck, build/h2_settle).
+  Each DAC bit now drives pre-emphasis capacitors of 7.5 fF a unit onto the
+  IF pins, so the IF steps at once, and the drivers of bits 3 to 5 scale
+  with their load. The two samples end on codes 37 and 20 with 0.39 and
+  0.32 mV, and the worst of 10 samples is 0.42 mV at slow_cold and 0.35 mV
+  at tt (build/h2_final_sc, build/h2_final_tt).
 
 Two-stage preamp too slow for the model's latch deck
   With the two-stage preamp the model bench stopped: its latch deck stepped
@@ -313,7 +331,8 @@ Two-stage preamp too slow for the model's latch deck
   output still stood at +47 mV then (``model``, tt, build/sim_model_d_tt).
   The deck now steps 30 ns ahead of each decision, as it reads the latch's
   decision time, not the preamp's settling. The settling in the trim search
-  is not mended (design notes, Offset trim).
+  is mended by the DAC's pre-emphasis (Trim decisions read before the IF had
+  settled).
 
 Second preamp stage held the first stage to 36 MHz
   After the merge with the 350 ohm loads, ``trim_range`` at tt read 1.27 and
