@@ -1024,9 +1024,18 @@ fast_hot, half range 20.54 mV at slow_cold, worst DNL of 10 samples at tt
 0.099 LSB (build/h2_final_dac_tt, build/h2_final_dac_x). Nor does the
 ``comparator`` bench, which settles each input from an operating point
 before its one evaluation, so the gate resistors carry no current there.
+The rows that must hold read as in the CI run of c114fa9: comparator
+offset sigma 0.208 mV at fast_hot (20 samples, build/h2_final_comp_fh),
+start-up error 0.067 mV at slow_cold (build/h2_final_startup_sc) and supply
+current 5.81 mA at tt (build/h2_final_idd_tt).
+
 The conversion gain fell by 0.06 dB at tt, against 0.20 dB that the reduced
 deck's IF transimpedance at 25 MHz predicted. The ``conv`` run before the
 change is a copy of the after run with the DAC and preamp of fb522e1.
+
+A ``trim`` run costs the same as before. tt sample 1, rerun before and after
+side by side (build/h2_cpu_base, build/h2_cpu_final), took 18068 and 18070
+time points, 68073 and 68114 Newton iterations, and 55.9 and 55.4 s.
 
 Real-number model
 -----------------
