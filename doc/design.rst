@@ -961,7 +961,7 @@ follows it) for each attempt, all at tt:
      - 0.0098
      - -0.28 dB
      - not run
-     - no, twice the gain cost of 4
+     - no, 0.1 dB more gain cost than 4 for a ripple that 4 already meets
    * - 4: 750 ohm
      - 0.018
      - -0.18 dB at 4.9 fF, -0.20 dB at 7.5 fF
@@ -1018,8 +1018,8 @@ copy of sample 1 in build/h2_final_tt17).
 On fb522e1 the ripple at slow_cold read over 0.1 mV where the CI run of
 c114fa9 met it. The only change to the ``trim`` bench between the two is the
 fixture's charge tolerance of 0.1 pC (fb522e1), and we did not rerun at the
-old tolerance. The ``dac`` rows do not move, because the
-capacitors carry no DC: LSB 0.658, 0.652 and 0.676 mV at tt, slow_cold and
+old tolerance. The ``dac`` rows read as in the CI run of c114fa9, because
+the capacitors carry no DC: LSB 0.658, 0.652 and 0.676 mV at tt, slow_cold and
 fast_hot, half range 20.54 mV at slow_cold, worst DNL of 10 samples at tt
 0.099 LSB (build/h2_final_dac_tt, build/h2_final_dac_x). Nor does the
 ``comparator`` bench, which settles each input from an operating point
