@@ -1033,6 +1033,14 @@ The conversion gain fell by 0.06 dB at tt, against 0.20 dB that the reduced
 deck's IF transimpedance at 25 MHz predicted. The ``conv`` run before the
 change is a copy of the after run with the DAC and preamp of fb522e1.
 
+The ``model`` bench at tt, before (a copy of the after run's folder with
+the DAC and preamp of fb522e1, build/h2_before_model_tt) and after
+(build/h2_final_model_tt), reads the preamp pole at 59.3 and 28.9 MHz (its
+AC input now includes the 750 ohm), the transistor gain at 13.66 and
+13.51 dB, the model's at 14.01 and 13.81 dB, and so a gain error of 0.355
+and 0.296 dB. The latch's decision times move by under 0.03 ns. The other
+corners of the model rows were not rerun.
+
 A ``trim`` run costs the same as before. tt sample 1, rerun before and after
 side by side (build/h2_cpu_base, build/h2_cpu_final), took 18068 and 18070
 time points, 68073 and 68114 Newton iterations, and 55.9 and 55.4 s.
