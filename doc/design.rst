@@ -574,10 +574,12 @@ The preamp has two resistor-loaded NMOS stages. The first is a 400/3 um pair
 loads, so both stages drop about 0.29 V. The DC gain is 34, 39 and 26 at tt,
 slow_cold and fast_hot and the bandwidth 30, 27 and 33 MHz (``.ac`` of
 ``bias`` and ``preamp`` at an input common mode of vdd - 0.26 V, 30 fF on
-each output). 750 ohm in series with each gate of the first pair forms a
-low-pass with its gate capacitance. From the IF pins to the gates the
-2.4 GHz transfer is 0.018 at tt, against 0.050 with the 250 ohm of the first
-two-stage version (Decision settling and LO ripple, below). The first
+each output, read with 250 ohm gate resistors; the ``model`` bench's pole
+moved from 59.3 to 28.9 MHz at tt with 750 ohm). 750 ohm in series with each
+gate of the first pair forms a low-pass with its gate capacitance. From the
+IF pins to the gates the 2.4 GHz transfer is 0.018 at tt, against 0.050 with
+the 250 ohm of the first two-stage version (Decision settling and LO ripple,
+below). The first
 pair works from an IF common mode of 0.70 V at slow_cold, where its tail
 keeps 0.18 V, up to vdd - 0.15 V, where the pair keeps about 0.2 V of Vds in
 weak inversion. The IF nodes see about 3.0 pF of preamp input at 25 MHz
