@@ -731,6 +731,9 @@ schematic DAC, extracted balun, quad and IF load, not rerun since) gave
 ``dac_dnl`` 64 LSB and ``trim_range_residual`` 14.3 mV (second search), and
 a worst offset after trim of 4.04 mV in 20 ``trim`` samples, which
 ``offset_after_trim`` (5 mV) passes.
+The patch now follows the resized bit-5 driver, and a patched copy of the
+slow_cold ``dac`` run of 3ada259 reads a DNL of 64 LSB and a half range of
+10.1 mV (build/h2_fault_msb_sc).
 
 Every current comes from ``iref`` through mirrors. The DAC's reference loop
 is the only feedback amplifier (its stability is shown above). The
