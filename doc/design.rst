@@ -524,8 +524,13 @@ p90 driver PMOS given the driver NMOS's 6 um). A copy patched by hand read
 ``margin_cg_dip_mv`` -108.8 mV in ``headroom`` at slow_cold and 1.08 V
 (build/fault_tree); the other corners were not run. Because the product
 itself misses ``cg_margin_at_dip`` at 1.08 V, the fault entry is aimed at
-``pulse_overlap``, which a patched copy misses by a gap of 49.8 to 57.4 ps
-at the p0 to p90 hand-off (tt, two samples, build/fault_lp).
+``pulse_overlap_corners``, a row that holds the overlap at slow_cold and
+fast_hot without mismatch beside the sampled ``pulse_overlap`` at tt. A
+patched copy opens a gap of 65.8 and 39.3 ps there at the p0 to p90
+hand-off, where the product overlaps by 59.3 and 21.0 ps (build/fault_lpc,
+build/lpc), and 49.8 to 57.4 ps at tt in two samples (build/fault_lp). The
+two corner runs replace the 20 sampled runs in the faults check, which took
+11.5 minutes of wall time with them.
 
 Low pulse rail
 ~~~~~~~~~~~~~~

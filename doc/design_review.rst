@@ -318,9 +318,12 @@ the row says otherwise.
        -118 mV at 1.08 V; the fault entry is aimed at
        ``cg_margin_at_dip``, the shorter bench. In the CI run of c68a142 the faults check shows all seven of the macro's faults caught.
        The second cut's product misses ``cg_margin_at_dip`` at 1.08 V, so
-       the entry is now aimed at ``pulse_overlap``: a patched copy at tt
-       read -49.8 to -57.4 ps in two samples against 24.8 ps on the
-       product (``signoff sim``, build/fault_lp, commit be30cfb).
+       the entry is now aimed at the new row ``pulse_overlap_corners`` (the
+       overlap at slow_cold and fast_hot without mismatch, at least 3 ps):
+       a patched copy read -65.8 and -39.3 ps against 59.3 and 21.0 ps on
+       the product (``signoff sim``, build/fault_lpc and build/lpc, commit
+       e000838). At tt ``pulse_overlap`` read -49.8 to -57.4 ps in two
+       samples against 24.8 ps (build/fault_lp).
    * - 34
      - high
      - The merged extraction dropped the fingers' outer fringe. The kit's
