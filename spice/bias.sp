@@ -22,13 +22,14 @@ xbleedpullbot bleed_mid iref vss vss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=1
 xbleedref pbleed pbleed vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 
 * CG GATE
-* 32 DAC units in 64 fingers, 100 uA, low Vdsat for ncg near vdd at slow_cold
-xsrccg ncg pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4u pd=339.2u
+* 23 DAC units in 46 fingers, 72 uA, so the CG and sink run at 1.15 mA. The bleed
+* stays, so the da switch carries about 0.5 mA and sits one lower Vgs below vdd.
+xsrccg ncg pdac vdd vdd sg13_lv_pmos w=230u l=1.25u ng=46 as=69p ad=34.5p ps=487.6u pd=243.8u
 * four CG fingers
 xcgdiode ncg ncg drop vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
 * The drop puts the CG source about 0.2 V above vss. The triode NMOS part rises with
 * temperature and tracks the sink Vdsat, which rppd alone would not.
-xdroppoly drop drop_mid vss rppd w=2u l=5.3u
+xdroppoly drop drop_mid vss rppd w=2u l=9.6u
 * About 30 uA from vdd into the drop lifts the CG source by 27 mV more from 1.08 to
 * 1.32 V than the drop alone, because the stack above it grows with the supply
 * and the sink's does not.
@@ -36,8 +37,8 @@ xdropvdd vdd drop vss rppd w=0.5u l=60u
 xdroptr drop_mid ncg vss vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=7.52u
 
 * SINK GATE
-* 32 DAC units in 64 fingers, 100 uA
-xsrcsink nsink pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4u pd=339.2u
+* 23 DAC units in 46 fingers, 72 uA
+xsrcsink nsink pdac vdd vdd sg13_lv_pmos w=230u l=1.25u ng=46 as=69p ad=34.5p ps=487.6u pd=243.8u
 * The sink replica sits under a CG replica on ncg, so its Vds equals the sink Vds
 * and the 16:1 ratio holds near Vdsat.
 * four CG fingers, the cascode of the replica
@@ -46,12 +47,13 @@ xcgrep nsink ncg replica vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p p
 xsinkrep replica nsink vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=14.52u
 
 * CS GATE
-* 32 DAC units in 64 fingers, 100 uA
-xsrccs ncs pdac vdd vdd sg13_lv_pmos w=320u l=1.25u ng=64 as=96p ad=48p ps=678.4u pd=339.2u
+* 38 DAC units in 76 fingers, 119 uA, so the CS runs at 1.9 mA on part of the
+* current the CG gave up
+xsrccs ncs pdac vdd vdd sg13_lv_pmos w=380u l=1.25u ng=76 as=114p ad=57p ps=805.6u pd=402.8u
 * The CS replica sits under a switch replica with its gate at vdd, so its drain
 * follows db where the stack is short (slow_cold, 1.08 V). Above that the CS gate
 * is below db and the switch replica enters triode, so db runs 4 to 13 % high.
-* one switch finger, 20 uA/um against 22.5 in the quad
+* one switch finger, 24 uA/um against 27.5 in the quad
 xswrep ncs vdd cs_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * four CS fingers, 16:1; named as the earlier diode, which the benches read
 xcsdiode cs_drain ncs vss vss sg13_lv_nmos w=5.5u l=0.13u ng=4 as=1.458p ad=1.045p ps=10.37u pd=7.02u
