@@ -17,11 +17,11 @@ xsink x nsink vss vss sg13_lv_nmos w=192u l=0.13u ng=64 as=37.38p ad=36.48p ps=2
 xcouple cs_gate x cap_cmim w=36.5u l=36.5u
 * 21 kohm feed, 3 MHz high-pass with the coupling cap
 xfeed ncs cs_gate vss rppd w=0.5u l=40u
-* 1.375 um fingers, so four replica fingers carry 119 uA; 1.9 mA
+* 1.375 um fingers, so four replica fingers carry 81 uA; 1.3 mA
 xcs db cs_gate vss vss sg13_lv_nmos w=88u l=0.13u ng=64 as=17.13p ad=16.72p ps=115.7u pd=112.3u
 
 * BLEED
-* 14 and 16 bleed fingers, 0.7 and 0.8 mA, so the switch paths carry 0.5 and 1.1 mA. At 1.5 um
+* 14 and 16 bleed fingers, 0.7 and 0.8 mA, so the switch paths carry 0.5 and 0.6 mA. At 1.5 um
 * a finger the bleed runs at gm/Id 4 in headroom it does not otherwise use.
 xbleeda da pbleed vdd vdd sg13_lv_pmos w=21u l=0.3u ng=14 as=4.44p ad=3.99p ps=29.92u pd=26.32u
 xbleedb db pbleed vdd vdd sg13_lv_pmos w=24u l=0.3u ng=16 as=5.01p ad=4.56p ps=33.68u pd=30.08u

@@ -47,13 +47,15 @@ xcgrep nsink ncg replica vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p p
 xsinkrep replica nsink vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=14.52u
 
 * CS GATE
-* 38 DAC units in 76 fingers, 119 uA, so the CS runs at 1.9 mA on part of the
-* current the CG gave up
-xsrccs ncs pdac vdd vdd sg13_lv_pmos w=380u l=1.25u ng=76 as=114p ad=57p ps=805.6u pd=402.8u
+* 26 DAC units in 52 fingers, 81 uA, so the CS runs at 1.3 mA and the db switch
+* carries about what the da switch does. Unequal drain currents turn any
+* pulse-width error into an IF offset and unbalance the operating point that
+* every transient starts from.
+xsrccs ncs pdac vdd vdd sg13_lv_pmos w=260u l=1.25u ng=52 as=78p ad=39p ps=551.2u pd=275.6u
 * The CS replica sits under a switch replica with its gate at vdd, so its drain
 * follows db where the stack is short (slow_cold, 1.08 V). Above that the CS gate
 * is below db and the switch replica enters triode, so db runs 4 to 13 % high.
-* one switch finger, 24 uA/um against 27.5 in the quad
+* one switch finger, 16 uA/um as in the quad
 xswrep ncs vdd cs_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * four CS fingers, 16:1; named as the earlier diode, which the benches read
 xcsdiode cs_drain ncs vss vss sg13_lv_nmos w=5.5u l=0.13u ng=4 as=1.458p ad=1.045p ps=10.37u pd=7.02u
