@@ -11,11 +11,13 @@ Signal path
 -----------
 
 The RF pin drives node x through a 10 pF cap_cmim DC block. Node x is the
-source of the CG device (64 fingers of 2.25/0.13 um, 1.6 mA) and its NMOS sink
+source of the CG device (64 fingers of 2.25/0.13 um, 1.15 mA) and its NMOS sink
 (64 fingers of 3/0.13 um), and it drives the CS gate (64 fingers of
-1.375/0.13 um, 1.6 mA) through a 2 pF coupling capacitor. PMOS bleed sources
+1.375/0.13 um, 1.3 mA) through a 2 pF coupling capacitor. PMOS bleed sources
 of 1.5/0.3 um fingers take 0.7 mA from da (14 fingers) and 0.8 mA from db
-(16 fingers), so each switch path carries about 0.9 mA.
+(16 fingers), so the switch paths carry about 0.5 and 0.6 mA. The CG and CS
+ran at 1.6 mA each, with 0.9 mA in each switch path, until the change in
+Headroom, Lower CG current.
 
 - The input admittance at slow_cold is about 21 mS in parallel with 0.62 pF
   on the schematic with p0 held, and the drawn balun adds about 0.09 pF of
@@ -325,6 +327,312 @@ The bleed margins are 258 mV at tt, 331 mV at slow_cold and 175 mV at
 fast_hot, all at 1.08 V (same runs). The smallest switch current over every
 LO cycle is 0.90 mA at slow_cold and 1.08 V, against 0.70 mA before, because
 the CS replica now sees db's own Vds there.
+
+Lower CG current
+~~~~~~~~~~~~~~~~
+
+The CG and sink now run at 1.15 mA in place of 1.6 mA and the CS at 1.3 mA
+in place of 1.6 mA, and both bleeds keep their 0.7 and 0.8 mA. The da switch
+therefore carries about 0.5 mA and the db switch about 0.6 mA. Only the
+bias changed (``srccg`` and ``srcsink`` 23 DAC units, ``srccs`` 26, drop
+rppd 9.6 um long in place of 5.3 um), so no drawn cell moved and the
+extracted balun, quad and IF load are the ones of fb522e1.
+
+The sum of the CG and sink margins at 1.08 V is set by three terms: the
+switch Vgs below vdd, the CG Vdsat and the sink Vdsat. The switch Vgs is the
+largest lever. At slow_cold and 1.08 V da sits 48 mV higher (0.419 against
+0.371 V, schematic operating point) when the da switch goes from 0.94 to
+0.56 mA, while the two Vdsat fall by about 10 mV each at tt. Widening the CG
+or the sink buys a few mV for tens of fF on node x. The drop was lengthened
+because it carries the replica current, which fell with the CG's.
+
+Attempts on schematic decks of the ``headroom`` bench at 1.08 V (the
+benches' own decks with the schematic balun, quad and IF load, under
+build/h3_scratch), CG / sink margin in mV with the -22 dBm tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow_cold
+     - fast_hot
+     - Adopted
+   * - CG and sink 1.3 mA, da bleed 0.5 mA (10 fingers), drop 6.5 um;
+       da switch 0.83 mA
+     - 45.4 / 2.9
+     - 20.5 / 3.3
+     - 62.2 / 17.4
+     - no, the sum at slow_cold is 24 mV against 50
+   * - as above at 1.25 mA with 60 um quad switches (12 fingers), drop 8.8 um;
+       da switch 0.79 mA
+     - 58.7 / 23.5
+     - 32.9 / 26.2
+     - 79.5 / 35.3
+     - no, see below
+   * - CG and sink 1.2 mA, bleeds kept, drop 9.6 um; da switch 0.56 mA
+     - 53.8 / 27.4
+     - 24.8 / 30.6
+     - 75.3 / 38.2
+     - no, the tt sink and the slow_cold CG leave 2 mV between them
+   * - CG and sink 1.15 mA, CS 1.8 mA, bleeds kept, drop 9.4 um; da switch
+       0.51 mA
+     - 64.3 / 22.4
+     - 35.7 / 25.4
+     - 85.6 / 33.4
+     - no, see below
+   * - CG and sink 1.15 mA, CS 1.3 mA, drop 9.6 um (extracted core,
+       build/h3_a2_hr)
+     - 69.2 / 24.7
+     - 39.5 / 28.0
+     - 91.6 / 35.5
+     - yes
+
+The 60 um switches met both rows on the schematic and cost the least gain,
+but each pulse line then drives 120 um of gate in place of 80 um. That added
+0.23 mA of pulse current (``idd``, schematic, 5.58 against 5.35 mA), the
+pulse generators are sized for the 190 fF line that sets the hand-off
+overlap, and the quad's layout and the model's switch tables would follow.
+It is the next step if the gain is wanted back (below).
+
+The CS at 1.8 to 1.9 mA kept more gain but left the two drains unequal (da
+0.53 mA, db 1.2 mA at tt). Every transient bench starts from the operating
+point with p0 held, where that difference puts 233 mV across the IF outputs,
+and it decays for some 20 ns. On the extracted core at 1.9 mA (build/h3_a1_*
+on 324739b) ``headroom`` met both rows (CG 33.5 mV at slow_cold, sink
+24.2 mV at tt) and ``idd`` read 5.61 mA, but the ``model`` bench read the
+transistors' gain at tt as 11.29 dB inside that decay against the model's
+13.12 dB (``model_agreement`` 1.83 dB against 1 dB), and ``trim_range`` read
+1.306 mV at tt against 1.3 mV. Unequal drain currents also turn a pulse-width
+error into an IF offset. The CS at 1.3 mA keeps the two drains within
+0.1 mA, as they were before.
+
+The adopted design on the extracted core (``signoff sim`` of ``headroom``,
+every corner at both supply ends, build/h3_base_hr on fb522e1 and
+build/h3_a2_hr on 64efcec):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - CG at the dip, before / now
+     - Sink, before / now
+     - Switch current, before / now
+     - IF common mode, now
+   * - tt, 1.08 V
+     - 19.3 / 69.2 mV
+     - 5.3 / 24.7 mV
+     - 0.92 / 0.53 mA
+     - 0.891 V
+   * - tt, 1.32 V
+     - 200.1 / 249.3 mV
+     - 31.6 / 53.9 mV
+     - 1.01 / 0.55 mA
+     - 1.111 V
+   * - slow_cold, 1.08 V
+     - -4.3 / 39.5 mV
+     - 3.8 / 28.0 mV
+     - 0.91 / 0.51 mA
+     - 0.881 V
+   * - slow_cold, 1.32 V
+     - 180.9 / 224.2 mV
+     - 29.7 / 56.5 mV
+     - 0.93 / 0.52 mA
+     - 1.114 V
+   * - fast_hot, 1.08 V
+     - 33.5 / 91.6 mV
+     - 22.3 / 35.5 mV
+     - 0.98 / 0.56 mA
+     - 0.891 V
+   * - fast_hot, 1.32 V
+     - 212.0 / 270.3 mV
+     - 50.4 / 66.1 mV
+     - 1.06 / 0.59 mA
+     - 1.102 V
+
+``cg_margin_at_dip`` and ``sink_margin`` are met at every corner and both
+supply ends. The tightest is the sink at tt and 1.08 V (4.7 mV over).
+``switch_current_min`` keeps 0.51 mA against 0.4 mA. The sink loses 27 to
+34 mV from its operating point to its lowest point with the tone at tt and
+slow_cold and 17 mV at fast_hot, more than the 27 to 28 mV swing of x,
+because the mean of x also falls by about 10 mV under the tone. The IF
+common mode (operating point with p0 held) is 1.102 V at fast_hot and 1.32 V,
+18 mV under the DAC cells' 1.12 V, because the switches now carry 1.1 mA in
+all against 1.9 mA.
+
+A hand-patched copy with the planted fault ``lo_pulse_driver_copied`` read
+-67.7 mV for the CG at slow_cold and 1.08 V against 32.6 mV without it (both
+on the schematic core with the CS at 1.9 mA, which leaves da as it is now;
+build/h3_scratch), so that fault now turns the row from a pass into a fail.
+
+Gain, match and supply current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower currents cost gain and match, and those rows were missed before.
+The gain falls with the CG's own current, not with the switch current: at
+1.3 mA the da switch at 0.91 mA (da bleed 0.4 mA) read 15.14 dB at tt and at
+0.83 mA 15.07 dB, against 15.68 dB at 1.6 mA (schematic ``conv``). The CS
+at 1.3 mA takes another 0.85 dB (gm 13.7 against 17.4 mS at tt). The input
+conductance follows the CG's gm + gmb (about 22.6 mS at 1.66 mA, 17.9 mS at
+1.2 mA, tt), so S11 moves away from the optimum although the capacitance on
+x falls by 60 to 70 fF.
+
+Before and after on the extracted core (``signoff sim``; build/h3_base_conv,
+h3_base_conv_tt, h3_base_idd, h3_base_nf and h3_base_p1db on fb522e1;
+build/h3_a2_model (``conv`` at tt), h3_a2_conv, h3_a2_idd, h3_a2_p1db,
+h3_a2_dac and h3_a2_p1db_tt on 64efcec). G and C are the input admittance at
+2.405 GHz read from the same ``conv`` runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt before / after
+     - slow_cold before / after
+     - fast_hot before / after
+   * - Conversion gain (``conv``)
+     - 15.28 / 13.30 dB
+     - 15.88 / 14.24 dB
+     - 14.49 / 12.73 dB
+   * - S11 (``conv``)
+     - -11.06 / -10.31 dB
+     - -11.09 / -10.49 dB
+     - -10.88 / -10.10 dB
+   * - Input G and C (``conv``)
+     - 20.4 / 16.1 mS, 0.779 / 0.717 pF
+     - 20.7 / 16.6 mS, 0.781 / 0.722 pF
+     - 19.5 / 15.5 mS, 0.779 / 0.707 pF
+   * - IF common mode (``conv``)
+     - 0.875 / 1.003 V
+     - 0.743 / 0.877 V
+     - 0.979 / 1.100 V
+   * - Supply current (``idd``)
+     - 5.81 / 4.99 mA
+     - tt only
+     - tt only
+   * - NF estimate with flicker (``nf``)
+     - 8.44 / 8.27 dB
+     - 8.36 / 8.11 dB
+     - 8.56 / 8.36 dB
+   * - NF estimate, 5 MHz (``nf``)
+     - 7.68 / 7.85 dB
+     - 7.58 / 7.68 dB
+     - 7.76 / 7.89 dB
+   * - Input P1dB (``p1db``)
+     - -12.83 / -13.11 dBm
+     - -13.00 / -13.89 dBm
+     - -12.73 / -12.54 dBm
+   * - Gain change at -22 dBm (``p1db``)
+     - 0.117 / 0.188 dB
+     - 0.066 / 0.188 dB
+     - 0.116 / 0.184 dB
+   * - Model gain error (``model``)
+     - 0.37 (CI of c114fa9) / 0.34 dB
+     - not run
+     - not run
+   * - DAC half range (``dac``)
+     - 20.7 / 20.4 mV (CI of c114fa9)
+     - 20.5 / 20.2 mV
+     - 21.3 / 21.0 mV
+   * - Worse residual of ``trim_range``
+     - 0.61 / 1.01 mV (CI of c114fa9)
+     - 0.25 / 0.70 mV
+     - 1.02 / 0.82 mV
+
+``supply_current_goal`` is met with 0.69 mA to spare. The NF estimate with
+flicker falls by 0.17 to 0.25 dB and the one at 5 MHz rises by 0.11 to 0.17 dB.
+At tt and 5 MHz the IF load's share of the output noise goes from 12.3 to
+15.5 % and the quad's from 4.4 to 6.6 %, against a lower gain before them,
+while the bias falls from 4.4 to 2.1 %. The flicker estimate falls because
+the IF load carries about 0.35 mA less a side and the rppd flicker noise falls with
+its current (the IF load's share with flicker goes from 25.5 to 22.2 %). The
+input P1dB falls by 0.3 and 0.9 dB at tt and slow_cold and rises by 0.2 dB
+at fast_hot, and the gain change at -22 dBm reaches 0.19 dB,
+both well inside ``input_p1db`` and ``gain_change_at_22dbm``.
+
+Attempts at the gain, on schematic ``conv`` decks (build/h3_scratch), gain in
+dB at tt / slow_cold / fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain
+     - S11 gained
+     - Adopted
+   * - schematic before (1.6 mA CG and CS)
+     - 15.68 / 16.05 / 15.00
+     - (-12.88 / -12.91 / -12.72 dB)
+     -
+   * - CG 1.2 mA, CS 1.6 mA
+     - 14.53 / 15.22 / 14.04
+     - -0.6 / -0.4 / -0.7 dB
+     - for headroom
+   * - CG 1.2 mA, CS 1.8 mA
+     - 14.77 / 15.44 / 14.31
+     - none
+     - no, drains unequal
+   * - CG 1.15 mA, CS 1.3 mA (adopted)
+     - 13.85 / 14.60 / 13.34
+     - none
+     - yes
+   * - 60 um switches, CG 1.3 mA, da bleed 0.5 mA, CS 1.6 mA
+     - 15.18 / 16.03 / 14.43
+     - +0.16 / +0.28 / +0.01 dB
+     - no, see above
+   * - CS 112 um in place of 88 um (on the 60 um switch attempt)
+     - +0.20 / +0.23 / +0.21
+     - -0.47 / -0.49 / -0.45 dB
+     - no, S11
+   * - CG 180 um in place of 144 um (same)
+     - +0.13 / +0.17 / +0.11
+     - -0.41 / -0.45 / -0.34 dB
+     - no, S11
+   * - DC block 20 pF, with 57 fF more on the pin for its bottom plates
+       (CS 1.9 mA, tt)
+     - +0.24
+     - +0.36 dB
+     - no, see S11
+   * - load +9 % (1.92 um halves) with Rref +9 % (CS 1.9 mA)
+     - +0.57 / +0.56 / +0.53
+     - none
+     - no, see below
+
+The load is held by two rows besides the IF common mode. The DAC's LSB is
+2 Rload Vref / (8 Rref), so a larger load needs Rref in ``trim_dac`` to grow
+with it (``dac_lsb`` at most 0.70 mV, 0.668 mV at fast_hot now, and
+``dac_range`` at least 20 mV, 20.2 mV at slow_cold now). With the switches
+at 1.1 mA in all, the IF common mode now leaves room for a larger load at
+slow_cold (0.877 V against 0.74 V), and a larger load would also bring the
+1.102 V at fast_hot and 1.32 V down from the DAC cells' ceiling. About
++40 % (near 490 ohm) with Rref grown alike would put back about 2.9 dB and
+reach 16 dB at tt and slow_cold, but not at fast_hot, where 12.73 dB needs
++3.3 dB. This was not run, because Rref belongs to the DAC.
+``conversion_gain_goal`` stays missed. The largest loss against the ideal
+(2/pi)(gm_cg + gm_cs)R, about 18 dB at tt before, is in the hand-offs and the
+drain nodes, which this change does not touch.
+
+S11 would need about 0.69 pF on node x at 20.4 mS for -12 dB on the extracted
+core, 90 fF less than before. The extraction adds about 0.15 pF to the
+schematic's x (the fringe of every finger and the x plate), and each device
+on x is sized by a row: the CG by the match and headroom, the sink by its
+margin, the CS by the gain. Attempts:
+
+- Lower CG current (adopted for headroom): C falls by 60 fF, but G falls to
+  16 mS, so S11 is 0.6 to 0.8 dB worse on the extracted core.
+- A 20 pF DC block halves its -j6.6 ohm at the pin and gave 0.36 dB on the
+  schematic at tt, with the bottom plates' 57 fF added on the pin. It would
+  take 6660 um2 more MIM in the balun and still leave the extracted core
+  near -10 dB, so it was not drawn.
+- A 1 pF coupling capacitor gave 0.13 dB and cost 0.34 dB of gain (tt,
+  schematic, CS 1.9 mA), because the CS gate gets less of x. Not adopted.
+
+``s11_goal`` stays missed. The drawn blocks' own rows, which include the
+bias, hold with the new currents (``signoff sim`` of the block configurations'
+benches, no DRC or LVS rerun since no drawn cell changed): ``balun_s11``
+-10.57 to -10.31 dB against -7 dB (build/h3_a2_balun), ``quad_gain`` and
+``if_load_gain`` at least 11.0 dB against 6 dB (build/h3_a2_quad,
+build/h3_a2_ifload).
 
 LO pulses
 ---------

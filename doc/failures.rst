@@ -347,3 +347,34 @@ Second cut slower in every macro bench
   fingers are the candidates), but it was not split per block. A one-run
   estimate of 4.5 % for the preamp came from a trim run timed beside
   another. ``ci_time`` stays pending.
+
+Sink margin lost with the CG current
+  With the CG and sink brought from 1.6 to 1.3 mA and the drop left at
+  5.3 um, the sink read -8.5 mV at slow_cold and 1.08 V with the tone
+  (schematic ``headroom`` deck), against 3.7 mV before, although the CG gained
+  56 mV. The drop carries the replica current, which fell with the CG's, so
+  the CG source fell with it. The drop rppd is now 9.6 um long at 1.15 mA,
+  which gives the sink 24.7 mV at tt and 28.0 mV at slow_cold (extracted core,
+  build/h3_a2_hr).
+
+Gain lost with the CG current
+  Bringing the CG from 1.6 to 1.2 mA for headroom took 0.8 to 1.2 dB off the
+  schematic ``conv`` gain. It was first put down to the lower da switch
+  current, but with the da bleed cut so that the switch kept 0.91 mA the gain
+  was 15.14 dB at tt, against 15.07 dB at 0.83 mA and 15.68 dB at 1.6 mA, so
+  the loss follows the CG's own gm. It stands in ``signoff/pending`` under
+  ``conversion_gain_goal``.
+
+Unequal balun drain currents
+  With the CG at 1.15 mA the CS was first raised to 1.9 mA to win back gain,
+  which left 0.53 mA in the da switch and 1.2 mA in the db switch at tt. The
+  transient benches start from the operating point with p0 held, where da
+  feeds only if_p and db only if_n, so the IF outputs started 233 mV apart
+  and took some 20 ns to settle. The ``model`` bench reads the transistors'
+  gain from 20 ns on and read 11.29 dB against 14.31 dB in ``conv``
+  (``model_agreement`` 1.83 dB against 1 dB), and ``trim_range`` read
+  1.306 mV at tt against 1.3 mV (extracted core, build/h3_a1_model and
+  build/h3_a1_dac on 324739b). A run of the same deck from t = 0 showed the
+  decay, which the old bias (0.98 and 0.92 mA) does not have. The CS is now
+  at 1.3 mA, which keeps the two switches within 0.1 mA, and the two rows
+  read 0.34 dB and 1.01 mV.
