@@ -479,7 +479,7 @@ x falls by 60 to 70 fF.
 
 Before and after on the extracted core (``signoff sim``; build/h3_base_conv,
 h3_base_conv_tt, h3_base_idd, h3_base_nf and h3_base_p1db on fb522e1;
-build/h3_a2_model (``conv`` at tt), h3_a2_conv, h3_a2_idd, h3_a2_p1db,
+build/h3_a2_model (``conv`` and ``model`` at tt), h3_a2_model_x, h3_a2_conv, h3_a2_idd, h3_a2_p1db,
 h3_a2_dac and h3_a2_p1db_tt on 64efcec). G and C are the input admittance at
 2.405 GHz read from the same ``conv`` runs.
 
@@ -528,8 +528,8 @@ h3_a2_dac and h3_a2_p1db_tt on 64efcec). G and C are the input admittance at
      - 0.116 / 0.184 dB
    * - Model gain error (``model``)
      - 0.37 (CI of c114fa9) / 0.34 dB
-     - not run
-     - not run
+     - 0.24 / 0.16 dB
+     - 0.54 / 0.08 dB
    * - DAC half range (``dac``)
      - 20.7 / 20.4 mV (CI of c114fa9)
      - 20.5 / 20.2 mV
@@ -548,7 +548,10 @@ the IF load carries about 0.35 mA less a side and the rppd flicker noise falls w
 its current (the IF load's share with flicker goes from 25.5 to 22.2 %). The
 input P1dB falls by 0.3 and 0.9 dB at tt and slow_cold and rises by 0.2 dB
 at fast_hot, and the gain change at -22 dBm reaches 0.19 dB,
-both well inside ``input_p1db`` and ``gain_change_at_22dbm``.
+both well inside ``input_p1db`` and ``gain_change_at_22dbm``. The 4LO leak
+at the pin reads -42.4, -43.9 and -43.9 dBm at tt, slow_cold and fast_hot
+(build/h3_a2_leak) against -42.9, -43.4 and -44.5 dBm in the CI run of
+c114fa9. It stays set by the pulses (LO pulses).
 
 Attempts at the gain, on schematic ``conv`` decks (build/h3_scratch), gain in
 dB at tt / slow_cold / fast_hot:
