@@ -72,7 +72,8 @@ FIGURES = {
                          for level in CHARGE_LEVELS],
     "model_law.log": ["law_x_op"],
     "model_dac.log": ["dac_i_p_code0", "dac_i_n_code0", "dac_i_p_unsettled", "dac_i_n_unsettled"]
-                     + [f"dac_i_{side}_bit{bit}" for bit in DAC_BITS for side in ("p", "n")],
+                     + [f"dac_i_{side}_bit{bit}" for bit in DAC_BITS for side in ("p", "n")]
+                     + [f"dac_q_{side}_bit{bit}" for bit in DAC_BITS for side in ("p", "n")],
     "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at", "small_low_at", "small_decision_at"],
 }
 
@@ -151,7 +152,8 @@ def pulse_timing(raw):
 
 
 def dac_bits(raw):
-    """Each bit's own current to if_p when set and to if_n when clear, and the half cell's.
+    """Each bit's own current to if_p when set and to if_n when clear, the half cell's,
+    and the charge each bit's pre-emphasis moves into each pin as the bit rises.
 
     The bits are set one at a time from code 0 with the half cell on if_p, and
     the last point moves the half cell to if_n.
@@ -160,9 +162,14 @@ def dac_bits(raw):
     for bit in DAC_BITS:
         currents[f"i_bit{bit}_p_a"] = raw[f"dac_i_p_bit{bit}"] - raw["dac_i_p_code0"]
         currents[f"i_bit{bit}_n_a"] = raw["dac_i_n_code0"] - raw[f"dac_i_n_bit{bit}"]
+    # charge of each bit's pre-emphasis into each pin as the bit rises, in the
+    # sense of the pin's DAC current
+    for bit in DAC_BITS:
+        currents[f"q_pre_bit{bit}_p_c"] = raw[f"dac_q_p_bit{bit}"]
+        currents[f"q_pre_bit{bit}_n_c"] = raw[f"dac_q_n_bit{bit}"]
     currents["i_half_p_a"] = raw["dac_i_p_code0"] - raw["dac_i_p_unsettled"]
     currents["i_half_n_a"] = raw["dac_i_n_unsettled"] - raw["dac_i_n_code0"]
-    weak = [name for name, value in currents.items() if not value > 0]
+    weak = [name for name, value in currents.items() if name.startswith("i_") and not value > 0]
     if weak:
         raise ModelError(f"DAC cells that steer no current: {', '.join(weak)}")
     return currents
@@ -488,7 +495,7 @@ def write_tables(path, laws, bleeds, charge, switches, corner):
 
 def check(params):
     positive = [name for name, value in params.items()
-                if not name.startswith(("tau_", "g_cross", "c_cross", "slope_")) and not value > 0]
+                if not name.startswith(("tau_", "g_cross", "c_cross", "slope_", "q_pre_")) and not value > 0]
     if positive:
         raise ModelError(f"not positive: {', '.join(positive)}")
     for pulse in PULSES:

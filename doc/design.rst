@@ -1743,6 +1743,48 @@ keeps the previous decision. Either way the search ends on one of the two
 codes on either side of zero. The ``model`` bench holds the latch in reset
 while it measures the gain, so its figures do not depend on the comparator.
 
+Defaults and the SAR testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's parameter defaults, which ``sar_bench`` runs on, are older
+typical-corner readings: the tables and the balun's small-signal terms come
+from the second cut before its bias change, and the IF load, DAC and
+comparator terms from the first cut (LSB 3.1 uA a unit, preamp pole
+177 MHz). The ``model`` bench overrides every default at its corner, so its
+rows do not use them.
+
+The model now takes the trim DAC's pre-emphasis as a charge that each bit
+moves into each pin when it rises, read by ``model_dac.sp`` from a transient
+with the pins held (8.6 fC a unit into if_p and 8.8 fC out of if_n at tt,
+build/model_tt on commit 8c29a2b). The defaults of these charges are zero,
+as in the first cut.
+
+With every default set to the second cut's typical reading from the same
+run, ``sar_bench`` reports failures in its offset sweep, each a search that
+ends one code from the code that the settled levels predict, and runs past
+its 60 us time-out, because the sweep of +-70 mV in steps of 0.75 LSB holds
+about 350 searches at the smaller LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Defaults (tt, second cut)
+     - Failures
+   * - as read
+     - 80
+   * - as read, preamp pole at the first cut's 177 MHz
+     - 14
+   * - as read, with the pre-emphasis charges
+     - 35
+
+The model's IF is one capacitance a side for the difference (9.23 pF at tt)
+and the preamp one pole (28.9 MHz). The transistors present about 15 pF a
+side to a code step, much of it the preamp's first pair behind its 750 ohm
+gate resistors, so in the model the pre-emphasis steps the IF by about 1.9 mV
+a unit where it settles to 0.53 mV. Until the model follows that
+settling, the defaults stay as they were, and ``model_defaults`` stands in
+``signoff/pending``.
+
 Trim logic
 ----------
 

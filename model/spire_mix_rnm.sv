@@ -140,6 +140,21 @@ module spire_mix_rnm (
   parameter real i_half_p_a = 0.5 * dac_lsb_a;
   parameter real i_half_n_a = 0.5 * dac_lsb_a;
 
+  // Charge that each bit's pre-emphasis moves into each pin as the bit rises,
+  // in the sense of that pin's DAC current; a falling bit moves it back.
+  parameter real q_pre_bit0_p_c = 0.0;
+  parameter real q_pre_bit0_n_c = 0.0;
+  parameter real q_pre_bit1_p_c = 0.0;
+  parameter real q_pre_bit1_n_c = 0.0;
+  parameter real q_pre_bit2_p_c = 0.0;
+  parameter real q_pre_bit2_n_c = 0.0;
+  parameter real q_pre_bit3_p_c = 0.0;
+  parameter real q_pre_bit3_n_c = 0.0;
+  parameter real q_pre_bit4_p_c = 0.0;
+  parameter real q_pre_bit4_n_c = 0.0;
+  parameter real q_pre_bit5_p_c = 0.0;
+  parameter real q_pre_bit5_n_c = 0.0;
+
   // COMPARATOR
   // The latch decides t_decision_s after the falling edge of trim_clk at a
   // 5 mV input, and tau_decision_s later for each factor of e below 5 mV.
@@ -154,9 +169,13 @@ module spire_mix_rnm (
   parameter real t_step_s = 2e-12;
 
   // TABLES
-  // Written by benches/model_params.py from the model bench. The default is the
-  // typical corner's, kept in model/ with the defaults above, and is read from
-  // the project's root.
+  // Written by benches/model_params.py from the model bench. The default is read
+  // from the project's root. The defaults here are typical-corner readings of
+  // earlier netlists: the tables and the balun's from the second cut before its
+  // bias change, the IF load, DAC and comparator from the first cut, with no
+  // pre-emphasis. The model bench overrides every one at its corner. The second
+  // cut's own typical parameters fail the SAR testbench's offset sweep, whose
+  // expected codes assume a settled IF at each decision.
   parameter table_file = "model/model_tables.txt";
 
   // RUN-TIME OFFSETS
@@ -466,6 +485,16 @@ module spire_mix_rnm (
          + (settle !== 1'b1) * i_half_n_a;
   endfunction
 
+  function real pre_charge_p();
+    return (c5 === 1'b1) * q_pre_bit5_p_c + (c4 === 1'b1) * q_pre_bit4_p_c + (c3 === 1'b1) * q_pre_bit3_p_c
+         + (c2 === 1'b1) * q_pre_bit2_p_c + (c1 === 1'b1) * q_pre_bit1_p_c + (c0 === 1'b1) * q_pre_bit0_p_c;
+  endfunction
+
+  function real pre_charge_n();
+    return (c5 === 1'b1) * q_pre_bit5_n_c + (c4 === 1'b1) * q_pre_bit4_n_c + (c3 === 1'b1) * q_pre_bit3_n_c
+         + (c2 === 1'b1) * q_pre_bit2_n_c + (c1 === 1'b1) * q_pre_bit1_n_c + (c0 === 1'b1) * q_pre_bit0_n_c;
+  endfunction
+
   // COMPARATOR
   // The latch evaluates on the falling edge of trim_clk and the SR latch holds
   // the decision until the next one. A large input decides no sooner than at
@@ -500,6 +529,7 @@ module spire_mix_rnm (
   real i_da_p, i_da_n, i_db_p, i_db_n;
   real i_to_p, i_to_n, i_from_da, i_from_db;
   real i_dac_p, i_dac_n;
+  real q_pre_p, q_pre_n, i_pre_p, i_pre_n;       // pre-emphasis charge of the code, and its step current
   real i_node_p, i_node_n, dv_common, dv_differential;
   real v_da_rest, v_db_rest;
   real v_da_before, v_db_before;
@@ -615,8 +645,16 @@ module spire_mix_rnm (
       v_p = vdd - r_load_ohm * ((i_switch_da_a + i_switch_db_a) / 2.0 - i_dac_p);
       v_n = vdd - r_load_ohm * ((i_switch_da_a + i_switch_db_a) / 2.0 - i_dac_n);
       v_pre = v_p - v_n;
+      q_pre_p = pre_charge_p();
+      q_pre_n = pre_charge_n();
       started = 1'b1;
     end
+
+    // pre-emphasis: a code change moves its charge into the pins in one step
+    i_pre_p = (pre_charge_p() - q_pre_p) / t_step_s;
+    i_pre_n = (pre_charge_n() - q_pre_n) / t_step_s;
+    q_pre_p = pre_charge_p();
+    q_pre_n = pre_charge_n();
 
     for (k = 0; k < 4; k++) pulse[k] = vdd * pulse_level(k);
 
@@ -683,8 +721,8 @@ module spire_mix_rnm (
          * (i_from_db + i_gate_db - i_switch_db_a - i_db_signal - g_drain_db_s * (v_db - v_db_rest));
 
     // IF load: one capacitance a side for the common swing, one for the difference
-    i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p + i_gate_p;
-    i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n + i_gate_n;
+    i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p + i_pre_p + i_gate_p;
+    i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n + i_pre_n + i_gate_n;
     dv_common = t_step_s * (i_node_p + i_node_n) / (2.0 * c_if_common_f);
     dv_differential = t_step_s * (i_node_p - i_node_n) / c_if_differential_f;
     v_p = v_p + dv_common + dv_differential / 2.0;

@@ -93,6 +93,8 @@ def synthetic_raw():
     for bit in model_params.DAC_BITS:
         raw[f"dac_i_p_bit{bit}"] = raw["dac_i_p_code0"] + 2 ** bit * 3e-6
         raw[f"dac_i_n_bit{bit}"] = raw["dac_i_n_code0"] - 2 ** bit * 3e-6
+        raw[f"dac_q_p_bit{bit}"] = 2 ** bit * 9e-15
+        raw[f"dac_q_n_bit{bit}"] = -(2 ** bit) * 9e-15
     # p90 is 2 ps later than p0, p180 4 ps and p270 6 ps
     for number, pulse in enumerate(model_params.PULSES):
         shift = pulse / 90 * model_params.T_LO / 4 + 2e-12 * number
@@ -367,6 +369,20 @@ def test_each_dac_bit_reads_its_own_current():
     assert bits["i_half_p_a"] == pytest.approx(1.5e-6)
 
 
+def test_each_dac_bit_reads_its_own_pre_emphasis_charge():
+    raw = synthetic_raw()
+    # bit 5 moves 10 % more into if_p than it takes from if_n
+    raw["dac_q_p_bit5"] = 1.1 * 32 * 9e-15
+    bits = model_params.dac_bits(raw)
+    assert bits["q_pre_bit5_p_c"] == pytest.approx(316.8e-15)
+    assert bits["q_pre_bit5_n_c"] == pytest.approx(-288e-15)
+    assert bits["q_pre_bit0_p_c"] == pytest.approx(9e-15)
+    raw = synthetic_raw()
+    del raw["dac_q_n_bit2"]
+    with pytest.raises(KeyError):
+        model_params.dac_bits(raw)
+
+
 def test_dac_bit_with_the_wrong_sign_fails():
     raw = synthetic_raw()
     raw["dac_i_p_bit1"] = raw["dac_i_p_code0"] - 6e-6
@@ -471,6 +487,21 @@ module check;
     bit3 (.vdd(vdd), .rf_in(rf_in), .lo_0(lo_0), .lo_90(lo_90), .lo_180(lo_180), .lo_270(lo_270),
           .trim_clk(trim_clk), .c5(1'b0), .c4(1'b0), .c3(b3), .c2(1'b0), .c1(1'b0), .c0(1'b0),
           .settle(1'b1), .comp(), .if_p(bit3_p), .if_n(bit3_n), .idd());
+  // bit 3's pre-emphasis only, 5 fC into if_p and out of if_n, on 1 pF
+  logic b3_pre = 1'b0;
+  real pre3_p, pre3_n;
+  spire_mix_rnm #(.i_switch_da_a(0.9e-3), .i_switch_db_a(0.9e-3), .r_load_ohm(300.0),
+                  .c_if_differential_f(1e-12),
+                  .i_bit0_p_a(0.0), .i_bit0_n_a(0.0), .i_bit1_p_a(0.0), .i_bit1_n_a(0.0),
+                  .i_bit2_p_a(0.0), .i_bit2_n_a(0.0), .i_bit3_p_a(0.0), .i_bit3_n_a(0.0),
+                  .i_bit4_p_a(0.0), .i_bit4_n_a(0.0), .i_bit5_p_a(0.0), .i_bit5_n_a(0.0),
+                  .i_half_p_a(0.0), .i_half_n_a(0.0),
+                  .q_pre_bit0_p_c(0.0), .q_pre_bit0_n_c(0.0), .q_pre_bit1_p_c(0.0), .q_pre_bit1_n_c(0.0),
+                  .q_pre_bit2_p_c(0.0), .q_pre_bit2_n_c(0.0), .q_pre_bit3_p_c(5e-15), .q_pre_bit3_n_c(-5e-15),
+                  .q_pre_bit4_p_c(0.0), .q_pre_bit4_n_c(0.0), .q_pre_bit5_p_c(0.0), .q_pre_bit5_n_c(0.0))
+    pre3 (.vdd(vdd), .rf_in(rf_in), .lo_0(lo_0), .lo_90(lo_90), .lo_180(lo_180), .lo_270(lo_270),
+          .trim_clk(trim_clk), .c5(1'b0), .c4(1'b0), .c3(b3_pre), .c2(1'b0), .c1(1'b0), .c0(1'b0),
+          .settle(1'b1), .comp(), .if_p(pre3_p), .if_n(pre3_n), .idd());
   task automatic decide(input real offset, input real comparator);
     dut.if_offset_v = offset;
     dut.comp_offset_v = comparator;
@@ -480,6 +511,10 @@ module check;
   endtask
   initial begin
     #20 $display("bit3_low = %.6e", bit3_p - bit3_n);
+    $display("pre3_before = %.6e", pre3_p - pre3_n);
+    b3_pre = 1'b1;
+    #0.005 $display("pre3_step = %.6e", pre3_p - pre3_n);
+    #0.295 $display("pre3_tau = %.6e", pre3_p - pre3_n);
     b3 = 1'b1;
     #20 $display("bit3_high = %.6e", bit3_p - bit3_n);
     #0 $display("diff0 = %.6e", if_p - if_n);
@@ -521,6 +556,14 @@ def test_model_dac_bit_drives_its_own_current_to_each_side(model_run):
     # bit 3 low lifts if_n by 20 uA into 300 ohm, high lifts if_p by 30 uA
     assert float(model_run["bit3_low"]) == pytest.approx(-300 * 20e-6, rel=0.03)
     assert float(model_run["bit3_high"]) == pytest.approx(300 * 30e-6, rel=0.03)
+
+
+def test_model_pre_emphasis_steps_the_if_at_once(model_run):
+    # 10 fC of difference on 1 pF of differential capacitance is 10 mV at
+    # once, which decays with one load and that capacitance, 0.3 ns
+    before = float(model_run["pre3_before"])
+    assert float(model_run["pre3_step"]) - before == pytest.approx(10e-3, rel=0.03)
+    assert float(model_run["pre3_tau"]) - before == pytest.approx(10e-3 * math.exp(-1.0), rel=0.05)
 
 
 def test_model_comparator_follows_offsets(model_run):
