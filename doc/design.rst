@@ -1048,8 +1048,10 @@ charge tolerance, and -83.96 and -90.08 dBm with gear at reltol = 1e-4
 come from what is not symmetric between the phases. The drawn quad puts
 p0 in slots 0 and 2 and p180 in slots 5 and 7 of its row, so the phases do
 not share a centroid, and that is the first suspect. It was not run
-separately. The two figures stay in ``signoff/pending`` under
-``lo_leak_lo_2lo``, a project key with no row.
+separately. After the balun's bias change (Headroom, Lower CG current) the
+CI run of 80cc68b reads -85.96 and -93.48 dBm at slow_cold, -97.60 and
+-99.90 dBm at tt and -97.55 and -94.06 dBm at fast_hot, under the release's
+figures at every corner.
 
 Offset trim
 -----------
@@ -2076,10 +2078,20 @@ run folders: ``trim`` 100 CPU-minutes for 40 runs (64.8), ``p1db`` 22
 (17.3), ``top`` 18.5 (13.6), ``trim_range`` 14.9 (10.0), ``lo_pulse`` 13.7
 (9.8), ``comparator`` 7.0 for 60 runs (about 1.8 for 20), ``sar_bench`` 3.8
 (1.8, the model's tables) and ``lo_leak_4lo`` 1.8 (new). The transistor
-benches of the whole macro grew together by 30 to 45 %, which points at
-what every macro deck shares (the two-stage preamp with its 1200 um2 input
-pair, the DAC's reference loop, the larger balun), but the cost has not
-been split per block. ``ci_time`` stays pending.
+benches of the whole macro grew together by 30 to 45 %.
+
+The growth was split on one ``trim`` run at tt (Simulation settings): 26 %
+more time a Newton iteration, from 169 MOS devices against 143, and 10 %
+more iterations, with one time point in four rejected on the small gate
+charges. With the fixture on trapezoidal integration and a 0.1 pC charge
+tolerance the fresh-clone CI run of 80cc68b took 17.7 minutes for
+``.ci/run`` and 16.7 minutes and 119.3 CPU-minutes for ``signoff run``,
+116.3 of them in the macro's configuration (spec check 840 s, faults check
+106 s), within the 25 minutes and 150 CPU-minutes. The faults check took
+11.5 minutes of wall time in a run made while ``lo_pulse_driver_copied``
+was aimed at the 20 sampled ``pulse_overlap`` runs, and 106 s with the two
+runs of ``pulse_overlap_corners``. A 2-core machine would need about 60
+minutes for ``signoff run``; that was not run.
 
 Earlier attempts, on one extracted run:
 

@@ -365,7 +365,19 @@ Second cut slower in every macro bench
   its 1200 um2 pair, the DAC's reference loop and the larger balun
   fingers are the candidates), but it was not split per block. A one-run
   estimate of 4.5 % for the preamp came from a trim run timed beside
-  another. ``ci_time`` stays pending.
+  another.
+
+  The cause was split later on one ``trim`` run at tt. Against the first
+  cut's netlist it took 10 % more Newton iterations and 26 % more time an
+  iteration: the second cut has 169 MOS devices in the run against 143, and
+  a PSP device costs about 4.4 us a load. One time point in four was
+  rejected by the truncation-error test on the small gate charges. The
+  fixture now integrates with the trapezoidal rule at a charge tolerance of
+  0.1 pC, which halves the iterations and reads the trimmed offset and the
+  IF amplitude within 0.03 mV and 0.02 dB of a run at reltol = 1e-4 (design
+  notes, Simulation settings). The fresh-clone CI run of 80cc68b took 119.3
+  CPU-minutes and 16.7 minutes for ``signoff run`` and 17.7 minutes for
+  ``.ci/run``.
 
 Diode rail above the drivers' reach at slow_cold
   A diode-connected NMOS from the pulse rail to vss holds the rail at its own
