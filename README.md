@@ -32,7 +32,7 @@ curves, the trim sequence and the override pins) is in the datasheet,
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-c114fa9 with an empty HOME, which runs `signoff run` on every configuration in
+80cc68b with an empty HOME, which runs `signoff run` on every configuration in
 `signoff/`. The three block configurations ended in `SIGNOFF PASS` and the
 macro's in `SIGNOFF OPEN`, with only the rows of `signoff/pending` open. In
 the macro's configuration the balun and quad are simulated from Magic's
@@ -46,35 +46,36 @@ datasheet keeps the same figures for an integrator.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| conversion gain, RF pin to differential baseband | spec, at least 6 dB | 15.24 dB | 16.04 dB | 14.41 dB | `conv`, extracted core |
-| same, second-cut goal | project, at least 16 dB | **15.24 dB, missed** | 16.04 dB | **14.41 dB, missed** | `conv`, extracted core |
-| S11 at 2.405 GHz | spec, at most -7 dB | -10.99 dB | -11.05 dB | -10.87 dB | `conv`, extracted core |
+| conversion gain, RF pin to differential baseband | spec, at least 6 dB | 13.24 dB | 14.17 dB | 12.70 dB | `conv`, extracted core |
+| same, second-cut goal | project, at least 16 dB | **13.24 dB, missed** | **14.17 dB, missed** | **12.70 dB, missed** | `conv`, extracted core |
+| S11 at 2.405 GHz | spec, at most -7 dB | -10.31 dB | -10.49 dB | -10.10 dB | `conv`, extracted core |
 | same, second-cut goal | project, at most -12 dB | **missed** | **missed** | **missed** | `conv`, extracted core |
-| input 1 dB compression, interpolated between the -14 and -8 dBm levels | spec, at least -22 dBm | -12.69 dBm | -12.95 dBm | -12.65 dBm | `p1db`, extracted core |
-| gain change at -22 dBm | project, at most 0.5 dB | 0.092 dB | 0.062 dB | 0.113 dB | `p1db`, extracted core |
-| supply current, iref included | spec, at most 7 mA | 5.81 mA | tt only (spec) | tt only (spec) | `idd`, extracted core |
-| same, no higher than the first release | project, at most 5.68 mA | **5.81 mA, missed** | tt only | tt only | `idd`, extracted core |
-| offset after trim, worst of 20 samples | spec, at most 5 mV | 3.34 mV | samples at tt only | samples at tt only | `trim`, extracted core |
-| same, second-cut budget | project, at most 1.3 mV | **3.34 mV, missed** (19 of 20 under 1.3) | held by the row below | held by the row below | `trim`, extracted core |
-| offset after trim, worst of 10 samples | project, at most 1.3 mV | held by the rows above | **1.48 mV, missed** (9 of 10 under 1.3) | 0.78 mV | `trim`, extracted core |
-| offset before trim, same samples as at tt | spec, reported | 0.29 to 6.85 mV | samples at tt only | samples at tt only | `trim`, extracted core |
-| trim of +15 mV then -15 mV put on the IF pins, worse residual | project, at most 1.3 mV | 0.61 mV | 0.25 mV | 1.02 mV | `trim_range`, extracted core |
-| LO ripple at the latch input at each decision, 10 samples | project, at most 0.1 mV | **0.21 mV, missed** | see the pending list | see the pending list | `trim`, extracted core |
-| trim DAC LSB, differential | project, at most 0.7 mV | 0.658 mV | 0.652 mV | 0.676 mV | `dac`, extracted core |
-| trim DAC half range | project, at least 20 mV | 20.7 mV | 20.5 mV | 21.3 mV | `dac`, extracted core |
-| trim DAC worst DNL | project, at most 0.5 LSB | 0.099 LSB (10 samples) | 0.0001 LSB | 0.0007 LSB | `dac`, extracted core |
+| input 1 dB compression, interpolated between the -14 and -8 dBm levels | spec, at least -22 dBm | -13.15 dBm | -13.86 dBm | -12.70 dBm | `p1db`, extracted core |
+| gain change at -22 dBm | project, at most 0.5 dB | 0.213 dB | 0.190 dB | 0.236 dB | `p1db`, extracted core |
+| supply current, iref included | spec, at most 7 mA | 4.99 mA | tt only (spec) | tt only (spec) | `idd`, extracted core |
+| same, no higher than the first release | project, at most 5.68 mA | 4.99 mA | tt only | tt only | `idd`, extracted core |
+| offset after trim, worst of 20 samples | spec, at most 5 mV | 0.79 mV | samples at tt only | samples at tt only | `trim`, extracted core |
+| same, second-cut budget | project, at most 1.3 mV | 0.79 mV | held by the row below | held by the row below | `trim`, extracted core |
+| offset after trim, worst of 10 samples | project, at most 1.3 mV | held by the rows above | 0.56 mV | 0.42 mV | `trim`, extracted core |
+| offset before trim, same samples as at tt | spec, reported | 0.08 to 4.64 mV | samples at tt only | samples at tt only | `trim`, extracted core |
+| trim of +15 mV then -15 mV put on the IF pins, worse residual | project, at most 1.3 mV | 0.20 mV | 0.36 mV | 0.52 mV | `trim_range`, extracted core |
+| LO ripple at the latch input at each decision, 10 samples | project, at most 0.1 mV | 0.064 mV | samples at tt only | samples at tt only | `trim`, extracted core |
+| trim DAC LSB, differential | project, at most 0.7 mV | 0.647 mV | 0.642 mV | 0.668 mV | `dac`, extracted core |
+| trim DAC half range | project, at least 20 mV | 20.4 mV | 20.2 mV | 21.0 mV | `dac`, extracted core |
+| trim DAC worst DNL | project, at most 0.5 LSB | 0.098 LSB (10 samples) | 0.0009 LSB | 0.0026 LSB | `dac`, extracted core |
 | comparator offset sigma, 20 samples | project, at most 0.25 mV | 0.193 mV | 0.191 mV | 0.208 mV | `comparator`, schematic |
-| whole macro after its own trim | spec, at least 6 dB | 15.20 dB | 15.85 dB | 14.43 dB | `top`, extracted core |
-| model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.37 dB | 0.24 dB | 0.54 dB | `model`, model and extracted core |
-| same, goal | project, at most 0.3 dB | **0.37 dB, missed** | 0.24 dB | **0.54 dB, missed** | `model`, model and extracted core |
-| model's own conversion gain | project, at least 6 dB | 14.01 dB | 14.57 dB | 13.49 dB | `model`, model |
-| DSB noise figure, estimate from `.noise` | spec, stretch, at most 15 dB | 7.68 dB | 7.58 dB | 7.76 dB | `nf`, extracted core |
-| pulse overlap at the switch threshold, worst of four LO cases, 10 samples at 1.08 and 1.32 V | project, at least 3 ps | 21.5 ps | samples at tt only | samples at tt only | `lo_pulse`, extracted core |
-| 4LO leak at the RF pin, no mismatch | project, at most -52 dBm | **-42.9 dBm, missed** | **-43.4 dBm, missed** | **-44.5 dBm, missed** | `lo_leak_4lo`, extracted core |
-| CG margin at the hand-off dip, -22 dBm tone, worse of 1.08 and 1.32 V | project, at least 30 mV | **19.5 mV, missed** | **-4.0 mV, missed** | 34.1 mV | `headroom`, schematic |
-| sink margin, same form | project, at least 20 mV | **5.3 mV, missed** | **3.8 mV, missed** | 22.4 mV | `headroom`, schematic |
-| switch current of each drain, mean over each LO cycle, -22 dBm tone | project, at least 0.4 mA | 0.92 mA | 0.91 mA | 0.98 mA | `headroom`, schematic |
-| start-up settling error | project, at most 1 mV | 0.004 mV | 0.066 mV | 0.0004 mV | `startup`, extracted core |
+| whole macro after its own trim | spec, at least 6 dB | 13.27 dB | 14.18 dB | 12.64 dB | `top`, extracted core |
+| model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.16 dB | 0.23 dB | 0.89 dB | `model`, model and extracted core |
+| same, goal | project, at most 0.3 dB | 0.16 dB | 0.23 dB | **0.89 dB, missed** | `model`, model and extracted core |
+| model's own conversion gain | project, at least 6 dB | 11.21 dB | 12.23 dB | 10.82 dB | `model`, model |
+| DSB noise figure, estimate from `.noise` | spec, stretch, at most 15 dB | 7.87 dB | 7.69 dB | 7.90 dB | `nf`, extracted core |
+| pulse overlap at the switch threshold, worst of four LO cases, 10 samples at 1.08 and 1.32 V | project, at least 3 ps | 8.9 ps | samples at tt only | samples at tt only | `lo_pulse`, extracted core |
+| same, no mismatch | project, at least 3 ps | held by the row above | 44.8 ps | 10.8 ps | `lo_pulse`, extracted core |
+| 4LO leak at the RF pin, no mismatch | project, at most -52 dBm | **-42.5 dBm, missed** | **-43.9 dBm, missed** | **-43.9 dBm, missed** | `lo_leak_4lo`, extracted core |
+| CG margin at the hand-off dip, -22 dBm tone, worse of 1.08 and 1.32 V | project, at least 30 mV | 69.4 mV | 39.7 mV | 91.8 mV | `headroom`, extracted core |
+| sink margin, same form | project, at least 20 mV | 24.7 mV | 27.9 mV | 35.5 mV | `headroom`, extracted core |
+| switch current of each drain, mean over each LO cycle, -22 dBm tone | project, at least 0.4 mA | 0.53 mA | 0.51 mA | 0.56 mA | `headroom`, extracted core |
+| start-up settling error | project, at most 1 mV | 0.004 mV | 0.043 mV | 0.001 mV | `startup`, extracted core |
 | SAR testbench failures around the model | spec, 0 | 0 | no corner | no corner | `sar_bench`, RTL and model in Icarus |
 | SAR reset test, unknown or wrong values | spec, 0 | 0 | no corner | no corner | `sar_reset`, RTL in Icarus |
 | SAR route violations | spec, 0 | 0 | no corner | no corner | `sar_flow`, OpenROAD |
@@ -84,32 +85,38 @@ datasheet keeps the same figures for an integrator.
 Every row of the specification is met. The project rows of the second cut
 that are missed stay in `signoff/pending` with their figures:
 
-- The 4LO leak and the drain ripple hardly follow the pulses. Ideal pulse
-  sources with full swing reach only -46 to -53 dBm, and sources swinging
-  from 0.45 V to vdd -57 to -59 dBm, so a lower pulse rail is the next step.
-- The CG and sink margins at 1.08 V share one stack below da, whose level
-  is one switch Vgs below vdd. Their sum is about 25 mV at tt and about 0 at
-  slow_cold against the 50 mV the two rows need. Wider switches would raise
-  da but their gate load would cost supply current.
-- Gain and S11 goals: the load is held at 350 ohm by the IF common mode at
-  slow_cold, and the CS at 1.6 mA by the supply current.
-- The supply current is 0.13 mA over the first release's, the cost of the
-  two-stage preamp that brings the comparator sigma under 0.25 mV.
-- One trim sample of 20 at tt ends 3.34 mV off (five LSB) and one of 10 at
-  slow_cold 1.48 mV, and the LO ripple on the preamp's input gates reaches
-  0.21 mV at a decision. The specification's 5 mV holds.
-- The model's gain error is 0.37 and 0.54 dB at tt and fast_hot against the
-  0.3 dB goal, after the three attempts in the design notes.
+- The CG and sink now run at 1.15 mA and the CS at 1.3 mA, so that both
+  margins hold at 1.08 V and the supply current falls to 4.99 mA. That cost
+  about 2 dB of gain and 0.75 dB of S11 against the second cut before it
+  (15.28, 15.88 and 14.49 dB, about -11.1 dB), so the 16 dB and -12 dB goals
+  are further off. A load near 490 ohm, with the DAC's Rref grown alike, is
+  the next step and was not run on the benches.
+- The 4LO leak and the drain ripple hardly follow the pulses. Five pulse
+  generators on a low rail were built and none is adopted: the best meets
+  -52 dBm at tt and fast_hot and fails at slow_cold, where it takes the CG
+  margin negative (design notes, Low pulse rail).
+- The model's gain error is 0.89 dB at fast_hot against the 0.3 dB goal
+  (0.54 dB before the trim and bias changes), inside the specification's
+  1 dB; the rise is not traced.
+- The model's compression record and its defaults for the SAR testbench are
+  project items (`model_compression_record`, `model_defaults`): the defaults
+  are older typical readings, and with the second cut's own the testbench's
+  offset sweep fails because the model does not follow the decision settling.
+
+The two trim misses of the previous run (3.34 mV in one sample of 20 at tt,
+1.48 mV in one of 10 at slow_cold) were single wrong decisions taken before
+the IF had settled behind the preamp's large input pair. Each bit's driver now
+puts a pre-emphasis charge on the pin its current moves to, and the preamp's
+gate resistors are 750 ohm against the LO ripple (failure notes, Trim
+decisions read before the IF had settled).
 
 The planted faults: `sar_trial_not_reset` and `sar_step_not_reset`
 (`sar_reset`), `sar_raw_reset` (`sar_reset_tree`), `dac_bits_exchanged` and
 `dac_msb_driver_tied` (`dac_dnl_corners`), `if_load_wrong_resistor` (the IF
-load drawn from rsil, so `model_conversion_gain` fails) and, in the quad's
-own configuration, `quad_gate_wrong_pulse` (LVS) are caught by their rows.
-`lo_pulse_driver_copied` is aimed at `cg_margin_at_dip`, which fails on the
-product at 1.08 V, so signoff cannot show it caught, and it is listed as
-pending. A hand run of the patched copy read -108.8 mV at slow_cold against
-the product's -3.3 mV.
+load drawn from rsil, so `model_conversion_gain` fails),
+`lo_pulse_driver_copied` (`pulse_overlap_corners`, a gap at the p0 to p90
+hand-off) and, in the quad's own configuration, `quad_gate_wrong_pulse`
+(LVS) are caught by their rows.
 
 The drawn blocks each pass their own configuration (`signoff/balun.toml`,
 `quad.toml`, `if_load.toml`) with zero DRC errors, an LVS match and one row at
@@ -117,9 +124,9 @@ every corner on the extracted block, the other leaves as schematics:
 
 | block | row | limit | tt | slow_cold | fast_hot | area | wiring |
 |---|---|---|---|---|---|---|---|
-| balun | `balun_s11` (`balun_match`) | at most -7 dB | -11.22 dB | -11.22 dB | -11.15 dB | 18,834 um2 | 285 fF |
-| quad | `quad_gain` (`mix_short`) | at least 6 dB | 13.98 dB | 14.61 dB | 13.27 dB | 1,040 um2 | 115 fF |
-| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 14.06 dB | 14.61 dB | 13.43 dB | 6,499 um2 | 114 fF |
+| balun | `balun_s11` (`balun_match`) | at most -7 dB | -10.44 dB | -10.57 dB | -10.31 dB | 18,834 um2 | 285 fF |
+| quad | `quad_gain` (`mix_short`) | at least 6 dB | 11.40 dB | 12.36 dB | 10.29 dB | 1,040 um2 | 115 fF |
+| if_load | `if_load_gain` (`mix_short`) | at least 6 dB | 11.60 dB | 12.39 dB | 10.52 dB | 6,499 um2 | 114 fF |
 
 The blocks' own configurations simulate Magic's netlists with one device a
 finger, which model the drawn devices as the macro's merged netlists do
@@ -127,19 +134,17 @@ finger, which model the drawn devices as the macro's merged netlists do
 against 14.772 dB and -10.598 dB per finger). Their benches differ from the
 macro's, so their figures differ slightly from the macro's `conv` figures.
 
-`.ci/run` took 31.1 minutes of wall time on 8 cores in the fresh-clone run
-of c114fa9, and `signoff run` on the four configurations 30.4 minutes and
-216.7 CPU-minutes (user and system time of its children, printed by
-`make signoff`): 212.2 in the macro's configuration and 4.5 in the three
-block configurations. That misses both the aim of 25 minutes and the single
-channel's budget of 150 CPU-minutes, and `ci_time` stays in
-`signoff/pending`. The second cut made every transistor bench of the macro
-30 to 45 % slower (the 40 `trim` runs 100 CPU-minutes against 64.8 in the
-first release), which has not yet been split per block (failure notes). A
-2-core machine would need about 110 minutes for the simulations alone; that
-run was not made. The first fresh-clone run of the second cut, on d0deafa,
-read the same figures in every row quoted above except the comparator at
-slow_cold and fast_hot, which it did not sample.
+`.ci/run` took 17.7 minutes of wall time on 8 cores in the fresh-clone run
+of 80cc68b, and `signoff run` on the four configurations 16.7 minutes and
+119.3 CPU-minutes (user and system time of its children, printed by
+`make signoff`): 116.3 in the macro's configuration and 3.0 in the three
+block configurations, within the aim of 25 minutes and the single channel's
+budget of 150 CPU-minutes. The benches integrate with the trapezoidal rule
+at a charge tolerance of 0.1 pC, which halved the Newton iterations of every
+macro bench and moves the figures by a few hundredths of a dB or mV against
+a tighter reference (design notes, Simulation settings). A 2-core machine
+would need about 60 minutes for the simulations alone; that run was not
+made.
 
 The crossed corners of the specification's ranges are recorded in the
 crossed-corner notes (`make crossings`, outside CI). The drawn cells are shown
