@@ -174,7 +174,7 @@ bandwidth.
        since both of its NAND2 inputs are on)
      - ``pins``, tt, slow_cold, fast_hot
    * - LO timing
-     - 50% duty, 30 ps edges through 50 ohm; the pulses still overlap with ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0`` each 5 ps late or early and with a 2 degree quadrature error, by 21.5 ps in the worst of 10 mismatch samples at tt and 1.32 V and 1.32 V (CI run of c68a142), short of the project's 3 ps; duty error was not run
+     - 50% duty, 30 ps edges through 50 ohm; the pulses still overlap with ``lo_270`` against ``lo_90`` and ``lo_180`` against ``lo_0`` each 5 ps late or early and with a 2 degree quadrature error, by 8.9 ps in the worst of 10 mismatch samples at tt at either supply end (CI run of 80cc68b), against the project's 3 ps; duty error was not run
      - ``lo_pulse``
    * - ``iref``
      - 50 uA sourced into the pin; the pin sits at 0.40 V (fast_hot),
@@ -307,15 +307,16 @@ low. ``code[5:0]`` keeps the searched value. The override acts only once
 - A chip that stores ``code[5:0]`` at test can skip the search. It holds
   ``override_en`` high with the stored code and leaves ``enable`` low. A
   release of ``override_en`` then starts a search.
-- A code step moves ``if_p - if_n`` by one differential LSB (1.64 to
-  2.01 mV over the sign-off and crossed corners). Code 0 puts every cell on
+- A code step moves ``if_p - if_n`` by one differential LSB (0.642 to
+  0.668 mV over the sign-off corners; the crossed corners were not rerun on
+  the second cut). Code 0 puts every cell on
   ``if_n``, code 63 every cell on ``if_p``.
 
 Performance
 -----------
 
 Every figure in the table comes from one run of ``.ci/run`` in a fresh clone
-of commit c114fa9. "Extracted core" means the balun and quad simulated from
+of commit 80cc68b. "Extracted core" means the balun and quad simulated from
 Magic's extracted netlists with their parallel fingers of equal width merged
 and the outer gate fringe that the merge removes added back as capacitors,
 the IF load
@@ -338,75 +339,81 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
      - Source
    * - Conversion gain, RF pin to differential IF, 2.405 GHz, -40 dBm
      - spec, at least 6 dB
-     - 15.24 dB
-     - 16.04 dB
-     - 14.41 dB
+     - 13.24 dB
+     - 14.17 dB
+     - 12.70 dB
      - ``conv``
    * - S11 at 2.405 GHz, LO running
      - spec, at most -7 dB
-     - -10.99 dB
-     - -11.05 dB
-     - -10.87 dB
+     - -10.31 dB
+     - -10.49 dB
+     - -10.10 dB
      - ``conv``
    * - Input 1 dB compression, available power, interpolated between the -14 and -8 dBm levels
      - spec, at least -22 dBm
-     - -12.69 dBm
-     - -12.95 dBm
-     - -12.65 dBm
+     - -13.15 dBm
+     - -13.86 dBm
+     - -12.70 dBm
      - ``p1db``
    * - Gain change at -22 dBm
      - project, at most 0.5 dB
-     - 0.092 dB
-     - 0.062 dB
-     - 0.113 dB
+     - 0.213 dB
+     - 0.190 dB
+     - 0.236 dB
      - ``p1db``
    * - Supply current, LO running, ``iref`` included
      - spec, at most 7 mA
-     - 5.81 mA
+     - 4.99 mA
      - tt only (spec)
      - tt only (spec)
      - ``idd``
    * - IF offset after trim, worst mismatch sample
      - spec, at most 5 mV
-     - 3.34 mV (20)
+     - 0.79 mV (20)
      - samples at tt only
      - samples at tt only
      - ``trim``
    * - IF offset after trim, worst mismatch sample
      - project, at most 1.3 mV
-     - 3.34 mV (20), 19 under 1.3 mV
-     - 1.48 mV (10), 9 under 1.3 mV
-     - 0.78 mV (10)
+     - 0.79 mV (20)
+     - 0.56 mV (10)
+     - 0.42 mV (10)
      - ``trim``
    * - IF offset before trim, mismatch samples
      - spec, reported
-     - 0.29 to 6.85 mV (20)
+     - 0.08 to 4.64 mV (20)
      - samples at tt only
      - samples at tt only
      - ``trim``
    * - Trim of +15 then -15 mV put on the IF pins, worse residual
      - project, at most 1.3 mV
-     - 0.61 mV
-     - 0.25 mV
-     - 1.02 mV
+     - 0.20 mV
+     - 0.36 mV
+     - 0.52 mV
      - ``trim_range``
    * - Trim DAC LSB, differential, and half range
      - project, at most 0.7 mV and at least 20 mV
-     - 0.658 mV, 20.7 mV
-     - 0.652 mV, 20.5 mV
-     - 0.676 mV, 21.3 mV
+     - 0.647 mV, 20.4 mV
+     - 0.642 mV, 20.2 mV
+     - 0.668 mV, 21.0 mV
      - ``dac``
    * - Conversion gain after the macro's own trim
      - spec, at least 6 dB
-     - 15.20 dB
-     - 15.85 dB
-     - 14.43 dB
+     - 13.27 dB
+     - 14.18 dB
+     - 12.64 dB
      - ``top``, with the SAR RTL
    * - DSB noise figure, estimate from ``.noise``
      - spec, stretch, at most 15 dB
-     - 7.68 dB
-     - 7.58 dB
-     - 7.76 dB
+     - 7.87 dB
+     - 7.69 dB
+     - 7.90 dB
+     - ``nf``
+   * - Same, with the IF side's flicker noise at a 100 kHz IF
+     - reported
+     - 8.28 dB
+     - 8.12 dB
+     - 8.36 dB
      - ``nf``
    * - Comparator input offset sigma
      - project, at most 0.25 mV
@@ -416,15 +423,15 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
      - ``comparator``, schematic
    * - Trim DAC worst DNL
      - project, at most 0.5 LSB
-     - 0.099 LSB (10)
-     - 0.0001 LSB
-     - 0.0007 LSB
+     - 0.098 LSB (10)
+     - 0.0009 LSB
+     - 0.0026 LSB
      - ``dac``
    * - Model gain minus transistor gain, magnitude
      - spec, at most 1 dB
-     - 0.37 dB
-     - 0.24 dB
-     - 0.54 dB
+     - 0.16 dB
+     - 0.23 dB
+     - 0.89 dB
      - ``model``, model and extracted core
    * - Trim logic: route violations, worst slack at the slow and fast Liberty corners with a 5% derate
      - spec, 0 and at least 0 ns
@@ -435,15 +442,17 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
 
 The numbers in brackets are mismatch samples. The trim logic's own testbench
 around the real-number model (``sar_bench``) and its reset test
-(``sar_reset``) report no failure. Every row of the specification is met.
-The project rows of the second cut that are missed are listed, with their
-figures, in the README and in ``signoff/pending``: the gain and S11 goals,
-the CG and sink margins with the tone at 1.08 V, the 4.8 GHz LO leak
-(-42.9 to -44.5 dBm against -52 dBm), the supply current (5.81 against
-5.68 mA), the 1.3 mV trim budget in one sample of 20 at tt and one of 10 at
-slow_cold, the LO ripple at the latch and the model's gain error goal. The
-overlap of adjacent LO pulses at the switch threshold is 21.5 ps in the
-worst of 10 samples at tt and 1.32 V, in every LO case.
+(``sar_reset``) report no failure; the testbench runs on the model's older
+typical defaults (design notes, Real-number model). Every row of the
+specification is met. The project rows of the second cut that are missed
+are listed, with their figures, in the README and in ``signoff/pending``:
+the gain and S11 goals (16 dB and -12 dB), the 4.8 GHz LO leak (-42.5 to
+-43.9 dBm against -52 dBm) and the model's gain error goal at fast_hot. The
+overlap of adjacent LO pulses at the switch threshold is 8.9 ps in the worst
+of 10 samples at tt and either supply end, in every LO case, and 44.8 and
+10.8 ps at slow_cold and fast_hot without mismatch. With a -22 dBm tone at
+1.08 V the CG keeps at least 39.7 mV and the sink 24.7 mV of Vds above
+Vdsat at every corner.
 
 Over the crossed corners of the specification's ranges (``make crossings``,
 schematic of the unextracted blocks, first release's core, not rerun on the
@@ -628,10 +637,12 @@ Real-number model
 ``model/spire_mix_rnm.sv`` has the macro's ports, with ``rf_in``, ``if_p`` and
 ``if_n`` as real voltages and the supply current as a real output. Its
 parameters are read from block simulations at each corner by the ``model``
-bench, and its gain agrees with the transistors within 0.24 to 0.54 dB at the
-three corners of the CI run of c114fa9 (limit 1 dB). The balun and switch
-currents and the switch gate charge follow tables that the bench reads, and
-the table file must be present (``model/model_tables.txt`` holds the typical
-corner's for chip simulations). Two run-time variables set the
+bench, and its gain agrees with the transistors within 0.16, 0.23 and
+0.89 dB at tt, slow_cold and fast_hot in the CI run of 80cc68b (limit 1 dB).
+The balun and switch currents, the switch gate charge and the DAC's
+pre-emphasis charge follow what the bench reads, and the table file must be
+present. ``model/model_tables.txt`` and the parameter defaults hold older
+typical readings (the IF load, DAC and comparator of the first cut), so a
+chip simulation should take the ``model`` bench's parameters of its corner. Two run-time variables set the
 mismatch offsets for chip simulations: ``if_offset_v`` (the IF offset before
 trim) and ``comp_offset_v`` (the comparator's input offset).
