@@ -482,15 +482,17 @@ the row says otherwise.
        ``lo_leak_4lo`` bench and row (at most -52 dBm) read the 4.8 GHz leak.
        ``cg_margin_at_dip`` was raised to 30 mV and ``sink_margin`` to
        20 mV.
-     - CI run of c114fa9 (figures below from the run of d0deafa, which
-       read the same rows): ``pulse_overlap`` 21.5 ps worst of 20 (met).
-       Ripple on da 72 to 96 mV, so the aim of about 22 mV is missed.
-       ``lo_leak_4lo`` -42.9, -43.4 and -44.5 dBm, missed and pending.
-       Ideal pulse sources with full swing reach only -46 to -53 dBm and
-       sources swinging from 0.45 V to vdd -57 to -59 dBm (design notes, LO
-       pulses), so a lower pulse rail is the next step. With the tone at
-       1.08 V the CG keeps 19.5 and -4.0 mV and the sink 5.3 and 3.8 mV at
-       tt and slow_cold, both pending.
+     - CI run of 80cc68b: ``pulse_overlap`` 8.9 ps worst of 20 and
+       ``pulse_overlap_corners`` 44.8 and 10.8 ps at slow_cold and fast_hot
+       (met). Ripple on da 77 to 106 mV in ``conv``, so the aim of about
+       22 mV is missed. ``lo_leak_4lo`` -42.5, -43.9 and -43.9 dBm, missed
+       and pending after five low-rail generators (design notes, Low pulse
+       rail); the best, -52.7 and -59.9 dBm at tt and fast_hot, fails at
+       slow_cold and takes the CG margin there to -56.3 mV. The 1.2 and
+       2.4 GHz leaks read -85.96 and -93.48 dBm at slow_cold, under the
+       release's. With the tone at 1.08 V the CG keeps 69.4, 39.7 and
+       91.8 mV and the sink 24.7, 27.9 and 35.5 mV (met, after the bias
+       change of case 25).
    * - 25
      - high
      - The CS bias replica sat at Vds = Vgs while the CS drain sits 0.41 to
@@ -505,12 +507,17 @@ the row says otherwise.
        load is 350 ohm a side. The CS is at 1.6 mA to hold the supply
        current. Project rows ``conversion_gain_goal`` (16 dB) and
        ``s11_goal`` (-12 dB).
-     - Gain 15.24, 16.04 and 14.41 dB and S11 -10.99, -11.05 and
-       -10.87 dB at tt, slow_cold and fast_hot, both goals missed and
-       pending. ``switch_current_min`` 0.91 mA worst (met). ``p1db`` -12.69,
-       -12.95 and -12.65 dBm, gain change at -22 dBm at most 0.113 dB. NF
-       estimate 7.68, 7.58 and 7.76 dB (8.46 to 8.51 before). Supply current
-       5.81 mA against 5.68, pending (the two-stage preamp of case 26).
+     - The CG and sink were then brought to 1.15 mA and the CS to 1.3 mA
+       with the bleeds kept, so that the switches carry about 0.5 mA and da
+       sits higher (design notes, Headroom, Lower CG current). CI run of
+       80cc68b: gain 13.24, 14.17 and 12.70 dB and S11 -10.31, -10.49 and
+       -10.10 dB at tt, slow_cold and fast_hot, both goals missed and
+       pending (15.28 to 14.49 dB and about -11.1 dB before the current
+       change). ``switch_current_min`` 0.51 mA worst (met). ``p1db``
+       -13.15, -13.86 and -12.70 dBm, gain change at -22 dBm at most
+       0.236 dB. NF estimate 7.87, 7.69 and 7.90 dB, with flicker 8.28,
+       8.12 and 8.36 dB (8.44 to 8.56 before). Supply current 4.99 mA
+       (met).
    * - 26
      - high
      - The LSB (1.82, 1.92 and 1.71 mV at tt, slow_cold and fast_hot)
@@ -524,13 +531,17 @@ the row says otherwise.
        gates. New rows ``dac_lsb``, ``dac_range``,
        ``offset_after_trim_goal`` and ``lo_ripple_at_latch``. The residual
        rows are at 1.3 mV.
-     - LSB 0.658, 0.652 and 0.676 mV, half range 20.7, 20.5 and 21.3 mV
-       (met). Comparator sigma 0.193, 0.191 and 0.208 mV (20 samples a
-       corner in the run of c114fa9, met). ``trim_range_residual`` 0.61, 0.25 and
-       1.02 mV (met). ``trim_residual`` 1.48 mV in 1 of 20 samples at
-       slow_cold and ``offset_after_trim_goal`` 3.34 mV in 1 of 20 at tt,
-       both pending. ``lo_ripple_at_latch`` up to 0.21 mV at tt, pending.
-       The specification's offset after trim (5 mV) holds.
+     - The misses of the CI run of c114fa9 (3.34 mV in 1 of 20 at tt,
+       1.48 mV in 1 of 10 at slow_cold) were single decisions taken before
+       the IF had settled behind the preamp's input pair. Each bit's driver
+       now puts a pre-emphasis charge on the pin its current moves to, and
+       the gate resistors are 750 ohm (failure notes). CI run of 80cc68b:
+       LSB 0.647, 0.642 and 0.668 mV, half range 20.4, 20.2 and 21.0 mV;
+       comparator sigma 0.193, 0.191 and 0.208 mV (20 samples a corner);
+       ``trim_range_residual`` 0.20, 0.36 and 0.52 mV; offset after trim
+       0.79 mV worst of 20 at tt, 0.56 and 0.42 mV worst of 10 at
+       slow_cold and fast_hot; ``lo_ripple_at_latch`` 0.064 mV worst of 10
+       at tt. All met.
    * - 27
      - medium-high
      - The model's switch law followed the hand-off least, the balun was
@@ -545,8 +556,13 @@ the row says otherwise.
        No parameter is fitted. Project row ``model_gain_error_goal``
        (0.3 dB). The compression record runs at the ``p1db`` bench's tone,
        IF and window.
-     - Gain error 0.37, 0.24 and 0.54 dB (run of c114fa9), the goal missed at tt and
-       fast_hot and pending after the three attempts in the design notes.
+     - Gain error 0.16, 0.23 and 0.89 dB (CI run of 80cc68b; 0.37, 0.24
+       and 0.54 dB in the run of c114fa9), the goal missed at fast_hot and
+       pending after the three attempts in the design notes; the fast_hot
+       rise came with the trim and bias changes and is not traced. The
+       model now takes the DAC's pre-emphasis charge from the ``model``
+       bench. Its defaults, which the SAR testbench runs on, are older
+       typical readings (``model_defaults`` in the pending list).
        On the first cut's core the model compressed 1.2 to 2.6 dB later
        than the transistors (-8.58, -11.08 and -8.50 against -11.22,
        -12.25 and -10.94 dBm), so the 0.5 dB aim is missed. The sink is
