@@ -1705,6 +1705,16 @@ CI run of the ``model`` bench leaves in its folders:
   is 1.17 dB down at tt against 1.68 dB in the transistors. The sink is held
   ideal in the model, and node x falls to about 0.07 V at -8 dBm, where the
   sink is in triode.
+  On the ``model`` folders of the CI run of 80cc68b (the second cut with its
+  balun at 1.15 and 1.3 mA, build/model of that clone) the record reads an
+  input P1dB of -9.19, -13.23 and -5.47 dBm at tt, slow_cold and fast_hot
+  against -13.15, -13.86 and -12.70 dBm from the transistors, 0.6 to 7.2 dB
+  late, and a small-signal gain at the ``p1db`` tone and IF of 11.90, 13.14
+  and 11.37 dB against 13.24, 14.17 and 12.70 dB, although at the ``model``
+  bench's own 25 MHz IF the two agree within 0.16 to 0.89 dB. With the
+  switches at about 0.5 mA the transistors compress on the switch current,
+  which the model's switch table and ideal sink do not follow at fast_hot.
+  Not traced further.
 - ``make model-trim`` runs the SAR RTL around the model for offsets from -80
   to +80 mV in 0.5 mV steps and comparator offsets of 0 and +-1 mV (963
   searches with the tt parameters, LSB 1.840 mV). Every search reaches
