@@ -103,7 +103,7 @@ that are missed stay in `signoff/pending` with their figures:
   are older typical readings, and with the second cut's own the testbench's
   offset sweep fails because the model does not follow the decision settling.
 
-The two trim misses of the previous run (3.34 mV in one sample of 20 at tt,
+The two trim misses of the CI run of c114fa9 (3.34 mV in one sample of 20 at tt,
 1.48 mV in one of 10 at slow_cold) were single wrong decisions taken before
 the IF had settled behind the preamp's large input pair. Each bit's driver now
 puts a pre-emphasis charge on the pin its current moves to, and the preamp's
