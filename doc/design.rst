@@ -1732,7 +1732,12 @@ CI run of the ``model`` bench leaves in its folders:
   counts the samples over 1.3 mV. ``MODEL_VALUES`` may name several
   ``values.csv`` files that hold these rows between them. In the first
   release, at tt alone, the sigmas of the CI run's samples (1.70 and
-  0.56 mV) gave a worst offset after trim of 1.96 mV.
+  0.56 mV) gave a worst offset after trim of 1.96 mV. On the CI run of
+  80cc68b (IF offset sigma 2.03 mV from its 20 tt samples, comparator
+  sigma 0.193, 0.191 and 0.208 mV, the model's LSB 0.529, 0.543 and
+  0.545 mV with the pre-emphasis charges that the bench read) the worst of
+  200 samples is 1.137, 1.255 and 0.703 mV at tt, slow_cold and fast_hot,
+  none over 1.3 mV.
 
 The figures of this section come from the CI run of commit 7e6db5c and the
 records made from its ``model`` folders, except those of the latch's
