@@ -473,9 +473,14 @@ module spire_mix_rnm (
   // TRIM DAC
   // A high bit steers its own current to if_p, a low bit to if_n. The half
   // cell goes to if_n while settle is low.
+  // sum of the weights of the code bits that are high
+  function real high_bits(input real w5, w4, w3, w2, w1, w0);
+    return (c5 === 1'b1) * w5 + (c4 === 1'b1) * w4 + (c3 === 1'b1) * w3
+         + (c2 === 1'b1) * w2 + (c1 === 1'b1) * w1 + (c0 === 1'b1) * w0;
+  endfunction
+
   function real dac_current_p();
-    return (c5 === 1'b1) * i_bit5_p_a + (c4 === 1'b1) * i_bit4_p_a + (c3 === 1'b1) * i_bit3_p_a
-         + (c2 === 1'b1) * i_bit2_p_a + (c1 === 1'b1) * i_bit1_p_a + (c0 === 1'b1) * i_bit0_p_a
+    return high_bits(i_bit5_p_a, i_bit4_p_a, i_bit3_p_a, i_bit2_p_a, i_bit1_p_a, i_bit0_p_a)
          + (settle === 1'b1) * i_half_p_a;
   endfunction
 
@@ -486,13 +491,13 @@ module spire_mix_rnm (
   endfunction
 
   function real pre_charge_p();
-    return (c5 === 1'b1) * q_pre_bit5_p_c + (c4 === 1'b1) * q_pre_bit4_p_c + (c3 === 1'b1) * q_pre_bit3_p_c
-         + (c2 === 1'b1) * q_pre_bit2_p_c + (c1 === 1'b1) * q_pre_bit1_p_c + (c0 === 1'b1) * q_pre_bit0_p_c;
+    return high_bits(q_pre_bit5_p_c, q_pre_bit4_p_c, q_pre_bit3_p_c, q_pre_bit2_p_c, q_pre_bit1_p_c,
+                     q_pre_bit0_p_c);
   endfunction
 
   function real pre_charge_n();
-    return (c5 === 1'b1) * q_pre_bit5_n_c + (c4 === 1'b1) * q_pre_bit4_n_c + (c3 === 1'b1) * q_pre_bit3_n_c
-         + (c2 === 1'b1) * q_pre_bit2_n_c + (c1 === 1'b1) * q_pre_bit1_n_c + (c0 === 1'b1) * q_pre_bit0_n_c;
+    return high_bits(q_pre_bit5_n_c, q_pre_bit4_n_c, q_pre_bit3_n_c, q_pre_bit2_n_c, q_pre_bit1_n_c,
+                     q_pre_bit0_n_c);
   endfunction
 
   // COMPARATOR
@@ -530,6 +535,7 @@ module spire_mix_rnm (
   real i_to_p, i_to_n, i_from_da, i_from_db;
   real i_dac_p, i_dac_n;
   real q_pre_p, q_pre_n, i_pre_p, i_pre_n;       // pre-emphasis charge of the code, and its step current
+  real q_pre_now_p, q_pre_now_n;
   real i_node_p, i_node_n, dv_common, dv_differential;
   real v_da_rest, v_db_rest;
   real v_da_before, v_db_before;
@@ -651,10 +657,12 @@ module spire_mix_rnm (
     end
 
     // pre-emphasis: a code change moves its charge into the pins in one step
-    i_pre_p = (pre_charge_p() - q_pre_p) / t_step_s;
-    i_pre_n = (pre_charge_n() - q_pre_n) / t_step_s;
-    q_pre_p = pre_charge_p();
-    q_pre_n = pre_charge_n();
+    q_pre_now_p = pre_charge_p();
+    q_pre_now_n = pre_charge_n();
+    i_pre_p = (q_pre_now_p - q_pre_p) / t_step_s;
+    i_pre_n = (q_pre_now_n - q_pre_n) / t_step_s;
+    q_pre_p = q_pre_now_p;
+    q_pre_n = q_pre_now_n;
 
     for (k = 0; k < 4; k++) pulse[k] = vdd * pulse_level(k);
 

@@ -29,6 +29,7 @@ xsrccg ncg pdac vdd vdd sg13_lv_pmos w=230u l=1.25u ng=46 as=69p ad=34.5p ps=487
 xcgdiode ncg ncg drop vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
 * The drop puts the CG source about 0.2 V above vss. The triode NMOS part rises with
 * temperature and tracks the sink Vdsat, which rppd alone would not.
+* 9.6 um since the CG came down to 1.15 mA; at 5.3 um the sink kept -8.5 mV at slow_cold
 xdroppoly drop drop_mid vss rppd w=2u l=9.6u
 * About 30 uA from vdd into the drop lifts the CG source by 27 mV more from 1.08 to
 * 1.32 V than the drop alone, because the stack above it grows with the supply
