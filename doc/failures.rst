@@ -443,3 +443,16 @@ Unequal balun drain currents
   decay, which the old bias (0.98 and 0.92 mA) does not have. The CS is now
   at 1.3 mA, which keeps the two switches within 0.1 mA, and the two rows
   read 0.34 dB and 1.01 mV.
+
+SAR testbench on the second cut's model parameters
+  The model's defaults, which ``sar_bench`` runs on, had not followed the
+  second cut. Set to the typical parameters that the ``model`` bench read on
+  commit 8c29a2b (build/model_tt), the testbench's offset sweep ended 80
+  searches one code from the code that the settled levels predict, and ran
+  past its 60 us time-out because the smaller LSB puts about 350 searches in
+  the sweep. The cause is the model's decision settling: one capacitance a
+  side for the IF and one pole for the preamp (28.9 MHz), with no
+  pre-emphasis, leave a code step unsettled at the next decision. Adding the
+  pre-emphasis charge that the bench now reads brought the count to 35. Not
+  fixed: the defaults stay at their older readings and ``model_defaults``
+  stands in ``signoff/pending`` (design notes, Real-number model).
