@@ -139,7 +139,10 @@ of 80cc68b, and `signoff run` on the four configurations 16.7 minutes and
 119.3 CPU-minutes (user and system time of its children, printed by
 `make signoff`): 116.3 in the macro's configuration and 3.0 in the three
 block configurations, within the aim of 25 minutes and the single channel's
-budget of 150 CPU-minutes. The benches integrate with the trapezoidal rule
+budget of 150 CPU-minutes. A later fresh-clone run of cc776c9, whose changes
+after 80cc68b leave every figure as it was, took 21.2 minutes for `.ci/run`
+and 20.1 minutes and 142.0 CPU-minutes for `signoff run`, also within them;
+the spread between the two runs was not traced. The benches integrate with the trapezoidal rule
 at a charge tolerance of 0.1 pC, which halved the Newton iterations of every
 macro bench and moves the figures by a few hundredths of a dB or mV against
 a tighter reference (design notes, Simulation settings). A 2-core machine
