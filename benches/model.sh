@@ -53,8 +53,16 @@ wait "$mix_pid" || fail "ngspice failed on model_mix.sp, see model_mix.log"
 iverilog -g2012 -Wall -DMODEL_PARAMS -I . -s model_tb -o model_tb.vvp \
     "$root/model/spire_mix_rnm.sv" "$root/model/quadrature_lo.sv" "$root/model/model_tb.sv" \
     || fail "model does not compile"
-vvp -n model_tb.vvp +vdd="$SIGNOFF_VDD" +record=model.dat > model_tb.log || fail "model run failed"
+# The model's own gain with the short bench's 2.425 GHz tone, and its gain
+# against the transistors' with the conversion bench's 2.405 GHz tone over one
+# whole 5 MHz IF cycle, as the transistor run above.
+vvp -n model_tb.vvp +vdd="$SIGNOFF_VDD" +record=model.dat > model_tb.log &
+short_pid=$!
+vvp -n model_tb.vvp +vdd="$SIGNOFF_VDD" +f_rf=2.405e9 +stop=240 +record_from=30 \
+    +record=model_conv.dat > model_conv_tb.log || fail "model run at 2.405 GHz failed"
+wait "$short_pid" || fail "model run failed"
 grep -q '^model_idd_ma = ' model_tb.log || fail "model run did not finish"
+grep -q '^model_idd_ma = ' model_conv_tb.log || fail "model run at 2.405 GHz did not finish"
 
 "$python" "$root/benches/model_params.py" report .
 sed -n 's/^\(model_[a-z0-9_]*\) = /\1 = /p' model_tb.log

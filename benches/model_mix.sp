@@ -6,8 +6,8 @@ Spire-Mix model parameters: transistor conversion gain and LO pulses, code held 
 .include $ROOT/benches/held_code.inc
 
 * RF SOURCE
-* -40 dBm available from 50 ohm at 2.425 GHz, as the short conversion bench
-vrf rf_emf 0 dc 0 sin(0 6.325m 2.425e9)
+* -40 dBm available from 50 ohm at 2.405 GHz, as the conversion bench
+vrf rf_emf 0 dc 0 sin(0 6.325m 2.405e9)
 rrf rf_emf rf_in 50
 
 * LATCH HELD IN RESET
@@ -16,12 +16,12 @@ vclk trim_clk 0 {vdd}
 .control
 set num_threads=1
 save v(rf_in) v(if_p) v(if_n) v(vdd) v(xdut.p0) v(xdut.p90) v(xdut.p180) v(xdut.p270) i(vdd)
-tran 20p 60n 18n
+tran 20p 240n 18n
 set wr_singlescale
 set wr_vecnames
 wrdata mix.dat v(rf_in) v(if_p) v(if_n)
 
-* supply over the 40 ns window, 48 LO cycles
+* supply over 40 ns from 20 ns, 48 LO cycles
 let i_supply = -i(vdd)
 meas tran idd_run avg i_supply from=20n to=60n
 

@@ -552,6 +552,12 @@ def short_gain_db(path):
     return measure.short_gain_db(measure.read_wrdata(path))
 
 
+def conv_gain_db(path):
+    """Gain over the last 200 ns of a record with the conversion bench's tone."""
+    record = measure.read_wrdata(path)
+    return measure.gain_db(record, record["time"][-1])
+
+
 def gain_error(model_gain, transistor_gain):
     return abs(model_gain - transistor_gain)
 
@@ -580,10 +586,11 @@ def main(argv):
                         extra={"t_step_s": 1e-12}, tables=tables)
     elif command == "report":
         params = read_params(os.path.join(folder, "model_params.txt"))
-        model = short_gain_db(os.path.join(folder, "model.dat"))
-        transistor = short_gain_db(os.path.join(folder, "mix.dat"))
+        model = conv_gain_db(os.path.join(folder, "model_conv.dat"))
+        transistor = conv_gain_db(os.path.join(folder, "mix.dat"))
         print(f"gain_error_db = {gain_error(model, transistor):.3f}")
-        print(f"model_gain_db = {model:.3f}")
+        print(f"model_gain_db = {short_gain_db(os.path.join(folder, 'model.dat')):.3f}")
+        print(f"model_conv_gain_db = {model:.3f}")
         print(f"transistor_gain_db = {transistor:.3f}")
         for name, value in params.items():
             print(f"{name} = {value:.4e}")

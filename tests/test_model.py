@@ -394,6 +394,34 @@ def test_dac_bit_with_the_wrong_sign_fails():
         model_params.dac_bits(raw)
 
 
+def gain_record(path, t_end, f_rf, f_if, rf_amplitude=0.004, if_amplitude=0.018):
+    time = np.arange(0.0, t_end + 0.5e-12, 2e-12)
+    baseband = if_amplitude * np.cos(2 * math.pi * f_if * time + 0.3)
+    ripple = 0.01 * np.sin(2 * math.pi * 2.4e9 * time)
+    columns = {"time": time,
+               "v(rf_in)": 0.2 + rf_amplitude * np.sin(2 * math.pi * f_rf * time),
+               "v(if_p)": 0.9 + baseband / 2 + ripple,
+               "v(if_n)": 0.9 - baseband / 2 + ripple}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return str(path)
+
+
+def test_conversion_gain_reads_the_5_mhz_if_over_200_ns(tmp_path):
+    path = gain_record(tmp_path / "conv.dat", 240e-9, 2.405e9, 5e6)
+    assert model_params.conv_gain_db(path) == pytest.approx(20 * math.log10(0.018 / 0.004), abs=0.01)
+    path = gain_record(tmp_path / "half.dat", 240e-9, 2.405e9, 5e6, if_amplitude=0.009)
+    assert model_params.conv_gain_db(path) == pytest.approx(20 * math.log10(0.009 / 0.004), abs=0.01)
+
+
+def test_conversion_gain_of_a_short_record_fails(tmp_path):
+    path = gain_record(tmp_path / "short.dat", 60e-9, 2.405e9, 5e6)
+    with pytest.raises(model_params.measure.MeasureError, match="does not cover"):
+        model_params.conv_gain_db(path)
+
+
 def test_gain_error_is_a_magnitude():
     assert model_params.gain_error(14.0, 14.6) == pytest.approx(0.6)
     assert model_params.gain_error(14.6, 14.0) == pytest.approx(0.6)
