@@ -62,22 +62,22 @@ let y_b_im = imag(y_b)
 echo "node_b_re = $&y_b_re"
 echo "node_b_im = $&y_b_im"
 
-* 1 A into if_p and out of if_n, then 1 A into each
+* 1 A into if_p and out of if_n, then 1 A into each, across the IF band
 alter iprobe_b ac = 0
 alter iprobe_p ac = 1
 alter iprobe_n ac = -1
-ac lin 1 25e6 25e6
-let z_d = v(if_p) - v(if_n)
-let z_d_re = real(z_d)
-let z_d_im = imag(z_d)
-echo "if_z_diff_re = $&z_d_re"
-echo "if_z_diff_im = $&z_d_im"
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1e6 50e6
+let z_diff = v(if_p) - v(if_n)
+let z_re = real(z_diff)
+let z_im = imag(z_diff)
+wrdata if_diff.dat z_re z_im
 alter iprobe_n ac = 1
-ac lin 1 25e6 25e6
-let z_c = (v(if_p) + v(if_n))/2
-let z_c_re = real(z_c)
-let z_c_im = imag(z_c)
-echo "if_z_common_re = $&z_c_re"
-echo "if_z_common_im = $&z_c_im"
+ac dec 10 1e6 50e6
+let z_common = (v(if_p) + v(if_n))/2
+let z_re = real(z_common)
+let z_im = imag(z_common)
+wrdata if_common.dat z_re z_im
 .endc
 .end

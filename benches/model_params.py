@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 F_RF = measure.SHORT_F_RF
-F_IF = measure.SHORT_F_IF
 F_LO = 1.2e9
 T_LO = 1.0 / F_LO
 
@@ -57,8 +56,7 @@ SWITCH_CURRENT_TOLERANCE = 0.02   # the table against the switch's own operating
 FIGURES = {
     "model_op.log": ["op_v_da", "op_v_db", "op_v_if_p", "op_v_if_n", "op_idd",
                      "op_v_ncg", "op_v_nsink", "op_v_ncs", "op_v_pbleed",
-                     "node_a_re", "node_a_im", "node_b_re", "node_b_im",
-                     "if_z_diff_re", "if_z_diff_im", "if_z_common_re", "if_z_common_im"],
+                     "node_a_re", "node_a_im", "node_b_re", "node_b_im"],
     "model_mix.log": ["idd_run"]
                      + [f"p{pulse}_{edge}_{level}" for pulse in PULSES
                         for edge in ("rise", "fall") for level in PULSE_LEVELS],
@@ -76,6 +74,14 @@ FIGURES = {
                      + [f"dac_q_{side}_bit{bit}" for bit in DAC_BITS for side in ("p", "n")],
     "model_comparator.log": ["preamp_pole", "preamp_gain", "decision_at", "small_low_at", "small_decision_at"],
 }
+
+# IF sweeps of model_op.sp, and the fit of the IF nodes to them: the preamp
+# branch's time constant is searched over this range, and the fitted
+# admittance must hold each swept point of both modes within the tolerance
+IF_SWEEPS = {"differential": "if_diff.dat", "common": "if_common.dat"}
+IF_TAU_RANGE_S = (0.1e-9, 300e-9)
+IF_TAU_POINTS = 400
+IF_FIT_TOLERANCE = 0.03
 
 SOURCE_STEP_V = 0.05          # source step of model_quad.sp
 SOURCE_G_TOLERANCE = 0.1      # the switch table's gm + gmb + gds against the small-signal source conductance
@@ -121,22 +127,108 @@ def read_all(folder):
 
 
 # PARAMETERS FROM THE BLOCK FIGURES
-def if_load(raw):
-    """R and the per-side common and differential capacitance of the IF nodes.
+def read_if_sweeps(folder):
+    """Frequency and per-side admittance of the IF nodes in each mode.
 
     The differential probe drives 1 A into if_p and out of if_n, the common one
     1 A into each.
     """
-    omega_if = 2 * math.pi * F_IF
-    z_diff = complex(raw["if_z_diff_re"], raw["if_z_diff_im"])
-    z_common = complex(raw["if_z_common_re"], raw["if_z_common_im"])
-    if z_diff == 0 or z_common == 0:
-        raise ModelError("IF probe reads no voltage")
-    y_diff = 2 / z_diff
-    y_common = 1 / z_common
-    if y_diff.real <= 0:
-        raise ModelError("IF load conductance is not positive")
-    return 1 / y_diff.real, y_common.imag / omega_if, y_diff.imag / omega_if
+    sweeps = {}
+    for mode, name in IF_SWEEPS.items():
+        data = measure.read_wrdata(os.path.join(folder, name))
+        if set(data) != {"frequency", "z_re", "z_im"}:
+            raise ModelError(f"{name}: expected frequency, z_re and z_im, found {', '.join(data)}")
+        if len(data["frequency"]) < 4:
+            raise ModelError(f"{name}: fewer than four frequencies")
+        z = data["z_re"] + 1j * data["z_im"]
+        if np.any(z == 0):
+            raise ModelError(f"{name}: IF probe reads no voltage")
+        sweeps[mode] = (data["frequency"], (2 if mode == "differential" else 1) / z)
+    if not np.array_equal(sweeps["differential"][0], sweeps["common"][0]):
+        raise ModelError("the IF sweeps of the two modes are not at the same frequencies")
+    return sweeps
+
+
+def branch_admittance(omega, c_branch, tau):
+    """Series R-C branch of capacitance c_branch and time constant tau."""
+    return 1j * omega * c_branch / (1 + 1j * omega * tau)
+
+
+def fit_at(omega, y, tau, conductance=None):
+    """Least squares of G + jwC + the branch at one time constant, weighted by 1/|y|.
+
+    With the conductance given, only C and the branch's capacitance are free.
+    Returns (G, C, C_branch) and the residual.
+    """
+    columns = [1j * omega, branch_admittance(omega, 1.0, tau)]
+    target = y
+    if conductance is None:
+        columns.insert(0, np.ones_like(omega))
+    else:
+        target = y - conductance
+    weight = 1 / np.abs(y)
+    matrix = np.column_stack(columns) * weight[:, None]
+    stacked = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([(target * weight).real, (target * weight).imag])
+    values, *_ = np.linalg.lstsq(stacked, target, rcond=None)
+    residual = float(np.sum((stacked @ values - target) ** 2))
+    if conductance is not None:
+        values = np.concatenate(([conductance], values))
+    return tuple(float(value) for value in values), residual
+
+
+def fit_branch(omega, y, conductance=None):
+    """Time constant of the best fit, on a log grid and then by golden section."""
+    grid = np.geomspace(*IF_TAU_RANGE_S, IF_TAU_POINTS)
+    residuals = [fit_at(omega, y, tau, conductance)[1] for tau in grid]
+    best = int(np.argmin(residuals))
+    if best in (0, len(grid) - 1):
+        raise ModelError(f"the IF fit's branch time constant lies at the end of its range, {grid[best]:.3e} s")
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a = high - ratio * (high - low)
+        b = low + ratio * (high - low)
+        if fit_at(omega, y, math.exp(a), conductance)[1] < fit_at(omega, y, math.exp(b), conductance)[1]:
+            high = b
+        else:
+            low = a
+    tau = math.exp((low + high) / 2)
+    return fit_at(omega, y, tau, conductance)[0], tau
+
+
+def if_load(sweeps):
+    """IF nodes as the load conductance, a capacitance and the preamp's input
+    branch (its resistor into its pair's gate capacitance) on each side, for a
+    differential and a common swing.
+
+    The differential sweep gives the conductance and the differential branch.
+    The common sweep, with that conductance, gives the common branch: the
+    pair's sources follow its gates there, so the gate capacitance is reached
+    through the tail node, and the branch's resistance is not the input
+    resistor alone.
+    """
+    frequency, y_differential = sweeps["differential"]
+    _, y_common = sweeps["common"]
+    omega = 2 * math.pi * frequency
+    fitted = {}
+    conductance = None
+    for mode, y in (("differential", y_differential), ("common", y_common)):
+        (conductance, c_node, c_branch), tau = fit_branch(omega, y, conductance)
+        if not conductance > 0 or not c_branch > 0:
+            raise ModelError(f"IF fit of the {mode} sweep gives a conductance of {conductance:.4e} S "
+                             f"and a branch of {c_branch:.4e} F")
+        model = conductance + 1j * omega * c_node + branch_admittance(omega, c_branch, tau)
+        error = np.abs(model / y - 1)
+        worst = int(np.argmax(error))
+        if error[worst] > IF_FIT_TOLERANCE:
+            raise ModelError(f"the fitted IF admittance misses the {mode} sweep by {100 * error[worst]:.1f}% "
+                             f"at {frequency[worst]:.4e} Hz")
+        fitted[f"c_if_{mode}_f"] = c_node
+        fitted[f"r_preamp_in_{mode}_ohm"] = tau / c_branch
+        fitted[f"c_preamp_in_{mode}_f"] = c_branch
+    fitted["r_load_ohm"] = 1 / conductance
+    return fitted
 
 
 def pulse_timing(raw):
@@ -188,7 +280,7 @@ def decision_law(raw):
     return large, (small - large) / math.log(DECISION_LEVEL_V / SMALL_DECISION_LEVEL_V)
 
 
-def derive(raw, vdd):
+def derive(raw, vdd, sweeps):
     omega = 2 * math.pi * F_RF
     y_cg = complex(raw["balun_y_a_rf_re"], raw["balun_y_a_rf_im"])
     y_cs = complex(raw["balun_y_b_rf_re"], raw["balun_y_b_rf_im"])
@@ -198,7 +290,6 @@ def derive(raw, vdd):
     tau_cs = -cmath.phase(y_cs) / omega
     common = min(tau_cg, tau_cs)
 
-    r_load, c_common, c_differential = if_load(raw)
     bits = dac_bits(raw)
     t_decision, tau_decision = decision_law(raw)
 
@@ -223,15 +314,13 @@ def derive(raw, vdd):
     params.update(pulse_timing(raw))
     params.update({
         "c_pulse_f": (raw["idd_run"] - raw["op_idd"]) / (4 * vdd * F_LO),
-        "r_load_ohm": r_load,
-        "c_if_common_f": c_common,
-        "c_if_differential_f": c_differential,
         "dac_lsb_a": sum(bits[f"i_bit{bit}_p_a"] for bit in DAC_BITS) / 63,
         "f_preamp_hz": raw["preamp_pole"],
         "t_decision_s": t_decision,
         "tau_decision_s": tau_decision,
         "i_static_a": raw["op_idd"],
     })
+    params.update(if_load(sweeps))
     params.update(bits)
     check(params)
     return params
@@ -573,7 +662,7 @@ def main(argv):
     elif command == "params":
         vdd = float(os.environ["SIGNOFF_VDD"])
         raw = read_all(folder)
-        params = derive(raw, vdd)
+        params = derive(raw, vdd, read_if_sweeps(folder))
         laws, bleeds, law_params = balun_laws(folder, raw)
         params.update(law_params)
         switches = switch_tables(folder, raw, vdd)

@@ -113,13 +113,22 @@ module spire_mix_rnm (
   // so a whole pulse returns what it took.
 
   // IF LOAD
-  // Everything on if_p and if_n, read at the IF from the whole macro: load
-  // resistors and caps, preamp input pair, DAC cells, quad drains and wiring.
-  // The capacitances are per side, for a common and a differential swing, with
-  // the 1 pF bench load on each output included.
+  // Everything on if_p and if_n, fitted to the whole macro's IF admittance
+  // from 1 to 50 MHz: load resistors and caps, DAC cells, quad drains and
+  // wiring on the node, and the preamp's input resistor into its first pair's
+  // gate capacitance as a branch of its own. Each is per side, for a common and
+  // a differential swing, with the 1 pF bench load on each output included.
+  // In the common swing the pair's sources follow the gates, so that branch's
+  // resistance is more than the input resistor. Zero branch capacitance leaves
+  // the branch out, as in the defaults, whose node capacitances were read at
+  // 25 MHz with the preamp on the node.
   parameter real r_load_ohm = 295.0;
   parameter real c_if_common_f = 5.836e-12;
   parameter real c_if_differential_f = 6.740e-12;
+  parameter real r_preamp_in_common_ohm = 750.0;
+  parameter real r_preamp_in_differential_ohm = 750.0;
+  parameter real c_preamp_in_common_f = 0.0;
+  parameter real c_preamp_in_differential_f = 0.0;
 
   // TRIM DAC
   // Each bit's own current to if_p when high and to if_n when low, and the
@@ -192,6 +201,7 @@ module spire_mix_rnm (
   // STATE
   real v_da, v_db;                              // balun drains
   real v_p, v_n;                                // IF nodes before the offset
+  real v_gate_p, v_gate_n;                      // preamp's first-pair gates, behind its input resistors
   real v_pre;                                   // preamp output, referred to its input
   real rf_history [0:HISTORY-1];
   integer newest = 0;
@@ -537,6 +547,8 @@ module spire_mix_rnm (
   real q_pre_p, q_pre_n, i_pre_p, i_pre_n;       // pre-emphasis charge of the code, and its step current
   real q_pre_now_p, q_pre_now_n;
   real i_node_p, i_node_n, dv_common, dv_differential;
+  real i_preamp_p, i_preamp_n;                  // into the preamp's input branches
+  real i_preamp_common, i_preamp_differential;  // their common and half their difference
   real v_da_rest, v_db_rest;
   real v_da_before, v_db_before;
   real vdd_rest = -1.0;                        // supply of the last rest levels
@@ -650,6 +662,8 @@ module spire_mix_rnm (
       v_db_before = v_db;
       v_p = vdd - r_load_ohm * ((i_switch_da_a + i_switch_db_a) / 2.0 - i_dac_p);
       v_n = vdd - r_load_ohm * ((i_switch_da_a + i_switch_db_a) / 2.0 - i_dac_n);
+      v_gate_p = v_p;
+      v_gate_n = v_n;
       v_pre = v_p - v_n;
       q_pre_p = pre_charge_p();
       q_pre_n = pre_charge_n();
@@ -728,9 +742,25 @@ module spire_mix_rnm (
     v_db = v_db + t_step_s / c_drain_db_f
          * (i_from_db + i_gate_db - i_switch_db_a - i_db_signal - g_drain_db_s * (v_db - v_db_rest));
 
+    // preamp input branches, the common and the differential swing each
+    // through its own resistance into its own capacitance
+    if (c_preamp_in_common_f > 0.0 && c_preamp_in_differential_f > 0.0) begin
+      i_preamp_common = ((v_p + v_n) - (v_gate_p + v_gate_n)) / (2.0 * r_preamp_in_common_ohm);
+      i_preamp_differential = ((v_p - v_n) - (v_gate_p - v_gate_n)) / (2.0 * r_preamp_in_differential_ohm);
+      dv_common = t_step_s * i_preamp_common / c_preamp_in_common_f;
+      dv_differential = t_step_s * 2.0 * i_preamp_differential / c_preamp_in_differential_f;
+      v_gate_p = v_gate_p + dv_common + dv_differential / 2.0;
+      v_gate_n = v_gate_n + dv_common - dv_differential / 2.0;
+      i_preamp_p = i_preamp_common + i_preamp_differential;
+      i_preamp_n = i_preamp_common - i_preamp_differential;
+    end else begin
+      i_preamp_p = 0.0;
+      i_preamp_n = 0.0;
+    end
+
     // IF load: one capacitance a side for the common swing, one for the difference
-    i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p + i_pre_p + i_gate_p;
-    i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n + i_pre_n + i_gate_n;
+    i_node_p = (vdd - v_p) / r_load_ohm - i_to_p + i_dac_p + i_pre_p + i_gate_p - i_preamp_p;
+    i_node_n = (vdd - v_n) / r_load_ohm - i_to_n + i_dac_n + i_pre_n + i_gate_n - i_preamp_n;
     dv_common = t_step_s * (i_node_p + i_node_n) / (2.0 * c_if_common_f);
     dv_differential = t_step_s * (i_node_p - i_node_n) / c_if_differential_f;
     v_p = v_p + dv_common + dv_differential / 2.0;

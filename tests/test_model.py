@@ -54,24 +54,79 @@ def test_missing_log_fails(tmp_path):
 
 
 # PARAMETERS
-def if_probe(r_diff, r_common, c_side, c_bridge):
-    omega_if = 2 * math.pi * model_params.F_IF
-    z_diff = 2 / complex(1 / r_diff, omega_if * (c_side + 2 * c_bridge))
-    z_common = 1 / complex(1 / r_common, omega_if * c_side)
-    return {"if_z_diff_re": z_diff.real, "if_z_diff_im": z_diff.imag,
-            "if_z_common_re": z_common.real, "if_z_common_im": z_common.imag}
+IF_FREQUENCIES = np.geomspace(1e6, 50e6, 17)
+IF_LOAD = {"r_load_ohm": 345.0, "c_if_common_f": 4.2e-12, "c_if_differential_f": 5.8e-12,
+           "r_preamp_in_common_ohm": 3200.0, "r_preamp_in_differential_ohm": 890.0,
+           "c_preamp_in_common_f": 2.5e-12, "c_preamp_in_differential_f": 8.3e-12}
 
 
-def test_if_load_known_answer():
-    r_load, c_common, c_differential = model_params.if_load(if_probe(295, 320, 5e-12, 0.5e-12))
-    assert (r_load, c_common, c_differential) == pytest.approx((295, 5e-12, 6e-12))
+def side_admittance(frequency, load, mode):
+    omega = 2 * math.pi * frequency
+    c_node, c_branch = load[f"c_if_{mode}_f"], load[f"c_preamp_in_{mode}_f"]
+    branch = 1j * omega * c_branch / (1 + 1j * omega * load[f"r_preamp_in_{mode}_ohm"] * c_branch)
+    return 1 / load["r_load_ohm"] + 1j * omega * c_node + branch
 
 
-def test_if_load_refuses_a_dead_probe():
-    raw = if_probe(295, 320, 5e-12, 0.5e-12)
-    raw["if_z_diff_re"] = raw["if_z_diff_im"] = 0.0
+def write_if_sweeps(folder, load=IF_LOAD, differential_scale=None, common_scale=None):
+    """The probe voltages of model_op.sp for a known IF network: 1 A into if_p and
+    out of if_n, then 1 A into each."""
+    z_differential = 2 / side_admittance(IF_FREQUENCIES, load, "differential")
+    z_common = 1 / side_admittance(IF_FREQUENCIES, load, "common")
+    if differential_scale is not None:
+        z_differential = z_differential * differential_scale
+    if common_scale is not None:
+        z_common = z_common * common_scale
+    for name, z in (("if_diff.dat", z_differential), ("if_common.dat", z_common)):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write("frequency z_re z_im\n")
+            for f, value in zip(IF_FREQUENCIES, z):
+                handle.write(f"{f:.8e} {value.real:.8e} {value.imag:.8e}\n")
+    return str(folder)
+
+
+def test_if_load_known_answer(tmp_path):
+    fitted = model_params.if_load(model_params.read_if_sweeps(write_if_sweeps(tmp_path)))
+    assert fitted == pytest.approx(IF_LOAD, rel=1e-3)
+
+
+def test_if_load_keeps_each_mode_apart(tmp_path):
+    # the two modes' branches exchanged
+    load = dict(IF_LOAD, r_preamp_in_common_ohm=890.0, r_preamp_in_differential_ohm=3200.0,
+                c_preamp_in_common_f=8.3e-12, c_preamp_in_differential_f=2.5e-12)
+    fitted = model_params.if_load(model_params.read_if_sweeps(write_if_sweeps(tmp_path, load)))
+    assert fitted == pytest.approx(load, rel=1e-3)
+
+
+def test_if_load_that_no_branch_follows_fails_in_either_mode(tmp_path):
+    # 10% more impedance at one frequency of one mode, then of the other
+    bump = np.ones(len(IF_FREQUENCIES))
+    bump[8] = 1.1
+    write_if_sweeps(tmp_path, common_scale=bump)
+    with pytest.raises(ModelError, match="common sweep"):
+        model_params.if_load(model_params.read_if_sweeps(str(tmp_path)))
+    write_if_sweeps(tmp_path, differential_scale=bump)
+    with pytest.raises(ModelError, match="differential sweep"):
+        model_params.if_load(model_params.read_if_sweeps(str(tmp_path)))
+
+
+def test_if_load_refuses_a_dead_probe(tmp_path):
+    write_if_sweeps(tmp_path, differential_scale=np.zeros(len(IF_FREQUENCIES)))
     with pytest.raises(ModelError, match="no voltage"):
-        model_params.if_load(raw)
+        model_params.read_if_sweeps(str(tmp_path))
+
+
+def test_missing_or_garbled_if_sweep_fails(tmp_path):
+    write_if_sweeps(tmp_path)
+    os.remove(tmp_path / "if_common.dat")
+    with pytest.raises(model_params.measure.MeasureError, match="no record"):
+        model_params.read_if_sweeps(str(tmp_path))
+    write_if_sweeps(tmp_path)
+    write(tmp_path / "if_diff.dat", "frequency z_re z_im\n1e6 345 -20\n2e6 344 x\n")
+    with pytest.raises(model_params.measure.MeasureError, match="not a number"):
+        model_params.read_if_sweeps(str(tmp_path))
+    write(tmp_path / "if_diff.dat", "frequency z_re\n1e6 345\n2e6 344\n3e6 343\n4e6 342\n")
+    with pytest.raises(ModelError, match="z_im"):
+        model_params.read_if_sweeps(str(tmp_path))
 
 
 def synthetic_raw():
@@ -89,7 +144,6 @@ def synthetic_raw():
         "dac_i_p_unsettled": 1e-6, "dac_i_n_unsettled": 1e-6 + 63.5 * 3e-6,
         "preamp_pole": 1.8e8, "decision_at": 47e-9, "small_low_at": 88e-9, "small_decision_at": 131e-9,
     }
-    raw.update(if_probe(300, 300, 2.5e-12, 1e-12))
     for bit in model_params.DAC_BITS:
         raw[f"dac_i_p_bit{bit}"] = raw["dac_i_p_code0"] + 2 ** bit * 3e-6
         raw[f"dac_i_n_bit{bit}"] = raw["dac_i_n_code0"] - 2 ** bit * 3e-6
@@ -104,8 +158,12 @@ def synthetic_raw():
     return raw
 
 
-def test_derived_parameters_known_answers():
-    params = model_params.derive(synthetic_raw(), 1.2)
+def synthetic_sweeps(folder):
+    return model_params.read_if_sweeps(write_if_sweeps(folder))
+
+
+def test_derived_parameters_known_answers(tmp_path):
+    params = model_params.derive(synthetic_raw(), 1.2, synthetic_sweeps(tmp_path))
     assert params["gm_cg_s"] == pytest.approx(0.022)
     assert params["gm_cs_s"] == pytest.approx(0.018)
     # the CS current lags by 0.1 rad, the CG current not at all
@@ -113,9 +171,8 @@ def test_derived_parameters_known_answers():
     assert params["tau_cg_s"] == 0
     assert params["c_in_f"] == pytest.approx(0.8e-12)
     assert params["c_drain_da_f"] == pytest.approx(0.3e-12)
-    assert params["r_load_ohm"] == pytest.approx(300)
-    assert params["c_if_common_f"] == pytest.approx(2.5e-12)
-    assert params["c_if_differential_f"] == pytest.approx(4.5e-12)
+    assert params["r_load_ohm"] == pytest.approx(345, rel=1e-3)
+    assert params["c_preamp_in_differential_f"] == pytest.approx(8.3e-12, rel=1e-3)
     assert params["dac_lsb_a"] == pytest.approx(3e-6)
     assert params["t_decision_s"] == pytest.approx(2e-9)
     assert params["tau_decision_s"] == pytest.approx(4e-9 / math.log(10))
@@ -320,22 +377,16 @@ def test_decision_law_refuses_a_missing_low_decision():
         model_params.decision_law(decisions(2.88e-9, 5.27e-9, low=126e-9))
 
 
-def test_missing_if_probe_fails():
-    raw = synthetic_raw()
-    del raw["if_z_common_im"]
-    with pytest.raises(KeyError):
-        model_params.derive(raw, 1.2)
-
-
-def test_pulse_levels_out_of_order_fail():
+def test_pulse_levels_out_of_order_fail(tmp_path):
+    sweeps = synthetic_sweeps(tmp_path)
     raw = synthetic_raw()
     raw["p0_rise_90"] = raw["p0_rise_10"]
     with pytest.raises(ModelError, match="p0 levels"):
-        model_params.derive(raw, 1.2)
+        model_params.derive(raw, 1.2, sweeps)
     raw = synthetic_raw()
     raw["p180_fall_10"] = raw["p180_fall_95"]
     with pytest.raises(ModelError, match="p180 levels"):
-        model_params.derive(raw, 1.2)
+        model_params.derive(raw, 1.2, sweeps)
 
 
 def test_each_pulse_is_timed_from_its_own_edge():
