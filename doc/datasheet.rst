@@ -316,7 +316,7 @@ Performance
 -----------
 
 Every figure in the table comes from one run of ``.ci/run`` in a fresh clone
-of commit 80cc68b. "Extracted core" means the balun and quad simulated from
+of commit 1afa24c. "Extracted core" means the balun and quad simulated from
 Magic's extracted netlists with their parallel fingers of equal width merged
 and the outer gate fringe that the merge removes added back as capacitors,
 the IF load
@@ -427,11 +427,11 @@ extracted core unless its source says otherwise. Corners are tt (1.2 V,
      - 0.0009 LSB
      - 0.0026 LSB
      - ``dac``
-   * - Model gain minus transistor gain, magnitude
+   * - Model gain minus transistor gain at the 5 MHz IF, magnitude
      - spec, at most 1 dB
-     - 0.16 dB
+     - 0.11 dB
      - 0.23 dB
-     - 0.89 dB
+     - 0.04 dB
      - ``model``, model and extracted core
    * - Trim logic: route violations, worst slack at the slow and fast Liberty corners with a 5% derate
      - spec, 0 and at least 0 ns
@@ -446,8 +446,8 @@ around the real-number model (``sar_bench``) and its reset test
 typical defaults (design notes, Real-number model). Every row of the
 specification is met. The project rows of the second cut that are missed
 are listed, with their figures, in the README and in ``signoff/pending``:
-the gain and S11 goals (16 dB and -12 dB), the 4.8 GHz LO leak (-42.5 to
--43.9 dBm against -52 dBm) and the model's gain error goal at fast_hot. The
+the gain and S11 goals (16 dB and -12 dB) and the 4.8 GHz LO leak (-42.5 to
+-43.9 dBm against -52 dBm). The
 overlap of adjacent LO pulses at the switch threshold is 8.9 ps in the worst
 of 10 samples at tt and either supply end, in every LO case, and 44.8 and
 10.8 ps at slow_cold and fast_hot without mismatch. With a -22 dBm tone at
@@ -637,10 +637,13 @@ Real-number model
 ``model/spire_mix_rnm.sv`` has the macro's ports, with ``rf_in``, ``if_p`` and
 ``if_n`` as real voltages and the supply current as a real output. Its
 parameters are read from block simulations at each corner by the ``model``
-bench, and its gain agrees with the transistors within 0.16, 0.23 and
-0.89 dB at tt, slow_cold and fast_hot in the CI run of 80cc68b (limit 1 dB).
-The balun and switch currents, the switch gate charge and the DAC's
-pre-emphasis charge follow what the bench reads, and the table file must be
+bench. With the conversion gain's tone (2.405 GHz, a 5 MHz IF, 1 pF on each
+output) its gain agrees with the transistors within 0.11, 0.23 and 0.04 dB
+at tt, slow_cold and fast_hot in the CI run of 1afa24c (limit 1 dB). The
+balun and switch currents, the switch gate charge and the DAC's pre-emphasis
+charge follow what the bench reads, and so does the IF load, fitted to the
+macro's IF impedance from 1 to 50 MHz with the preamp's input resistor and
+gate capacitance as a branch on each IF node. The table file must be
 present. ``model/model_tables.txt`` and the parameter defaults hold older
 typical readings (the IF load, DAC and comparator of the first cut), so a
 chip simulation should take the ``model`` bench's parameters of its corner. Two run-time variables set the

@@ -1606,10 +1606,13 @@ as the circuit, stepped at 2 ps (1 ps in the ``model`` bench):
   line into each terminal at thirteen gate levels with the other terminals
   held, and the model moves the integrated charge, so a whole pulse returns
   what it took.
-- The IF nodes carry the load resistance and a per-side capacitance for a
-  common and a differential swing, read at the IF from the whole macro, so
-  they hold the preamp's input pair, the DAC and switch drains and the wiring
-  as well as the load.
+- Each IF node carries the load conductance, a node capacitance and the
+  preamp's input resistor into its first pair's gate capacitance as a series
+  R-C branch, each for a common and a differential swing. They are fitted to
+  the whole macro's IF impedance from 1 to 50 MHz, so they hold the DAC and
+  switch drains, the wiring and the 1 pF bench loads as well as the load and
+  the preamp. In the common swing the pair's sources follow the gates, so
+  that branch's resistance is more than the input resistor.
 - The DAC steers 2^k LSB currents by bit and the half cell by ``settle``. The
   comparator adds ``comp_offset_v`` and decides on the falling edge of
   ``trim_clk`` through the preamp's pole, after t0 + tau ln(5 mV / abs(v)),
@@ -1618,7 +1621,7 @@ as the circuit, stepped at 2 ps (1 ps in the ``model`` bench):
   keeps the one before. ``if_offset_v`` adds a mismatch offset at the
   outputs.
 
-No parameter is fitted. The tables are written by ``benches/model_params.py``
+No parameter is tuned to a gain. The tables are written by ``benches/model_params.py``
 into ``model_tables.txt`` of each ``model`` run folder, and the model refuses
 to start on a table file that is missing, garbled or inconsistent with the
 small-signal transconductances (3%). ``model/model_tables.txt`` is the typical
@@ -1627,7 +1630,8 @@ parameters for the SAR testbench.
 
 The ``model`` bench reads every parameter at the corner from block runs on the
 extracted core: the macro's operating point with AC probes on da, db, if_p and
-if_n and its bias node levels, the balun with its drains held (.ac at
+if_n (an IF sweep of 17 points from 1 to 50 MHz in each mode) and its bias
+node levels, the balun with its drains held (.ac at
 2.425 GHz), the balun with its bias nodes held by sources for the DC laws
 (``model_law.sp``), the quad's switches over the gate and drain, the DAC at
 codes 0 and 63, the comparator at the IF level of mid-scale, and the pulse
@@ -1640,9 +1644,12 @@ its low decision at +50 uV 10 ns after the edge, with the preamp's output
 at +0.28 mV before the -50 uV decision and +1.78 mV before the +50 uV one,
 and the deck failed there. The cause was not traced. The decision law of
 the first release at slow_cold (2.88 ns at 5 mV, 5.27 ns at 50 uV) and the
-second cut's have not been read side by side on one deck. It then runs the model and the
-transistors with the same 2.425 GHz tone and 40 ns window, and both gains are
-measured by ``measure.py``.
+second cut's have not been read side by side on one deck. It then runs the
+model and the transistors with the conversion bench's tone (-40 dBm at
+2.405 GHz) for 240 ns, and both gains are read over the last 200 ns, one
+whole 5 MHz IF cycle, by ``measure.py``; the transistor run is the ``conv``
+deck's and gives its gain. The model runs once more with the short bench's
+2.425 GHz tone over 40 ns for its own gain (``model_conversion_gain``).
 
 Earlier models and what each change did to the gain error (model minus
 transistors, ``model`` bench at tt, slow_cold and fast_hot, on the first
@@ -1679,6 +1686,22 @@ cut's core unless the row says otherwise):
      - 0.37 dB
      - 0.24 dB
      - 0.54 dB
+   * - the same with the DAC's pre-emphasis, 750 ohm preamp gate resistors and the balun at 1.15 and 1.3 mA (CI run of 80cc68b)
+     - 0.16 dB
+     - 0.23 dB
+     - 0.89 dB
+   * - the same model and core at the 5 MHz IF of the conversion bench (``build/s1_model_CORNER`` on 9a31767)
+     - 1.38 dB
+     - 1.06 dB
+     - 1.36 dB
+   * - IF nodes fitted from 1 to 50 MHz with the preamp's input branch, 5 MHz IF (CI run of 1afa24c)
+     - 0.11 dB
+     - 0.23 dB
+     - 0.04 dB
+   * - the same model at the 25 MHz IF, against the transistors' 11.04, 12.00 and 9.92 dB of the CI run of 80cc68b
+     - 0.11 dB
+     - 0.27 dB
+     - 0.78 dB
 
 The power law I = k (Vgs - Vth)^alpha, fitted over the top 0.2 V of the
 gate, gave too little current in the lower part of a hand-off. The switch
@@ -1688,6 +1711,73 @@ gain by about 0.4 dB and made the error look small. The error left at tt and
 fast_hot comes with a drain ripple of 55 mV peak-to-peak in the model against
 93 mV in the transistors (tt, 40 to 45 ns): the transistors' drains rise
 further while both switches of a hand-off conduct.
+
+Every row up to the one of 80cc68b was read at the ``model`` bench's own
+2.425 GHz tone (a 25 MHz IF) over 40 ns, where the model read the IF load
+as one resistance and one capacitance a side from the macro's impedance at
+25 MHz. The specification's conversion gain is at a 5 MHz IF, and there the
+model's gain was 11.87, 13.11 and 11.34 dB against the transistors' 13.24,
+14.17 and 12.70 dB. The cause is the preamp's 750 ohm input resistors into
+its 1200 um2 input pair. That series R-C branch draws a conductance that
+grows across the IF band, so the real part of the IF impedance is not
+constant. The whole macro at tt, switch state p0, differential, per side,
+from an ``ac dec 10`` sweep on the ``model_op`` deck of 9a31767 (its points
+at 1, 5.01 and 25.1 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - 1 MHz
+     - 5 MHz
+     - 25 MHz
+   * - resistance of the admittance's real part
+     - 345 ohm
+     - 339 ohm
+     - 283 ohm
+   * - capacitance of its imaginary part
+     - 13.7 pF
+     - 13.7 pF
+     - 9.2 pF
+
+The resistance read at 25 MHz was about 16% low at 5 MHz, and so was the
+model's gain (1.4 dB). The bench now sweeps the IF impedance in both modes
+at 17 points from 1 to 50 MHz, and ``model_params.py`` fits each side as a
+conductance, a node capacitance and a series R-C branch (a least-squares fit
+weighted by the admittance's magnitude, linear in the three admittances at
+each time constant of the branch, which is searched on a log grid and then
+by golden section). The common sweep is fitted on the differential
+conductance. The fitted admittance must hold every swept point of both
+modes within 3%, or the bench fails. The fits of the CI run of 1afa24c:
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - tt
+     - slow_cold
+     - fast_hot
+   * - load resistance a side
+     - 345 ohm
+     - 376 ohm
+     - 314 ohm
+   * - node capacitance, differential and common swing
+     - 5.77 and 4.24 pF
+     - 5.87 and 4.31 pF
+     - 5.71 and 4.13 pF
+   * - differential branch
+     - 894 ohm, 8.26 pF
+     - 822 ohm, 6.22 pF
+     - 940 ohm, 9.49 pF
+   * - common branch
+     - 3.27 kohm, 2.49 pF
+     - 3.17 kohm, 1.59 pF
+     - 3.26 kohm, 3.48 pF
+
+The differential branch's resistance is 10 to 25% above the 750 ohm drawn.
+A fit of the common branch through the differential branch's resistance
+missed the fast_hot sweep by 3.2% at 50 MHz, so the common branch has a
+resistance of its own. The model's parameter defaults carry no branch.
 
 Records that are too long for CI use the model, with the parameters that a
 CI run of the ``model`` bench leaves in its folders:
@@ -1715,6 +1805,11 @@ CI run of the ``model`` bench leaves in its folders:
   switches at about 0.5 mA the transistors compress on the switch current,
   which the model's switch table and ideal sink do not follow at fast_hot.
   Not traced further.
+  On the ``model`` folders of the CI run of 1afa24c, with the IF nodes
+  fitted across the IF band (build/ci1_records), the record reads an input
+  P1dB of -9.71, -13.27 and -8.74 dBm, 0.6 to 4.0 dB late, and a
+  small-signal gain of 13.38, 14.43 and 12.77 dB, 0.07 to 0.26 dB over the
+  transistors' at the 2 ps step of the record.
 - ``make model-trim`` runs the SAR RTL around the model for offsets from -80
   to +80 mV in 0.5 mV steps and comparator offsets of 0 and +-1 mV (963
   searches with the tt parameters, LSB 1.840 mV). Every search reaches
@@ -1794,13 +1889,14 @@ about 350 searches at the smaller LSB:
    * - as read, with the pre-emphasis charges
      - 35
 
-The model's IF is one capacitance a side for the difference (9.23 pF at tt)
-and the preamp one pole (28.9 MHz). The transistors present about 15 pF a
-side to a code step, much of it the preamp's first pair behind its 750 ohm
-gate resistors, so in the model the pre-emphasis steps the IF by about 1.9 mV
-a unit where it settles to 0.53 mV. Until the model follows that
-settling, the defaults stay as they were, and ``model_defaults`` stands in
-``signoff/pending``.
+In those runs the model's IF was one capacitance a side for the difference
+(9.23 pF at tt) and the preamp one pole (28.9 MHz). The transistors present
+about 15 pF a side to a code step, much of it the preamp's first pair behind
+its 750 ohm gate resistors, so in the model the pre-emphasis stepped the IF by
+about 1.9 mV a unit where it settles to 0.53 mV. The IF nodes now carry the
+preamp's input branch, but the offset sweep has not been run on the second
+cut's parameters with it. The defaults stay as they were, with no branch, and
+``model_defaults`` stands in ``signoff/pending``.
 
 Trim logic
 ----------
@@ -2107,6 +2203,27 @@ tolerance the fresh-clone CI run of 80cc68b took 17.7 minutes for
 was aimed at the 20 sampled ``pulse_overlap`` runs, and 106 s with the two
 runs of ``pulse_overlap_corners``. A 2-core machine would need about 60
 minutes for ``signoff run``; that was not run.
+
+The ``model`` bench reads the model's agreement at the conversion bench's
+5 MHz IF over 200 ns (Real-number model), so at each corner it runs the
+whole macro for 240 ns in place of 60 ns and the model for 240 ns beside
+its 60 ns run at 2.425 GHz. One run of the bench at tt took 179 s of CPU
+against 62 s before (``signoff sim`` on an idle machine), and the IF load
+fault runs the bench again at the three corners, so the two add about
+12 CPU-minutes. A fresh-clone CI run of 1afa24c on an otherwise idle
+8-core machine took 25.2 minutes for ``.ci/run`` and 24.1 minutes and
+150.3 CPU-minutes for ``signoff run`` (147.1 in the macro's configuration,
+spec check 1020 s, faults check 370 s), 0.3 CPU-minutes over the budget. A
+first run of the same commit took 156.3 CPU-minutes with a model record
+running beside it for its first eight minutes. The runs of 80cc68b and
+cc776c9 were made on other days, and no run of the earlier commit was made
+on this machine, so the share of the machine in the rise was not read.
+The model at a 2 ps step in place of 1 ps would save about 2.5
+CPU-minutes, but it moved the gain error by about 0.03 dB at each corner
+(0.136, 0.261 and 0.068 dB at tt, slow_cold and fast_hot against 0.108,
+0.233 and 0.039 dB, ``build/step2_CORNER`` on the parameters of
+``build/f2_model_CORNER``), so it was not taken. ``ci_time`` stands in
+``signoff/pending``.
 
 Earlier attempts, on one extracted run:
 

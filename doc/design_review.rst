@@ -5,7 +5,8 @@ The architecture (Spire-Mix architecture) was reviewed against the
 specification by hand calculation before any design work, and a second
 reading added two cases. A review of the first
 landed circuit added cases 11 to 14, and reviews of later landings cases 15
-to 23 and 34 to 40, and the second cut of the analog core cases 24 to 27.
+to 23 and 34 to 40, the second cut of the analog core cases 24 to 27, and
+the model's agreement at the 5 MHz IF case 41.
 Each row below is a fault
 that was shown with a concrete failing case. The architecture was fixed, and the last
 column names the test or run that covers the case, with its figure once the run
@@ -553,17 +554,20 @@ the row says otherwise.
        current the CG does not carry. The switches follow a table over gate
        and drain, and each pulse line moves its gate charge into the
        switch terminals from a table over the gate level, charge-conserving.
-       No parameter is fitted. Project row ``model_gain_error_goal``
+       No parameter is tuned to a gain. Project row ``model_gain_error_goal``
        (0.3 dB). The compression record runs at the ``p1db`` bench's tone,
        IF and window.
-     - Gain error 0.16, 0.23 and 0.89 dB (CI run of 80cc68b; 0.37, 0.24
-       and 0.54 dB in the run of c114fa9), the goal missed at fast_hot and
-       pending after the three attempts in the design notes; the fast_hot
-       rise came with the trim and bias changes and is not traced. The
-       model now takes the DAC's pre-emphasis charge from the ``model``
-       bench. Its defaults, which the SAR testbench runs on, are older
+     - Gain error at the 5 MHz IF 0.11, 0.23 and 0.04 dB (CI run of
+       1afa24c, case 41), so the goal is met. The model now takes the
+       DAC's pre-emphasis charge from the ``model`` bench. Its defaults, which the SAR testbench runs on, are older
        typical readings (``model_defaults`` in the pending list).
        On the first cut's core the model compressed 1.2 to 2.6 dB later
        than the transistors (-8.58, -11.08 and -8.50 against -11.22,
        -12.25 and -10.94 dBm), so the 0.5 dB aim is missed. The sink is
        ideal in the model.
+   * - 41
+     - medium
+     - Model agreement was read at 25 MHz. At the 5 MHz IF the model was
+       1.06 to 1.38 dB low.
+     - IF nodes fitted from 1 to 50 MHz, with the preamp's input branch.
+     - ``model_agreement``: 0.11, 0.23 and 0.04 dB (CI run of 1afa24c).

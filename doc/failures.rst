@@ -456,3 +456,15 @@ SAR testbench on the second cut's model parameters
   pre-emphasis charge that the bench now reads brought the count to 35. Not
   fixed: the defaults stay at their older readings and ``model_defaults``
   stands in ``signoff/pending`` (design notes, Real-number model).
+
+Model agreement read at the short bench's IF
+  The ``model`` bench compared the model with the transistors at its own
+  2.425 GHz tone over 40 ns, a 25 MHz IF, and read 0.16, 0.23 and 0.89 dB
+  (CI run of 80cc68b). At the conversion bench's 5 MHz IF, where the
+  specification's conversion gain is read, the model was 1.38, 1.06 and
+  1.36 dB under the transistors (build/s1_model_CORNER on 9a31767). The
+  model's IF was one resistance and one capacitance a side read at 25 MHz,
+  where the preamp's input branch draws a conductance that it does not draw
+  at 5 MHz. The bench now reads the error at 2.405 GHz over one whole 5 MHz
+  cycle, and the IF nodes are fitted from 1 to 50 MHz with that branch of
+  their own, which gives 0.11, 0.23 and 0.04 dB (CI run of 1afa24c).

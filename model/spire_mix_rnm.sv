@@ -125,7 +125,7 @@ module spire_mix_rnm (
   parameter real r_load_ohm = 295.0;
   parameter real c_if_common_f = 5.836e-12;
   parameter real c_if_differential_f = 6.740e-12;
-  parameter real r_preamp_in_common_ohm = 750.0;
+  parameter real r_preamp_in_common_ohm = 750.0;         // unused while the branch is out
   parameter real r_preamp_in_differential_ohm = 750.0;
   parameter real c_preamp_in_common_f = 0.0;
   parameter real c_preamp_in_differential_f = 0.0;

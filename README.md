@@ -32,7 +32,7 @@ curves, the trim sequence and the override pins) is in the datasheet,
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit
-80cc68b with an empty HOME, which runs `signoff run` on every configuration in
+1afa24c with an empty HOME, which runs `signoff run` on every configuration in
 `signoff/`. The three block configurations ended in `SIGNOFF PASS` and the
 macro's in `SIGNOFF OPEN`, with only the rows of `signoff/pending` open. In
 the macro's configuration the balun and quad are simulated from Magic's
@@ -65,9 +65,9 @@ datasheet keeps the same figures for an integrator.
 | trim DAC worst DNL | project, at most 0.5 LSB | 0.098 LSB (10 samples) | 0.0009 LSB | 0.0026 LSB | `dac`, extracted core |
 | comparator offset sigma, 20 samples | project, at most 0.25 mV | 0.193 mV | 0.191 mV | 0.208 mV | `comparator`, schematic |
 | whole macro after its own trim | spec, at least 6 dB | 13.27 dB | 14.18 dB | 12.64 dB | `top`, extracted core |
-| model gain minus transistor gain, magnitude | spec, at most 1 dB | 0.16 dB | 0.23 dB | 0.89 dB | `model`, model and extracted core |
-| same, goal | project, at most 0.3 dB | 0.16 dB | 0.23 dB | **0.89 dB, missed** | `model`, model and extracted core |
-| model's own conversion gain | project, at least 6 dB | 11.21 dB | 12.23 dB | 10.82 dB | `model`, model |
+| model gain minus transistor gain, 2.405 GHz tone, 5 MHz IF, magnitude | spec, at most 1 dB | 0.11 dB | 0.23 dB | 0.04 dB | `model`, model and extracted core |
+| same, goal | project, at most 0.3 dB | 0.11 dB | 0.23 dB | 0.04 dB | `model`, model and extracted core |
+| model's own conversion gain, 2.425 GHz tone, 25 MHz IF | project, at least 6 dB | 11.15 dB | 12.27 dB | 10.70 dB | `model`, model |
 | DSB noise figure, estimate from `.noise` | spec, stretch, at most 15 dB | 7.87 dB | 7.69 dB | 7.90 dB | `nf`, extracted core |
 | pulse overlap at the switch threshold, worst of four LO cases, 10 samples at 1.08 and 1.32 V | project, at least 3 ps | 8.9 ps | samples at tt only | samples at tt only | `lo_pulse`, extracted core |
 | same, no mismatch | project, at least 3 ps | held by the row above | 44.8 ps | 10.8 ps | `lo_pulse`, extracted core |
@@ -95,13 +95,20 @@ that are missed stay in `signoff/pending` with their figures:
   generators on a low rail were built and none is adopted: the best meets
   -52 dBm at tt and fast_hot and fails at slow_cold, where it takes the CG
   margin negative (design notes, Low pulse rail).
-- The model's gain error is 0.89 dB at fast_hot against the 0.3 dB goal
-  (0.54 dB before the trim and bias changes), inside the specification's
-  1 dB; the rise is not traced.
 - The model's compression record and its defaults for the SAR testbench are
   project items (`model_compression_record`, `model_defaults`): the defaults
   are older typical readings, and with the second cut's own the testbench's
-  offset sweep fails because the model does not follow the decision settling.
+  offset sweep failed on the model's decision settling. It has not been run
+  since the IF nodes carry the preamp's input branch.
+
+The model's agreement is read with the conversion gain's 2.405 GHz tone
+over one whole 5 MHz IF cycle, on the model and on the transistors. Read
+at the model bench's earlier 25 MHz IF it was 0.16 to 0.89 dB, but the same
+model was 1.06 to 1.38 dB low at 5 MHz, because its IF load was one
+resistance and one capacitance a side read at 25 MHz. The IF nodes are now
+fitted to the macro's IF impedance from 1 to 50 MHz, with the preamp's input
+resistor and gate capacitance as a branch on each node (failure notes,
+Model agreement read at the short bench's IF).
 
 The two trim misses of the CI run of c114fa9 (3.34 mV in one sample of 20 at tt,
 1.48 mV in one of 10 at slow_cold) were single wrong decisions taken before
@@ -134,19 +141,22 @@ finger, which model the drawn devices as the macro's merged netlists do
 against 14.772 dB and -10.598 dB per finger). Their benches differ from the
 macro's, so their figures differ slightly from the macro's `conv` figures.
 
-`.ci/run` took 17.7 minutes of wall time on 8 cores in the fresh-clone run
-of 80cc68b, and `signoff run` on the four configurations 16.7 minutes and
-119.3 CPU-minutes (user and system time of its children, printed by
-`make signoff`): 116.3 in the macro's configuration and 3.0 in the three
-block configurations, within the aim of 25 minutes and the single channel's
-budget of 150 CPU-minutes. A later fresh-clone run of cc776c9, whose changes
-after 80cc68b leave every figure as it was, took 21.2 minutes for `.ci/run`
-and 20.1 minutes and 142.0 CPU-minutes for `signoff run`, also within them;
-the spread between the two runs was not traced. The benches integrate with the trapezoidal rule
+`.ci/run` took 25.2 minutes of wall time on 8 cores in a fresh-clone run
+of 1afa24c on an otherwise idle machine, and `signoff run` on the four
+configurations 24.1 minutes and 150.3 CPU-minutes (user and system time of
+its children, printed by `make signoff`): 147.1 in the macro's configuration
+and 3.2 in the three block configurations. That is within the aim of
+25 minutes but 0.3 CPU-minutes over the single channel's budget of 150
+(`ci_time` in `signoff/pending`). The model bench's 240 ns runs of the
+transistors and of the model at the 5 MHz IF, at each corner and again in
+the IF load fault, add about 12 CPU-minutes: one run of the bench at tt
+took 179 s of CPU against 62 s before (`signoff sim`). The earlier fresh-clone runs of
+80cc68b and cc776c9 took 119.3 and 142.0 CPU-minutes on other days; the
+spread between machines and runs was not traced. The benches integrate with the trapezoidal rule
 at a charge tolerance of 0.1 pC, which halved the Newton iterations of every
 macro bench and moves the figures by a few hundredths of a dB or mV against
 a tighter reference (design notes, Simulation settings). A 2-core machine
-would need about 60 minutes for the simulations alone; that run was not
+would need about 75 minutes for the simulations alone; that run was not
 made.
 
 The crossed corners of the specification's ranges are recorded in the
