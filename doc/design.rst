@@ -2210,14 +2210,35 @@ whole macro for 240 ns in place of 60 ns and the model for 240 ns beside
 its 60 ns run at 2.425 GHz. One run of the bench at tt took 179 s of CPU
 against 62 s before (``signoff sim`` on an idle machine), and the IF load
 fault runs the bench again at the three corners, so the two add about
-12 CPU-minutes. A fresh-clone CI run of 1afa24c on an otherwise idle
-8-core machine took 25.2 minutes for ``.ci/run`` and 24.1 minutes and
-150.3 CPU-minutes for ``signoff run`` (147.1 in the macro's configuration,
-spec check 1020 s, faults check 370 s), 0.3 CPU-minutes over the budget. A
-first run of the same commit took 156.3 CPU-minutes with a model record
-running beside it for its first eight minutes. The runs of 80cc68b and
-cc776c9 were made on other days, and no run of the earlier commit was made
-on this machine, so the share of the machine in the rise was not read.
+12 CPU-minutes. Fresh-clone CI runs on an otherwise idle 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - ``.ci/run``
+     - ``signoff run``
+     - macro's configuration
+     - spec check
+     - faults check
+   * - 1afa24c
+     - 25.2 min
+     - 24.1 min, 150.3 CPU-min
+     - 147.1 CPU-min
+     - 1020 s
+     - 370 s
+   * - 85a70e0 (documents and one comment after 1afa24c)
+     - 22.9 min
+     - 21.8 min, 137.4 CPU-min
+     - 134.2 CPU-min
+     - 932 s
+     - 318 s
+
+Both runs give the same figures in every row. A first run of 1afa24c took
+156.3 CPU-minutes with a model record running beside it for its first eight
+minutes. The spread between the two idle runs was not traced, and no run of
+the commit before the change was made on this machine, so the share of the
+machine in the rise against the runs of 80cc68b and cc776c9 was not read.
 The model at a 2 ps step in place of 1 ps would save about 2.5
 CPU-minutes, but it moved the gain error by about 0.03 dB at each corner
 (0.136, 0.261 and 0.068 dB at tt, slow_cold and fast_hot against 0.108,

@@ -141,22 +141,24 @@ finger, which model the drawn devices as the macro's merged netlists do
 against 14.772 dB and -10.598 dB per finger). Their benches differ from the
 macro's, so their figures differ slightly from the macro's `conv` figures.
 
-`.ci/run` took 25.2 minutes of wall time on 8 cores in a fresh-clone run
-of 1afa24c on an otherwise idle machine, and `signoff run` on the four
-configurations 24.1 minutes and 150.3 CPU-minutes (user and system time of
-its children, printed by `make signoff`): 147.1 in the macro's configuration
-and 3.2 in the three block configurations. That is within the aim of
-25 minutes but 0.3 CPU-minutes over the single channel's budget of 150
-(`ci_time` in `signoff/pending`). The model bench's 240 ns runs of the
-transistors and of the model at the 5 MHz IF, at each corner and again in
-the IF load fault, add about 12 CPU-minutes: one run of the bench at tt
-took 179 s of CPU against 62 s before (`signoff sim`). The earlier fresh-clone runs of
-80cc68b and cc776c9 took 119.3 and 142.0 CPU-minutes on other days; the
-spread between machines and runs was not traced. The benches integrate with the trapezoidal rule
+`.ci/run` took 22.9 minutes of wall time on 8 cores in a fresh-clone run
+of 85a70e0 (whose changes after 1afa24c are documents and one comment, with
+every figure as it was), and `signoff run` on the four configurations
+21.8 minutes and 137.4 CPU-minutes (user and system time of its children,
+printed by `make signoff`): 134.2 in the macro's configuration and 3.2 in
+the three block configurations, within the aim of 25 minutes and the single
+channel's budget of 150 CPU-minutes. A fresh-clone run of 1afa24c on the
+same otherwise idle machine took 24.1 minutes and 150.3 CPU-minutes for
+`signoff run`, 0.3 over the budget, so `ci_time` stays in
+`signoff/pending`; the spread between the two runs was not traced. The
+model bench's 240 ns runs of the transistors and of the model at the 5 MHz
+IF, at each corner and again in the IF load fault, add about 12
+CPU-minutes: one run of the bench at tt took 179 s of CPU against 62 s
+before (`signoff sim`). The benches integrate with the trapezoidal rule
 at a charge tolerance of 0.1 pC, which halved the Newton iterations of every
 macro bench and moves the figures by a few hundredths of a dB or mV against
 a tighter reference (design notes, Simulation settings). A 2-core machine
-would need about 75 minutes for the simulations alone; that run was not
+would need about 70 to 75 minutes for the simulations alone; that run was not
 made.
 
 The crossed corners of the specification's ranges are recorded in the
