@@ -468,3 +468,12 @@ Model agreement read at the short bench's IF
   at 5 MHz. The bench now reads the error at 2.405 GHz over one whole 5 MHz
   cycle, and the IF nodes are fitted from 1 to 50 MHz with that branch of
   their own, which gives 0.11, 0.23 and 0.04 dB (CI run of 1afa24c).
+
+Common IF branch through the input resistor
+  The first IF fit gave the common swing the differential branch's
+  resistance. At fast_hot it missed the macro's common sweep by 3.2% at
+  50 MHz against the fit's 3% (build/f1_model_fast_hot), so the bench
+  stopped. In the common swing the pair's sources follow the gates, and the
+  gate capacitance is reached through the tail node. The common branch now
+  has a resistance of its own (3.17 to 3.27 kohm), and both modes fit within
+  1.6% at every corner.

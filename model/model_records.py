@@ -86,8 +86,7 @@ def compression(runs, out, powers):
                          f"+f_rf={measure.F_RF:.6e}", f"+stop={COMPRESSION_STOP_S * 1e9:.3f}",
                          f"+record_from={COMPRESSION_RECORD_FROM_S * 1e9:.3f}", f"+record={record}"],
                 record + ".log")
-            data = measure.read_wrdata(record)
-            return power, measure.gain_db(data, data["time"][-1])
+            return power, model_params.conv_gain_db(record)
 
         with ThreadPoolExecutor(JOBS) as pool:
             levels = list(pool.map(level, powers))
