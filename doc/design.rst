@@ -2233,10 +2233,16 @@ fault runs the bench again at the three corners, so the two add about
      - 134.2 CPU-min
      - 932 s
      - 318 s
+   * - 27de6de (a record script and documents after 85a70e0)
+     - not timed
+     - 24.1 min, 147.7 CPU-min
+     - 144.3 CPU-min
+     - 993 s
+     - 387 s
 
-Both runs give the same figures in every row. A first run of 1afa24c took
+The three runs give the same figures in every row. A first run of 1afa24c took
 156.3 CPU-minutes with a model record running beside it for its first eight
-minutes. The spread between the two idle runs was not traced, and no run of
+minutes. The spread between the idle runs was not traced, and no run of
 the commit before the change was made on this machine, so the share of the
 machine in the rise against the runs of 80cc68b and cc776c9 was not read.
 The model at a 2 ps step in place of 1 ps would save about 2.5

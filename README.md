@@ -147,10 +147,11 @@ every figure as it was), and `signoff run` on the four configurations
 21.8 minutes and 137.4 CPU-minutes (user and system time of its children,
 printed by `make signoff`): 134.2 in the macro's configuration and 3.2 in
 the three block configurations, within the aim of 25 minutes and the single
-channel's budget of 150 CPU-minutes. A fresh-clone run of 1afa24c on the
-same otherwise idle machine took 24.1 minutes and 150.3 CPU-minutes for
-`signoff run`, 0.3 over the budget, so `ci_time` stays in
-`signoff/pending`; the spread between the two runs was not traced. The
+channel's budget of 150 CPU-minutes. Fresh-clone runs of 27de6de and
+1afa24c on the same otherwise idle machine, with the same figures, took
+147.7 and 150.3 CPU-minutes for `signoff run`, the second 0.3 over the
+budget, so `ci_time` stays in `signoff/pending`; the spread between the
+runs was not traced. The
 model bench's 240 ns runs of the transistors and of the model at the 5 MHz
 IF, at each corner and again in the IF load fault, add about 12
 CPU-minutes: one run of the bench at tt took 179 s of CPU against 62 s
